@@ -1,0 +1,39 @@
+PYTHON ?= python3
+VENV := .venv
+RUN := $(VENV)/bin/python
+SIGNOFF ?= signoff
+
+.PHONY: all setup build layout netlists signoff test clean
+
+all: signoff
+
+# Python environment
+$(VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(RUN) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+setup: $(VENV)/ready
+
+# Views built from the sizing file
+build: layout netlists
+
+layout: setup
+	$(RUN) layout/lna24_core.py
+
+netlists: setup
+	mkdir -p build/cells
+	$(RUN) cells/lna24_core.py --out build/cells/lna24_core.spice
+
+# Sign-off of the tile, then the open items
+signoff: build
+	@status=0; $(SIGNOFF) run signoff/lna24.toml || status=$$?; \
+	echo "Open items in signoff/pending:"; \
+	grep -vE '^[[:space:]]*(#|$$)' signoff/pending; \
+	exit $$status
+
+test: build
+	$(RUN) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,218 @@
+Design review table
+===================
+
+This table follows every finding of *Design review of the lna24 plan*,
+DR1 to DR11, and one case, SR1, from a second reading of the section
+Benches of the tile in *Sitvane architecture*. Each row gives the case
+that fails, its severity, the fix that the design takes, and the test or
+run that proves the fix. A row closes when its named test or run exists
+and passes in CI. Until then the row stays open, even where the fix is
+already in the design.
+
+The numbers in the failing cases are estimates from scratch simulations
+with the kit's typical models and ideal lumped inductors. They belong to
+no project run, and a project run replaces each of them before we rely
+on it. SR1 was found by reading the plan and was not simulated.
+
+Only the cascode core ``lna24_core`` exists so far, with its schematic,
+its layout and sign-off for DRC, LVS and extraction. None of the
+covering tests exists yet. Each belongs to a later part of the work,
+which the row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - State
+   * - DR1
+     - With only the load inductor tuned against about 220 fF at OUT, the
+       tank gives an estimated 38 to 43 dB of voltage gain. At -30 dBm
+       input OUT would have to swing about 1 V peak, so M2 leaves
+       saturation and P1dB drops to an estimated -32 to -37 dBm.
+     - High
+     - An rppd Rload from OUT to VDD keeps the gain between 15 and 20 dB
+       over all corners. The sizer returns both Lload and Rload.
+     - The gain bench over all corners, and the compression bench at
+       tt_27, ss_wcs_m40 and ff_bcs_85. Part of the lna24 netlist and
+       benches.
+     - Open
+   * - DR2
+     - Sizing Cdc for 5 ohm of reactance asks for about 13 pF. Its
+       bottom plate (an estimated 75 fF) and the RFIN pad (about 30 fF)
+       add half the gate capacitance again. Left out of the input network,
+       they leave an estimated S11 of -1.6 to -1.9 dB, 10.7 to 12.7 dB
+       of gain and as much as 5.8 dB of NF at tt_27 and the slow
+       corners.
+     - High
+     - Cdc is 1 to 2 pF and Lg absorbs its reactance. The pad and plate
+       capacitances are part of the sizer's input network, and Lg and Ls
+       are centred on the extracted tile.
+     - A sizer unit test where an extra 100 fF shunting the gate makes
+       Ls more than twice as large, part of the sizer. On the extracted
+       tile, the sparam, gain and noise benches at ss_wcs_85, ss_wcs_m40,
+       ff_wcs_85 and ff_bcs_m40, part of the tile layout and timed
+       benches.
+     - Open
+   * - DR3
+     - The ``rfmode=1`` model adds a fixed gate resistance to each
+       instance and never divides it by ``ng``. At VGS = 0.50 V one
+       ``ng=24`` instance gives an estimated 46 ohm for Re(1/Y11), against
+       7.1 ohm for 24 one-finger instances. The characterisation tables,
+       the schematic and the sign-off netlist would then each model a
+       different transistor.
+     - High
+     - Characterise one finger of 2 um with ``ng=1``, and write each
+       transistor as repeated one-finger instances. The ``lna24_core``
+       schematic already writes M1 and M2 as 24 one-finger instances
+       each, with no ``ng=24`` and no ``m=``.
+     - A test that holds 24 one-finger instances to 24 times the
+       tabulated Y11 and gm, within 2 percent. Part of device
+       characterisation.
+     - Open. The schematic half is done.
+   * - DR4
+     - With the loss of Lg added, the real input part of the device is
+       above 50 ohm before any Ls. The reference's formula for Re(Zin)
+       then asks for a negative Ls, and its NF prediction is an estimated
+       4.1 dB where the simulation gives 2.4 dB. Because R1 sits in
+       series outside Cex, the formula also misses that Cex brings the
+       real part down to about 4 ohm. At 5.8 GHz without Cex, the real
+       part that Cgd1 brings in from the cascode node (an estimated 43 to
+       89 ohm) again needs a negative Ls.
+     - High
+     - The sizer builds Zin on the device's complex Y-parameters. Cex
+       shunts gate to source, the drain sees gm2 + jwCx, Ls is in the
+       source, and the pad and Cdc come before the gate. A point whose
+       real part passes 50 ohm with Ls at zero, or whose Q(L) is zero or
+       negative, is rejected. At 5.8 GHz the search holds w Cx/gm2 to
+       0.3 at most.
+     - A sizer unit test that compares Zin with an AC run of the device
+       in ngspice, with Cex at 0 and at 150 fF, part of the sizer. The
+       5.8 GHz proof, which prints the sizer's and the simulated real
+       part, part of the whole-circuit proof.
+     - Open
+   * - DR5
+     - At 2.4 GHz with 150 fF of Cex, removing gm1/gm2 from Eq. 2 shifts
+       the predicted gain by an estimated 0.9 to 1.3 dB, less than the
+       1.5 dB allowed. At 5.8 GHz the patch is barely caught as long as
+       Cex stays at 60 fF or above.
+     - High
+     - We add a third proof case at 5.8 GHz without the power cap. Cex
+       is then zero, and the patch shifts the prediction by an estimated
+       2.8 dB. The test prints how far each case moves, and a case too
+       weak to catch the patch goes on a list instead of into the count.
+       We keep the 1.5 dB window as it is.
+     - The Miller-term patch applied to each of the three whole-circuit
+       cases. Part of the whole-circuit proof.
+     - Open
+   * - DR6
+     - Because of the 50 fF across the inductor model, a 16.9 nH Lg acts
+       as an estimated 21.1 nH at 2.44 GHz. Putting the series-resonance
+       value into the model leaves S11 at only -4.5 to -5.5 dB. For
+       5.8 GHz, an Lg of 8 to 10 nH resonates by itself at 7 to 8 GHz,
+       and a loss resistor taken at 2.44 GHz is low by a factor of 2.4.
+     - Medium
+     - The sizer finds the element value on the complete model with its
+       shunt, takes R at the design frequency of the circuit, and adds
+       the 50 fF across Lload to the capacitance at OUT.
+     - A unit test that holds the impedance of the model to jw Leff + R
+       within 1 percent, part of the sizer. The 2.4 and 5.8 GHz proofs,
+       part of the whole-circuit proof.
+     - Open
+   * - DR7
+     - A nominal of 336 uA becomes an estimated 242 uA at ss_wcs_m40 and
+       456 uA at ff_bcs_85. VGS3 drops, and the mirror ratio moves
+       because M1 and M3 sit at different VDS. Mismatch adds a sigma of
+       5 to 8 percent, so mean plus 3 sigma at ff_bcs_85 comes to about
+       550 uA. Mismatch samples taken only at tt miss this corner.
+     - High
+     - M3 has at least four fingers, and a replica cascode keeps it at
+       the VDS of M1. We budget the current at ff_bcs_85, which puts the
+       nominal near 260 uA for the stretch row if the spread stays as it
+       is. Locked rows of 30 samples check current at ff_bcs_85 and gain
+       at ss_wcs_85.
+     - The supply bench at all 13 corners, and the ``current_mc_hot`` and
+       ``gain_mc_slow`` rows. Part of the lna24 netlist and benches.
+     - Open
+   * - DR8
+     - Simulating RF transistors finger by finger slows a 15 ns transient
+       to an estimated 11 to 16 s. A P1dB ramp in fine steps costs
+       thousands of transients, and two tones 20 MHz apart at 2.43 and
+       2.45 GHz call for a 110 ns window. The benches alone then take an
+       estimated 50 minutes of the 60-minute budget on 2 cores.
+     - High
+     - CI runs short forms. The compression search stops at -10 dBm,
+       each window holds whole cycles after the input has settled, and
+       the two tones move to 2.42 and 2.44 GHz on a 20 MHz grid, which
+       needs only a 50 ns window. The full forms are their own make
+       targets, and the planning figures give way to timings taken on
+       the first extracted tile. No corner or row is dropped.
+     - Each bench timed with ``signoff sim`` on the extracted tile, and a
+       complete CI run that finishes within 60 minutes on 2 cores. Part
+       of the tile layout and timed benches.
+     - Open
+   * - DR9
+     - Seen from the gate through Lg, the 50 ohm source is about
+       1.5 kohm, and a 10 kohm Rbias across it raises the noise factor by
+       about 0.15. The hot corners then reach an estimated NF of 2.9 to
+       3.06 dB, where 200 kohm gives 2.2 dB at tt_27, and the margin to
+       the 3 dB stretch row is gone.
+     - Medium
+     - Rbias is an rhigh resistor of at least 200 kohm, and the M3 gate
+       is decoupled to VSS. Keeping Cdc at 1 to 2 pF holds the start-up
+       time to about 0.5 us.
+     - The noise bench run with each of the two Rbias values at
+       ss_wcs_85 and ff_bcs_85. Part of the lna24 netlist and benches.
+     - Open
+   * - DR10
+     - Every power-down empties Cdc through the PD pull-down. A 13 pF
+       Cdc that refills through the reference and Rbias takes an
+       estimated 1.26 us at tt_27 and 1.52 us at ss and -40 C. A bench
+       with a short window would also report a value that is still
+       moving as final.
+     - Medium
+     - Cdc is 1 to 2 pF and counted in the series reactance that the
+       sizer solves. The start-up bench runs for 5 us or longer. With the
+       larger Rbias of DR9, a start-up aid that shorts Rbias for a moment
+       may be added if the receiver needs the time.
+     - The start-up bench at ss_wcs_m40 and tt_27. Part of the lna24
+       netlist and benches.
+     - Open
+   * - DR11
+     - Before it compresses, the gain rises by an estimated 0.6 dB at
+       -20 dBm and 5.7 dB at -9 dBm. It falls 1 dB below small signal
+       only around +0.5 dBm, where OUT would need a 1.9 V swing from a
+       1.2 V supply. A search that goes that far can make ngspice fail,
+       and then the run is lost and the row fails in CI even though the
+       limit holds with a wide margin.
+     - Medium
+     - ``p1db_dbm`` is the lowest input power at which the gain has moved
+       1 dB from its small-signal value, up or down. The search stops at
+       -10 dBm and, when it gets there, prints that value marked as a
+       bound. The bench reports the largest expansion as well, and the
+       two-tone bench drives -40 and -35 dBm per tone.
+     - The compression bench at ss_wcs_m40 and ff_bcs_85, which must end
+       with no ngspice error. Part of the lna24 netlist and benches.
+     - Open
+   * - SR1
+     - The compression search starts at -30 dBm, which is the limit of
+       the ``p1db`` row, so the bench can never print less than -30 dBm
+       and the row can never fail. A tile whose Rload has no effect would
+       have about 40 dB of tank gain (the plan's estimate), reach the
+       0.45 V saturation limit of OUT near -37 dBm input and be 1 dB off
+       below -30 dBm, yet the bench would print -30 and pass. The gain row
+       has only a lower limit, so it would not flag that tile either.
+     - High
+     - The compression bench starts its search at -40 dBm and takes the
+       small-signal gain from the AC analysis. It prints the level found
+       even below -30 dBm, and it fails when the first level is already
+       1 dB off.
+     - The compression bench's own short tests. A tile with 40 dB of tank
+       gain must print a level below -30 dBm, and a first level that is
+       already 1 dB off must fail the bench. Part of the lna24 netlist
+       and benches.
+     - Open

@@ -1,0 +1,1 @@
+"""Sitvane, a figure-of-merit sizer for the inductively degenerated cascode LNA."""

@@ -1,0 +1,2 @@
+[core
+length_um = 0.13

@@ -1,0 +1,57 @@
+# Sitvane
+
+Sitvane sizes the inductively degenerated cascode LNA by the figure-of-merit method of the one-stage LNA reference (Design Optimization of a One-Stage Low Noise Amplifier below 20 GHz in 65 nm CMOS Technology, sections II and III). We prove it on `lna24`, a 2.4 GHz LNA tile in IHP SG13G2 for a sub-milliwatt wake-up receiver, built from 1.2 V `sg13_lv_nmos` devices.
+
+The first cell is drawn and signed off for DRC, LVS and extraction. It is `lna24_core`, the cascode pair M1 and M2, each 24 fingers of 2 um by 0.13 um with `rfmode=1`. The sizer, the rest of the tile and its benches are not built yet. Everything that is still open stands in `signoff/pending`.
+
+## Getting started
+
+On a fresh machine of the project's kind, these two commands do all the set-up. Each makes the Python environment in `.venv` and builds every layout and netlist from source before it runs.
+
+| Command | What it does |
+|---|---|
+| `make signoff` | The main job. Builds the tile's views and signs them off with `signoff run signoff/lna24.toml`, then prints the open items. |
+| `make test` | Runs the project's tests. CI calls it from `.ci/run`. |
+
+`make build` only writes the views, into `build/gds/` and `build/cells/`.
+
+## Tools
+
+The project needs these tools on the machine. They are not installed by the project.
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The project's sign-off. It runs the kit's DRC deck, LVS with Magic and netgen, extraction and the specification's benches, and compares the lock. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list. |
+| IHP SG13G2 under `PDK_ROOT` | Models, DRC and extraction decks, and the SG13_dev PCells, which serve only as a geometry peer in a test |
+| KLayout, Magic, netgen, ngspice 45 | Called by `signoff` and by the project's layout checks |
+| Python 3.11 | The generators, the checks and the tests |
+
+The plan names numpy, scipy, pandas, spicelib, gdstk and the klayout module. All of them are served by the package registry. `pyproject.toml` lists only what the code imports so far, which is gdstk and klayout, with pytest for the tests.
+
+## The core cell
+
+| Port | Function |
+|---|---|
+| G | M1 gate |
+| S | M1 source, to the SRC pad and the external Ls |
+| OUT | M2 drain |
+| VDD | M2 gate, tied to VDD |
+| VSS | Guard ring and substrate |
+
+Both transistors come from `sizing/lna24.toml`, which the schematic writer and the layout generator read.
+
+- `cells/lna24_core.py` writes `cells/lna24_core.spice`. Each transistor is a row of one-finger instances (`ng=1`), because the kit's `rfmode=1` model adds a fixed gate resistance to each instance that it does not divide by `ng`.
+- `layout/lna24_core.py` draws `build/gds/lna24_core.gds` in gdstk. M1 is one device with shared diffusion. Its gate poly runs into a contacted bar at both ends of the fingers, and each bar is strapped on Metal1 and Metal2. M1 sits in a closed P+ guard ring tied to VSS, and M2 sits beside it with the same finger width.
+- `checks/guard_ring.py` finds the transistor on the G net and checks that a closed P+ ring on VSS surrounds it. Extraction cannot see a missing ring, so this check runs as a test.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `sizing/` | The sizing file |
+| `cells/` | Schematics in SPICE, with the scripts that write them |
+| `layout/` | gdstk generators, one per cell |
+| `checks/` | The project's own layout checks, in KLayout Python |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `doc/` | The design review table |
+| `tests/` | Tests, with the project's own cases in `tests/cases/` |
