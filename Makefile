@@ -32,7 +32,9 @@ signoff: build
 	grep -vE '^[[:space:]]*(#|$$)' signoff/pending; \
 	exit $$status
 
+# Tests, and the project's own layout checks on the views that sign-off reads
 test: build
+	$(RUN) checks/guard_ring.py build/gds/lna24_core.gds --cell lna24_core --gate G --tie VSS
 	$(RUN) -m pytest -q
 
 clean:

@@ -9,6 +9,7 @@ PSD = (14, 0)
 VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+NWELL = (31, 0)
 
 PIN = 2
 LABEL = 25

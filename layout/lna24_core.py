@@ -19,6 +19,8 @@ RING_ACTIV = 360
 RING_CLEARANCE = 1000
 DEVICE_SPACE = 1200
 EXIT = 1500
+RAIL_SPACE = 600
+RAIL_WIDTH = 1000
 
 
 def nm(um):
@@ -92,8 +94,12 @@ def build(core):
     draw.rect(cell, METAL2, *gate)
     draw.label(cell, METAL2, "G", source_end, gate[1], source_end + 600, gate[3])
 
-    # Cascode gate tied to VDD, and the ring to VSS
-    draw.label(cell, METAL2, "VDD", *m2.strap)
+    # Cascode gate tied to a VDD rail by one link, and the ring to VSS
+    cascode_strap = m2.strap
+    rail = (m2.activ[0], m2.extent[3] + RAIL_SPACE, cascode_strap[2], m2.extent[3] + RAIL_SPACE + RAIL_WIDTH)
+    draw.rect(cell, METAL2, *rail)
+    draw.rect(cell, METAL2, cascode_strap[0], cascode_strap[3], cascode_strap[2], rail[1])
+    draw.label(cell, METAL2, "VDD", *rail)
     draw.label(cell, METAL1, "VSS", outer[0], outer[1], outer[2], outer[1] + RING_ACTIV)
     return library
 

@@ -42,7 +42,8 @@ Both transistors come from `sizing/lna24.toml`, which the schematic writer and t
 
 - `cells/lna24_core.py` writes `cells/lna24_core.spice`. Each transistor is a row of one-finger instances (`ng=1`), because the kit's `rfmode=1` model adds a fixed gate resistance to each instance that it does not divide by `ng`.
 - `layout/lna24_core.py` draws `build/gds/lna24_core.gds` in gdstk. M1 is one device with shared diffusion. Its gate poly runs into a contacted bar at both ends of the fingers, and each bar is strapped on Metal1 and Metal2. M1 sits in a closed P+ guard ring tied to VSS, and M2 sits beside it with the same finger width.
-- `checks/guard_ring.py` finds the transistor on the G net and checks that a closed P+ ring on VSS surrounds it. Extraction cannot see a missing ring, so this check runs as a test.
+- `checks/guard_ring.py` finds the transistor on the G net and checks that a closed P+ ring on VSS surrounds it. Extraction cannot see a missing ring, so `make test` runs this check on the built cell, and its tests run it on damaged copies.
+- The M2 gate strap reaches the VDD rail through a single Metal2 link. The planted fault `cascode_gate_open` removes that link in a copy of the project, and LVS must then fail.
 
 ## Layout of the repository
 
@@ -53,5 +54,5 @@ Both transistors come from `sizing/lna24.toml`, which the schematic writer and t
 | `layout/` | gdstk generators, one per cell |
 | `checks/` | The project's own layout checks, in KLayout Python |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | The design review table |
+| `doc/` | The design review table, with the test or run that closes each finding |
 | `tests/` | Tests, with the project's own cases in `tests/cases/` |
