@@ -15,7 +15,7 @@ no project run, and a project run replaces each of them before we rely
 on it. SR1 was found by reading the plan and was not simulated.
 
 Only the cascode core ``lna24_core`` exists so far, with its schematic,
-its layout and sign-off for DRC, LVS and extraction. None of the
+its layout, and passing DRC, LVS and extraction in sign-off. None of the
 covering tests exists yet. Each belongs to a later part of the work,
 which the row names.
 

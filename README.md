@@ -2,7 +2,7 @@
 
 Sitvane sizes the inductively degenerated cascode LNA by the figure-of-merit method of the one-stage LNA reference (Design Optimization of a One-Stage Low Noise Amplifier below 20 GHz in 65 nm CMOS Technology, sections II and III). We prove it on `lna24`, a 2.4 GHz LNA tile in IHP SG13G2 for a sub-milliwatt wake-up receiver, built from 1.2 V `sg13_lv_nmos` devices.
 
-The first cell is drawn and signed off for DRC, LVS and extraction. It is `lna24_core`, the cascode pair M1 and M2, each 24 fingers of 2 um by 0.13 um with `rfmode=1`. The sizer, the rest of the tile and its benches are not built yet. Everything that is still open stands in `signoff/pending`.
+The first cell is drawn, and it passes the DRC, LVS and extraction checks of `signoff run`. The run as a whole ends in SIGNOFF OPEN, because the benches of the specification do not exist yet. It is `lna24_core`, the cascode pair M1 and M2, each 24 fingers of 2 um by 0.13 um with `rfmode=1`. The sizer, the rest of the tile and its benches are not built yet. Everything that is still open stands in `signoff/pending`.
 
 ## Getting started
 
