@@ -17,7 +17,6 @@ DEFAULT_CELL = "lna24_core"
 DEFAULT_GATE = "G"
 DEFAULT_TIE = "VSS"
 
-TEXT = LABEL
 METALS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3}
 
 GDS_HEADER = b"\x00\x06\x00\x02"  # record length 6, HEADER, two-byte integer
@@ -122,7 +121,7 @@ class _Design:
         for name, spec in {"activ": ACTIV, "poly": GATPOLY, "cont": CONT, "psd": PSD, "nwell": NWELL,
                            "Metal1": METAL1, "via1": VIA1, "Metal2": METAL2, "via2": VIA2, "Metal3": METAL3}.items():
             self.region[name] = self._polygons(spec)
-        self.texts = {name: self._texts((spec[0], TEXT)) for name, spec in METALS.items()}
+        self.texts = {name: self._texts((spec[0], LABEL)) for name, spec in METALS.items()}
 
         r = self.region
         self.nactiv = r["activ"] - r["psd"] - r["nwell"]
@@ -181,7 +180,7 @@ class _Design:
                 else:
                     nets[net.cluster_id] = net
         if seen == 0:
-            layers = ", ".join(f"{spec[0]}/{TEXT}" for spec in METALS.values())
+            layers = ", ".join(f"{spec[0]}/{LABEL}" for spec in METALS.values())
             findings.append(Finding(FAIL, "label", f"no text {text} in cell {self.cell.name} (looked on {layers})"))
         return list(nets.values()), findings
 

@@ -9,13 +9,16 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "checks"))
+sys.path.insert(0, str(ROOT))
 import guard_ring  # noqa: E402
+from layout.layers import ACTIV, CONT, GATPOLY, LABEL, METAL1, METAL2, METAL3, PIN, PSD  # noqa: E402
 
 CHECK = ROOT / "checks" / "guard_ring.py"
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "guard_ring.toml").read_text())["case"]
 CELL = "lna24_core"
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
-          "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25), "pSD": (14, 0)}
+LAYERS = {"Activ": ACTIV, "GatPoly": GATPOLY, "Cont": CONT, "Metal1": METAL1, "Metal1.pin": (METAL1[0], PIN),
+          "Metal1.text": (METAL1[0], LABEL), "Metal2.text": (METAL2[0], LABEL), "Metal3.text": (METAL3[0], LABEL),
+          "pSD": PSD}
 RING_LAYERS = ["Activ", "pSD", "Cont", "Metal1", "Metal1.pin", "Metal1.text"]
 
 
