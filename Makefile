@@ -3,7 +3,7 @@ VENV := .venv
 RUN := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all setup build layout netlists signoff test clean
+.PHONY: all setup build layout netlists characterise signoff test clean
 
 all: signoff
 
@@ -24,6 +24,10 @@ layout: setup
 netlists: setup
 	mkdir -p build/cells
 	$(RUN) cells/lna24_core.py --out build/cells/lna24_core.spice
+
+# Device table of one sg13_lv_nmos finger at tt and 27 C, which the sizer reads
+characterise: setup
+	$(VENV)/bin/sitvane characterise
 
 # Sign-off of the tile, then the open items
 signoff: build

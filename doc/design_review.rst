@@ -14,10 +14,11 @@ with the kit's typical models and ideal lumped inductors. They belong to
 no project run, and a project run replaces each of them before we rely
 on it. SR1 was found by reading the plan and was not simulated.
 
-Only the cascode core ``lna24_core`` exists so far, with its schematic,
-its layout, and passing DRC, LVS and extraction in sign-off. None of the
-covering tests exists yet. Each belongs to a later part of the work,
-which the row names.
+The cascode core ``lna24_core`` exists, with its schematic, its layout,
+and passing DRC, LVS and extraction in sign-off, and so does the device
+table of one ``sg13_lv_nmos`` finger. DR3 is closed by a test of that
+table. The covering tests of the other rows belong to later parts of the
+work, which each row names.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +74,11 @@ which the row names.
      - A test that holds 24 one-finger instances to 24 times the
        tabulated Y11 and gm, within 2 percent. Part of device
        characterisation.
-     - Open. The schematic half is done.
+     - Closed. ``test_repeated_fingers_add_up`` in
+       ``tests/test_characterise.py`` passes in ``make test``. At
+       VGS = 0.5 V it gives 7.10 ohm for Re(1/Y11) against 7.10 ohm from
+       the table, and 46.0 ohm for one ``ng=24`` instance, which repeats
+       the review's estimate.
    * - DR4
      - With the loss of Lg added, the real input part of the device is
        above 50 ohm before any Ls. The reference's formula for Re(Zin)

@@ -1,0 +1,5 @@
+import sys
+
+from sitvane.cli import main
+
+sys.exit(main())

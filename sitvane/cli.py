@@ -1,0 +1,19 @@
+"""The sitvane command."""
+
+import sys
+
+from sitvane import characterise
+
+COMMANDS = {"characterise": characterise.main}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in COMMANDS:
+        print(f"usage: sitvane {{{','.join(COMMANDS)}}} [options]", file=sys.stderr)
+        return 2
+    return COMMANDS[argv[0]](argv[1:])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

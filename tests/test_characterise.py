@@ -1,0 +1,204 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import CASES, ROOT
+from sitvane import characterise, spice
+from sitvane.table import Table, differences
+
+BOLTZMANN = 1.380649e-23
+DECKS = CASES / "characterise"
+VGS = 0.5
+LENGTH = 0.13
+FREQUENCY = 2.44e9
+
+
+@pytest.fixture(scope="module")
+def table():
+    return Table(characterise.default_table())
+
+
+@pytest.fixture(scope="module")
+def point(table):
+    return table.at(VGS, LENGTH, FREQUENCY)
+
+
+def simulate(deck, folder):
+    folder = spice.prepare(folder)
+    shutil.copy(DECKS / deck, folder / deck)
+    spice.run(folder / deck)
+    return folder
+
+
+def test_repeated_fingers_add_up(point, tmp_path, figure):
+    folder = simulate("repeated_fingers.sp", tmp_path / "run")
+    vectors = {**spice.read(folder / "gate_step.raw"), **spice.read(folder / "admittance.raw")}
+    drain = vectors["i(drain_repeated)"].real
+    gm = (drain[2] - drain[0]) / 0.01
+    y11 = complex(vectors["i(y11_repeated)"][0])
+    single = complex(vectors["i(y11_single)"][0])
+
+    whole = point.times(24)
+    assert gm == pytest.approx(whole.gm, rel=0.02)
+    assert y11.real == pytest.approx(whole.y11.real, rel=0.02)
+    assert y11.imag == pytest.approx(whole.y11.imag, rel=0.02)
+
+    # One ng=24 instance keeps the gate resistance of a single finger
+    assert (1 / single).real > 3 * (1 / y11).real
+    figure(f"characterise: 24 fingers give Re(1/Y11) = {(1 / y11).real:.2f} ohm against {whole.rin:.2f} ohm "
+           f"from the table, one ng=24 instance {(1 / single).real:.1f} ohm; gm {gm * 1e3:.3f} mS against "
+           f"{whole.gm * 1e3:.3f} mS")
+
+
+def test_ft_against_current_gain(point, tmp_path, figure):
+    folder = simulate("second_simulation.sp", tmp_path / "run")
+    sweep = spice.plots(folder / "current_gain.raw")[0]
+    frequency = sweep["frequency"].real
+    gain = sweep["h21"].real
+    below = int(np.argmax(gain < 1))
+    assert below > 0 and gain[below] < 1, "the current gain never falls to one in the sweep"
+    crossing = math.exp(np.interp(0, [math.log(gain[below]), math.log(gain[below - 1])],
+                                  [math.log(frequency[below]), math.log(frequency[below - 1])]))
+
+    assert point.ft == pytest.approx(crossing, rel=0.10)
+    figure(f"characterise: fT from the table {point.ft / 1e9:.2f} GHz, |h21| = 1 at {crossing / 1e9:.2f} GHz "
+           f"({100 * (point.ft / crossing - 1):+.1f} percent)")
+
+
+def test_small_signal_against_second_simulation(point, tmp_path):
+    folder = simulate("second_simulation.sp", tmp_path / "run")
+    vectors = {**spice.read(folder / "gate_step.raw"), **spice.read(folder / "drain_step.raw"),
+               **spice.read(folder / "admittance.raw")}
+    by_gate = vectors["i(drain_vgs)"].real
+    by_drain = vectors["i(drain_vds)"].real
+    assert by_gate[1] == pytest.approx(point.id, rel=0.001)
+    assert (by_gate[2] - by_gate[0]) / 0.01 == pytest.approx(point.gm, rel=0.02)
+    assert (by_drain[2] - by_drain[0]) / 0.01 == pytest.approx(point.gds, rel=0.02)
+
+    # A 5 kohm load brings Y12 in through the two-port relation, so a wrong sign or
+    # scale of Y12, Y21 or Y22 moves the loaded input admittance well past 2 percent.
+    load = 1 / 5e3
+    loaded = point.y11 - point.y12 * point.y21 / (point.y22 + load)
+    measured = complex(vectors["i(input_loaded)"][0])
+    assert measured.real == pytest.approx(loaded.real, rel=0.02)
+    assert measured.imag == pytest.approx(loaded.imag, rel=0.02)
+    assert point.cgd > 0 and point.cgs > 0
+
+    # Current drive of the drain and the source gives their admittances as voltages
+    drain = 1 / complex(vectors["v(drain_impedance)"][0])
+    source = 1 / complex(vectors["v(source_impedance)"][0])
+    assert point.cdd == pytest.approx(drain.imag / point.omega, rel=0.02)
+    assert point.y22.real == pytest.approx(drain.real, rel=0.02)
+    assert point.css == pytest.approx(source.imag / point.omega, rel=0.02)
+    assert point.yss.real == pytest.approx(source.real, rel=0.02)
+
+
+def test_channel_noise_at_zero_drain_voltage(tmp_path, figure):
+    row, = characterise.measure("tt", 27, LENGTH, [VGS], [FREQUENCY], 0.0, tmp_path / "run")
+    thermal = 4 * BOLTZMANN * (27 + 273.15) * row["gds_s"]
+    assert row["sid_a2hz"] == pytest.approx(thermal, rel=0.10)
+    figure(f"characterise: Sid at VDS = 0 is {row['sid_a2hz']:.4e} A2/Hz against 4 k T gds = {thermal:.4e} A2/Hz "
+           f"({100 * (row['sid_a2hz'] / thermal - 1):+.1f} percent)")
+
+
+def test_interpolation_against_direct_run(table, tmp_path, figure):
+    vgs = 0.505
+    worst = 0
+    for row in characterise.measure("tt", 27, LENGTH, [vgs], characterise.FREQUENCIES_HZ, characterise.VDS,
+                                    tmp_path / "run"):
+        point = table.at(vgs, LENGTH, row["freq_hz"])
+        pairs = [(point.id, row["id_a"]), (point.gm, row["gm_s"]), (point.gds, row["gds_s"]),
+                 (point.sid, row["sid_a2hz"])]
+        pairs += [(getattr(point, name), row[name]) for name in ("y11", "y12", "y21", "y22", "yss")]
+        for interpolated, direct in pairs:
+            assert abs(interpolated - direct) <= 0.02 * abs(direct)
+            worst = max(worst, abs(interpolated - direct) / abs(direct))
+    figure(f"characterise: interpolation at VGS = {vgs} V is within {100 * worst:.1e} percent of a direct run")
+
+
+@pytest.mark.parametrize("vgs, length, frequency, words", [
+    (0.2999, LENGTH, FREQUENCY, "VGS = 0.2999 V is outside"),
+    (0.9001, LENGTH, FREQUENCY, "VGS = 0.9001 V is outside"),
+    (VGS, 0.15, FREQUENCY, "l = 0.15 um is not characterised"),
+    (VGS, 0.12, FREQUENCY, "l = 0.12 um is not characterised"),
+    (VGS, 2.0, FREQUENCY, "l = 2 um is not characterised"),
+    (VGS, LENGTH, 2.4e9, "2.4e+09 Hz is not characterised"),
+    (VGS, LENGTH, 1e10, "1e+10 Hz is not characterised"),
+])
+def test_request_outside_the_grid_fails(table, vgs, length, frequency, words):
+    with pytest.raises(ValueError, match=words.replace("+", r"\+")):
+        table.at(vgs, length, frequency)
+
+
+@pytest.mark.parametrize("vgs, length, frequency", [
+    (0.30, LENGTH, FREQUENCY), (0.90, 1.0, 5.8e9),
+    (VGS, LENGTH + 0.9e-6, FREQUENCY), (VGS, LENGTH, FREQUENCY * (1 + 0.9e-9)),
+])
+def test_request_at_the_grid_edge_is_answered(table, vgs, length, frequency):
+    assert table.at(vgs, length, frequency).id > 0
+
+
+@pytest.mark.parametrize("length, frequency", [(LENGTH + 1.1e-6, FREQUENCY), (LENGTH, FREQUENCY * (1 + 1.1e-9))])
+def test_request_just_off_the_grid_fails(table, length, frequency):
+    with pytest.raises(ValueError, match="is not characterised"):
+        table.at(VGS, length, frequency)
+
+
+def test_committed_table_is_current(table, tmp_path):
+    out = tmp_path / "table.csv"
+    done = subprocess.run([sys.executable, "-m", "sitvane", "characterise", "--length", str(LENGTH),
+                           "--out", out, "--runs", tmp_path / "runs"], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    assert "l = 0.13 um done" in done.stdout
+    fresh = Table(out)
+    assert fresh.lengths == (LENGTH,) and fresh.frequencies == table.frequencies
+    assert differences(fresh, table) == []
+
+
+def test_other_kit_is_refused(tmp_path):
+    out = tmp_path / "table.csv"
+    done = subprocess.run([sys.executable, "-m", "sitvane", "characterise", "--kit", "nokit", "--length", "0.13",
+                           "--out", out, "--runs", tmp_path / "runs"], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1
+    assert "'nokit' is not supported" in done.stderr
+    assert not out.exists()
+
+
+def test_missing_kit_writes_nothing(tmp_path):
+    out = tmp_path / "table.csv"
+    environment = {**os.environ, "PDK_ROOT": str(tmp_path / "empty")}
+    done = subprocess.run([sys.executable, "-m", "sitvane", "characterise", "--length", "0.13", "--out", out,
+                           "--runs", tmp_path / "runs"], capture_output=True, text=True, cwd=ROOT, env=environment)
+    assert done.returncode == 1
+    assert "is missing under PDK_ROOT" in done.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("length", ["0.1299", "10.001"])
+def test_length_outside_the_model_is_refused(tmp_path, length):
+    out = tmp_path / "table.csv"
+    done = subprocess.run([sys.executable, "-m", "sitvane", "characterise", "--length", length, "--out", out,
+                           "--runs", tmp_path / "runs"], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1
+    assert "outside the model's 0.13 to 10 um" in done.stderr
+    assert not out.exists()
+
+
+def test_longest_length_is_characterised(tmp_path):
+    out = tmp_path / "table.csv"
+    done = subprocess.run([sys.executable, "-m", "sitvane", "characterise", "--length", "10", "--out", out,
+                           "--runs", tmp_path / "runs"], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    assert Table(out).lengths == (10.0,)
+
+
+def test_unknown_corner_is_refused(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "sitvane", "characterise", "--corner", "xx"],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 2
+    assert "invalid choice: 'xx'" in done.stderr

@@ -2,7 +2,7 @@
 
 Sitvane sizes the inductively degenerated cascode LNA by the figure-of-merit method of the one-stage LNA reference (Design Optimization of a One-Stage Low Noise Amplifier below 20 GHz in 65 nm CMOS Technology, sections II and III). We prove it on `lna24`, a 2.4 GHz LNA tile in IHP SG13G2 for a sub-milliwatt wake-up receiver, built from 1.2 V `sg13_lv_nmos` devices.
 
-The first cell is drawn, and it passes the DRC, LVS and extraction checks of `signoff run`. The run as a whole ends in SIGNOFF OPEN, because the benches of the specification do not exist yet. It is `lna24_core`, the cascode pair M1 and M2, each 24 fingers of 2 um by 0.13 um with `rfmode=1`. The sizer, the rest of the tile and its benches are not built yet. Everything that is still open stands in `signoff/pending`.
+The first cell is drawn, and it passes the DRC, LVS and extraction checks of `signoff run`. The run as a whole ends in SIGNOFF OPEN, because the benches of the specification do not exist yet. It is `lna24_core`, the cascode pair M1 and M2, each 24 fingers of 2 um by 0.13 um with `rfmode=1`. The sizer's device table is built, and `doc/characterisation.rst` describes it. The sizer itself, the rest of the tile and its benches are not built yet. Everything that is still open stands in `signoff/pending`.
 
 ## Getting started
 
@@ -13,7 +13,7 @@ On a fresh machine of the project's kind, these two commands do all the set-up. 
 | `make signoff` | The main job. Builds the tile's views and signs them off with `signoff run signoff/lna24.toml`, then prints the open items. |
 | `make test` | Runs the project's tests. CI calls it from `.ci/run`. |
 
-`make build` only writes the views, into `build/gds/` and `build/cells/`.
+`make build` only writes the views, into `build/gds/` and `build/cells/`. `make characterise` writes the device table again from ngspice runs.
 
 ## Tools
 
@@ -23,10 +23,14 @@ The project needs these tools on the machine. They are not installed by the proj
 |---|---|
 | `signoff` | The project's sign-off. It runs the kit's DRC deck, LVS with Magic and netgen, extraction and the specification's benches, and compares the lock. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list. |
 | IHP SG13G2 under `PDK_ROOT` | Models, DRC and extraction decks, and the SG13_dev PCells, which serve only as a geometry peer in a test |
-| KLayout, Magic, netgen, ngspice 45 | Called by `signoff` and by the project's layout checks |
+| KLayout, Magic, netgen, ngspice 45 | Called by `signoff`, by the project's layout checks and by `sitvane characterise` |
 | Python 3.11 | The generators, the checks and the tests |
 
-The plan names numpy, scipy, pandas, spicelib, gdstk and the klayout module. All of them are served by the package registry. `pyproject.toml` lists only what the code imports so far, which is gdstk and klayout, with pytest for the tests.
+The plan names numpy, scipy, pandas, spicelib, gdstk and the klayout module. All of them are served by the package registry. `pyproject.toml` lists only what the code imports so far, which is gdstk, klayout, numpy, scipy and spicelib, with pytest for the tests.
+
+## The device table
+
+`sitvane characterise` runs one `sg13_lv_nmos` finger (2 um, `ng=1`, `rfmode=1`) in ngspice at VDS = 0.6 V over VGS from 0.30 to 0.90 V and five gate lengths. It writes the operating point, the Y-parameters at 2.44 and 5.8 GHz and the drain noise density to `sitvane/data/sg13_lv_nmos_tt_27.csv`. A corner and a temperature can be given. `sitvane.table.Table` reads the file, refuses a damaged one, and answers for any VGS inside the grid. The tests hold the table to second simulations and hand calculations, and CI regenerates its 0.13 um part to catch a stale file.
 
 ## The core cell
 
@@ -50,9 +54,10 @@ Both transistors come from `sizing/lna24.toml`, which the schematic writer and t
 | Folder | Contents |
 |---|---|
 | `sizing/` | The sizing file |
+| `sitvane/` | The Python package, with the device table in `sitvane/data/` |
 | `cells/` | Schematics in SPICE, with the scripts that write them |
 | `layout/` | gdstk generators, one per cell |
 | `checks/` | The project's own layout checks, in KLayout Python |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | The design review table, with the test or run that closes each finding |
-| `tests/` | Tests, with the project's own cases in `tests/cases/` |
+| `doc/` | The design review table, with the test or run that closes each finding, and the notes on device characterisation |
+| `tests/` | Tests, with the project's own cases and decks in `tests/cases/` |
