@@ -172,7 +172,12 @@ class Table:
                 count = min(len(block), len(vgs))
                 wrong = np.flatnonzero(np.abs(block[:count, 1] - vgs[:count]) > VGS_TOLERANCE)
                 if len(wrong) or len(block) != len(vgs):
-                    line = lines[wrong[0]] if len(wrong) else (lines[count] if len(block) > count else lines[-1] + 1)
+                    if len(wrong):
+                        line = lines[wrong[0]]
+                    elif len(block) > count:
+                        line = lines[count]
+                    else:
+                        line = lines[-1] + 1 if len(lines) else len(data) + 4
                     raise TableError(f"{self.path}, line {line}: l = {length:g} um at {frequency:g} Hz has "
                                      f"{len(block)} rows for the {len(vgs)} bias points of the table")
                 blocks[(length, frequency)] = block

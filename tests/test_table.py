@@ -56,6 +56,7 @@ def test_committed_table_reads(figure):
 @pytest.mark.parametrize("case, change, words", [
     ("cut inside a line", lambda lines: "\n".join(lines)[:-40], "ends inside a line"),
     ("last rows gone", lambda lines: "\n".join(lines[:-11] + [""]), "l = 1 um at 5.8e+09 Hz has 51 rows"),
+    ("block gone", lambda lines: "\n".join(lines[:-62] + [""]), "line 553: l = 1 um at 5.8e+09 Hz has 0 rows"),
     ("row gone in the middle", lambda lines: "\n".join(lines[:100] + lines[101:]),
      "line 101: l = 0.13 um at 5.8e+09 Hz has 60 rows"),
     ("row twice", lambda lines: "\n".join(lines[:100] + lines[99:]), "line 101: l = 0.13 um at 5.8e+09 Hz has 62 rows"),
