@@ -13,7 +13,3 @@ def main(argv=None):
         print(f"usage: sitvane {{{','.join(COMMANDS)}}} [options]", file=sys.stderr)
         return 2
     return COMMANDS[argv[0]](argv[1:])
-
-
-if __name__ == "__main__":
-    sys.exit(main())
