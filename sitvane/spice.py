@@ -51,8 +51,12 @@ def run(deck, kit=KIT):
     os.environ["PDK_ROOT"] = os.environ.get("PDK_ROOT", "/opt/pdk")
     os.environ["OMP_NUM_THREADS"] = "1"
     NGspiceSimulator.set_compatibility_mode(None)
-    if not NGspiceSimulator.is_available():
+
+    # spicelib looks in fixed folders before PATH, so the ngspice on PATH is named here.
+    simulator = shutil.which("ngspice")
+    if simulator is None:
         raise SpiceError("ngspice is not on PATH")
+    NGspiceSimulator.spice_exe = [simulator]
     code = NGspiceSimulator.run(deck.resolve(), cwd=deck.parent, exe_log=True)
 
     log = deck.with_suffix(".log")

@@ -197,6 +197,23 @@ def test_longest_length_is_characterised(tmp_path):
     assert Table(out).lengths == (10.0,)
 
 
+def test_missing_simulator_writes_nothing(tmp_path):
+    out = tmp_path / "table.csv"
+    environment = {**os.environ, "PATH": str(tmp_path / "nothing")}
+    done = subprocess.run([sys.executable, "-m", "sitvane", "characterise", "--length", "0.13", "--out", out,
+                           "--runs", tmp_path / "runs"], capture_output=True, text=True, cwd=ROOT, env=environment)
+    assert done.returncode == 1
+    assert "ngspice is not on PATH" in done.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("arguments", [[], ["characterize"]])
+def test_unknown_command_is_refused(arguments):
+    done = subprocess.run([sys.executable, "-m", "sitvane", *arguments], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 2
+    assert "usage: sitvane {characterise}" in done.stderr
+
+
 def test_unknown_corner_is_refused(tmp_path):
     done = subprocess.run([sys.executable, "-m", "sitvane", "characterise", "--corner", "xx"],
                           capture_output=True, text=True, cwd=ROOT)
