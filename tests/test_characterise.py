@@ -149,10 +149,16 @@ def test_request_just_off_the_grid_fails(table, length, frequency):
         table.at(VGS, length, frequency)
 
 
-def test_committed_table_is_current(table, tmp_path):
+def command(tmp_path, *arguments, environment=None):
     out = tmp_path / "table.csv"
-    done = subprocess.run([sys.executable, "-m", "sitvane", "characterise", "--length", str(LENGTH),
-                           "--out", out, "--runs", tmp_path / "runs"], capture_output=True, text=True, cwd=ROOT)
+    done = subprocess.run([sys.executable, "-m", "sitvane", "characterise", *arguments, "--out", out,
+                           "--runs", tmp_path / "runs"], capture_output=True, text=True, cwd=ROOT,
+                          env={**os.environ, **(environment or {})})
+    return done, out
+
+
+def test_committed_table_is_current(table, tmp_path):
+    done, out = command(tmp_path, "--length", str(LENGTH))
     assert done.returncode == 0, done.stderr
     assert "l = 0.13 um done" in done.stdout
     fresh = Table(out)
@@ -160,51 +166,25 @@ def test_committed_table_is_current(table, tmp_path):
     assert differences(fresh, table) == []
 
 
-def test_other_kit_is_refused(tmp_path):
-    out = tmp_path / "table.csv"
-    done = subprocess.run([sys.executable, "-m", "sitvane", "characterise", "--kit", "nokit", "--length", "0.13",
-                           "--out", out, "--runs", tmp_path / "runs"], capture_output=True, text=True, cwd=ROOT)
+@pytest.mark.parametrize("arguments, environment, words", [
+    (["--kit", "nokit", "--length", "0.13"], {}, "'nokit' is not supported"),
+    (["--length", "0.13"], {"PDK_ROOT": "empty"}, "is missing under PDK_ROOT"),
+    (["--length", "0.13"], {"PATH": "nothing"}, "ngspice is not on PATH"),
+    (["--length", "0.1299"], {}, "outside the model's 0.13 to 10 um"),
+    (["--length", "10.001"], {}, "outside the model's 0.13 to 10 um"),
+])
+def test_refused_run_writes_nothing(tmp_path, arguments, environment, words):
+    done, out = command(tmp_path, *arguments,
+                        environment={key: str(tmp_path / value) for key, value in environment.items()})
     assert done.returncode == 1
-    assert "'nokit' is not supported" in done.stderr
-    assert not out.exists()
-
-
-def test_missing_kit_writes_nothing(tmp_path):
-    out = tmp_path / "table.csv"
-    environment = {**os.environ, "PDK_ROOT": str(tmp_path / "empty")}
-    done = subprocess.run([sys.executable, "-m", "sitvane", "characterise", "--length", "0.13", "--out", out,
-                           "--runs", tmp_path / "runs"], capture_output=True, text=True, cwd=ROOT, env=environment)
-    assert done.returncode == 1
-    assert "is missing under PDK_ROOT" in done.stderr
-    assert not out.exists()
-
-
-@pytest.mark.parametrize("length", ["0.1299", "10.001"])
-def test_length_outside_the_model_is_refused(tmp_path, length):
-    out = tmp_path / "table.csv"
-    done = subprocess.run([sys.executable, "-m", "sitvane", "characterise", "--length", length, "--out", out,
-                           "--runs", tmp_path / "runs"], capture_output=True, text=True, cwd=ROOT)
-    assert done.returncode == 1
-    assert "outside the model's 0.13 to 10 um" in done.stderr
+    assert words in done.stderr
     assert not out.exists()
 
 
 def test_longest_length_is_characterised(tmp_path):
-    out = tmp_path / "table.csv"
-    done = subprocess.run([sys.executable, "-m", "sitvane", "characterise", "--length", "10", "--out", out,
-                           "--runs", tmp_path / "runs"], capture_output=True, text=True, cwd=ROOT)
+    done, out = command(tmp_path, "--length", "10")
     assert done.returncode == 0, done.stderr
     assert Table(out).lengths == (10.0,)
-
-
-def test_missing_simulator_writes_nothing(tmp_path):
-    out = tmp_path / "table.csv"
-    environment = {**os.environ, "PATH": str(tmp_path / "nothing")}
-    done = subprocess.run([sys.executable, "-m", "sitvane", "characterise", "--length", "0.13", "--out", out,
-                           "--runs", tmp_path / "runs"], capture_output=True, text=True, cwd=ROOT, env=environment)
-    assert done.returncode == 1
-    assert "ngspice is not on PATH" in done.stderr
-    assert not out.exists()
 
 
 @pytest.mark.parametrize("arguments", [[], ["characterize"]])
