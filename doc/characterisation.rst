@@ -43,7 +43,7 @@ What the table holds
 
 Each row is one finger at one length, bias and frequency. The first line
 names the generator and the command that wrote the file, and the second
-line gives the conditions. The default table is 124 kB.
+line gives the conditions. The default table is 192 kB.
 
 .. list-table::
    :header-rows: 1
@@ -64,13 +64,23 @@ line gives the conditions. The default table is 124 kB.
    * - ``yss``
      - Admittance into the source with gate and drain at AC ground
      - AC run
+   * - ``ysg``, ``ysd``
+     - Current into the source with the gate or the drain driven
+     - AC run
+   * - ``ygs``, ``yds``
+     - Current into the gate or the drain with the source driven
+     - AC run
    * - ``sid_a2hz``
      - Drain current noise density into an AC short, in A\ :sup:`2`/Hz
      - ``.noise`` through a 1 ohm current-controlled source on the drain
 
-Each admittance has a real column and an imaginary column. The reader,
-``sitvane.table.Table``, derives the rest from them at the chosen
-frequency.
+Each admittance has a real column and an imaginary column. The nine
+admittances form the full matrix of gate, drain and source with the bulk
+as reference, which is what the sizer needs where M1 has Ls in its source
+and M2 has its source on the cascode node. For example, the row sums of
+that matrix are not zero, because the bulk takes the body-effect current
+and the junction currents. The reader, ``sitvane.table.Table``, derives
+the rest from them at the chosen frequency.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +164,9 @@ the feed-through of Cgd, which adds to abs(Y21) at 9 GHz. The same deck
 also checks ID, gm and gds against finite steps of VGS and VDS, the
 drain and source admittances against current drive, and Y12 with Y21
 and Y22 through the input admittance under a 5 kohm load, each within
-2 percent. The 24-instance deck also holds one ``ng=24`` instance of the
+2 percent. Current drive of the gate, the drain and the source also gives
+the four cross terms, each held to the table within 2 percent. The
+24-instance deck also holds one ``ng=24`` instance of the
 same width, which shows 46.0 ohm of real input part against 7.10 ohm,
 the reason why the schematics repeat single fingers.
 

@@ -9,7 +9,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from sitvane import characterise, spice
-from sitvane.table import Table, differences
+from sitvane.table import ADMITTANCES, Table, differences
 
 BOLTZMANN = 1.380649e-23
 DECKS = CASES / "characterise"
@@ -97,6 +97,16 @@ def test_small_signal_against_second_simulation(point, tmp_path):
     assert point.css == pytest.approx(source.imag / point.omega, rel=0.02)
     assert point.yss.real == pytest.approx(source.real, rel=0.02)
 
+    # The same current drives give the cross terms as current over terminal voltage
+    gate = 1 / complex(vectors["v(gate_impedance)"][0])
+    drain_voltage = complex(vectors["v(drain_voltage)"][0])
+    for found, current, voltage in ((point.ygs, "gate_from_source", 1 / source),
+                                    (point.yds, "drain_from_source", 1 / source),
+                                    (point.ysg, "source_from_gate", 1 / gate),
+                                    (point.ysd, "source_from_drain", drain_voltage)):
+        measured = complex(vectors[f"i({current})"][0]) / voltage
+        assert abs(found - measured) <= 0.02 * abs(measured), current
+
 
 def test_channel_noise_at_zero_drain_voltage(tmp_path, figure):
     row, = characterise.measure("tt", 27, LENGTH, [VGS], [FREQUENCY], 0.0, tmp_path / "run")
@@ -114,7 +124,7 @@ def test_interpolation_against_direct_run(table, tmp_path, figure):
         point = table.at(vgs, LENGTH, row["freq_hz"])
         pairs = [(point.id, row["id_a"]), (point.gm, row["gm_s"]), (point.gds, row["gds_s"]),
                  (point.sid, row["sid_a2hz"])]
-        pairs += [(getattr(point, name), row[name]) for name in ("y11", "y12", "y21", "y22", "yss")]
+        pairs += [(getattr(point, name), row[name]) for name in ADMITTANCES]
         for interpolated, direct in pairs:
             assert abs(interpolated - direct) <= 0.02 * abs(direct)
             worst = max(worst, abs(interpolated - direct) / abs(direct))

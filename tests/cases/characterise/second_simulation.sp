@@ -27,13 +27,29 @@ Lfeed4 feed4 d4 1
 Idrive4 0 d4 dc 0 ac 1
 X4 d4 g4 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
 
-* Source driven by a current, gate and drain at AC ground
+* Source driven by a current, gate and drain at AC ground, with their currents read
 Vg5 g5 0 dc 0.5
 Vd5 d5 0 dc 0.6
 Vs5 feed5 0 dc 0
 Lfeed5 feed5 s5 1
 Idrive5 0 s5 dc 0 ac 1
 X5 d5 g5 s5 0 sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+
+* Gate driven by a current, fed for DC through 1 H, drain and source at AC ground
+Vg6 feed6 0 dc 0.5
+Lfeed6 feed6 g6 1
+Idrive6 0 g6 dc 0 ac 1
+Vd6 d6 0 dc 0.6
+Vs6 s6 0 dc 0
+X6 d6 g6 s6 0 sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+
+* Drain driven by a current, gate and source at AC ground, with the source current read
+Vg7 g7 0 dc 0.5
+Vd7 feed7 0 dc 0.6
+Lfeed7 feed7 d7 1
+Idrive7 0 d7 dc 0 ac 1
+Vs7 s7 0 dc 0
+X7 d7 g7 s7 0 sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
 
 .control
 set num_threads=1
@@ -53,6 +69,12 @@ ac lin 1 2.44e9 2.44e9
 let input_loaded = -i(Vg3)
 let drain_impedance = v(d4)
 let source_impedance = v(s5)
-write admittance.raw input_loaded drain_impedance source_impedance
+let gate_from_source = -i(Vg5)
+let drain_from_source = -i(Vd5)
+let gate_impedance = v(g6)
+let source_from_gate = -i(Vs6)
+let drain_voltage = v(d7)
+let source_from_drain = -i(Vs7)
+write admittance.raw input_loaded drain_impedance source_impedance gate_from_source drain_from_source gate_impedance source_from_gate drain_voltage source_from_drain
 .endc
 .end
