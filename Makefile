@@ -3,9 +3,9 @@ VENV := .venv
 RUN := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all setup build layout netlists characterise signoff test clean
+.PHONY: all setup size build layout netlists characterise signoff test clean
 
-all: signoff
+all: size
 
 # Python environment
 $(VENV)/ready: pyproject.toml
@@ -14,6 +14,10 @@ $(VENV)/ready: pyproject.toml
 	touch $@
 
 setup: $(VENV)/ready
+
+# Sizing of the 2.44 GHz stage from the committed device table, into sizing/
+size: setup
+	$(VENV)/bin/sitvane size --freq 2.44e9 --power-cap 0.48e-3
 
 # Views built from the sizing file
 build: layout netlists

@@ -3,7 +3,8 @@ Design review table
 
 This table follows every finding of *Design review of the lna24 plan*,
 DR1 to DR11, and one case, SR1, from a second reading of the section
-Benches of the tile in *Sitvane architecture*. Each row gives the case
+Benches of the tile in *Sitvane architecture*. The findings BR1 to BR5
+of its later section, Review of the bias change, follow at the end. Each row gives the case
 that fails, its severity, the fix that the design takes, and the test or
 run that proves the fix. A row closes when its named test or run exists
 and passes in CI. Until then the row stays open, even where the fix is
@@ -15,10 +16,12 @@ no project run, and a project run replaces each of them before we rely
 on it. SR1 was found by reading the plan and was not simulated.
 
 The cascode core ``lna24_core`` exists, with its schematic, its layout,
-and passing DRC, LVS and extraction in sign-off, and so does the device
-table of one ``sg13_lv_nmos`` finger. DR3 is closed by a test of that
-table. The covering tests of the other rows belong to later parts of the
-work, which each row names.
+and passing DRC, LVS and extraction in sign-off, and so do the device
+table of one ``sg13_lv_nmos`` finger and the sizer. DR3 is closed by a
+test of that table. The sizer's unit tests cover part of DR2, DR4, DR6,
+DR9, BR1 and BR2, and each of those rows says which part. The covering
+tests of the other rows belong to later parts of the work, which each
+row names.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +61,10 @@ work, which each row names.
        tile, the sparam, gain and noise benches at ss_wcs_85, ss_wcs_m40,
        ff_wcs_85 and ff_bcs_m40, part of the tile layout and timed
        benches.
-     - Open
+     - Open. The sizer's part is closed by
+       ``test_gate_shunt_more_than_doubles_ls`` in ``tests/test_sizer.py``.
+       At the main sizing it moves Ls from 1.163 to 5.156 nH, 4.43 times.
+       The benches on the extracted tile are not built.
    * - DR3
      - The ``rfmode=1`` model adds a fixed gate resistance to each
        instance and never divides it by ``ng``. At VGS = 0.50 V one
@@ -99,7 +105,11 @@ work, which each row names.
        in ngspice, with Cex at 0 and at 150 fF, part of the sizer. The
        5.8 GHz proof, which prints the sizer's and the simulated real
        part, part of the whole-circuit proof.
-     - Open
+     - Open. ``test_gate_input_against_ngspice`` in
+       ``tests/test_sizer_spice.py`` holds the sizer's gate impedance to an
+       AC run within 0.93 percent at Cex = 0 and 0.37 percent at 150 fF,
+       and the sizer rejects points above 50 ohm at Ls = 0. The 5.8 GHz
+       proof is not built.
    * - DR5
      - At 2.4 GHz with 150 fF of Cex, removing gm1/gm2 from Eq. 2 shifts
        the predicted gain by an estimated 0.9 to 1.3 dB, less than the
@@ -127,7 +137,10 @@ work, which each row names.
      - A unit test that holds the impedance of the model to jw Leff + R
        within 1 percent, part of the sizer. The 2.4 and 5.8 GHz proofs,
        part of the whole-circuit proof.
-     - Open
+     - Open. ``test_inductor_model_against_ngspice`` in
+       ``tests/test_sizer_spice.py`` holds the model file to j w Leff + R
+       from the sizer at five values, with R set at the design frequency.
+       The whole-circuit proofs are not built.
    * - DR7
      - A nominal of 336 uA becomes an estimated 242 uA at ss_wcs_m40 and
        456 uA at ff_bcs_85. VGS3 drops, and the mirror ratio moves
@@ -172,7 +185,9 @@ work, which each row names.
        time to about 0.5 us.
      - The noise bench run with each of the two Rbias values at
        ss_wcs_85 and ff_bcs_85. Part of the lna24 netlist and benches.
-     - Open
+     - Open. The sizer takes Rbias of 200 kohm or more from
+       ``sizing/network.toml`` and counts its noise. The noise bench is not
+       built.
    * - DR10
      - Every power-down empties Cdc through the PD pull-down. A 13 pF
        Cdc that refills through the reference and Rbias takes an
@@ -220,4 +235,63 @@ work, which each row names.
        gain must print a level below -30 dBm, and a first level that is
        already 1 dB off must fail the bench. Part of the lna24 netlist
        and benches.
+     - Open
+   * - BR1
+     - At 290 uA of supply the reference branch takes an estimated 36 uA,
+       and the mirror ratio is 7.04 at tt_27 against 6 by fingers. A
+       sizer that spends 290 uA as core current gives about 433 uA at
+       ff_bcs_85.
+     - High
+     - The sizer spends supply current and converts it with the reference
+       current and mirror ratio that the bias study measures.
+     - The current-spread study, and the sizer's power against the supply
+       bench at one point. Part of the lna24 netlist and benches.
+     - Open. The sizer converts with ``sizing/bias.toml``, which holds the
+       plan's starting values, and ``test_supply_counts_the_reference_branch``
+       checks the conversion. The bias study and the supply bench are not
+       built.
+   * - BR2
+     - Rload's noise moves NF from an estimated 2.55 to 3.23 dB at tt_27
+       and from 3.22 to 4.15 dB at ss_wcs_85, which leaves 0.35 dB on the
+       binding row before pads and extraction.
+     - High
+     - The sizer counts Rload and the tank loss in the tile's noise factor,
+       and the gain is set as high as the compression bench allows.
+     - The noise bench at all corners against the sizer's tile prediction,
+       and the compression bench at the chosen gain. Part of the lna24
+       netlist and benches.
+     - Open. ``test_output_network_against_ngspice`` in
+       ``tests/test_sizer_spice.py`` holds the tile prediction to an AC and
+       noise run of the output network, and Rload costs 0.45 dB at 22 dB of
+       gain in the main sizing. The benches are not built.
+   * - BR3
+     - The plan asked for the worst of 30 samples at ff_bcs_85 below
+       400 uA, a rule that the lock does not contain, which needs about
+       268 uA nominal and leaves an estimated NF of 4.27 dB at ss_wcs_85.
+     - Medium
+     - The stretch current row is judged at the 13 corners as the lock
+       writes it, and the bias study tries holding the M3 drain at the M1
+       drain voltage.
+     - The supply bench at 13 corners and the three current rows under
+       mismatch. Part of the lna24 netlist and benches.
+     - Open
+   * - BR4
+     - At wcs and -40 C a 200 kohm rhigh Rbias becomes about 290 kohm, the
+       gate time constant is an estimated 0.82 us, and a 5 us bench that
+       compares with its own last value reports 4.39 us instead of 5.01 us.
+     - Medium
+     - t_on is measured against the operating point with PD low, over at
+       least 10 us with gear integration, or a start-up aid shortens it.
+     - The start-up bench at tt_27 and ss_wcs_m40. Part of the lna24
+       netlist and benches.
+     - Open
+   * - BR5
+     - With rsil in series, shorting only the rppd gives an estimated
+       590 uA at tt_27 and 440 uA at ss_wcs_85, so the fault is caught only
+       at typical and fast corners.
+     - Low
+     - The planted fault shorts the whole reference resistor, rppd and rsil
+       together.
+     - The bias-short fault in signoff. Part of the lna24 netlist and
+       benches.
      - Open

@@ -2,9 +2,9 @@
 
 import sys
 
-from sitvane import characterise
+from sitvane import characterise, size
 
-COMMANDS = {"characterise": characterise.main}
+COMMANDS = {"characterise": characterise.main, "size": size.main}
 
 
 def main(argv=None):

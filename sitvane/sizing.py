@@ -60,14 +60,20 @@ def _transistor(table, shared, where):
     return Transistor(fingers, float(width), float(length))
 
 
-def read(path=DEFAULT):
+def load(path, error=SizingError, what="sizing file"):
+    """A TOML file as a mapping, with its name in every complaint."""
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise SizingError(f"{path}: no such sizing file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from None
+        raise error(f"{path}: no such {what}") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: {problem}") from None
+
+
+def read(path=DEFAULT):
+    path = Path(path)
+    data = load(path)
     core = data.get("core")
     if not isinstance(core, dict):
         raise SizingError(f"{path}: no [core] table")

@@ -25,7 +25,8 @@ RING_LAYERS = ["Activ", "pSD", "Cont", "Metal1", "Metal1.pin", "Metal1.text"]
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("gds") / f"{CELL}.gds"
-    subprocess.run([sys.executable, str(ROOT / "layout" / "lna24_core.py"), "--out", str(out)], check=True)
+    subprocess.run([sys.executable, str(ROOT / "layout" / "lna24_core.py"), "--out", str(out), "--sizing",
+                    str(ROOT / "tests" / "cases" / "sizing" / "plan_start.toml")], check=True)
     return out
 
 

@@ -7,6 +7,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from layout import draw
+from sitvane import sizing
 
 GENERATOR = ROOT / "layout" / "lna24_core.py"
 
@@ -41,7 +42,8 @@ def test_core_draws_every_finger(tmp_path):
     done, out = build(tmp_path)
     assert done.returncode == 0, done.stderr
     fingers = gates(out)
-    assert fingers.count() == 48
+    core = sizing.read()
+    assert fingers.count() == core.m1.fingers + core.m2.fingers
     assert all(box.width() == 130 and box.height() == 2000 for box in (polygon.bbox() for polygon in fingers.each()))
 
 

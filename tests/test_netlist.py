@@ -3,6 +3,7 @@ import subprocess
 import sys
 
 from conftest import CASES, ROOT
+from sitvane import sizing
 
 WRITER = ROOT / "cells" / "lna24_core.py"
 
@@ -26,7 +27,8 @@ def test_core_is_repeated_single_fingers(tmp_path):
     found = instances(text)
     m1 = [words for words in found if words[0].startswith("XM1_")]
     m2 = [words for words in found if words[0].startswith("XM2_")]
-    assert len(m1) == 24 and len(m2) == 24
+    core = sizing.read()
+    assert len(m1) == core.m1.fingers and len(m2) == core.m2.fingers
     assert all(words[1:6] == ["X", "G", "S", "VSS", "sg13_lv_nmos"] for words in m1)
     assert all(words[1:6] == ["OUT", "VDD", "X", "VSS", "sg13_lv_nmos"] for words in m2)
     for words in found:

@@ -1,7 +1,8 @@
 # Cases of checks/guard_ring.py, read by tests/test_guard_ring.py.
 #
-# Each case is made at run time from a fresh lna24_core.gds drawn by layout/lna24_core.py, with
-# the damage below applied in order, then checked with --cell, --gate and --tie as given.
+# Each case is made at run time from a fresh lna24_core.gds that layout/lna24_core.py draws from
+# tests/cases/sizing/plan_start.toml (24 fingers each), with the damage below applied in order,
+# then checked with --cell, --gate and --tie as given.
 #   expect   the verdict, "pass" or "fail"
 #   exit     the exit code: 0 pass, 1 the layout fails, 2 the input can't be read
 #   says     text that the findings must contain

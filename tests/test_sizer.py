@@ -1,0 +1,309 @@
+import dataclasses
+import math
+import re
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+import pytest
+
+from conftest import CASES, MAIN_FREQUENCY as FREQUENCY, MAIN_POWER_CAP as CAP, ROOT
+from sitvane import inductor, size, sizer
+
+MAIN = ["--freq", "2.44e9", "--power-cap", "0.48e-3"]
+
+
+@pytest.fixture(scope="module")
+def grid(table, network, bias, model):
+    ctx = sizer.context(table, FREQUENCY, network, model, bias)
+    device = sizer.Device.from_table(table, 0.13, FREQUENCY)
+    return ctx, device
+
+
+def evaluate(ctx, device, fingers, vgs, cex, cap=None):
+    index = int(np.argmin(np.abs(device.vgs - vgs)))
+    points = sizer.Points(np.array([fingers]), np.array([index]), np.array([cex]))
+    with np.errstate(invalid="ignore", divide="ignore"):
+        return sizer.evaluate(ctx, device, points, cap)
+
+
+# The main case
+def test_main_case(main_design, figure):
+    design = main_design
+    assert design.binds
+    assert design.power <= CAP
+    assert design.zin.real == pytest.approx(50, abs=0.01) and abs(design.zin.imag) < 0.01
+    assert design.ls >= sizer.SMALLEST_INDUCTOR_H and design.lg >= sizer.SMALLEST_INDUCTOR_H
+    assert design.cascode_ratio <= sizer.CASCODE_LIMIT
+    assert design.output.voltage_gain_db == pytest.approx(22.0, abs=1e-6)
+    assert design.output.rload > 0 and design.network.rbias >= sizer.SMALLEST_RBIAS_OHM
+    figure(f"size: 2.44 GHz under 0.48 mW: {design.fingers} fingers at VGS = {design.vgs:.2f} V, Cex "
+           f"{design.cex * 1e15:.0f} fF, Lg {design.lg * 1e9:.2f} nH, Ls {design.ls * 1e9:.2f} nH, supply "
+           f"{design.supply_current * 1e6:.1f} uA, stage gain {design.gain_db:.2f} dB and NF "
+           f"{design.noise_figure_db:.2f} dB, tile {design.output.voltage_gain_db:.1f} dB and NF "
+           f"{design.tile_noise_figure_db:.2f} dB with Rload {design.output.rload:.0f} ohm")
+
+
+def test_eq2_scaled_by_delivery_tracks_the_network(main_design, figure):
+    # Both gains come from one network solve, so a wrong power of the delivery factor or a
+    # lost Miller term would split them by a dB or more
+    gap = main_design.gain_db - 10 * math.log10(main_design.network_gain)
+    assert abs(gap) < 0.5
+    figure(f"size: Eq. 2 with delivery {main_design.gain_db:.2f} dB against the network's own gain "
+           f"{10 * math.log10(main_design.network_gain):.2f} dB")
+
+
+def test_supply_counts_the_reference_branch(main_design, bias):
+    design = main_design
+    assert design.supply_current == pytest.approx(design.core_current * (1 + 1 / bias.mirror_ratio))
+    assert design.power == pytest.approx(1.2 * design.supply_current)
+    assert design.reference_current == pytest.approx(design.supply_current - design.core_current)
+
+
+# Gate shunt and Ls
+def test_gate_shunt_more_than_doubles_ls(main_design, table, network, bias, model, figure):
+    design = main_design
+    loaded = sizer.at(table, FREQUENCY, design.fingers, design.vgs, design.cex, network.replace(gate=100e-15),
+                      model, bias)
+    assert loaded.ls > 2 * design.ls
+    figure(f"size: 100 fF more at the gate moves Ls from {design.ls * 1e9:.3f} to {loaded.ls * 1e9:.3f} nH "
+           f"({loaded.ls / design.ls:.2f} times)")
+
+
+# Order of the points
+def test_pick_does_not_depend_on_order(grid):
+    ctx, device = grid
+    points = sizer.grid(device, range(8, 25), [0.0, 50e-15, 100e-15])
+    with np.errstate(invalid="ignore", divide="ignore"):
+        forward = sizer.evaluate(ctx, device, points, CAP)
+        reverse = sizer.evaluate(ctx, device, points.take(np.arange(len(points))[::-1]), CAP)
+    picks = []
+    for found in (forward, reverse):
+        choice = sizer.best(found)
+        picks.append((found.points.fingers[choice], found.points.index[choice], found.points.cex[choice]))
+    assert picks[0] == picks[1]
+
+
+def scored(foms, powers):
+    count = len(foms)
+    points = sizer.Points(np.arange(1, count + 1), np.zeros(count, dtype=int), np.zeros(count))
+    blank = np.zeros(count)
+    return sizer.Evaluation(points, np.full(count, sizer.ACCEPTED, dtype=object), blank, blank, blank, blank,
+                            blank, {}, blank, blank, np.array(powers), np.array(foms))
+
+
+@pytest.mark.parametrize("foms, powers, fingers", [
+    ([5.0e12, 5.1e12], [1e-4, 1e-4], 2),
+    ([5.1e12, 5.0e12], [1e-4, 1e-4], 1),
+    ([5.0e12, 5.0e12], [2e-4, 1e-4], 2),
+    ([5.0e12, 5.0e12], [1e-4, 2e-4], 1),
+])
+def test_greatest_fom_wins_in_either_order(foms, powers, fingers):
+    assert scored(foms, powers).points.fingers[sizer.best(scored(foms, powers))] == fingers
+
+
+def test_no_accepted_point_gives_no_pick():
+    found = scored([5.0e12], [1e-4])
+    found.reasons[0] = sizer.OVER_CAP
+    assert sizer.best(found) is None
+
+
+# Limits of a point
+def test_power_cap_edge(grid, main_design):
+    ctx, device = grid
+    design = main_design
+    just_below = evaluate(ctx, device, design.fingers, design.vgs, design.cex, design.power * (1 - 1e-9))
+    just_above = evaluate(ctx, device, design.fingers, design.vgs, design.cex, design.power * (1 + 1e-9))
+    assert just_below.reasons[0] == sizer.OVER_CAP
+    assert just_above.reasons[0] == sizer.ACCEPTED
+
+
+def test_cascode_node_edge(grid, main_design, monkeypatch):
+    ctx, device = grid
+    design = main_design
+    monkeypatch.setattr(sizer, "CASCODE_LIMIT", design.cascode_ratio * (1 - 1e-9))
+    assert evaluate(ctx, device, design.fingers, design.vgs, design.cex).reasons[0].startswith("w Cx/gm2 above")
+    monkeypatch.setattr(sizer, "CASCODE_LIMIT", design.cascode_ratio * (1 + 1e-9))
+    assert evaluate(ctx, device, design.fingers, design.vgs, design.cex).reasons[0] == sizer.ACCEPTED
+
+
+def test_real_part_above_50_ohm_at_no_ls(table, network, bias, model):
+    # 24 fingers at 0.5 V without Cex, the plan's starting point, are well above 50 ohm
+    ctx = sizer.context(table, FREQUENCY, network, model, bias)
+    device = sizer.Device.from_table(table, 0.13, FREQUENCY, [0.5])
+    points = sizer.Points(np.array([24]), np.array([0]), np.array([0.0]))
+    with np.errstate(invalid="ignore", divide="ignore"):
+        open_source = np.linalg.inv(sizer.core_matrix(ctx, device, points))
+        _, impedance = sizer.input_impedance(ctx, open_source, np.zeros(1))
+        resistance = impedance.real[0]
+        assert resistance > 50
+        above = sizer.context(table, FREQUENCY, network.replace(source_ohm=resistance * (1 - 1e-6)), model, bias)
+        below = sizer.context(table, FREQUENCY, network.replace(source_ohm=resistance * (1 + 1e-6)), model, bias)
+        assert sizer.match(above, open_source)[3][0] == sizer.ABOVE_50_OHM
+        assert sizer.match(below, open_source)[3][0] != sizer.ABOVE_50_OHM
+
+
+def test_smallest_inductor_edge(grid, main_design, monkeypatch):
+    ctx, device = grid
+    design = main_design
+    monkeypatch.setattr(sizer, "SMALLEST_INDUCTOR_H", design.ls * (1 + 1e-6))
+    assert evaluate(ctx, device, design.fingers, design.vgs, design.cex).reasons[0] == sizer.SMALL_INDUCTOR
+    monkeypatch.setattr(sizer, "SMALLEST_INDUCTOR_H", design.ls * (1 - 1e-6))
+    assert evaluate(ctx, device, design.fingers, design.vgs, design.cex).reasons[0] == sizer.ACCEPTED
+
+
+def test_lg_past_q_of_zero_is_rejected(table, network, bias, model, main_design):
+    design = main_design
+    short = inductor.Model(model.q0, model.q0 / (design.lg * 0.999), model.shunt)
+    ctx = sizer.context(table, FREQUENCY, network, short, bias)
+    device = sizer.Device.from_table(table, 0.13, FREQUENCY)
+    assert evaluate(ctx, device, design.fingers, design.vgs, design.cex).reasons[0] == sizer.LG_Q
+
+
+@pytest.mark.parametrize("share, fails", [(1 - 1e-9, False), (1 + 1e-9, True)])
+def test_q_of_zero_edge(model, share, fails):
+    value = model.largest() * share
+    if fails:
+        with pytest.raises(inductor.InductorError, match="Q\\(L\\) is not positive"):
+            model.resistance(value, FREQUENCY)
+    else:
+        assert model.resistance(value, FREQUENCY) > 0
+
+
+def test_voltage_gain_edges(main_design, table, network, bias, model):
+    design = main_design
+    ctx = sizer.context(table, FREQUENCY, network, model, bias)
+    admittance = design.output.admittance
+    assert sizer.output_network(ctx, design.transconductance, admittance, 15.0).voltage_gain_db == pytest.approx(15)
+    with pytest.raises(sizer.SizerError, match="below the 15 dB"):
+        sizer.output_network(ctx, design.transconductance, admittance, 14.99)
+    tank = design.output.tank_alone_db
+    assert sizer.output_network(ctx, design.transconductance, admittance, tank - 0.01).rload > 0
+    with pytest.raises(sizer.SizerError, match="the tank alone gives"):
+        sizer.output_network(ctx, design.transconductance, admittance, tank + 0.01)
+
+
+# Input files
+@pytest.mark.parametrize("reader, case, words", [
+    (sizer.read_network, "network/cdc_small.toml", "Cdc must lie between 1 and 2 pF"),
+    (sizer.read_network, "network/cdc_large.toml", "Cdc must lie between 1 and 2 pF"),
+    (sizer.read_network, "network/rbias_small.toml", "Rbias must be 200 kohm or more"),
+    (sizer.read_network, "network/no_vdd.toml", "vdd_v must be a number"),
+    (sizer.read_network, "network/text_value.toml", "rfin_pad_f must be a number"),
+    (sizer.read_network, "network/garbled.toml", "line 2"),
+    (sizer.read_network, "network/absent.toml", "no such file"),
+    (sizer.read_bias, "bias/inconsistent.toml", "not the mirror ratio times the reference current"),
+    (sizer.read_bias, "bias/negative.toml", "must be positive"),
+    (sizer.read_bias, "bias/no_ratio.toml", "mirror_ratio must be a number"),
+    (inductor.read, "inductor/no_shunt.lib", "no .param for inductor_shunt"),
+    (inductor.read, "inductor/garbled_value.lib", "line 12: '4O' is not a SPICE number"),
+    (inductor.read, "inductor/no_subcircuit.lib", "no subcircuit external_inductor"),
+    (inductor.read, "inductor/negative_q.lib", "Q0 must be positive"),
+    (inductor.read, "inductor/absent.lib", "no such inductor model"),
+])
+def test_bad_input_file_is_refused(reader, case, words):
+    with pytest.raises((sizer.SizerError, inductor.InductorError)) as error:
+        reader(CASES / case)
+    assert case.split("/")[1] in str(error.value) and words in str(error.value)
+
+
+def test_committed_inputs_read(network, bias, model):
+    assert network.cdc == pytest.approx(2e-12) and network.rbias == pytest.approx(200e3)
+    assert bias.mirror_ratio == pytest.approx(7.04)
+    assert (model.q0, model.k, model.shunt) == pytest.approx((40, 0.5e9, 50e-15))
+
+
+@pytest.mark.parametrize("text, value", [("50f", 50e-15), ("0.5e9", 0.5e9), ("2.2meg", 2.2e6), ("3M", 3e-3),
+                                         ("1.5", 1.5), ("-2n", -2e-9)])
+def test_spice_numbers(text, value):
+    assert inductor.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "f", "1.2.3", "50fF", "1e"])
+def test_bad_spice_numbers(text):
+    with pytest.raises(ValueError):
+        inductor.spice_number(text)
+
+
+# Command line
+def run(arguments, tmp_path):
+    sizing_file = tmp_path / "lna24.toml"
+    netlist = tmp_path / "lna24_sized.sp"
+    result = subprocess.run([sys.executable, "-m", "sitvane", "size", *arguments, "--sizing", str(sizing_file),
+                             "--netlist", str(netlist)], capture_output=True, text=True, cwd=ROOT)
+    return result, sizing_file, netlist
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--freq=-2.44e9", "--power-cap", "0.48e-3"], "the frequency must be positive"),
+    (["--freq", "3e9", "--power-cap", "0.48e-3"], "3e+09 Hz is not characterised"),
+    (["--freq", "2.44e9", "--power-cap", "1e-6"], "no point of the grid meets a power cap of 1e-06 W"),
+    (["--freq", "2.44e9", "--power-cap", "-1"], "the power cap must be positive"),
+    (["--freq", "2.44e9", "--power-cap", "0.48e-3", "--voltage-gain", "14"], "below the 15 dB"),
+    (["--freq", "2.44e9", "--power-cap", "0.48e-3", "--table", "absent.csv"], "no such device table"),
+    (["--freq", "2.44e9", "--power-cap", "0.48e-3", "--inductors", "absent.lib"], "no such inductor model"),
+])
+def test_bad_request_writes_nothing(tmp_path, arguments, words):
+    result, sizing_file, netlist = run(arguments, tmp_path)
+    assert result.returncode == 1
+    assert words in result.stderr
+    assert not sizing_file.exists() and not netlist.exists()
+    assert list(tmp_path.iterdir()) == []
+
+
+def numbers_match(fresh, committed, rel=1e-4):
+    """Same text with every number equal to rel."""
+    pattern = re.compile(r"[-+]?\d+\.?\d*(?:e[-+]?\d+)?")
+    if pattern.sub("#", fresh) != pattern.sub("#", committed):
+        return False
+    pairs = zip(pattern.findall(fresh), pattern.findall(committed))
+    return all(math.isclose(float(new), float(old), rel_tol=rel, abs_tol=1e-9) for new, old in pairs)
+
+
+def test_committed_sizing_is_the_main_command(tmp_path, figure):
+    result, sizing_file, netlist = run(MAIN, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert numbers_match(sizing_file.read_text(), (ROOT / "sizing" / "lna24.toml").read_text())
+    assert numbers_match(netlist.read_text(), size.NETLIST.read_text())
+    assert tomllib.loads(sizing_file.read_text())["core"]["m1"]["fingers"] >= 1
+    assert "Tile NF" in result.stdout
+    figure("size: " + result.stdout.strip().splitlines()[-1].split(" in ")[-1].join(["main command ran in ", ""]))
+
+
+def test_cmim_side_limits():
+    assert size.cmim_capacitance(size.cmim_side(2e-12)) == pytest.approx(2e-12, rel=0.002)
+    with pytest.raises(sizer.SizerError, match="cap_cmim"):
+        size.cmim_side(1e-15)
+    with pytest.raises(sizer.SizerError, match="cap_cmim"):
+        size.cmim_side(9e-12)
+
+
+@pytest.mark.parametrize("share, fails", [(1 - 1e-6, True), (1 + 1e-6, False)])
+def test_drain_noise_below_the_gate_share_is_refused(grid, main_design, share, fails):
+    ctx, device = grid
+    thermal = 4 * sizer.BOLTZMANN * ctx.kelvin
+    matrix = device.matrix
+    gate_share = thermal * (1 / matrix[:, 0, 0]).real * np.abs(matrix[:, 1, 0]) ** 2
+    quiet = dataclasses.replace(device, sid=gate_share * share)
+    index = int(np.argmin(np.abs(device.vgs - main_design.vgs)))
+    point = sizer.Points(np.array([main_design.fingers]), np.array([index]), np.array([main_design.cex]))
+    arguments = (ctx, quiet, point, np.array([main_design.ls]), np.array([main_design.lg]))
+    if fails:
+        with pytest.raises(sizer.SizerError, match="below the share of its gate resistance"):
+            sizer.performance(*arguments)
+    else:
+        assert np.isfinite(sizer.performance(*arguments)[1]).all()
+
+
+# The core takes 254 uA for 36 uA of reference, 7.056 times, and 2 percent either side passes
+@pytest.mark.parametrize("ratio, fails", [(254 / 36 / 1.02 * (1 - 1e-4), True), (254 / 36 / 1.02 * (1 + 1e-4), False),
+                                          (254 / 36 / 0.98 * (1 - 1e-4), False), (254 / 36 / 0.98 * (1 + 1e-4), True)])
+def test_bias_ratio_edges(tmp_path, ratio, fails):
+    path = tmp_path / "bias.toml"
+    path.write_text(re.sub(r"(?m)^mirror_ratio = .*$", f"mirror_ratio = {ratio:.6f}", sizer.BIAS.read_text()))
+    if fails:
+        with pytest.raises(sizer.SizerError, match="not the mirror ratio times"):
+            sizer.read_bias(path)
+    else:
+        assert sizer.read_bias(path).mirror_ratio == pytest.approx(ratio, rel=1e-6)

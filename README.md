@@ -2,7 +2,7 @@
 
 Sitvane sizes the inductively degenerated cascode LNA by the figure-of-merit method of the one-stage LNA reference (Design Optimization of a One-Stage Low Noise Amplifier below 20 GHz in 65 nm CMOS Technology, sections II and III). We prove it on `lna24`, a 2.4 GHz LNA tile in IHP SG13G2 for a sub-milliwatt wake-up receiver, built from 1.2 V `sg13_lv_nmos` devices.
 
-The first cell is drawn, and it passes the DRC, LVS and extraction checks of `signoff run`. The run as a whole ends in SIGNOFF OPEN, because the benches of the specification do not exist yet. It is `lna24_core`, the cascode pair M1 and M2, each 24 fingers of 2 um by 0.13 um with `rfmode=1`. The sizer's device table is built, and `doc/characterisation.rst` describes it. The sizer itself, the rest of the tile and its benches are not built yet. Everything that is still open stands in `signoff/pending`.
+The sizer is built. From the device table it chooses the finger count, the gate bias, Cex, Lg, Ls, the load inductor and Rload of the stage, and it writes them to `sizing/lna24.toml`. The first cell is drawn from that file, and it passes the DRC, LVS and extraction checks of `signoff run`. It is `lna24_core`, the cascode pair M1 and M2, each 16 fingers of 2 um by 0.13 um with `rfmode=1` in the present sizing. The run as a whole ends in SIGNOFF OPEN, because the rest of the tile and the benches of the specification do not exist yet. `doc/sizer.rst` describes the sizer and `doc/characterisation.rst` its device table. Everything that is still open stands in `signoff/pending`.
 
 ## Getting started
 
@@ -10,10 +10,10 @@ On a fresh machine of the project's kind, these two commands do all the set-up. 
 
 | Command | What it does |
 |---|---|
-| `make signoff` | The main job. Builds the tile's views and signs them off with `signoff run signoff/lna24.toml`, then prints the open items. |
+| `make size` | The main job. Sizes the 2.44 GHz stage under a 0.48 mW supply cap from the committed device table, prints the chosen point, and writes `sizing/lna24.toml` and `sizing/lna24_sized.sp`. |
 | `make test` | Runs the project's tests. CI calls it from `.ci/run`. |
 
-`make build` only writes the views, into `build/gds/` and `build/cells/`. `make characterise` writes the device table again from ngspice runs.
+`make signoff` builds the tile's views from the sizing file and signs them off with `signoff run signoff/lna24.toml`, then prints the open items. CI runs it after the tests. `make build` only writes the views, into `build/gds/` and `build/cells/`. `make characterise` writes the device table again from ngspice runs.
 
 ## Tools
 
@@ -23,14 +23,28 @@ The project needs these tools on the machine. They are not installed by the proj
 |---|---|
 | `signoff` | The project's sign-off. It runs the kit's DRC deck, LVS with Magic and netgen, extraction and the specification's benches, and compares the lock. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list. |
 | IHP SG13G2 under `PDK_ROOT` | Models, DRC and extraction decks, and the SG13_dev PCells, which serve only as a geometry peer in a test |
-| KLayout, Magic, netgen, ngspice 45 | Called by `signoff`, by the project's layout checks and by `sitvane characterise` |
+| KLayout, Magic, netgen, ngspice 45 | Called by `signoff`, by the project's layout checks, by `sitvane characterise` and by the tests |
 | Python 3.11 | The generators, the checks and the tests |
+
+The tests apply the planted bugs of `tests/faults/` with `patch`, which `.ci/run` installs from Debian's packages where the machine lacks it.
 
 The plan names numpy, scipy, pandas, spicelib, gdstk and the klayout module. All of them are served by the package registry. `pyproject.toml` lists only what the code imports so far, which is gdstk, klayout, numpy, scipy and spicelib, with pytest for the tests.
 
 ## The device table
 
 `sitvane characterise` runs one `sg13_lv_nmos` finger (2 um, `ng=1`, `rfmode=1`) in ngspice at VDS = 0.6 V over VGS from 0.30 to 0.90 V and five gate lengths. It writes the operating point, the Y-parameters at 2.44 and 5.8 GHz and the drain noise density to `sitvane/data/sg13_lv_nmos_tt_27.csv`. A corner and a temperature can be given. `sitvane.table.Table` reads the file, refuses a damaged one, and answers for any VGS inside the grid. The tests hold the table to second simulations and hand calculations, and CI regenerates its 0.13 um part to catch a stale file.
+
+## The sizer
+
+`sitvane size --freq 2.44e9 --power-cap 0.48e-3` is the main command. It scores every finger count from 1 to 128 at every VGS of the table by the figure of merit of the one-stage LNA reference, G f/((F - 1) P), and adds Cex between gate and source when the best point without it breaks the power cap. For each point it solves Lg and Ls on the complex input network, with the RFIN pad, Cdc and its bottom plate, and the external inductor model of `models/inductor.lib`. It then tunes OUT with the load inductor and sets Rload for a voltage gain of 22 dB unless `--voltage-gain` says otherwise. The power cap is on the supply current, which includes the reference branch of the bias mirror at the share that `sizing/bias.toml` gives. A request that cannot be met is refused with a message, and then nothing is written.
+
+| File | Contents |
+|---|---|
+| `models/inductor.lib` | The inductor model that the sizer and every bench share |
+| `sizing/network.toml` | The parts around the core that the sizer counts: the pads, Cdc, Rbias and the 100 fF load |
+| `sizing/bias.toml` | The reference-branch current and the mirror ratio, at the plan's starting values until the bias study measures them |
+| `sizing/lna24.toml` | The sizing file that the sizer writes and the schematic and layout generators read |
+| `sizing/lna24_sized.sp` | The sized stage and its load as a netlist for benches |
 
 ## The core cell
 
@@ -53,11 +67,12 @@ Both transistors come from `sizing/lna24.toml`, which the schematic writer and t
 
 | Folder | Contents |
 |---|---|
-| `sizing/` | The sizing file |
+| `sizing/` | The sizer's input files, the sizing file and the sized netlist |
+| `models/` | The external inductor model |
 | `sitvane/` | The Python package, with the device table in `sitvane/data/` |
 | `cells/` | Schematics in SPICE, with the scripts that write them |
 | `layout/` | gdstk generators, one per cell |
 | `checks/` | The project's own layout checks, in KLayout Python |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | The design review table, with the test or run that closes each finding, and the notes on device characterisation |
-| `tests/` | Tests, with the project's own cases and decks in `tests/cases/` |
+| `doc/` | The design review table, with the test or run that closes each finding, and the notes on the sizer and its device table |
+| `tests/` | Tests, with the project's own cases and decks in `tests/cases/`, lines copied from the references in `tests/fixtures/` and the planted bugs in `tests/faults/` |
