@@ -73,8 +73,9 @@ def deck(corner, temp, length_um, vgs_values, frequencies, vds):
     lines.append("set appendwrite")
     for number, frequency in enumerate(frequencies):
         sweep = f"lin 1 {frequency:.6g} {frequency:.6g}"
-        for terminal, picks in (("g", {"y11": "g", "y21": "d", "ysg": "s"}), ("d", {"y12": "g", "y22": "d", "ysd": "s"}),
-                                ("s", {"ygs": "g", "yds": "d", "yss": "s"})):
+        drives = (("g", {"y11": "g", "y21": "d", "ysg": "s"}), ("d", {"y12": "g", "y22": "d", "ysd": "s"}),
+                  ("s", {"ygs": "g", "yds": "d", "yss": "s"}))
+        for terminal, picks in drives:
             lines += drive(count, terminal, 1) + [f"ac {sweep}"]
             names = []
             for name, source in picks.items():

@@ -68,9 +68,6 @@ class Network:
     def plate(self):
         return self.cdc * self.cdc_plate_ratio
 
-    def replace(self, **changes):
-        return dataclasses.replace(self, **changes)
-
 
 def read_network(path=NETWORK):
     keys = ("vdd_v", "source_ohm", "rfin_pad_f", "cdc_f", "cdc_plate_ratio", "gate_f", "rbias_ohm", "out_pad_f",
@@ -204,7 +201,8 @@ def core_matrix(ctx, device, points):
 
 def gate_impedance(open_source, source_impedance):
     """Impedance into the gate with an impedance from the source to ground."""
-    return open_source[:, 0, 0] - open_source[:, 0, 2] * open_source[:, 2, 0] / (source_impedance + open_source[:, 2, 2])
+    gate, source = open_source[:, 0, :], open_source[:, 2, :]
+    return gate[:, 0] - gate[:, 2] * source[:, 0] / (source_impedance + source[:, 2])
 
 
 def pad_impedance(ctx, gate):
@@ -432,7 +430,7 @@ class Search:
     evaluation: Evaluation
     choice: int
     binds: bool
-    first: Evaluation
+    cex_searched: bool
 
 
 def search(ctx, device, power_cap=None, fingers=FINGERS, cex_values=CEX_F):
@@ -440,14 +438,15 @@ def search(ctx, device, power_cap=None, fingers=FINGERS, cex_values=CEX_F):
     under the cap with Cex added between gate and source."""
     first = evaluate(ctx, device, grid(device, fingers, [0.0]))
     choice = best(first)
-    if choice is not None and (power_cap is None or first.power[choice] <= power_cap):
-        return Search(first, choice, False, first)
+    binds = choice is not None and power_cap is not None and first.power[choice] > power_cap
+    if choice is not None and not binds:
+        return Search(first, choice, False, False)
     evaluation = evaluate(ctx, device, grid(device, fingers, cex_values), power_cap)
     choice = best(evaluation)
     if choice is None:
         raise SizerError(f"no point of the grid meets a power cap of {power_cap:g} W" if power_cap is not None
                          else "no point of the grid can be matched")
-    return Search(evaluation, choice, choice is not None and power_cap is not None, first)
+    return Search(evaluation, choice, binds, True)
 
 
 def reasons(evaluation):
@@ -512,6 +511,7 @@ class Design:
     freq_hz: float
     power_cap: float | None
     binds: bool
+    cex_searched: bool
     length_um: float
     fingers: int
     vgs: float
@@ -553,7 +553,8 @@ class Design:
         return 10 * math.log10(self.tile_noise_factor)
 
 
-def design(ctx, device, evaluation, choice, binds, voltage_gain_db, power_cap=None, rejected=None):
+def design(ctx, device, evaluation, choice, voltage_gain_db, power_cap=None, rejected=None, binds=False,
+           cex_searched=False):
     """The chosen point with its tile output."""
     point = evaluation.points.take(np.array([choice]))
     index = int(point.index[0])
@@ -567,8 +568,9 @@ def design(ctx, device, evaluation, choice, binds, voltage_gain_db, power_cap=No
     core = float(device.id[index] * fingers)
     supply = ctx.bias.supply(core) if ctx.bias else core
     return Design(
-        freq_hz=ctx.freq_hz, power_cap=power_cap, binds=binds, length_um=device.length_um, fingers=fingers,
-        vgs=float(device.vgs[index]), cex=float(point.cex[0]), ls=float(ls), lg=float(lg),
+        freq_hz=ctx.freq_hz, power_cap=power_cap, binds=binds, cex_searched=cex_searched,
+        length_um=device.length_um, fingers=fingers, vgs=float(device.vgs[index]), cex=float(point.cex[0]),
+        ls=float(ls), lg=float(lg),
         zin=complex(evaluation.zin[choice]), core_current=core, supply_current=supply,
         reference_current=ctx.bias.reference(core) if ctx.bias else 0.0, power=float(evaluation.power[choice]),
         gain=gain, noise_factor=float(evaluation.noise_factor[choice]),
@@ -594,7 +596,8 @@ def size(freq_hz, power_cap=None, voltage_gain_db=22.0, table=None, network=None
     with np.errstate(invalid="ignore", divide="ignore"):
         found = search(ctx, device, power_cap)
         rejected = reasons(found.evaluation)
-        return design(ctx, device, found.evaluation, found.choice, found.binds, voltage_gain_db, power_cap, rejected)
+        return design(ctx, device, found.evaluation, found.choice, voltage_gain_db, power_cap, rejected, found.binds,
+                      found.cex_searched)
 
 
 def gate_input(table, freq_hz, fingers, vgs, cex, ls, network, model, length_um=0.13):
@@ -616,4 +619,4 @@ def at(table, freq_hz, fingers, vgs, cex, network, model, bias=None, voltage_gai
         if evaluation.reasons[0] != ACCEPTED:
             raise SizerError(f"{fingers} fingers at VGS = {vgs:g} V with Cex = {cex * 1e15:g} fF: "
                              f"{evaluation.reasons[0]}")
-        return design(ctx, device, evaluation, 0, False, voltage_gain_db)
+        return design(ctx, device, evaluation, 0, voltage_gain_db)

@@ -31,7 +31,7 @@ def evaluate(ctx, device, fingers, vgs, cex, cap=None):
 # The main case
 def test_main_case(main_design, figure):
     design = main_design
-    assert design.binds
+    assert design.binds and design.cex_searched
     assert design.power <= CAP
     assert design.zin.real == pytest.approx(50, abs=0.01) and abs(design.zin.imag) < 0.01
     assert design.ls >= sizer.SMALLEST_INDUCTOR_H and design.lg >= sizer.SMALLEST_INDUCTOR_H
@@ -64,8 +64,8 @@ def test_supply_counts_the_reference_branch(main_design, bias):
 # Gate shunt and Ls
 def test_gate_shunt_more_than_doubles_ls(main_design, table, network, bias, model, figure):
     design = main_design
-    loaded = sizer.at(table, FREQUENCY, design.fingers, design.vgs, design.cex, network.replace(gate=100e-15),
-                      model, bias)
+    loaded_network = dataclasses.replace(network, gate=100e-15)
+    loaded = sizer.at(table, FREQUENCY, design.fingers, design.vgs, design.cex, loaded_network, model, bias)
     assert loaded.ls > 2 * design.ls
     figure(f"size: 100 fF more at the gate moves Ls from {design.ls * 1e9:.3f} to {loaded.ls * 1e9:.3f} nH "
            f"({loaded.ls / design.ls:.2f} times)")
@@ -138,8 +138,8 @@ def test_real_part_above_50_ohm_at_no_ls(table, network, bias, model):
         _, impedance = sizer.input_impedance(ctx, open_source, np.zeros(1))
         resistance = impedance.real[0]
         assert resistance > 50
-        above = sizer.context(table, FREQUENCY, network.replace(source_ohm=resistance * (1 - 1e-6)), model, bias)
-        below = sizer.context(table, FREQUENCY, network.replace(source_ohm=resistance * (1 + 1e-6)), model, bias)
+        above, below = (sizer.context(table, FREQUENCY, dataclasses.replace(network, source_ohm=resistance * share),
+                                      model, bias) for share in (1 - 1e-6, 1 + 1e-6))
         assert sizer.match(above, open_source)[3][0] == sizer.ABOVE_50_OHM
         assert sizer.match(below, open_source)[3][0] != sizer.ABOVE_50_OHM
 
@@ -271,12 +271,14 @@ def test_committed_sizing_is_the_main_command(tmp_path, figure):
     figure("size: " + result.stdout.strip().splitlines()[-1].split(" in ")[-1].join(["main command ran in ", ""]))
 
 
-def test_cmim_side_limits():
-    assert size.cmim_capacitance(size.cmim_side(2e-12)) == pytest.approx(2e-12, rel=0.002)
-    with pytest.raises(sizer.SizerError, match="cap_cmim"):
-        size.cmim_side(1e-15)
-    with pytest.raises(sizer.SizerError, match="cap_cmim"):
-        size.cmim_side(9e-12)
+@pytest.mark.parametrize("side, fails", [(1.14, False), (1.135, True), (75.0, False), (75.005, True)])
+def test_cmim_side_limits(side, fails):
+    capacitance = size.cmim_capacitance(side)
+    if fails:
+        with pytest.raises(sizer.SizerError, match="cap_cmim"):
+            size.cmim_side(capacitance)
+    else:
+        assert size.cmim_side(capacitance) == pytest.approx(side)
 
 
 @pytest.mark.parametrize("share, fails", [(1 - 1e-6, True), (1 + 1e-6, False)])
