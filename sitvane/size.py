@@ -147,7 +147,7 @@ def netlist_text(design, command):
         f"VGS = {design.vgs:.3f} V, Cex {design.cex * 1e15:.0f} fF",
         f"* Benches include the kit's models and {inductor.MODEL.relative_to(sizing.ROOT)} ahead of this file.",
         "",
-        "* Port to OUT. VBIAS feeds the M1 gate through Rbias.",
+        "* Port to OUT. VBIAS feeds the M1 gate through Rbias. Rbias and Rload are ideal resistors in this view.",
         ".subckt lna24_sized PORT OUT VDD VBIAS VSS",
         f"XLg PORT RFIN {inductor.SUBCIRCUIT} l={design.lg:.6e} {f0}",
         "* Pad and Cdc bottom plate, estimates until the tile is extracted",
@@ -184,10 +184,10 @@ def write_together(texts):
     try:
         for path, text in texts.items():
             path = Path(path)
-            path.parent.mkdir(parents=True, exist_ok=True)
             partial = path.with_name(path.name + ".partial")
-            partial.write_text(text)
             partials.append((partial, path))
+            path.parent.mkdir(parents=True, exist_ok=True)
+            partial.write_text(text)
     except OSError:
         for partial, _ in partials:
             partial.unlink(missing_ok=True)

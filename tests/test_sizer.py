@@ -309,3 +309,47 @@ def test_bias_ratio_edges(tmp_path, ratio, fails):
             sizer.read_bias(path)
     else:
         assert sizer.read_bias(path).mirror_ratio == pytest.approx(ratio, rel=1e-6)
+
+
+def test_lg_past_self_resonance_is_rejected(table, network, bias, main_design):
+    # With a Q of 1 and no fall with L, the model's reactance peaks near 270 ohm below its
+    # self-resonance, short of the 400 ohm or so that the input needs
+    lossy = inductor.Model(1.0, 0.0, 50e-15)
+    ctx = sizer.context(table, FREQUENCY, network, lossy, bias)
+    device = sizer.Device.from_table(table, 0.13, FREQUENCY)
+    design = main_design
+    assert not ctx.solver.bound_by_q
+    assert evaluate(ctx, device, design.fingers, design.vgs, design.cex).reasons[0] == sizer.LG_SRF
+
+
+def synthetic(gate, transfer):
+    """An open-source impedance matrix with a given gate impedance and gate-to-source transfer."""
+    matrix = np.zeros((1, 3, 3), dtype=complex)
+    matrix[0, 0, 0] = gate
+    matrix[0, 0, 2] = matrix[0, 2, 0] = transfer
+    matrix[0, 2, 2] = 1.0
+    return matrix
+
+
+def test_inductive_input_is_rejected(table, network, bias, model):
+    ctx = sizer.context(table, FREQUENCY, network, model, bias)
+    with np.errstate(invalid="ignore", divide="ignore"):
+        assert sizer.match(ctx, synthetic(10 + 500j, 0))[3][0] == sizer.LG_INDUCTIVE
+        assert sizer.match(ctx, synthetic(10 - 500j, 0))[3][0] != sizer.LG_INDUCTIVE
+
+
+def test_real_part_that_ls_cannot_raise_is_rejected(table, network, bias, model):
+    # Without a transfer from gate to source, Ls leaves the gate impedance at 10 ohm
+    ctx = sizer.context(table, FREQUENCY, network, model, bias)
+    with np.errstate(invalid="ignore", divide="ignore"):
+        assert sizer.match(ctx, synthetic(10 - 500j, 0))[3][0] == sizer.LS_SHORT
+
+
+def test_failed_write_leaves_nothing(tmp_path):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("a file where the netlist's folder should be\n")
+    sizing_file = tmp_path / "lna24.toml"
+    result = subprocess.run([sys.executable, "-m", "sitvane", "size", *MAIN, "--sizing", str(sizing_file),
+                             "--netlist", str(blocker / "lna24_sized.sp")], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 1
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["blocker"]
