@@ -6,7 +6,7 @@ The sizer is built. From the device table it chooses the finger count, the gate 
 
 ## Getting started
 
-On a fresh machine of the project's kind, these two commands do all the set-up. Each makes the Python environment in `.venv` and builds every layout and netlist from source before it runs.
+On a fresh machine of the project's kind, these two commands do all the set-up. Each makes the Python environment in `.venv` first, and `make test` also builds every layout and netlist from source before it runs.
 
 | Command | What it does |
 |---|---|
@@ -41,7 +41,7 @@ The plan names numpy, scipy, pandas, spicelib, gdstk and the klayout module. All
 | File | Contents |
 |---|---|
 | `models/inductor.lib` | The inductor model that the sizer and every bench share |
-| `sizing/network.toml` | The parts around the core that the sizer counts: the pads, Cdc, Rbias and the 100 fF load |
+| `sizing/network.toml` | The pads, Cdc, Rbias and the 100 fF load, which the sizer counts around the core |
 | `sizing/bias.toml` | The reference-branch current and the mirror ratio, at the plan's starting values until the bias study measures them |
 | `sizing/lna24.toml` | The sizing file that the sizer writes and the schematic and layout generators read |
 | `sizing/lna24_sized.sp` | The sized stage and its load as a netlist for benches |
