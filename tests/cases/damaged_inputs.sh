@@ -1,6 +1,6 @@
 #!/bin/sh
-# Writes the damaged copies of the sizer's input files into tests/cases/network, bias and inductor.
-# Run from the repository root after a change to sizing/network.toml, sizing/bias.toml or models/inductor.lib.
+# Writes the damaged copies of the sizer's input files and of the Table 1 fixture into tests/cases.
+# Run it from the repository root after a change to any of the files that it copies.
 
 set -eu
 
@@ -32,3 +32,8 @@ case_file inductor no_shunt lib '*' $model "no shunt parameter" '/inductor_shunt
 case_file inductor garbled_value lib '*' $model "the letter O for a zero in Q0" 's/inductor_q0 = 40/inductor_q0 = 4O/'
 case_file inductor no_subcircuit lib '*' $model "the subcircuit under another name" 's/^\.subckt external_inductor/.subckt other_inductor/'
 case_file inductor negative_q lib '*' $model "a negative Q0" 's/inductor_q0 = 40/inductor_q0 = -40/'
+
+table=tests/fixtures/one_stage_lna_table1.tsv
+case_file fom_table garbled_number tsv '#' $table "a decimal comma in the FoM row" '1d; s/\t24\.64\t/\t24,64\t/'
+case_file fom_table no_fom_row tsv '#' $table "no FoM row" '1d; /^FoM (GHz\/mW)/d'
+case_file fom_table short_row tsv '#' $table "the last power value cut" '1d; s/^\(Power Consumption (mW)\t.*\)\t8\.59$/\1/'
