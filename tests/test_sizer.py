@@ -353,3 +353,26 @@ def test_failed_write_leaves_nothing(tmp_path):
                              "--netlist", str(blocker / "lna24_sized.sp")], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 1
     assert sorted(path.name for path in tmp_path.iterdir()) == ["blocker"]
+
+
+@pytest.mark.parametrize("end, step, fails", [(0, -1e-6, True), (0, 1e-6, False), (-1, -1e-6, False),
+                                              (-1, 1e-6, True)])
+def test_load_inductor_range_edges(main_design, table, network, bias, model, end, step, fails):
+    # The susceptance that Lload must cancel is set just inside or just outside what the model reaches
+    ctx = sizer.context(table, FREQUENCY, network, model, bias)
+    reach = (1 / model.impedance(ctx.solver.values, FREQUENCY)).imag
+    wanted = reach[end] * (1 - step) if reach[end] < 0 else reach[end] * (1 + step)
+    capacitance = network.load + network.out_pad
+    admittance = complex(main_design.output.admittance.real, -wanted - ctx.omega * capacitance)
+    if fails:
+        with pytest.raises(sizer.SizerError, match="no load inductor in the model tunes"):
+            sizer.output_network(ctx, main_design.transconductance, admittance, 15.0)
+    else:
+        # At the lower end a 1 pH load is reachable but too lossy for 15 dB, so only the range
+        # message is ruled out
+        try:
+            lload = sizer.output_network(ctx, main_design.transconductance, admittance, 15.0).lload
+        except sizer.SizerError as error:
+            assert "no load inductor" not in str(error)
+        else:
+            assert ctx.solver.values[0] <= lload <= ctx.solver.values[-1]
