@@ -18,8 +18,9 @@ on it. SR1 was found by reading the plan and was not simulated.
 The cascode core ``lna24_core`` exists, with its schematic, its layout,
 and passing DRC, LVS and extraction in sign-off, and so do the device
 table of one ``sg13_lv_nmos`` finger and the sizer. DR3 is closed by a
-test of that table. The sizer's unit tests cover part of DR2, DR4, DR6,
-DR9, BR1 and BR2, and each of those rows says which part. The covering
+test of that table, and DR4, DR5 and DR6 by the sizer's tests and its
+whole-circuit proof. The sizer's tests cover part of DR2, DR9, BR1 and
+BR2, and each of those rows says which part. The covering
 tests of the other rows belong to later parts of the work, which each
 row names.
 
@@ -105,11 +106,13 @@ row names.
        in ngspice, with Cex at 0 and at 150 fF, part of the sizer. The
        5.8 GHz proof, which prints the sizer's and the simulated real
        part, part of the whole-circuit proof.
-     - Open. ``test_gate_input_against_ngspice`` in
+     - Closed. ``test_gate_input_against_ngspice`` in
        ``tests/test_sizer_spice.py`` holds the sizer's gate impedance to an
        AC run within 0.93 percent at Cex = 0 and 0.37 percent at 150 fF,
-       and the sizer rejects points above 50 ohm at Ls = 0. The 5.8 GHz
-       proof is not built.
+       and the sizer rejects points above 50 ohm at Ls = 0. In
+       ``tests/test_proof.py`` both 5.8 GHz cases match with Ls above
+       1 nH, and the benches give 50.79 and 49.85 ohm for the real part
+       where the sizer gives 50.00 ohm.
    * - DR5
      - At 2.4 GHz with 150 fF of Cex, removing gm1/gm2 from Eq. 2 shifts
        the predicted gain by an estimated 0.9 to 1.3 dB, less than the
@@ -123,7 +126,12 @@ row names.
        We keep the 1.5 dB window as it is.
      - The Miller-term patch applied to each of the three whole-circuit
        cases. Part of the whole-circuit proof.
-     - Open
+     - Closed. ``test_miller_patch_fails_the_proof`` in
+       ``tests/test_proof.py`` applies ``tests/faults/miller_term.patch``
+       to a copy. It moves the 5.8 GHz predictions by 2.28 dB under the
+       cap and 2.20 dB without it, and both cases then fail. The
+       2.44 GHz case moves by 1.73 dB, less than 1.5 dB plus its
+       unpatched error of 0.35 dB, so it is not counted.
    * - DR6
      - Because of the 50 fF across the inductor model, a 16.9 nH Lg acts
        as an estimated 21.1 nH at 2.44 GHz. Putting the series-resonance
@@ -137,10 +145,12 @@ row names.
      - A unit test that holds the impedance of the model to jw Leff + R
        within 1 percent, part of the sizer. The 2.4 and 5.8 GHz proofs,
        part of the whole-circuit proof.
-     - Open. ``test_inductor_model_against_ngspice`` in
+     - Closed. ``test_inductor_model_against_ngspice`` in
        ``tests/test_sizer_spice.py`` holds the model file to j w Leff + R
        from the sizer at five values, with R set at the design frequency.
-       The whole-circuit proofs are not built.
+       In ``tests/test_proof.py`` the three sized stages, whose Lg and Ls
+       are instances of the model, reach an S11 of -33.6, -32.4 and
+       -28.8 dB.
    * - DR7
      - A nominal of 336 uA becomes an estimated 242 uA at ss_wcs_m40 and
        456 uA at ff_bcs_85. VGS3 drops, and the mirror ratio moves

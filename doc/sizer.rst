@@ -264,12 +264,118 @@ F - 1 in the FoM. Applied to a copy of the package, it makes the
 Table 1 proof miss all seven columns, by -80.8 percent at worst, while an
 unpatched copy passes.
 
+Whole-circuit proof
+-------------------
+
+The proof holds Eq. 2 and Eq. 3, as the sizer evaluates them, to ngspice
+on the whole sized stage. For each case, ``tests/proof.py`` runs the
+sizer's command into a folder of its own and simulates the netlist that
+it writes, with M1 and M2 as repeated fingers, Cex and Cdc as
+``cap_cmim``, Lg and Ls from the model file and the 50 ohm port ahead of
+Lg. Eq. 2 is the transducer gain of a stage whose output is matched to
+50 ohm, so the benches in ``tests/cases/proof/`` load the M2 drain with a
+50 ohm shunt and a 50 ohm port 2. The drain is fed through an ideal
+inductor and reaches port 2 through an ideal DC block. These three parts
+belong to the bench and never to the stage.
+
+``sparam.sp`` runs ``.sp`` at the design frequency, and the gain is
+|S21| squared. ``noise.sp`` runs ``.noise`` with the source resistor at
+290 K. The shunt and port 2 are written without noise there, because they
+are the load of the two-port and Eq. 3 leaves them out. Note that their
+noise would otherwise add about 2/G to the noise factor, several dB
+here. The same deck also runs an AC analysis into the 25 ohm load, which
+gives S21 and Zin a second time.
+
+A case passes when the simulated gain lies within 1.5 dB of the
+prediction and the simulated NF within 0.7 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 13 13 13 13
+
+   * - Case
+     - Sized point
+     - Gain, predicted and simulated
+     - NF, predicted and simulated
+     - Re(Zin), sizer and bench
+     - Core current, sizer and bench
+   * - 2.44 GHz under the 0.48 mW cap
+     - 16 fingers, VGS 0.540 V, Cex 50 fF, w Cx/gm2 0.188
+     - -1.52 and -1.87 dB
+     - 2.20 and 2.22 dB
+     - 50.00 and 50.63 ohm
+     - 345.5 and 344.7 uA
+   * - 5.8 GHz under the 0.48 mW cap
+     - 6 fingers, VGS 0.630 V, Cex 0, w Cx/gm2 0.241
+     - -4.68 and -5.13 dB
+     - 2.53 and 2.56 dB
+     - 50.00 and 50.79 ohm
+     - 338.0 and 323.3 uA
+   * - 5.8 GHz without a cap
+     - 5 fingers, VGS 0.730 V, Cex 0, w Cx/gm2 0.151
+     - -1.65 and -2.29 dB
+     - 2.31 and 2.35 dB
+     - 50.00 and 49.85 ohm
+     - 618.4 and 574.1 uA
+
+These figures were printed by ``make test``, which sized and simulated
+the three cases in 2.3 s. At 5.8 GHz under the cap the sizer searched Cex
+as well, and the best point it found still had none. In every case the
+simulated gain is below the prediction, by 0.35 to 0.64 dB, while the NF
+agrees within 0.04 dB. The S-parameters from ``.sp`` and the AC run agree
+to the printed digit, and a deck of two 50 ohm resistors at 290 K in
+series gives 3.0103 dB, which is 10 log10(2).
+
+The planted bug ``tests/faults/miller_term.patch`` drops gm1/gm2 from
+the input capacitance of Eq. 2. The test applies it to a copy of the
+package, sizes the three cases again and runs the proof. The shift is the
+patched prediction less the unpatched one at the point that the patched
+sizer chose, where Lg and Ls are the same. A case counts only when its
+shift is at least 1.5 dB plus its unpatched error, because a smaller
+shift could stay inside the window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 13 13 26
+
+   * - Case
+     - Patched point
+     - Shift
+     - Gain, predicted and simulated
+     - Verdict
+   * - 2.44 GHz under the cap
+     - 24 fingers, VGS 0.510 V, Cex 40 fF
+     - +1.73 dB
+     - 0.15 and -1.78 dB
+     - Fails, but cannot catch the patch and is not counted
+   * - 5.8 GHz under the cap
+     - 6 fingers, VGS 0.630 V, Cex 0
+     - +2.28 dB
+     - -2.40 and -5.13 dB
+     - Counted, fails
+   * - 5.8 GHz without a cap
+     - 5 fingers, VGS 0.730 V, Cex 0
+     - +2.20 dB
+     - 0.56 and -2.29 dB
+     - Counted, fails
+
+The patched proof took 3.2 s. An unpatched copy run the same way repeats
+the unpatched results exactly.
+
 Limits
 ------
 
-* The whole-circuit proof with a matched 50 ohm output at 2.44 and
-  5.8 GHz, which holds Eq. 2 and Eq. 3 to ngspice, is not built yet, and
-  neither is the patch on the Miller term.
+* The proof runs at tt and 27 C only.
+* The simulated gain falls below the prediction in all three cases. At
+  5.8 GHz most of the gap comes from the operating point. M2 takes the
+  VGS of M1, so a higher VGS pulls the M1 drain down, to 0.523 and
+  0.440 V in the two 5.8 GHz benches against the table's 0.6 V. The
+  bench current is then 4.3 and 7.2 percent below the sizer's, which
+  alone would cost 0.39 and 0.65 dB of gain if gm follows the current.
+  The gain gaps are 0.45 and 0.64 dB. At 2.44 GHz the M1 drain sits at
+  0.600 V and the currents agree within 0.3 percent.
+* Because the sizer overstates the current at 5.8 GHz, it errs on the
+  safe side of the power cap there.
 * The table takes M2 with its source at the bulk potential and at
   VDS = 0.6 V. In the stage its source sits about 0.6 V above the bulk.
   The whole-tile comparison above includes that error.

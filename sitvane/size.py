@@ -97,6 +97,7 @@ def sizing_text(design, command):
         f"length_um = {design.length_um:g}",
         f"finger_width_um = {characterise.FINGER_WIDTH_UM:g}",
         f"vgs_v = {design.vgs:.4f}",
+        f"cascode_node_ratio = {design.cascode_ratio:.4f}",
         "",
         "[core.m1]",
         f"fingers = {design.fingers}",

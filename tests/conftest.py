@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -16,6 +18,36 @@ FIGURES = []
 MAIN_FREQUENCY = 2.44e9
 MAIN_POWER_CAP = 0.48e-3
 MAIN_VOLTAGE_GAIN_DB = 22.0
+
+
+def copy_project(folder, paths):
+    """The package and the named files and folders, in a folder of their own."""
+    shutil.copytree(ROOT / "sitvane", folder / "sitvane", ignore=shutil.ignore_patterns("__pycache__"))
+    for path in paths:
+        target = folder / path
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if (ROOT / path).is_dir():
+            shutil.copytree(ROOT / path, target)
+        else:
+            shutil.copy(ROOT / path, target)
+    return folder
+
+
+def apply_patch(copy, patch):
+    applied = subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=copy, stdin=subprocess.DEVNULL,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+
+def run_in_copy(copy, script, *arguments):
+    """Run a script in a fresh interpreter that imports from the copy.
+
+    The project is installed in editable mode, so the script must put the copy first on
+    its path and check where its modules came from."""
+    result = subprocess.run([sys.executable, "-c", script, str(copy), *map(str, arguments)], cwd=copy,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
 
 
 @pytest.fixture

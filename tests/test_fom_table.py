@@ -1,19 +1,18 @@
 import json
 import math
-import shutil
 import subprocess
-import sys
 from typing import NamedTuple
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, apply_patch, copy_project, run_in_copy
 from sitvane.equations import fom
 
 FIXTURE = ROOT / "tests" / "fixtures" / "one_stage_lna_table1.tsv"
 SCRIPT = ROOT / "tests" / "fixtures" / "one_stage_lna_table1.sh"
 NOISE_FACTOR_PATCH = ROOT / "tests" / "faults" / "noise_factor.patch"
 BROKEN = CASES / "fom_table"
+COPIED = ("tests/conftest.py", "tests/test_fom_table.py", "tests/fixtures/one_stage_lna_table1.tsv")
 
 FREQUENCY = "Frequency (GHz)"
 GAIN = "Gain (dB)"
@@ -198,36 +197,18 @@ print(json.dumps([column._asdict() for column in test_fom_table.misses(table)]))
 """
 
 
-def copy_project(folder):
-    shutil.copytree(ROOT / "sitvane", folder / "sitvane", ignore=shutil.ignore_patterns("__pycache__"))
-    (folder / "tests" / "fixtures").mkdir(parents=True)
-    for name in ("conftest.py", "test_fom_table.py", "fixtures/one_stage_lna_table1.tsv"):
-        shutil.copy(ROOT / "tests" / name, folder / "tests" / name)
-    return folder
-
-
 def run_proof(copy):
-    # The project is installed in editable mode, so the proof runs in a fresh
-    # interpreter that puts the copy first and checks where its modules came from.
-    result = subprocess.run(
-        [sys.executable, "-c", PROOF, str(copy)], cwd=copy, capture_output=True, text=True
-    )
-    assert result.returncode == 0, result.stderr
-    return [Column(**column) for column in json.loads(result.stdout)]
+    return [Column(**column) for column in json.loads(run_in_copy(copy, PROOF))]
 
 
 def test_unpatched_copy_holds(tmp_path):
-    copy = copy_project(tmp_path / "project")
+    copy = copy_project(tmp_path / "project", COPIED)
     assert run_proof(copy) == []
 
 
 def test_noise_factor_patch_fails_the_proof(tmp_path, figure):
-    copy = copy_project(tmp_path / "project")
-    applied = subprocess.run(
-        ["patch", "-p1", "--forward", "-i", str(NOISE_FACTOR_PATCH)],
-        cwd=copy, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-    )
-    assert applied.returncode == 0, applied.stdout + applied.stderr
+    copy = copy_project(tmp_path / "project", COPIED)
+    apply_patch(copy, NOISE_FACTOR_PATCH)
 
     missed = run_proof(copy)
     assert missed

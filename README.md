@@ -46,6 +46,8 @@ The plan names numpy, scipy, pandas, spicelib, gdstk and the klayout module. All
 | `sizing/lna24.toml` | The sizing file that the sizer writes and the schematic and layout generators read |
 | `sizing/lna24_sized.sp` | The sized stage and its load as a netlist for benches |
 
+`make test` also proves the sizer on whole circuits. `tests/proof.py` sizes the stage at 2.44 GHz and at 5.8 GHz under the power cap, and at 5.8 GHz without it, and simulates each sized netlist in ngspice with its output matched to 50 ohm. The predicted gain and NF must agree with the simulation, and a planted bug that drops the Miller term from Eq. 2 must make the proof fail. `doc/sizer.rst` gives the windows and the results.
+
 ## The core cell
 
 | Port | Function |
