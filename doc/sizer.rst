@@ -318,8 +318,9 @@ prediction and the simulated NF within 0.7 dB.
      - 50.00 and 49.85 ohm
      - 618.4 and 574.1 uA
 
-These figures were printed by ``make test``, which sized and simulated
-the three cases in 2.3 s. At 5.8 GHz under the cap the sizer searched Cex
+These figures were printed by ``make test`` in a CI run on a clean
+clone held to two cores, which sized and simulated the three cases in
+3.2 s. At 5.8 GHz under the cap the sizer searched Cex
 as well, and the best point it found still had none. In every case the
 simulated gain is below the prediction, by 0.35 to 0.64 dB, while the NF
 agrees within 0.04 dB. The S-parameters from ``.sp`` and the AC run agree
@@ -359,7 +360,7 @@ shift could stay inside the window.
      - 0.56 and -2.29 dB
      - Counted, fails
 
-The patched proof took 3.2 s. An unpatched copy run the same way repeats
+The patched proof took 3.3 s in the same run. An unpatched copy run the same way repeats
 the unpatched results exactly.
 
 Limits
