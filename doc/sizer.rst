@@ -320,8 +320,8 @@ prediction and the simulated NF within 0.7 dB.
 
 These figures were printed by ``make test`` in a CI run on a clean
 clone held to two cores, which sized and simulated the three cases in
-3.2 s. At 5.8 GHz under the cap the sizer searched Cex
-as well, and the best point it found still had none. In every case the
+3.2 s. At 5.8 GHz under the cap the sizer searched Cex as well, and the
+best point it found still had none. In every case the
 simulated gain is below the prediction, by 0.35 to 0.64 dB, while the NF
 agrees within 0.04 dB. The S-parameters from ``.sp`` and the AC run agree
 to the printed digit, and a deck of two 50 ohm resistors at 290 K in
@@ -360,17 +360,18 @@ shift could stay inside the window.
      - 0.56 and -2.29 dB
      - Counted, fails
 
-The patched proof took 3.3 s in the same run. An unpatched copy run the same way repeats
-the unpatched results exactly.
+The patched proof took 3.3 s in the same run. An unpatched copy, run the
+same way, repeats the unpatched results exactly.
 
 Limits
 ------
 
 * The proof runs at tt and 27 C only.
 * The simulated gain falls below the prediction in all three cases. At
-  5.8 GHz most of the gap comes from the operating point. M2 takes the
-  VGS of M1, so a higher VGS pulls the M1 drain down, to 0.523 and
-  0.440 V in the two 5.8 GHz benches against the table's 0.6 V. The
+  5.8 GHz most of the gap comes from the operating point. M2 has the
+  size and current of M1 and its gate at VDD, so it needs about the VGS
+  of M1, and a higher VGS pulls the M1 drain down. It sits at 0.523 and
+  0.440 V in the two 5.8 GHz benches, against the table's 0.6 V. The
   bench current is then 4.3 and 7.2 percent below the sizer's, which
   alone would cost 0.39 and 0.65 dB of gain if gm follows the current.
   The gain gaps are 0.45 and 0.64 dB. At 2.44 GHz the M1 drain sits at
