@@ -12,9 +12,8 @@ from pathlib import Path
 
 from conftest import MAIN_FREQUENCY, MAIN_POWER_CAP
 from sitvane import inductor, size, sizing, spice
+from sitvane.sizer import BOLTZMANN, REFERENCE_KELVIN
 
-BOLTZMANN = 1.380649e-23
-REFERENCE_KELVIN = 290.0
 SOURCE_OHM = 50.0
 DECKS = Path(__file__).resolve().parent / "cases" / "proof"
 

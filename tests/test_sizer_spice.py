@@ -4,11 +4,9 @@ import shutil
 import pytest
 
 from conftest import CASES, MAIN_FREQUENCY as FREQUENCY
+from proof import SOURCE_OHM, noise_figure_db
 from sitvane import inductor, size, sizer, spice
 
-BOLTZMANN = 1.380649e-23
-REFERENCE_KELVIN = 290.0
-SOURCE_OHM = 50.0
 DECKS = CASES / "sizer"
 
 # Bounds
@@ -49,10 +47,6 @@ def decibels(figure, label, value, reference, bound):
     deviation = value - reference
     figure(f"sizer spice: {label} {value:.2f} dB against {reference:.2f} dB, {deviation:+.2f} dB, bound {bound:g} dB")
     return deviation
-
-
-def noise_figure_db(input_noise):
-    return 10 * math.log10(input_noise ** 2 / (4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHM))
 
 
 def test_gate_input_against_ngspice(table, network, model, tmp_path, figure):
