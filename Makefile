@@ -3,7 +3,7 @@ VENV := .venv
 RUN := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all setup size build layout netlists characterise signoff test clean
+.PHONY: all setup size build layout netlists characterise passives bias signoff test clean
 
 all: size
 
@@ -28,10 +28,20 @@ layout: setup
 netlists: setup
 	mkdir -p build/cells
 	$(RUN) cells/lna24_core.py --out build/cells/lna24_core.spice
+	$(RUN) cells/lna24_bias.py --out build/cells/lna24_bias.spice
+	$(RUN) cells/lna24.py --out build/cells/lna24.spice
 
 # Device table of one sg13_lv_nmos finger at tt and 27 C, which the sizer reads
 characterise: setup
 	$(VENV)/bin/sitvane characterise
+
+# Sheet values of the kit's resistors and cap_cmim at every corner, which the sizer draws with
+passives: setup
+	$(VENV)/bin/sitvane passives
+
+# Current-spread study of the bias at every corner, with the three bias variants
+bias: setup
+	$(VENV)/bin/sitvane bias
 
 # Sign-off of the tile, then the open items
 signoff: build

@@ -17,12 +17,14 @@ on it. SR1 was found by reading the plan and was not simulated.
 
 The cascode core ``lna24_core`` exists, with its schematic, its layout,
 and passing DRC, LVS and extraction in sign-off, and so do the device
-table of one ``sg13_lv_nmos`` finger and the sizer. DR3 is closed by a
-test of that table, and DR4, DR5 and DR6 by the sizer's tests and its
-whole-circuit proof. The sizer's tests cover part of DR2, DR9, BR1 and
-BR2, and each of those rows says which part. The covering
-tests of the other rows belong to later parts of the work, which each
-row names.
+table of one ``sg13_lv_nmos`` finger, the sizer, the tile's netlist with
+its bias, and the supply and start-up benches on the schematic. DR3 is
+closed by a test of that table, and DR4, DR5 and DR6 by the sizer's tests
+and its whole-circuit proof. DR10, BR3, BR4 and BR5 are closed by the
+supply and start-up benches in sign-off, the bias study and the bias-short
+fault. The sizer's tests and the bias study cover part of DR2, DR7, DR9,
+BR1 and BR2, and each of those rows says which part. The covering tests of
+the other rows belong to later parts of the work, which each row names.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +167,12 @@ row names.
        at ss_wcs_85.
      - The supply bench at all 13 corners, and the ``current_mc_hot`` and
        ``gain_mc_slow`` rows. Part of the lna24 netlist and benches.
-     - Open
+     - Open. The supply bench runs on the schematic in sign-off, and the
+       schematic items of ``current``, ``current_mc`` and
+       ``current_mc_hot`` pass, with 514.3 uA at ss_bcs_m40 the largest
+       corner and 431.5 uA the worst sample at ff_bcs_85. An error
+       amplifier and a replica hold M3 at the VDS of M1 (``doc/bias.rst``).
+       The ``gain_mc_slow`` row waits for the gain bench.
    * - DR8
      - Simulating RF transistors finger by finger slows a 15 ns transient
        to an estimated 11 to 16 s. A P1dB ramp in fine steps costs
@@ -196,8 +203,9 @@ row names.
      - The noise bench run with each of the two Rbias values at
        ss_wcs_85 and ff_bcs_85. Part of the lna24 netlist and benches.
      - Open. The sizer takes Rbias of 200 kohm or more from
-       ``sizing/network.toml`` and counts its noise. The noise bench is not
-       built.
+       ``sizing/network.toml`` and counts its noise, and ``lna24_bias``
+       draws it in rhigh with a ``cap_cmim`` on the M3 gate. The noise
+       bench is not built.
    * - DR10
      - Every power-down empties Cdc through the PD pull-down. A 13 pF
        Cdc that refills through the reference and Rbias takes an
@@ -211,7 +219,11 @@ row names.
        may be added if the receiver needs the time.
      - The start-up bench at ss_wcs_m40 and tt_27. Part of the lna24
        netlist and benches.
-     - Open
+     - Closed. Cdc is 2 pF. The start-up bench runs 10.1 us with gear
+       integration at all 13 corners in sign-off and measures 2544 ns at
+       tt_27 and 4186 ns at ss_wcs_m40 on the schematic, with no start-up
+       aid. ``tests/test_settling.py`` holds its measurement to an RC
+       deck of known time constant.
    * - DR11
      - Before it compresses, the gain rises by an estimated 0.6 dB at
        -20 dBm and 5.7 dB at -9 dBm. It falls 1 dB below small signal
@@ -256,10 +268,15 @@ row names.
        current and mirror ratio that the bias study measures.
      - The current-spread study, and the sizer's power against the supply
        bench at one point. Part of the lna24 netlist and benches.
-     - Open. The sizer converts with ``sizing/bias.toml``, which holds the
-       plan's starting values, and ``test_supply_counts_the_reference_branch``
-       checks the conversion. The bias study and the supply bench are not
-       built.
+     - Open. The bias study (``sitvane bias``, ``doc/bias.rst``) measures
+       the reference current and the mirror ratio at every corner, and the
+       supply bench runs at all 13 corners. ``test_supply_meets_the_sizers_power``
+       in ``tests/test_bias.py`` holds the tile's supply current at tt_27
+       to the sizer's within 2 percent, and it agrees within 0.1 percent.
+       The sizer still splits that current with the plan's starting share
+       and a ratio of 7.04, so it expects 345.5 uA in the core where the
+       tile has 297.6 uA. It reads the measured figures in the corner
+       prediction.
    * - BR2
      - Rload's noise moves NF from an estimated 2.55 to 3.23 dB at tt_27
        and from 3.22 to 4.15 dB at ss_wcs_85, which leaves 0.35 dB on the
@@ -284,7 +301,13 @@ row names.
        drain voltage.
      - The supply bench at 13 corners and the three current rows under
        mismatch. Part of the lna24 netlist and benches.
-     - Open
+     - Closed. Sign-off judges ``current_stretch`` at the 13 corners and
+       prints it, and the three binding current rows pass on the
+       schematic. The study compared a diode-connected M3, an rsil share
+       and an error amplifier that holds the M3 drain at the M1 drain
+       voltage, and the tile draws the amplifier (``doc/bias.rst``). The
+       stretch row misses at the six -40 C corners and is listed in
+       ``signoff/pending``.
    * - BR4
      - At wcs and -40 C a 200 kohm rhigh Rbias becomes about 290 kohm, the
        gate time constant is an estimated 0.82 us, and a 5 us bench that
@@ -294,7 +317,10 @@ row names.
        least 10 us with gear integration, or a start-up aid shortens it.
      - The start-up bench at tt_27 and ss_wcs_m40. Part of the lna24
        netlist and benches.
-     - Open
+     - Closed. ``benches/lna24/settling.py`` measures t_on against the
+       operating point and fails a run whose window after the edge is
+       under 10 us or whose current is outside the band at the end. On
+       the schematic t_on is 2544 ns at tt_27 and 4186 ns at ss_wcs_m40.
    * - BR5
      - With rsil in series, shorting only the rppd gives an estimated
        590 uA at tt_27 and 440 uA at ss_wcs_85, so the fault is caught only
@@ -304,4 +330,7 @@ row names.
        together.
      - The bias-short fault in signoff. Part of the lna24 netlist and
        benches.
-     - Open
+     - Closed for the schematic. ``tests/faults/bias_short.patch`` draws a
+       short in place of the whole reference resistor, and sign-off's
+       ``spec:current`` catches it. The layout half waits for the tile
+       layout and is listed in ``signoff/pending``.

@@ -2,9 +2,9 @@
 
 import sys
 
-from sitvane import characterise, size
+from sitvane import bias, characterise, passives, size
 
-COMMANDS = {"characterise": characterise.main, "size": size.main}
+COMMANDS = {"bias": bias.main, "characterise": characterise.main, "passives": passives.main, "size": size.main}
 
 
 def main(argv=None):

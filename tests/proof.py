@@ -157,7 +157,8 @@ def read_sizing(path):
 def size_case(case, folder):
     """Run the sizer's command for a case into the folder, and read what it wrote."""
     folder.mkdir(parents=True, exist_ok=True)
-    files = ["--sizing", str(folder / "lna24.toml"), "--netlist", str(folder / "lna24_sized.sp")]
+    files = ["--sizing", str(folder / "lna24.toml"), "--netlist", str(folder / "lna24_sized.sp"),
+             "--external", str(folder / "lna24_external.sp")]
     printed, complaints = io.StringIO(), io.StringIO()
     with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(complaints):
         code = size.main(case.arguments() + files)

@@ -201,7 +201,7 @@ def test_longest_length_is_characterised(tmp_path):
 def test_unknown_command_is_refused(arguments):
     done = subprocess.run([sys.executable, "-m", "sitvane", *arguments], capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 2
-    assert "usage: sitvane {characterise,size}" in done.stderr
+    assert "usage: sitvane {bias,characterise,passives,size}" in done.stderr
 
 
 def test_unknown_corner_is_refused(tmp_path):

@@ -231,7 +231,8 @@ def run(arguments, tmp_path):
     sizing_file = tmp_path / "lna24.toml"
     netlist = tmp_path / "lna24_sized.sp"
     result = subprocess.run([sys.executable, "-m", "sitvane", "size", *arguments, "--sizing", str(sizing_file),
-                             "--netlist", str(netlist)], capture_output=True, text=True, cwd=ROOT)
+                             "--netlist", str(netlist), "--external", str(tmp_path / "lna24_external.sp")],
+                            capture_output=True, text=True, cwd=ROOT)
     return result, sizing_file, netlist
 
 
@@ -243,6 +244,8 @@ def run(arguments, tmp_path):
     (["--freq", "2.44e9", "--power-cap", "0.48e-3", "--voltage-gain", "14"], "below the 15 dB"),
     (["--freq", "2.44e9", "--power-cap", "0.48e-3", "--table", "absent.csv"], "no such device table"),
     (["--freq", "2.44e9", "--power-cap", "0.48e-3", "--inductors", "absent.lib"], "no such inductor model"),
+    (["--freq", "2.44e9", "--power-cap", "0.48e-3", "--passives", "absent.csv"], "no such passives table"),
+    (["--freq", "2.44e9", "--power-cap", "0.48e-3", "--bias", "tests/cases/bias/no_drawn.toml"], "no [drawn] table"),
 ])
 def test_bad_request_writes_nothing(tmp_path, arguments, words):
     result, sizing_file, netlist = run(arguments, tmp_path)
@@ -266,6 +269,7 @@ def test_committed_sizing_is_the_main_command(tmp_path, figure):
     assert result.returncode == 0, result.stderr
     assert numbers_match(sizing_file.read_text(), (ROOT / "sizing" / "lna24.toml").read_text())
     assert numbers_match(netlist.read_text(), size.NETLIST.read_text())
+    assert numbers_match((tmp_path / "lna24_external.sp").read_text(), size.EXTERNAL.read_text())
     assert tomllib.loads(sizing_file.read_text())["core"]["m1"]["fingers"] >= 1
     assert "Tile NF" in result.stdout
     figure("size: " + result.stdout.strip().splitlines()[-1].split(" in ")[-1].join(["main command ran in ", ""]))
@@ -350,7 +354,8 @@ def test_failed_write_leaves_nothing(tmp_path):
     blocker.write_text("a file where the netlist's folder should be\n")
     sizing_file = tmp_path / "lna24.toml"
     result = subprocess.run([sys.executable, "-m", "sitvane", "size", *MAIN, "--sizing", str(sizing_file),
-                             "--netlist", str(blocker / "lna24_sized.sp")], capture_output=True, text=True, cwd=ROOT)
+                             "--netlist", str(blocker / "lna24_sized.sp"), "--external",
+                             str(tmp_path / "lna24_external.sp")], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 1
     assert sorted(path.name for path in tmp_path.iterdir()) == ["blocker"]
 

@@ -1,0 +1,253 @@
+import importlib.util
+import math
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import CASES, ROOT
+from sitvane import spice
+
+SCRIPT = ROOT / "benches" / "lna24" / "settling.py"
+DECK = CASES / "settling" / "rc_startup.sp"
+FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$")
+
+SUPPLY_OP = 480e-6
+TAU = 1e-6
+EDGE = 100e-9
+RAMP = 1e-9
+STEP = 2e-9
+WINDOW = 10e-6
+
+# The RC deck: 10k and 100p, PD falling from 100 ns to 101 ns, run to 10.2 us
+DECK_TAU = 10e3 * 100e-12
+DECK_EDGE = 100.5e-9
+DECK_STOP = 10.2e-6
+DECK_SUPPLY = 1.2
+
+
+def load():
+    spec = importlib.util.spec_from_file_location("settling", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+settling = load()
+
+
+def waveform(current, edge=EDGE, window=WINDOW):
+    """Time, supply and enable of a run whose PD falls over 1 ns centred on the edge.
+
+    The current is a function of the time after the edge. The samples bracket the ramp
+    as ngspice's breakpoints do, so the interpolated edge falls on the given instant."""
+    before = np.linspace(0, edge - RAMP / 2, round((edge - RAMP / 2) / STEP) + 1)
+    after = np.linspace(edge + RAMP / 2, edge + window, round((window - RAMP / 2) / STEP) + 1)
+    time = np.concatenate([before, after])
+    enable = np.where(time < edge, 1.2, 0.0)
+    supply = np.where(time < edge, 0.0, current(np.clip(time - edge, 0, None)))
+    return time, supply, enable
+
+
+def approach(offset, amplitude):
+    """A current that decays with TAU towards SUPPLY_OP times (1 + offset)."""
+    return lambda after: SUPPLY_OP * (1 + offset + amplitude * np.exp(-after / TAU))
+
+
+def settle_time(offset, amplitude):
+    """When approach(offset, amplitude) enters the band for good."""
+    return TAU * math.log(abs(amplitude) / (settling.BAND - abs(offset)))
+
+
+# Hand calculation
+
+def test_exponential_settle(figure):
+    expected = TAU * math.log(1 / 0.02)
+    found = settling.t_on(*waveform(approach(0, -1)), SUPPLY_OP)
+    figure(f"settling: tau {TAU * 1e6:g} us gives t_on {found * 1e9:.2f} ns, "
+           f"tau ln(1/0.02) = {expected * 1e9:.2f} ns")
+    assert found == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("amplitude", [-0.7, 0.5], ids=["rises from below", "overshoots from above"])
+def test_both_senses_of_the_band(amplitude):
+    found = settling.t_on(*waveform(approach(0, amplitude)), SUPPLY_OP)
+    assert found == pytest.approx(settle_time(0, amplitude), rel=1e-3)
+
+
+def test_late_excursion_counts():
+    def current(after):
+        return approach(0, -1)(after) + np.where((after >= 5e-6) & (after <= 6e-6), 0.05 * SUPPLY_OP, 0.0)
+
+    found = settling.t_on(*waveform(current), SUPPLY_OP)
+    assert found == pytest.approx(6e-6, abs=STEP)
+
+
+def test_inside_the_band_from_the_edge_is_zero():
+    assert settling.t_on(*waveform(approach(0.01, 0)), SUPPLY_OP) == 0.0
+
+
+@pytest.mark.parametrize("offset", [0.0199, -0.0199])
+def test_just_inside_the_band_at_the_end(offset):
+    found = settling.t_on(*waveform(approach(offset, math.copysign(0.5, offset))), SUPPLY_OP)
+    assert found == pytest.approx(settle_time(offset, 0.5), rel=1e-3)
+
+
+@pytest.mark.parametrize("offset", [0.0201, -0.0201])
+def test_just_outside_the_band_at_the_end(offset):
+    with pytest.raises(settling.SettlingError, match="did not settle"):
+        settling.t_on(*waveform(approach(offset, math.copysign(0.5, offset))), SUPPLY_OP)
+
+
+def test_measured_against_the_operating_point():
+    time, supply, enable = waveform(approach(0.03, -1.03))
+    assert settling.t_on(time, supply, enable, supply[-1]) == pytest.approx(TAU * math.log(1 / 0.02), rel=0.01)
+    with pytest.raises(settling.SettlingError, match="did not settle"):
+        settling.t_on(time, supply, enable, SUPPLY_OP)
+
+
+@pytest.mark.parametrize("edge", [EDGE, 1.3e-6, 4.7e-6])
+def test_t_on_counts_from_the_edge(edge):
+    found = settling.t_on(*waveform(approach(0, -1), edge=edge), SUPPLY_OP)
+    assert found == pytest.approx(TAU * math.log(1 / 0.02), rel=1e-3)
+
+
+def test_window_of_ten_us_passes():
+    assert settling.t_on(*waveform(approach(0, -1), window=10e-6), SUPPLY_OP) > 0
+
+
+def test_window_of_nine_point_nine_us_fails():
+    with pytest.raises(settling.SettlingError, match="short of the 10 us"):
+        settling.t_on(*waveform(approach(0, -1), window=9.9e-6), SUPPLY_OP)
+
+
+# Refused waveforms
+
+def broken(case):
+    time, supply, enable = waveform(approach(0, -1))
+    supply_op = SUPPLY_OP
+    if case == "no edge":
+        enable = np.full_like(enable, 1.2)
+    elif case == "enable starts low":
+        enable = np.zeros_like(enable)
+    elif case == "nan in the current":
+        supply[len(supply) // 2] = math.nan
+    elif case == "inf in the time":
+        time[-1] = math.inf
+    elif case == "time runs back":
+        time[100], time[101] = time[101], time[100]
+    elif case == "zero operating point":
+        supply_op = 0.0
+    elif case == "negative operating point":
+        supply_op = -SUPPLY_OP
+    elif case == "nan operating point":
+        supply_op = math.nan
+    return time, supply, enable, supply_op
+
+
+@pytest.mark.parametrize("case", ["no edge", "enable starts low", "nan in the current", "inf in the time",
+                                  "time runs back", "zero operating point", "negative operating point",
+                                  "nan operating point"])
+def test_broken_waveform_refused(case):
+    with pytest.raises(settling.SettlingError):
+        settling.t_on(*broken(case))
+
+
+# End to end through ngspice
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    folder = spice.prepare(tmp_path_factory.mktemp("settling") / "run")
+    shutil.copy(DECK, folder / DECK.name)
+    spice.run(folder / DECK.name)
+    return folder
+
+
+def printed(stdout):
+    found = {}
+    for line in stdout.splitlines():
+        match = FIGURE.match(line)
+        assert match, f"unparsed line {line!r}"
+        found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def test_end_to_end(bench, figure):
+    result = subprocess.run([sys.executable, str(SCRIPT), "--folder", str(bench)], cwd=ROOT,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    found = printed(result.stdout)
+    assert list(found) == ["t_on_ns", "gate_end_v", "gate_op_v", "gate_error_mv"]
+
+    expected = DECK_TAU * math.log(1 / 0.02) * 1e9
+    gate_error = -DECK_SUPPLY * math.exp(-(DECK_STOP - DECK_EDGE) / DECK_TAU) * 1e3
+    figure(f"settling: RC deck gives t_on {found['t_on_ns']:.3f} ns, tau ln(1/0.02) = {expected:.3f} ns; "
+           f"gate error {found['gate_error_mv']:.3f} mV, expected {gate_error:.4f} mV")
+    assert found["t_on_ns"] == pytest.approx(expected, rel=0.02)
+    assert found["gate_op_v"] == pytest.approx(DECK_SUPPLY, abs=1e-6)
+    assert found["gate_error_mv"] == pytest.approx(gate_error, abs=0.002)
+
+
+def test_folder_from_the_environment(bench, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(bench))
+    assert settling.main([]) == 0
+    assert "t_on_ns" in printed(capsys.readouterr().out)
+
+
+# Damaged inputs
+
+def raw_table(raw):
+    """The header of a real binary raw file, its vector names and its values, one row a sample."""
+    head, marker, body = raw.partition(b"Binary:\n")
+    names = [name.decode() for name in re.findall(rb"^\t\d+\t(\S+)\t", head, re.MULTILINE)]
+    assert marker and names, "not a binary raw file"
+    return head + marker, names, np.frombuffer(body, dtype="<f8").reshape(-1, len(names)).copy()
+
+
+def damage(folder, case):
+    transient = folder / settling.TRANSIENT
+    if case == "missing operating point":
+        (folder / settling.OPERATING_POINT).unlink()
+    elif case == "missing transient":
+        transient.unlink()
+    elif case == "empty transient":
+        transient.write_bytes(b"")
+    elif case == "text in place of the raw file":
+        transient.write_text("t_on_ns = 3912\n")
+    elif case == "no supply vector":
+        head, _, values = raw_table(transient.read_bytes())
+        transient.write_bytes(head.replace(b"\ti(supply)\t", b"\ti(spare)\t") + values.tobytes())
+    elif case == "nan in the current":
+        head, names, values = raw_table(transient.read_bytes())
+        values[len(values) // 2, names.index("i(supply)")] = math.nan
+        transient.write_bytes(head + values.tobytes())
+    else:
+        raise AssertionError(case)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("missing operating point", "startup_op.raw: ngspice wrote no raw file"),
+    ("missing transient", "startup_tran.raw: ngspice wrote no raw file"),
+    ("empty transient", "startup_tran.raw: the raw file holds no plot"),
+    ("text in place of the raw file", "startup_tran.raw: the raw file holds no plot"),
+    ("no supply vector", "startup_tran.raw: no vector supply"),
+    ("nan in the current", "startup_tran.raw: supply is not finite"),
+])
+def test_damaged_input_refused(bench, tmp_path, capsys, case, reason):
+    folder = shutil.copytree(bench, tmp_path / "run")
+    damage(folder, case)
+    assert settling.main(["--folder", str(folder)]) != 0
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert err.startswith("settling: ") and reason in err
+
+
+def test_missing_folder_fails_the_process(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), "--folder", str(tmp_path / "absent")], cwd=ROOT,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "no such run folder" in result.stderr

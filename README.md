@@ -2,7 +2,7 @@
 
 Sitvane sizes the inductively degenerated cascode LNA by the figure-of-merit method of the one-stage LNA reference (Design Optimization of a One-Stage Low Noise Amplifier below 20 GHz in 65 nm CMOS Technology, sections II and III). We prove it on `lna24`, a 2.4 GHz LNA tile in IHP SG13G2 for a sub-milliwatt wake-up receiver, built from 1.2 V `sg13_lv_nmos` devices.
 
-The sizer is built. From the device table it chooses the finger count, the gate bias, Cex, Lg, Ls, the load inductor and Rload of the stage, and it writes them to `sizing/lna24.toml`. The first cell is drawn from that file, and it passes the DRC, LVS and extraction checks of `signoff run`. It is `lna24_core`, the cascode pair M1 and M2, each 16 fingers of 2 um by 0.13 um with `rfmode=1` in the present sizing. The run as a whole ends in SIGNOFF OPEN, because the rest of the tile and the benches of the specification do not exist yet. `doc/sizer.rst` describes the sizer and `doc/characterisation.rst` its device table. Everything that is still open stands in `signoff/pending`.
+The sizer is built. From the device table it chooses the finger count, the gate bias, Cex, Lg, Ls, the load inductor and Rload of the stage, sets the bias's reference resistor for the supply current it spends, and writes them to `sizing/lna24.toml`. The cells are written from that file. `lna24_core`, the cascode pair M1 and M2, each 16 fingers of 2 um by 0.13 um with `rfmode=1` in the present sizing, is drawn and passes the DRC, LVS and extraction checks of `signoff run`. The tile `lna24`, with its bias, power-down, Rload, Cex and Cdc, is a netlist so far, and signoff runs its supply and start-up benches on the schematic. The run as a whole ends in SIGNOFF OPEN, because the tile layout and the RF benches of the specification do not exist yet. `doc/sizer.rst` describes the sizer, `doc/bias.rst` the bias and its current over the corners, and `doc/characterisation.rst` the device table. Everything that is still open stands in `signoff/pending`.
 
 ## Getting started
 
@@ -10,10 +10,10 @@ On a fresh machine of the project's kind, these two commands do all the set-up. 
 
 | Command | What it does |
 |---|---|
-| `make size` | The main job. Sizes the 2.44 GHz stage under a 0.48 mW supply cap from the committed device table, prints the chosen point, and writes `sizing/lna24.toml` and `sizing/lna24_sized.sp`. |
+| `make size` | The main job. Sizes the 2.44 GHz stage under a 0.48 mW supply cap from the committed device table, prints the chosen point, and writes `sizing/lna24.toml`, `sizing/lna24_sized.sp` and `sizing/lna24_external.sp`. |
 | `make test` | Runs the project's tests. CI calls it from `.ci/run`. |
 
-`make signoff` builds the tile's views from the sizing file and signs them off with `signoff run signoff/lna24.toml`, then prints the open items. CI runs it after the tests. `make build` only writes the views, into `build/gds/` and `build/cells/`. `make characterise` writes the device table again from ngspice runs.
+`make signoff` builds the tile's views from the sizing file and signs them off with `signoff run signoff/lna24.toml`, then prints the open items. CI runs it after the tests. `make build` only writes the views, into `build/gds/` and `build/cells/`. `make characterise` writes the device table again from ngspice runs, `make passives` the table of the kit's resistors and `cap_cmim`, and `make bias` runs the bias study at every corner.
 
 ## Tools
 
@@ -42,9 +42,11 @@ The plan names numpy, scipy, pandas, spicelib, gdstk and the klayout module. All
 |---|---|
 | `models/inductor.lib` | The inductor model that the sizer and every bench share |
 | `sizing/network.toml` | The pads, Cdc, Rbias and the 100 fF load, which the sizer counts around the core |
-| `sizing/bias.toml` | The reference-branch current and the mirror ratio, at the plan's starting values until the bias study measures them |
+| `sizing/bias.toml` | The share of the supply current that the sizer gives the reference branch, at the plan's starting values, and the drawn bias with the bias study's figures at tt_27 |
+| `sitvane/data/passives.csv` | Ohm per square and end resistance of rppd, rhigh and rsil, and cap_cmim per area and edge, at every corner and temperature, from `sitvane passives` |
 | `sizing/lna24.toml` | The sizing file that the sizer writes and the schematic and layout generators read |
 | `sizing/lna24_sized.sp` | The sized stage and its load as a netlist for benches |
+| `sizing/lna24_external.sp` | The values of Lg, Ls and the load inductor, which the tile's benches include |
 
 `make test` also proves the sizer on whole circuits. `tests/proof.py` sizes the stage at 2.44 GHz and at 5.8 GHz under the power cap, and at 5.8 GHz without it, and simulates each sized netlist in ngspice with its output matched to 50 ohm. The predicted gain and NF must agree with the simulation, and a planted bug that drops the Miller term from Eq. 2 must make the proof fail. `doc/sizer.rst` gives the windows and the results.
 
@@ -65,6 +67,30 @@ Both transistors come from `sizing/lna24.toml`, which the schematic writer and t
 - `checks/guard_ring.py` finds the transistor on the G net and checks that a closed P+ ring on VSS surrounds it. Extraction cannot see a missing ring, so `make test` runs this check on the built cell, and its tests run it on damaged copies.
 - The M2 gate strap reaches the VDD rail through a single Metal2 link. The planted fault `cascode_gate_open` removes that link in a copy of the project, and LVS must then fail.
 
+## The tile
+
+`cells/lna24.py` writes `cells/lna24.spice` and `cells/lna24_bias.py` writes `cells/lna24_bias.spice`, both from the sizing file. The tile holds `lna24_core`, `lna24_bias`, an rppd Rload from OUT to VDD, Cex from the M1 gate to SRC and Cdc from RFIN to the M1 gate, both `cap_cmim`. It has no ideal element. Lg, Ls and the load inductor are off the tile.
+
+| Port | Function |
+|---|---|
+| RFIN | Gate-side pad. The external Lg comes in here from the 50 ohm source. |
+| SRC | M1 source. The external Ls goes from here to ground. |
+| OUT | M2 drain. The external load inductor goes from here to VDD, and the next stage loads it with 100 fF. |
+| PD | Power-down, active high, 1.2 V logic |
+| VDD | 1.2 V |
+| VSS | Substrate and guard-ring tie |
+
+The bias mirrors a reference current from an rppd resistor into M1 through a 200 kohm rhigh Rbias. M3 has four fingers like those of M1, and an error amplifier holds its drain at the M1 drain voltage, which a one-finger replica of the core gives. PD turns the reference and the amplifier off and pulls the M1 gate to VSS. `doc/bias.rst` explains the choice and gives the current at every corner and under mismatch.
+
+The benches are plain ngspice decks in `benches/lna24/`, which signoff runs at all 13 corners. Each instantiates `lna24` with the external inductors of `models/inductor.lib` at the values of `sizing/lna24_external.sp`, and a 50 ohm source.
+
+| Bench | Figures | What it does |
+|---|---|---|
+| `supply` | `idd_ua`, `idd_pd_na` | Operating point with PD low, then with PD high |
+| `startup` | `t_on_ns` | A 10.1 us transient with gear integration from PD high to low. `benches/lna24/settling.py` then finds the time until the supply current stays within 2 percent of its operating point with PD low. |
+
+The planted fault `bias_short` makes the bias writer draw a short in place of the reference resistor in a copy of the project, and the `current` row must then fail.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -75,6 +101,7 @@ Both transistors come from `sizing/lna24.toml`, which the schematic writer and t
 | `cells/` | Schematics in SPICE, with the scripts that write them |
 | `layout/` | gdstk generators, one per cell |
 | `checks/` | The project's own layout checks, in KLayout Python |
+| `benches/` | The tile's ngspice benches, with the start-up measurement |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | The design review table, with the test or run that closes each finding, and the notes on the sizer and its device table |
 | `tests/` | Tests, with the project's own cases and decks in `tests/cases/`, lines copied from the references in `tests/fixtures/` and the planted bugs in `tests/faults/` |
