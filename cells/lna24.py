@@ -60,10 +60,6 @@ def netlist(values, source="sizing/lna24.toml"):
     return "\n".join(lines)
 
 
-def source_name(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(sizing.ROOT)) if path.is_relative_to(sizing.ROOT) else path.name
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
@@ -75,7 +71,7 @@ def main(argv=None):
     except (sizing.SizingError, TileError) as error:
         print(f"lna24: {error}", file=sys.stderr)
         return 1
-    Path(options.out).write_text(netlist(values, source_name(options.sizing)))
+    Path(options.out).write_text(netlist(values, sizing.source_name(options.sizing)))
     return 0
 
 

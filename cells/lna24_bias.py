@@ -64,10 +64,6 @@ def finger(name, drain, gate, source, core):
             f"l={device.length_um:g}u ng=1 rfmode=1")
 
 
-def source_name(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(sizing.ROOT)) if path.is_relative_to(sizing.ROOT) else path.name
-
 
 def netlist(core, drawn, source="sizing/lna24.toml"):
     amplifier = drawn["topology"] == "amplifier"
@@ -132,7 +128,7 @@ def main(argv=None):
     except (sizing.SizingError, BiasCellError) as error:
         print(f"lna24_bias: {error}", file=sys.stderr)
         return 1
-    Path(options.out).write_text(netlist(core, drawn, source_name(options.sizing)))
+    Path(options.out).write_text(netlist(core, drawn, sizing.source_name(options.sizing)))
     return 0
 
 

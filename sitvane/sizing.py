@@ -71,6 +71,12 @@ def load(path, error=SizingError, what="sizing file"):
         raise error(f"{path}: {problem}") from None
 
 
+def source_name(path):
+    """A sizing file's name as a generated netlist gives it, relative to the project where it lies inside."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else path.name
+
+
 def read(path=DEFAULT):
     path = Path(path)
     data = load(path)
