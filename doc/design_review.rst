@@ -169,10 +169,12 @@ the other rows belong to later parts of the work, which each row names.
        ``gain_mc_slow`` rows. Part of the lna24 netlist and benches.
      - Open. The supply bench runs on the schematic in sign-off, and the
        schematic items of ``current``, ``current_mc`` and
-       ``current_mc_hot`` pass, with 514.3 uA at ss_bcs_m40 the largest
-       corner and 431.5 uA the worst sample at ff_bcs_85. An error
-       amplifier and a replica hold M3 at the VDS of M1 (``doc/bias.rst``).
-       The ``gain_mc_slow`` row waits for the gain bench.
+       ``current_mc_hot`` pass, with 518.6 uA at ff_bcs_85 the largest
+       corner and 547.8 uA the worst sample there. M3 has four fingers and
+       is diode-connected. The bias study tried an error amplifier that
+       holds M3 at the VDS of M1, which moved the largest current to
+       ss_bcs_m40 but raised the mismatch (``doc/bias.rst``). The
+       ``gain_mc_slow`` row waits for the gain bench.
    * - DR8
      - Simulating RF transistors finger by finger slows a 15 ns transient
        to an estimated 11 to 16 s. A P1dB ramp in fine steps costs
@@ -220,8 +222,8 @@ the other rows belong to later parts of the work, which each row names.
      - The start-up bench at ss_wcs_m40 and tt_27. Part of the lna24
        netlist and benches.
      - Closed. Cdc is 2 pF. The start-up bench runs 10.1 us with gear
-       integration at all 13 corners in sign-off and measures 2544 ns at
-       tt_27 and 4186 ns at ss_wcs_m40 on the schematic, with no start-up
+       integration at all 13 corners in sign-off and measures 2361 ns at
+       tt_27 and 3975 ns at ss_wcs_m40 on the schematic, with no start-up
        aid. ``tests/test_settling.py`` holds its measurement to an RC
        deck of known time constant.
    * - DR11
@@ -275,7 +277,7 @@ the other rows belong to later parts of the work, which each row names.
        to the sizer's within 2 percent, and it agrees within 0.1 percent.
        The sizer still splits that current with the plan's starting share
        and a ratio of 7.04, so it expects 345.5 uA in the core where the
-       tile has 297.6 uA. It reads the measured figures in the corner
+       tile has 319.0 uA. It reads the measured figures in the corner
        prediction.
    * - BR2
      - Rload's noise moves NF from an estimated 2.55 to 3.23 dB at tt_27
@@ -305,9 +307,10 @@ the other rows belong to later parts of the work, which each row names.
        prints it, and the three binding current rows pass on the
        schematic. The study compared a diode-connected M3, an rsil share
        and an error amplifier that holds the M3 drain at the M1 drain
-       voltage, and the tile draws the amplifier (``doc/bias.rst``). The
-       stretch row misses at the six -40 C corners and is listed in
-       ``signoff/pending``.
+       voltage. With mismatch at the largest corner of each, the
+       diode-connected M3 spread least, and the tile draws it
+       (``doc/bias.rst``). The stretch row misses at five corners and is
+       listed in ``signoff/pending``.
    * - BR4
      - At wcs and -40 C a 200 kohm rhigh Rbias becomes about 290 kohm, the
        gate time constant is an estimated 0.82 us, and a 5 us bench that
@@ -320,7 +323,7 @@ the other rows belong to later parts of the work, which each row names.
      - Closed. ``benches/lna24/settling.py`` measures t_on against the
        operating point and fails a run whose window after the edge is
        under 10 us or whose current is outside the band at the end. On
-       the schematic t_on is 2544 ns at tt_27 and 4186 ns at ss_wcs_m40.
+       the schematic t_on is 2361 ns at tt_27 and 3975 ns at ss_wcs_m40.
    * - BR5
      - With rsil in series, shorting only the rppd gives an estimated
        590 uA at tt_27 and 440 uA at ss_wcs_85, so the fault is caught only

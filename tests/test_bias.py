@@ -94,34 +94,37 @@ def test_bias_devices(tmp_path):
     mirror = [words for name, words in found.items() if name.startswith("XM3_")]
     assert len(mirror) == drawn["m3_fingers"] >= 4
     for words in mirror:
-        assert words[:5] == ["DRAIN", "MIRROR", "VSS", "VSS", "sg13_lv_nmos"]
+        assert words[:5] == ["MIRROR", "MIRROR", "VSS", "VSS", "sg13_lv_nmos"]
         assert words[5:] == [f"w={core.m1.finger_width_um:g}u", f"l={core.m1.length_um:g}u", "ng=1", "rfmode=1"]
-    assert found["XREFERENCE"] == ["HEAD", "DRAIN", "VSS", "rppd", f"w={drawn['reference_width_um']:g}u",
+    assert found["XREFERENCE"] == ["HEAD", "MIRROR", "VSS", "rppd", f"w={drawn['reference_width_um']:g}u",
                                    f"l={drawn['reference_length_um']:g}u"]
     assert found["XRBIAS"] == ["MIRROR", "G", "VSS", "rhigh", f"w={drawn['rbias_width_um']:g}u",
                                f"l={drawn['rbias_length_um']:g}u"]
     assert found["XDECOUPLE"][:3] == ["MIRROR", "VSS", "cap_cmim"]
 
-    # Power-down: PD turns the header and the amplifier off and pulls the M1 gate down
+    assert not {"XREPLICA", "XINPUT_DRAIN", "XSTART"} & set(found)
+
+    # Power-down: PD turns the header off and pulls the M1 gate down
     assert found["XHEADER"][:4] == ["HEAD", "PD", "VDD", "VDD"] and "sg13_lv_pmos" in found["XHEADER"]
-    assert found["XSWITCH"][:4] == ["SUPPLY", "PD", "VDD", "VDD"] and "sg13_lv_pmos" in found["XSWITCH"]
     assert found["XPULLDOWN"][:4] == ["G", "PD", "VSS", "VSS"] and "sg13_lv_nmos" in found["XPULLDOWN"]
 
 
-def test_diode_bias_has_no_amplifier(tmp_path):
+def test_amplifier_bias_of_the_study(tmp_path):
     path = tmp_path / "sizing.toml"
-    path.write_text(sizing.DEFAULT.read_text().replace('topology = "amplifier"', 'topology = "diode"'))
+    path.write_text(sizing.DEFAULT.read_text().replace('topology = "diode"', 'topology = "amplifier"'))
     done, out = write(tmp_path, "lna24_bias", path)
     assert done.returncode == 0, done.stderr
     found = {words[0]: words[1:] for words in instances(out.read_text())}
-    assert not {"XREPLICA", "XINPUT_DRAIN", "XSTART"} & set(found)
-    assert all(words[:2] == ["MIRROR", "MIRROR"] for name, words in found.items() if name.startswith("XM3_"))
+    assert {"XREPLICA", "XREPLICA_CASCODE", "XINPUT_DRAIN", "XINPUT_REPLICA", "XSTART"} <= set(found)
+    assert found["XREFERENCE"][:2] == ["HEAD", "DRAIN"]
+    assert all(words[:2] == ["DRAIN", "MIRROR"] for name, words in found.items() if name.startswith("XM3_"))
+    assert found["XSWITCH"][:4] == ["SUPPLY", "PD", "VDD", "VDD"] and "sg13_lv_pmos" in found["XSWITCH"]
 
 
 @pytest.mark.parametrize("name, change, words", [
     ("lna24_bias", ("m3_fingers = 4", "m3_fingers = 3"), "at least 4 fingers"),
     ("lna24_bias", ("m3_fingers = 4", "m3_fingers = 4.0"), "m3_fingers"),
-    ("lna24_bias", ('topology = "amplifier"', 'topology = "mirror"'), "topology"),
+    ("lna24_bias", ('topology = "diode"', 'topology = "mirror"'), "topology"),
     ("lna24_bias", (r"reference_length_um = [0-9.]+", "reference_length_um = nan"), "reference_length_um"),
     ("lna24_bias", (r"rbias_length_um = [0-9.]+", "rbias_length_um = inf"), "rbias_length_um"),
     ("lna24_bias", (r"decouple_side_um = [0-9.]+", "decouple_side_um = -25"), "decouple_side_um"),
@@ -189,12 +192,12 @@ def test_sizing_resistors_meet_their_values():
 
 
 @pytest.mark.parametrize("change, words", [
-    (('topology = "amplifier"', 'topology = "cascode"'), "topology"),
+    (('topology = "diode"', 'topology = "cascode"'), "topology"),
     (("m3_fingers = 4", "m3_fingers = 3"), "at least 4"),
     ((r"headroom_v = [0-9.]+", "headroom_v = nan"), "headroom_v"),
     ((r"ratio_factor = [0-9.]+", "ratio_factor = 0"), "ratio_factor"),
-    ((r"amplifier_current_a = [0-9.e-]+", "amplifier_current_a = -1e-6"), "amplifier_current_a"),
-    (('topology = "amplifier"', 'topology = "diode"'), "no amplifier current"),
+    (('topology = "diode"', 'topology = "amplifier"'), "amplifier_current_a must be a positive number"),
+    ((r"amplifier_current_a = [0-9.e-]+", "amplifier_current_a = 1e-6"), "no amplifier current"),
     ((r"\[drawn\]", "[drawing]"), "no [drawn] table"),
 ])
 def test_damaged_bias_file_is_refused(tmp_path, change, words):
@@ -215,15 +218,15 @@ def test_supply_meets_the_sizers_power(typical_point):
 
 
 def test_supply_against_hand_calculation(typical_point):
-    """The headroom over the table's rppd, times one plus the finger ratio of the M1 and replica
-    fingers over M3, within 5 percent of the simulated supply current."""
+    """The headroom over the table's rppd, times one plus the finger ratio of M1 over M3, within
+    5 percent of the simulated supply current."""
     data = sizing.load(sizing.DEFAULT)
     drawn = data["bias"]["drawn"]
     fingers = data["core"]["m1"]["fingers"]
     resistance = passives.Passives().ohms("rppd", drawn["reference_width_um"], drawn["reference_length_um"])
     reference = typical_point["headroom"] / resistance
     assert reference == pytest.approx(typical_point["reference"], rel=0.01)
-    hand = reference * (1 + (fingers + 1) / drawn["m3_fingers"])
+    hand = reference * (1 + (fingers + bias.REPLICA_FINGERS[drawn["topology"]]) / drawn["m3_fingers"])
     assert hand == pytest.approx(typical_point["supply"], rel=0.05)
 
 
@@ -233,7 +236,7 @@ def test_drawn_constants_match_the_study():
     drawn = bias.read_drawn()
     assert drawn.headroom_v == pytest.approx(summary["headroom_v"], rel=2e-3)
     assert drawn.ratio_factor == pytest.approx(summary["ratio_factor"], rel=2e-3)
-    assert drawn.amplifier_current == pytest.approx(summary["amplifier_current_a"], rel=0.05)
+    assert drawn.amplifier_current == pytest.approx(summary["amplifier_current_a"], rel=0.05, abs=0.1e-6)
 
 
 def test_committed_corner_table_is_current(typical_point):
@@ -298,7 +301,7 @@ def test_probe_needs_the_reference_resistor():
     with pytest.raises(bias.BiasError, match="XREFERENCE"):
         bias.probed(".subckt lna24_bias G PD VDD VSS\n.ends\n")
     text = bias.probed((CELLS / "lna24_bias.spice").read_text())
-    assert "VPROBE HEAD PROBED 0" in text and "XREFERENCE PROBED DRAIN" in text
+    assert "VPROBE HEAD PROBED 0" in text and "XREFERENCE PROBED MIRROR" in text
 
 
 @pytest.mark.parametrize("damage, words", [

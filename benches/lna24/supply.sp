@@ -16,11 +16,11 @@ Cload OUT 0 100f
 op
 let active = -i(Vdd) * 1e6
 let header_drop = v(VDD) - v(xdut.xbias.head)
-let reference_drain = v(xdut.xbias.drain)
+let mirror_gate = v(xdut.xbias.mirror)
 let gate = v(xdut.g)
 echo "idd_ua = $&active"
 echo "header_drop_v = $&header_drop"
-echo "reference_drain_v = $&reference_drain"
+echo "mirror_gate_v = $&mirror_gate"
 echo "gate_v = $&gate"
 
 * Power-down

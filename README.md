@@ -80,7 +80,7 @@ Both transistors come from `sizing/lna24.toml`, which the schematic writer and t
 | VDD | 1.2 V |
 | VSS | Substrate and guard-ring tie |
 
-The bias mirrors a reference current from an rppd resistor into M1 through a 200 kohm rhigh Rbias. M3 has four fingers like those of M1, and an error amplifier holds its drain at the M1 drain voltage, which a one-finger replica of the core gives. PD turns the reference and the amplifier off and pulls the M1 gate to VSS. `doc/bias.rst` explains the choice and gives the current at every corner and under mismatch.
+The bias mirrors a reference current from an rppd resistor into M1 through a 200 kohm rhigh Rbias. M3 is diode-connected, with four fingers like those of M1. PD turns the reference off through a PMOS header and pulls the M1 gate to VSS. `doc/bias.rst` explains the choice against an rsil share and an error amplifier, and gives the current at every corner and under mismatch.
 
 The benches are plain ngspice decks in `benches/lna24/`, which signoff runs at all 13 corners. Each instantiates `lna24` with the external inductors of `models/inductor.lib` at the values of `sizing/lna24_external.sp`, and a 50 ohm source.
 
