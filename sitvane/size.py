@@ -106,7 +106,7 @@ def geometry(design, drawn, table):
         rload_length_um=table.length_um("rppd", design.output.rload, RLOAD_WIDTH_UM))
 
 
-def sizing_text(design, command, drawn):
+def sizing_text(design, command, drawing):
     output = design.output
     bias = design.bias
     lines = [
@@ -138,15 +138,15 @@ def sizing_text(design, command, drawn):
         f"rbias_ohm = {design.network.rbias:.6g}",
         "",
         "[bias.drawn]",
-        f'topology = "{drawn.drawn.topology}"',
-        f"m3_fingers = {drawn.drawn.m3_fingers}",
-        f"reference_current_a = {drawn.reference_current:.6e}",
-        f"reference_ohm = {drawn.reference_ohm:.6g}",
-        f"reference_width_um = {drawn.drawn.reference_width_um:g}",
-        f"reference_length_um = {drawn.reference_length_um:.3f}",
-        f"rbias_width_um = {drawn.drawn.rbias_width_um:g}",
-        f"rbias_length_um = {drawn.rbias_length_um:.3f}",
-        f"decouple_side_um = {drawn.drawn.decouple_side_um:g}",
+        f'topology = "{drawing.drawn.topology}"',
+        f"m3_fingers = {drawing.drawn.m3_fingers}",
+        f"reference_current_a = {drawing.reference_current:.6e}",
+        f"reference_ohm = {drawing.reference_ohm:.6g}",
+        f"reference_width_um = {drawing.drawn.reference_width_um:g}",
+        f"reference_length_um = {drawing.reference_length_um:.3f}",
+        f"rbias_width_um = {drawing.drawn.rbias_width_um:g}",
+        f"rbias_length_um = {drawing.rbias_length_um:.3f}",
+        f"decouple_side_um = {drawing.drawn.decouple_side_um:g}",
         "",
         "[input]",
         f"cex_f = {design.cex:.6e}",
@@ -160,7 +160,7 @@ def sizing_text(design, command, drawn):
         f"lload_h = {output.lload:.6e}",
         f"rload_ohm = {output.rload:.6g}",
         f"rload_width_um = {RLOAD_WIDTH_UM:g}",
-        f"rload_length_um = {drawn.rload_length_um:.3f}",
+        f"rload_length_um = {drawing.rload_length_um:.3f}",
         "",
         "[prediction]",
         f"gain_db = {design.gain_db:.4f}",
@@ -288,8 +288,8 @@ def main(argv=None):
         design = sizer.size(options.freq, options.power_cap, options.voltage_gain, table,
                             sizer.read_network(options.network), bias, inductor.read(options.inductors),
                             options.length)
-        drawn = geometry(design, drawn_bias.read_drawn(options.bias), passives.Passives(options.passives))
-        texts = {options.sizing: sizing_text(design, command, drawn), options.netlist: netlist_text(design, command),
+        drawing = geometry(design, drawn_bias.read_drawn(options.bias), passives.Passives(options.passives))
+        texts = {options.sizing: sizing_text(design, command, drawing), options.netlist: netlist_text(design, command),
                  options.external: external_text(design, command)}
         write_together(texts)
     except (sizer.SizerError, TableError, inductor.InductorError, drawn_bias.BiasError, passives.PassivesError,
@@ -297,9 +297,9 @@ def main(argv=None):
         print(f"sitvane size: {error}", file=sys.stderr)
         return 1
     print(table_text(design))
-    print(f"Bias: M3 of {drawn.drawn.m3_fingers} fingers, {drawn.drawn.topology}, reference rppd "
-          f"{drawn.drawn.reference_width_um:g} x {drawn.reference_length_um:.3f} um ({drawn.reference_ohm / 1e3:.2f} kohm) "
-          f"for {drawn.reference_current * 1e6:.1f} uA, Rbias rhigh {drawn.drawn.rbias_width_um:g} x "
-          f"{drawn.rbias_length_um:.3f} um, Rload rppd {RLOAD_WIDTH_UM:g} x {drawn.rload_length_um:.3f} um")
+    print(f"Bias: M3 of {drawing.drawn.m3_fingers} fingers, {drawing.drawn.topology}, reference rppd "
+          f"{drawing.drawn.reference_width_um:g} x {drawing.reference_length_um:.3f} um ({drawing.reference_ohm / 1e3:.2f} kohm) "
+          f"for {drawing.reference_current * 1e6:.1f} uA, Rbias rhigh {drawing.drawn.rbias_width_um:g} x "
+          f"{drawing.rbias_length_um:.3f} um, Rload rppd {RLOAD_WIDTH_UM:g} x {drawing.rload_length_um:.3f} um")
     print(f"size: wrote {options.sizing}, {options.netlist} and {options.external} in {time.monotonic() - start:.1f} s")
     return 0
