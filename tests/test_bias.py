@@ -249,6 +249,23 @@ def test_committed_corner_table_is_current(typical_point):
     assert row["mirror_ratio"] == pytest.approx(typical_point["core"] / typical_point["reference"], rel=1e-3)
 
 
+def test_committed_corner_table_at_every_corner(tmp_path):
+    """The drawn design at all corners again, against the committed table, and the branches
+    adding up to the supply current."""
+    out = tmp_path / "corners.csv"
+    rows, _ = bias.study(runs=tmp_path / "runs", jobs=2, corners_table=out, compare=False)
+    committed = bias.read_table(bias.CORNERS_TABLE, bias.CORNER_COLUMNS)
+    assert [row["corner"] for row in rows] == [row["corner"] for row in committed]
+    for fresh, old in zip(rows, committed):
+        for column in bias.CORNER_COLUMNS[1:]:
+            assert fresh[column] == pytest.approx(old[column], rel=1e-3), (fresh["corner"], column)
+        branches = fresh["core_a"] + fresh["reference_a"]
+        if drawn_values()["topology"] == "diode":
+            assert branches == pytest.approx(fresh["supply_a"], rel=1e-3)
+        else:
+            assert branches < fresh["supply_a"]
+
+
 def test_supply_bench_repeats_the_study(typical, typical_point, tmp_path):
     """The supply bench, run in plain ngspice with the corner's models, against the study's deck."""
     folder = spice.prepare(tmp_path / "supply")
