@@ -64,7 +64,6 @@ def finger(name, drain, gate, source, core):
             f"l={device.length_um:g}u ng=1 rfmode=1")
 
 
-
 def netlist(core, drawn, source="sizing/lna24.toml"):
     amplifier = drawn["topology"] == "amplifier"
     mirror_drain = "DRAIN" if amplifier else "MIRROR"

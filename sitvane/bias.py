@@ -139,6 +139,14 @@ def probed(netlist):
     raise BiasError("the bias netlist has no XREFERENCE from HEAD")
 
 
+def mirror_drain(netlist):
+    """The node on the drain of M3, where the reference resistor ends."""
+    for line in netlist.splitlines():
+        if line.startswith("XM3_1 "):
+            return line.split()[1]
+    raise BiasError("the bias netlist has no XM3_1")
+
+
 def deck(corner, bias_path, sizing_path):
     external = sizing_path.parent / "lna24_external.sp"
     return "\n".join([
@@ -168,8 +176,7 @@ def deck(corner, bias_path, sizing_path):
         "let supply = -i(VDD)",
         "let core = i(VCORE)",
         "let reference = i(v.xdut.xbias.vprobe)",
-        "let headroom = v(xdut.xbias.probed) - v(xdut.xbias.drain)" if "DRAIN" in bias_path.read_text()
-        else "let headroom = v(xdut.xbias.probed) - v(xdut.xbias.mirror)",
+        f"let headroom = v(xdut.xbias.probed) - v(xdut.xbias.{mirror_drain(bias_path.read_text()).lower()})",
         "let drain = v(xdut.xcore.x)",
         "write bias_op.raw supply core reference headroom drain",
         ".endc",

@@ -314,6 +314,31 @@ def test_corners_come_from_the_limits_file(tmp_path):
         bias.read_corners(path)
 
 
+def test_headroom_is_taken_at_the_m3_drain():
+    assert bias.mirror_drain((CELLS / "lna24_bias.spice").read_text()) == (
+        "MIRROR" if drawn_values()["topology"] == "diode" else "DRAIN")
+    assert bias.mirror_drain("XM3_1 DRAIN MIRROR VSS VSS sg13_lv_nmos\n") == "DRAIN"
+    with pytest.raises(bias.BiasError, match="XM3_1"):
+        bias.mirror_drain(".subckt lna24_bias G PD VDD VSS\n.ends\n")
+
+
+@pytest.mark.parametrize("supply", [500e-6, 400e-6 * (1 + 1.1e-3), 400e-6 * (1 - 1.1e-3)])
+def test_solve_that_does_not_converge_fails(monkeypatch, typical, supply):
+    """A tile whose current ignores the resistor, even just outside the tolerance, must end the
+    solve with an error, not a pass."""
+    monkeypatch.setattr(bias, "operating_point", lambda *arguments: {"supply": supply})
+    drawn = dict(drawn_values(), rsil_length_um=0, rsil_width_um=0)
+    with pytest.raises(bias.BiasError, match="did not converge"):
+        bias.solved(sizing.read(), drawn, 400e-6, typical, sizing.DEFAULT, "unused", "stuck")
+
+
+def test_solve_stops_inside_its_tolerance(monkeypatch, typical):
+    monkeypatch.setattr(bias, "operating_point", lambda *arguments: {"supply": 400e-6 * (1 + 0.9e-3)})
+    drawn = dict(drawn_values(), rsil_length_um=0, rsil_width_um=0)
+    values, row = bias.solved(sizing.read(), drawn, 400e-6, typical, sizing.DEFAULT, "unused", "close")
+    assert values["reference_length_um"] == drawn["reference_length_um"]
+
+
 def test_probe_needs_the_reference_resistor():
     with pytest.raises(bias.BiasError, match="XREFERENCE"):
         bias.probed(".subckt lna24_bias G PD VDD VSS\n.ends\n")
