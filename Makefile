@@ -3,7 +3,7 @@ VENV := .venv
 RUN := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all setup size build layout netlists characterise passives bias signoff test clean
+.PHONY: all setup size build layout netlists touchstone sparams sensitivity characterise passives bias signoff test clean
 
 all: size
 
@@ -20,7 +20,7 @@ size: setup
 	$(VENV)/bin/sitvane size --freq 2.44e9 --power-cap 0.48e-3
 
 # Views built from the sizing file
-build: layout netlists
+build: layout netlists touchstone
 
 layout: setup
 	$(RUN) layout/lna24_core.py
@@ -30,6 +30,18 @@ netlists: setup
 	$(RUN) cells/lna24_core.py --out build/cells/lna24_core.spice
 	$(RUN) cells/lna24_bias.py --out build/cells/lna24_bias.spice
 	$(RUN) cells/lna24.py --out build/cells/lna24.spice
+
+# Touchstone view of the schematic at tt_27, which sign-off compares with views/
+touchstone: setup
+	$(RUN) benches/lna24/sparams.py --no-plots --out build/views/lna24_schematic.s2p
+
+# S-parameters of the schematic at tt_27 into views/, with the S11, S21, NF and Smith plots in build/sparams/
+sparams: setup
+	$(RUN) benches/lna24/sparams.py
+
+# Worst corners of the sparam, gain and noise benches again, each with one setting put back to typical
+sensitivity: setup
+	$(RUN) benches/lna24/sensitivity.py
 
 # Device table of one sg13_lv_nmos finger at tt and 27 C, which the sizer reads
 characterise: setup

@@ -4,7 +4,8 @@ Design review table
 This table follows every finding of *Design review of the lna24 plan*,
 DR1 to DR11, and one case, SR1, from a second reading of the section
 Benches of the tile in *Sitvane architecture*. The findings BR1 to BR5
-of its later section, Review of the bias change, follow at the end. Each row gives the case
+of its section Review of the bias change follow, and the findings CR1 to
+CR5 of its section Review of the corner sizing come last. Each row gives the case
 that fails, its severity, the fix that the design takes, and the test or
 run that proves the fix. A row closes when its named test or run exists
 and passes in CI. Until then the row stays open, even where the fix is
@@ -18,12 +19,13 @@ on it. SR1 was found by reading the plan and was not simulated.
 The cascode core ``lna24_core`` exists, with its schematic, its layout,
 and passing DRC, LVS and extraction in sign-off, and so do the device
 table of one ``sg13_lv_nmos`` finger, the sizer, the tile's netlist with
-its bias, and the supply and start-up benches on the schematic. DR3 is
+its bias, and the supply, start-up, sparam, gain and noise benches on the schematic. DR3 is
 closed by a test of that table, and DR4, DR5 and DR6 by the sizer's tests
 and its whole-circuit proof. DR10, BR3, BR4 and BR5 are closed by the
 supply and start-up benches in sign-off, the bias study and the bias-short
-fault. The sizer's tests and the bias study cover part of DR2, DR7, DR9,
-BR1 and BR2, and each of those rows says which part. The covering tests of
+fault. The sizer's tests, the bias study and the small-signal benches
+cover part of DR1, DR2, DR7, DR9, BR1, BR2 and CR2, and each of those rows
+says which part. The covering tests of
 the other rows belong to later parts of the work, which each row names.
 
 .. list-table::
@@ -47,7 +49,10 @@ the other rows belong to later parts of the work, which each row names.
      - The gain bench over all corners, and the compression bench at
        tt_27, ss_wcs_m40 and ff_bcs_85. Part of the lna24 netlist and
        benches.
-     - Open
+     - Open. The gain bench runs at all 13 corners in sign-off. On the
+       schematic the least gain in the band is 19.75 to 21.31 dB, so no
+       corner comes near the tank's 40 dB (``doc/benches.rst``). The
+       compression bench is not built.
    * - DR2
      - Sizing Cdc for 5 ohm of reactance asks for about 13 pF. Its
        bottom plate (an estimated 75 fF) and the RFIN pad (about 30 fF)
@@ -67,7 +72,9 @@ the other rows belong to later parts of the work, which each row names.
      - Open. The sizer's part is closed by
        ``test_gate_shunt_more_than_doubles_ls`` in ``tests/test_sizer.py``.
        At the main sizing it moves Ls from 1.163 to 5.156 nH, 4.43 times.
-       The benches on the extracted tile are not built.
+       The sparam, gain and noise benches run on the schematic, with the
+       sizer's pad and plate estimates as bench capacitors. The tile is
+       not drawn, so they do not run on an extracted tile.
    * - DR3
      - The ``rfmode=1`` model adds a fixed gate resistance to each
        instance and never divides it by ``ng``. At VGS = 0.50 V one
@@ -292,7 +299,10 @@ the other rows belong to later parts of the work, which each row names.
      - Open. ``test_output_network_against_ngspice`` in
        ``tests/test_sizer_spice.py`` holds the tile prediction to an AC and
        noise run of the output network, and Rload costs 0.45 dB at 22 dB of
-       gain in the main sizing. The benches are not built.
+       gain in the main sizing. The noise bench runs at all 13 corners. At
+       tt_27 and 2.44 GHz it gives 2.80 dB against the sizer's tile NF of
+       2.68 dB, and the greatest NF in the band is 3.48 dB at ss_wcs_85
+       (``doc/benches.rst``). The compression bench is not built.
    * - BR3
      - The plan asked for the worst of 30 samples at ff_bcs_85 below
        400 uA, a rule that the lock does not contain, which needs about
@@ -337,3 +347,75 @@ the other rows belong to later parts of the work, which each row names.
        short in place of the whole reference resistor, and sign-off's
        ``spec:current`` catches it. The layout half waits for the tile
        layout and is listed in ``signoff/pending``.
+   * - CR1
+     - The ratio of 7.04 was measured at 24 fingers over 4. Used for 16
+       fingers it predicted 394.6 uA of supply at tt_27 where the tile
+       drew an estimated 428.3 uA at a ratio of 4.17. A candidate of 8
+       fingers would be charged 19 percent of its supply for the
+       reference instead of 32 percent, so the search leans toward small
+       widths.
+     - High
+     - N3 is a sizer input of at least four. A candidate of N fingers has
+       the ratio (N/N3) k, with k measured by the bias study at each
+       corner, and the study and the sizing run again until N stops
+       moving.
+     - The sizer's supply current for a candidate of another width than
+       the study's, against the supply bench, within 3 percent. Part of
+       the sizing for the corners.
+     - Open
+   * - CR2
+     - Over Lg from 0.98 to 1.0 and Ls from 0.8 to 1.6 times the sized
+       values, the best worst S11 over the band and the 13 corners was an
+       estimated -10.3 dB, against a -12 dB target. More Cex lowers the
+       input Q but widens the corner spread of the resonance. The search
+       would return nothing, and the plan had no outcome for that.
+     - High
+     - The S11 margin is 1 dB before extraction. When no candidate meets
+       every row with its margin, the sizer prints the least shortfall
+       and its binding rows, writes nothing and exits non-zero, unless
+       asked to write that candidate, whose missed rows then go on the
+       pending list.
+     - A sizer test with margins that no candidate can meet. Part of the
+       sizing for the corners.
+     - Open. The sparam bench now measures the S11 of the present sizing
+       at all 13 corners on the schematic (``doc/benches.rst``). It misses
+       the row at ss_wcs_m40 (-7.965 dB) and ff_wcs_85 (-8.617 dB), both
+       at 2.48 GHz. ``make sensitivity`` shows that the wcs capacitors
+       pull the best match down to 2.385 and 2.395 GHz there. The sizer
+       test is not written.
+   * - CR3
+     - A candidate predicted at 500 uA at ff_bcs_85 may read 525 uA inside
+       the 5 percent proof window. The worst of 30 samples at 4.5 percent
+       sigma then sits near 573 uA, so ``current_mc_hot`` fails with a
+       probability near 99 percent.
+     - High
+     - The current margin is 1.05 (1 + 2.5 sigma), with sigma from the
+       bias study at ff_bcs_85, about 17 percent or 470 uA.
+     - ``current_mc_hot`` at the chosen point, 30 samples at ff_bcs_85.
+       Part of the sizing for the corners.
+     - Open
+   * - CR4
+     - The tt_27 figures copied to the three proof corners miss the
+       simulated gain by an estimated 0.61 to 0.78 dB and the NF by 0.30
+       to 0.56 dB, all inside the 1.5 dB and 0.7 dB windows, so the proof
+       passes a prediction that ignores the corners.
+     - High
+     - The proof also holds the predicted change from tt_27 to each proof
+       corner against the simulated change, within 0.3 dB of gain and
+       0.2 dB of NF. A planted patch that reads the tt_27 table at every
+       corner must fail it.
+     - The corner proof and its patch. Part of the sizing for the
+       corners.
+     - Open
+   * - CR5
+     - A tile at +0.9 dB at -32.5 dBm and +1.2 dB at -30 dBm crosses near
+       -31.7 dBm, but on a 2.5 dB grid the first level at or over 1 dB is
+       -30 dBm, which passes the row. On a 5 dB grid ss_wcs_m40 printed
+       -20 dBm for a crossing at an estimated -22.85 dBm.
+     - Medium
+     - p1db_dbm is the crossing interpolated in dB between the last level
+       under 1 dB and the first at or over it, on a fixed list of levels
+       set against the CI budget.
+     - A test of the crossing on a known cubic nonlinearity, and the p1db
+       floor case. Part of the compression bench.
+     - Open

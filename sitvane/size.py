@@ -225,6 +225,10 @@ def external_text(design, command):
         f".param ls_h = {design.ls:.6e}",
         f".param lload_h = {design.output.lload:.6e}",
         f".param design_freq = {design.freq_hz:.6g}",
+        "* Pads and the Cdc bottom plate as the sizer counts them, which the schematic does not draw",
+        f".param rfin_pad_f = {design.network.rfin_pad:.6e}",
+        f".param cdc_plate_f = {design.network.plate:.6e}",
+        f".param out_pad_f = {design.network.out_pad:.6e}",
         "",
     ])
 
@@ -275,7 +279,7 @@ def main(argv=None):
     parser.add_argument("--inductors", type=Path, default=inductor.MODEL)
     parser.add_argument("--sizing", type=Path, default=sizing.DEFAULT, help="sizing file to write")
     parser.add_argument("--netlist", type=Path, default=NETLIST, help="sized netlist to write")
-    parser.add_argument("--external", type=Path, default=EXTERNAL, help="external inductor values to write")
+    parser.add_argument("--external", type=Path, default=EXTERNAL, help="external inductor values and pad estimates to write")
     parser.add_argument("--passives", type=Path, default=passives.DEFAULT, help="passives table")
     argv = sys.argv[1:] if argv is None else list(argv)
     options = parser.parse_args(argv)

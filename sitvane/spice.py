@@ -100,3 +100,29 @@ def read(path):
                 raise SpiceError(f"{path}: the vector {name} is written twice")
             vectors[name] = plot[name]
     return vectors
+
+
+def only_plot(path):
+    """The one plot of a raw file that a bench writes with a single analysis."""
+    found = plots(path)
+    if len(found) != 1:
+        raise SpiceError(f"{path}: {len(found)} plots, where the bench writes one")
+    return found[0]
+
+
+def vector(plot, name, path):
+    """One vector of a plot, under its own name or as i(name) or v(name)."""
+    found = [key for key in (name, f"i({name})", f"v({name})") if key in plot]
+    if not found:
+        raise SpiceError(f"{path}: no vector {name}")
+    if len(found) > 1:
+        raise SpiceError(f"{path}: the vector {name} is written as both {found[0]} and {found[1]}")
+    return plot[found[0]]
+
+
+def bench_folder(parser, folder):
+    """The run folder given on the command line, or else the one that sign-off names."""
+    folder = folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        parser.error("no run folder: set SIGNOFF_DIR or give --folder")
+    return folder

@@ -1,8 +1,11 @@
+import importlib.util
+import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from sitvane import characterise, inductor, sizer
@@ -31,6 +34,28 @@ def copy_project(folder, paths):
         else:
             shutil.copy(ROOT / path, target)
     return folder
+
+
+def load_script(path):
+    """A script of the project as a module, with its own folder on the path for its sibling imports."""
+    path = Path(path)
+    if str(path.parent) not in sys.path:
+        sys.path.insert(0, str(path.parent))
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def raw_table(raw):
+    """The header of a binary raw file, its vector names and its values, one row a point.
+
+    A complex raw file holds the real and imaginary parts of each vector side by side."""
+    head, marker, body = raw.partition(b"Binary:\n")
+    names = [name.decode() for name in re.findall(rb"^\t\d+\t(\S+)\t", head, re.MULTILINE)]
+    assert marker and names, "not a binary raw file"
+    width = 2 if b"Flags: complex" in head else 1
+    return head + marker, names, np.frombuffer(body, dtype="<f8").reshape(-1, width * len(names)).copy()
 
 
 def apply_patch(copy, patch):

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import re
 import shutil
@@ -8,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, load_script, raw_table
 from sitvane import spice
 
 SCRIPT = ROOT / "benches" / "lna24" / "settling.py"
@@ -29,14 +28,7 @@ DECK_STOP = 10.2e-6
 DECK_SUPPLY = 1.2
 
 
-def load():
-    spec = importlib.util.spec_from_file_location("settling", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-settling = load()
+settling = load_script(SCRIPT)
 
 
 def waveform(current, edge=EDGE, window=WINDOW):
@@ -198,13 +190,6 @@ def test_folder_from_the_environment(bench, monkeypatch, capsys):
 
 
 # Damaged inputs
-
-def raw_table(raw):
-    """The header of a real binary raw file, its vector names and its values, one row a sample."""
-    head, marker, body = raw.partition(b"Binary:\n")
-    names = [name.decode() for name in re.findall(rb"^\t\d+\t(\S+)\t", head, re.MULTILINE)]
-    assert marker and names, "not a binary raw file"
-    return head + marker, names, np.frombuffer(body, dtype="<f8").reshape(-1, len(names)).copy()
 
 
 def damage(folder, case):

@@ -1,7 +1,6 @@
 """Start-up time of lna24 from power-down, read from the raw files of the startup bench."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -93,29 +92,12 @@ def t_on(time, supply, enable, supply_op):
     return float(time[last] + fraction * (time[last + 1] - time[last]) - edge)
 
 
-def vector(plot, name, path):
-    """One vector of a plot, under its own name or as i(name) or v(name)."""
-    found = [key for key in (name, f"i({name})", f"v({name})") if key in plot]
-    if not found:
-        raise SettlingError(f"{path}: no vector {name}")
-    if len(found) > 1:
-        raise SettlingError(f"{path}: the vector {name} is written as both {found[0]} and {found[1]}")
-    return plot[found[0]]
-
-
-def only_plot(path):
-    found = spice.plots(path)
-    if len(found) != 1:
-        raise SettlingError(f"{path}: {len(found)} plots, where the bench writes one")
-    return found[0]
-
-
 def read_operating_point(folder):
     path = Path(folder) / OPERATING_POINT
-    plot = only_plot(path)
+    plot = spice.only_plot(path)
     values = []
     for name in ("supply_op", "gate_op"):
-        value = finite(f"{path.name}: {name}", vector(plot, name, path))
+        value = finite(f"{path.name}: {name}", spice.vector(plot, name, path))
         if value.size != 1:
             raise SettlingError(f"{path}: {name} holds {value.size} values, not one operating point")
         values.append(float(value[0]))
@@ -124,11 +106,11 @@ def read_operating_point(folder):
 
 def read_transient(folder):
     path = Path(folder) / TRANSIENT
-    plot = only_plot(path)
+    plot = spice.only_plot(path)
     scale = next(iter(plot))
     if scale != "time":
         raise SettlingError(f"{path}: the scale is {scale}, not time")
-    run = {"time": plot["time"], **{name: vector(plot, name, path) for name in ("supply", "gate", "enable")}}
+    run = {"time": plot["time"], **{name: spice.vector(plot, name, path) for name in ("supply", "gate", "enable")}}
     return {name: finite(f"{path.name}: {name}", values) for name, values in run.items()}
 
 
@@ -157,9 +139,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Measure the start-up time of lna24 from the startup bench's run.")
     parser.add_argument("--folder", help="run folder holding the raw files (default: SIGNOFF_DIR)")
     options = parser.parse_args(arguments)
-    folder = options.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        parser.error("no run folder: set SIGNOFF_DIR or give --folder")
+    folder = spice.bench_folder(parser, options.folder)
 
     try:
         found = figures(folder)

@@ -1,0 +1,124 @@
+"""Worst figures of lna24 over the band, read from the raw file of the sparam, gain or noise bench."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sitvane import spice
+
+BAND_HZ = (2.40e9, 2.48e9)
+COARSEST_STEP_HZ = 5e6
+
+# The simulator's frequencies carry rounding, so a point within this fraction of a band
+# edge or a step within it of the coarsest counts as on the edge or the grid.
+ROUNDING = 1e-9
+
+
+class BandError(ValueError):
+    pass
+
+
+# Figure, vector, decibels per decade of magnitude, and which end is worst
+FIGURES = {
+    "sparam": [("s11_db", "s_1_1", 20, "greatest"), ("s21_db", "s_2_1", 20, "least"),
+               ("s12_db", "s_1_2", 20, "greatest")],
+    "gain": [("gain_db", "gain", 20, "least")],
+    "noise": [("nf_db", "factor", 10, "greatest")],
+}
+
+
+def decibels(name, values, per_decade):
+    magnitude = np.abs(np.asarray(values))
+    bad = np.flatnonzero(~np.isfinite(magnitude))
+    if bad.size:
+        raise BandError(f"{name} is not finite at point {bad[0]} ({values[bad[0]]})")
+    zero = np.flatnonzero(magnitude <= 0)
+    if zero.size:
+        raise BandError(f"{name} is zero at point {zero[0]}, which has no value in dB")
+    return per_decade * np.log10(magnitude)
+
+
+def in_band(frequency):
+    """The points of the grid within the band, after checking that the grid covers it finely enough."""
+    frequency = np.asarray(frequency)
+    if np.iscomplexobj(frequency):
+        if np.any(frequency.imag != 0):
+            raise BandError("the frequency scale has an imaginary part")
+        frequency = frequency.real
+    if frequency.ndim != 1 or frequency.size < 2:
+        raise BandError(f"the sweep holds {frequency.size} points, too few for a band")
+    if not np.all(np.isfinite(frequency)):
+        raise BandError("the frequency scale is not finite")
+    steps = np.diff(frequency)
+    if np.any(steps <= 0):
+        raise BandError(f"the frequency does not increase after point {np.flatnonzero(steps <= 0)[0]}")
+
+    low, high = BAND_HZ
+    slack = ROUNDING * high
+    if frequency[0] > low + slack or frequency[-1] < high - slack:
+        raise BandError(f"the sweep runs from {frequency[0] / 1e9:.4f} to {frequency[-1] / 1e9:.4f} GHz "
+                        f"and does not cover {low / 1e9:.2f} to {high / 1e9:.2f} GHz")
+    inside = (frequency >= low - slack) & (frequency <= high + slack)
+    reach = np.flatnonzero(inside)
+    around = steps[max(reach[0] - 1, 0):reach[-1] + 1]
+    if np.any(around > COARSEST_STEP_HZ * (1 + ROUNDING)):
+        raise BandError(f"a step of {around.max() / 1e6:.3f} MHz in the band is coarser than "
+                        f"{COARSEST_STEP_HZ / 1e6:g} MHz")
+    return frequency, inside
+
+
+def worst(frequency, values, end):
+    """The worst value in the band and its frequency, the first one on a tie."""
+    frequency, inside = in_band(frequency)
+    if values.shape != frequency.shape:
+        raise BandError(f"{values.size} values for {frequency.size} frequencies")
+    band = np.flatnonzero(inside)
+    pick = np.argmax(values[band]) if end == "greatest" else np.argmin(values[band])
+    return float(values[band][pick]), float(frequency[band][pick])
+
+
+def figures(bench, folder):
+    if bench not in FIGURES:
+        raise BandError(f"no bench {bench}; the benches are {', '.join(FIGURES)}")
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise BandError(f"{folder}: no such run folder")
+    path = folder / f"{bench}_band.raw"
+    plot = spice.only_plot(path)
+    scale = next(iter(plot))
+    if scale != "frequency":
+        raise BandError(f"{path}: the scale is {scale}, not frequency")
+
+    found = {}
+    for name, vector, per_decade, end in FIGURES[bench]:
+        values = decibels(f"{path.name}: {vector}", spice.vector(plot, vector, path), per_decade)
+        value, frequency = worst(plot["frequency"], values, end)
+        found[name] = value
+        found[name.replace("_db", "_freq_ghz")] = frequency / 1e9
+    return found
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Print the worst figures of a bench over 2.40 to 2.48 GHz.")
+    parser.add_argument("bench", help="sparam, gain or noise")
+    parser.add_argument("--folder", help="run folder holding the raw file (default: SIGNOFF_DIR)")
+    options = parser.parse_args(arguments)
+    folder = spice.bench_folder(parser, options.folder)
+
+    try:
+        found = figures(options.bench, folder)
+    except (BandError, spice.SpiceError) as error:
+        print(f"band: {error}", file=sys.stderr)
+        return 1
+
+    # Fixed decimals keep every figure out of exponent form.
+    for name, value in found.items():
+        decimals = 4 if name.endswith("_freq_ghz") else 3
+        print(f"{name} = {round(value, decimals) + 0.0:.{decimals}f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,279 @@
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+import pytest
+
+from conftest import CASES, ROOT, load_script, raw_table
+from sitvane import bench, bias, sizing, spice
+
+SCRIPT = bench.BENCHES / "band.py"
+NETWORKS = CASES / "band"
+TILE_BLOCK = "* Tile and its external parts"
+CORNERS = {corner.name: corner for corner in bias.read_corners()}
+FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$")
+
+SOURCE_OHM = 50.0
+REFERENCE_KELVIN = 290.0
+ZERO_CELSIUS = 273.15
+DESIGN_HZ = 2.44e9
+
+# Power loss of the attenuator in tests/cases/band/attenuator.sp
+LOSS = 2.0
+
+
+band = load_script(SCRIPT)
+
+
+# Test decks
+
+def with_network(deck, network):
+    """The bench deck with its tile block, up to the next blank line, replaced by a test network."""
+    lines = deck.read_text().splitlines()
+    assert TILE_BLOCK in lines, f"{deck.name} has no '{TILE_BLOCK}' block to replace"
+    start = lines.index(TILE_BLOCK)
+    end = next((index for index in range(start, len(lines)) if not lines[index].strip()), None)
+    assert end is not None, f"the tile block of {deck.name} runs to the end of the deck without a blank line"
+    lines[start:end] = network.read_text().splitlines()
+    return "\n".join(lines) + "\n"
+
+
+def with_control(deck, control):
+    """The deck with its .control block replaced."""
+    lines = deck.read_text().splitlines()
+    assert ".control" in lines and ".endc" in lines, f"{deck.name} has no .control block"
+    start, end = lines.index(".control"), lines.index(".endc")
+    lines[start:end + 1] = control.splitlines()
+    return "\n".join(lines) + "\n"
+
+
+def run_network(name, network, folder, corner="tt_27", sweep=None):
+    """Run a bench with a test network in place of the tile, without the tile's cells."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(with_network(bench.BENCHES / f"{name}.sp", NETWORKS / f"{network}.sp"))
+    return bench.run(deck, CORNERS[corner], folder / corner, sweep, cells=())
+
+
+def part(network, name):
+    """The value of one part of a test network."""
+    for line in (NETWORKS / f"{network}.sp").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == name:
+            return float(fields[3])
+    raise AssertionError(f"{network}.sp has no part {name}")
+
+
+def test_bench_without_the_tile_block_refused():
+    with pytest.raises(AssertionError, match=re.escape(f"startup.sp has no '{TILE_BLOCK}' block")):
+        with_network(bench.BENCHES / "startup.sp", NETWORKS / "matched_load.sp")
+
+
+# Noise figure
+
+def test_attenuator_is_a_matched_tee():
+    k = math.sqrt(LOSS)
+    series = SOURCE_OHM * (k - 1) / (k + 1)
+    shunt = 2 * SOURCE_OHM * k / (k ** 2 - 1)
+    assert part("attenuator", "Rseries_in") == pytest.approx(series, rel=1e-12), "input arm is not 50 (K - 1) / (K + 1)"
+    assert part("attenuator", "Rseries_out") == pytest.approx(series, rel=1e-12), "output arm is not 50 (K - 1) / (K + 1)"
+    assert part("attenuator", "Rshunt") == pytest.approx(shunt, rel=1e-12), "shunt arm is not 100 K / (K^2 - 1)"
+
+
+@pytest.mark.parametrize("corner", ["tt_27", "tt_85"])
+def test_attenuator_noise_figure(tmp_path, figure, corner):
+    celsius = CORNERS[corner].temp
+    expected = 10 * math.log10(1 + (LOSS - 1) * (celsius + ZERO_CELSIUS) / REFERENCE_KELVIN)
+    found = band.figures("noise", run_network("noise", "attenuator", tmp_path, corner))
+    figure(f"band: attenuator of loss {LOSS:g} at {corner} reads NF {found['nf_db']:.4f} dB, "
+           f"10 log10(1 + (L - 1) T / 290 K) = {expected:.4f} dB")
+    assert found["nf_db"] == pytest.approx(expected, abs=0.02), \
+        f"NF {found['nf_db']:.4f} dB at {celsius:g} C, where the attenuator at that temperature gives {expected:.4f} dB"
+
+
+def test_source_held_at_290_kelvin(tmp_path, figure):
+    # A source at the circuit temperature of 85 C would read 10 log10(358.15 / 290) = 0.92 dB here.
+    corner = CORNERS["tt_85"]
+    unheld = 10 * math.log10((corner.temp + ZERO_CELSIUS) / REFERENCE_KELVIN)
+    found = band.figures("noise", run_network("noise", "matched_load", tmp_path, corner.name))
+    figure(f"band: noiseless matched load at {corner.name} reads NF {found['nf_db']:.4f} dB, "
+           f"an unheld source would read {unheld:.2f} dB")
+    assert abs(found["nf_db"]) <= 0.02, \
+        f"a noiseless load reads NF {found['nf_db']:.3f} dB at {corner.temp:g} C, not 0 dB, so the source is not held at 290 K"
+
+
+# Worst point in the band
+
+# 5 MHz grid from 2.39 to 2.49 GHz, two steps either side of the band
+GRID_HZ = np.linspace(2.39e9, 2.49e9, 21)
+RISING = np.linspace(-2.0, 3.0, 21)
+
+
+@pytest.mark.parametrize("values, end, expected_hz", [
+    (RISING, "greatest", 2.48e9), (RISING, "least", 2.40e9),
+    (RISING[::-1], "greatest", 2.40e9), (RISING[::-1], "least", 2.48e9),
+], ids=["rising greatest", "rising least", "falling greatest", "falling least"])
+def test_worst_on_arrays(values, end, expected_hz):
+    value, frequency = band.worst(GRID_HZ, values, end)
+    index = int(np.argmin(np.abs(GRID_HZ - expected_hz)))
+    assert frequency == pytest.approx(expected_hz, abs=1.0), \
+        f"the {end} value is picked at {frequency / 1e9:.4f} GHz, not at the band edge {expected_hz / 1e9:.2f} GHz"
+    assert value == values[index], f"picked {value}, where the value at {expected_hz / 1e9:.2f} GHz is {values[index]}"
+
+
+def series_impedance(network, frequency):
+    omega = 2 * math.pi * frequency
+    if network == "high_pass":
+        return 1 / (1j * omega * part(network, "Cseries"))
+    if network == "low_pass":
+        return 1j * omega * part(network, "Lseries")
+    raise AssertionError(f"no hand formula for {network}")
+
+
+def divider_gain_db(network, frequency):
+    """Gain to the incident wave of a series part into a shunt resistor, driven from 50 ohm."""
+    shunt = part(network, "Rshunt")
+    return 20 * math.log10(abs(2 * shunt / (SOURCE_OHM + series_impedance(network, frequency) + shunt)))
+
+
+@pytest.mark.parametrize("network, edge_hz", [("high_pass", 2.40e9), ("low_pass", 2.48e9)])
+def test_least_gain_at_the_falling_edge(tmp_path, figure, network, edge_hz):
+    found = band.figures("gain", run_network("gain", network, tmp_path))
+    expected = divider_gain_db(network, edge_hz)
+    figure(f"band: {network} reads least gain {found['gain_db']:.4f} dB at {found['gain_freq_ghz']:.4f} GHz, "
+           f"hand formula {expected:.4f} dB at {edge_hz / 1e9:.2f} GHz")
+    assert found["gain_freq_ghz"] == pytest.approx(edge_hz / 1e9, abs=1e-6), \
+        f"the least gain of the {network} is picked at {found['gain_freq_ghz']:.4f} GHz, not {edge_hz / 1e9:.2f} GHz"
+    assert found["gain_db"] == pytest.approx(expected, abs=0.01), \
+        f"the {network} reads {found['gain_db']:.4f} dB, where the hand formula gives {expected:.4f} dB"
+
+
+# Refused inputs
+
+@pytest.fixture(scope="module")
+def matched_gain(tmp_path_factory):
+    """A gain run of the matched load, whose gain is 1 over the bench's own sweep."""
+    return run_network("gain", "matched_load", tmp_path_factory.mktemp("matched"))
+
+
+
+def damage(folder, case):
+    raw = folder / "gain_band.raw"
+    if case == "missing folder":
+        shutil.rmtree(folder)
+        return
+    if case == "missing raw file":
+        raw.unlink()
+        return
+
+    head, names, values = raw_table(raw.read_bytes())
+    real = 2 * names.index("gain")
+    if case == "no gain vector":
+        head = head.replace(b"\tgain\t", b"\tspare\t")
+    elif case == "nan in the gain":
+        values[8, real] = math.nan
+    elif case == "zero gain":
+        values[8, real:real + 2] = 0.0
+    else:
+        raise AssertionError(case)
+    raw.write_bytes(head + values.tobytes())
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("missing folder", "no such run folder"),
+    ("missing raw file", "gain_band.raw: ngspice wrote no raw file"),
+    ("no gain vector", "gain_band.raw: no vector gain"),
+    ("nan in the gain", "gain_band.raw: gain is not finite at point 8"),
+    ("zero gain", "gain_band.raw: gain is zero at point 8"),
+])
+def test_damaged_input_refused(matched_gain, tmp_path, capsys, case, reason):
+    folder = shutil.copytree(matched_gain, tmp_path / "run")
+    damage(folder, case)
+    assert band.main(["gain", "--folder", str(folder)]) == 1, f"band.py passed a run with {case}"
+    out, err = capsys.readouterr()
+    assert out == "", f"band.py printed figures for a run with {case}"
+    assert err.startswith("band: ") and reason in err, f"for {case} band.py said {err.strip()!r}, not {reason!r}"
+
+
+def printed(stdout):
+    found = {}
+    for line in stdout.splitlines():
+        match = FIGURE.match(line)
+        assert match, f"unparsed line {line!r}"
+        found[match.group(1)] = float(match.group(2))
+    return found
+
+
+# Sweeps of 17 points from 2.40 GHz. The short one stops 10 kHz before the band edge, at the
+# finest stop that the bench's six significant digits can write.
+@pytest.mark.parametrize("stop_hz, reason", [
+    (2.48e9, None),
+    (2.48016e9, "a step of 5.010 MHz in the band is coarser than 5 MHz"),
+    (2.47999e9, "does not cover 2.40 to 2.48 GHz"),
+], ids=["5 MHz to the edge", "5.01 MHz steps", "10 kHz short of the edge"])
+def test_sweep_through_the_command_line(tmp_path, stop_hz, reason):
+    folder = run_network("gain", "matched_load", tmp_path, sweep=(17, 2.40e9, stop_hz))
+    result = subprocess.run([sys.executable, str(SCRIPT), "gain", "--folder", str(folder)], cwd=ROOT,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if reason is None:
+        assert result.returncode == 0, f"band.py refused a 5 MHz sweep that ends on the band edge: {result.stderr}"
+        assert printed(result.stdout) == {"gain_db": 0.0, "gain_freq_ghz": 2.4}, \
+            f"the matched load printed {result.stdout!r}, not 0 dB at 2.4 GHz"
+    else:
+        assert result.returncode == 1, f"band.py exited with {result.returncode} for a sweep to {stop_hz / 1e9:g} GHz"
+        assert result.stdout == "", f"band.py printed {result.stdout!r} for a sweep to {stop_hz / 1e9:g} GHz"
+        assert result.stderr.startswith("band: ") and reason in result.stderr, \
+            f"band.py said {result.stderr.strip()!r}, not {reason!r}"
+
+
+# The tile against a second simulation
+
+# In ngspice 45 the port source of an ac analysis is its EMF behind its own z0, and its
+# current is positive into the source from PORT, so the tile draws -i(Vport1).
+PORT_CONTROL = f"""\
+.control
+ac lin 1 {DESIGN_HZ:g} {DESIGN_HZ:g}
+write port_impedance.raw v(PORT) i(Vport1)
+.endc"""
+
+
+def db(value):
+    return 20 * math.log10(abs(value))
+
+
+def test_s11_against_the_input_impedance(tmp_path, figure):
+    corner = CORNERS["tt_27"]
+    sparam = bench.run(bench.BENCHES / "sparam.sp", corner, tmp_path / "sparam", sweep=(1, DESIGN_HZ, DESIGN_HZ))
+    path = sparam / "sparam_band.raw"
+    s11 = spice.vector(spice.only_plot(path), "s_1_1", path)[0]
+
+    deck = tmp_path / "sparam_ac.sp"
+    deck.write_text(with_control(bench.BENCHES / "sparam.sp", PORT_CONTROL))
+    path = bench.run(deck, corner, tmp_path / "ac") / "port_impedance.raw"
+    plot = spice.only_plot(path)
+    voltage = spice.vector(plot, "v(port)", path)[0]
+    current = spice.vector(plot, "i(vport1)", path)[0]
+    assert abs(voltage - SOURCE_OHM * current - 1) < 1e-9, \
+        f"v(PORT) = {voltage:.6f} V and i(Vport1) = {current:.6e} A are not a 1 V source behind {SOURCE_OHM:g} ohm"
+
+    impedance = voltage / -current
+    reflection = (impedance - SOURCE_OHM) / (impedance + SOURCE_OHM)
+    difference = db(s11) - db(reflection)
+    figure(f"band: S11 at {DESIGN_HZ / 1e9:g} GHz, {corner.name}, is {db(s11):.3f} dB from sp and {db(reflection):.3f} dB "
+           f"from Zin = {impedance.real:.2f}{impedance.imag:+.2f}j ohm, difference {difference:+.4f} dB")
+    assert abs(difference) <= 0.1, \
+        f"S11 {db(s11):.3f} dB from sp against {db(reflection):.3f} dB from the ac input impedance"
+
+
+def test_gain_against_the_sizer(tmp_path, figure):
+    corner = CORNERS["tt_27"]
+    predicted = tomllib.loads(sizing.DEFAULT.read_text())["prediction"]["voltage_gain_db"]
+    path = bench.run(bench.BENCHES / "gain.sp", corner, tmp_path / "gain", sweep=(1, DESIGN_HZ, DESIGN_HZ)) / "gain_band.raw"
+    found = db(spice.vector(spice.only_plot(path), "gain", path)[0])
+    figure(f"band: gain at {DESIGN_HZ / 1e9:g} GHz, {corner.name}, is {found:.3f} dB against the sizer's "
+           f"{predicted:.3f} dB, difference {found - predicted:+.3f} dB")
+    assert abs(found - predicted) <= 1.0, f"the gain bench reads {found:.3f} dB, the sizer predicts {predicted:.3f} dB"

@@ -2,7 +2,7 @@
 
 Sitvane sizes the inductively degenerated cascode LNA by the figure-of-merit method of the one-stage LNA reference (Design Optimization of a One-Stage Low Noise Amplifier below 20 GHz in 65 nm CMOS Technology, sections II and III). We prove it on `lna24`, a 2.4 GHz LNA tile in IHP SG13G2 for a sub-milliwatt wake-up receiver, built from 1.2 V `sg13_lv_nmos` devices.
 
-The sizer is built. From the device table it chooses the finger count, the gate bias, Cex, Lg, Ls, the load inductor and Rload of the stage, sets the bias's reference resistor for the supply current it spends, and writes them to `sizing/lna24.toml`. The cells are written from that file. `lna24_core`, the cascode pair M1 and M2, each 16 fingers of 2 um by 0.13 um with `rfmode=1` in the present sizing, is drawn and passes the DRC, LVS and extraction checks of `signoff run`. The tile `lna24`, with its bias, power-down, Rload, Cex and Cdc, is a netlist so far, and signoff runs its supply and start-up benches on the schematic. The run as a whole ends in SIGNOFF OPEN, because the tile layout and the RF benches of the specification do not exist yet. `doc/sizer.rst` describes the sizer, `doc/bias.rst` the bias and its current over the corners, and `doc/characterisation.rst` the device table. Everything that is still open stands in `signoff/pending`.
+The sizer is built. From the device table it chooses the finger count, the gate bias, Cex, Lg, Ls, the load inductor and Rload of the stage, sets the bias's reference resistor for the supply current it spends, and writes them to `sizing/lna24.toml`. The cells are written from that file. `lna24_core`, the cascode pair M1 and M2, each 16 fingers of 2 um by 0.13 um with `rfmode=1` in the present sizing, is drawn and passes the DRC, LVS and extraction checks of `signoff run`. The tile `lna24`, with its bias, power-down, Rload, Cex and Cdc, is a netlist so far, and signoff runs its supply, start-up, sparam, gain and noise benches on the schematic. The run as a whole ends in SIGNOFF OPEN, because the tile layout and the compression and two-tone benches do not exist yet, and because S11 misses its row at two corners. `doc/sizer.rst` describes the sizer, `doc/bias.rst` the bias and its current over the corners, `doc/benches.rst` the small-signal benches and their results, and `doc/characterisation.rst` the device table. Everything that is still open stands in `signoff/pending`.
 
 ## Getting started
 
@@ -13,7 +13,7 @@ On a fresh machine of the project's kind, these two commands do all the set-up. 
 | `make size` | The main job. Sizes the 2.44 GHz stage under a 0.48 mW supply cap from the committed device table, prints the chosen point, and writes `sizing/lna24.toml`, `sizing/lna24_sized.sp` and `sizing/lna24_external.sp`. |
 | `make test` | Runs the project's tests. CI calls it from `.ci/run`. |
 
-`make signoff` builds the tile's views from the sizing file and signs them off with `signoff run signoff/lna24.toml`, then prints the open items. CI runs it after the tests. `make build` only writes the views, into `build/gds/` and `build/cells/`. `make characterise` writes the device table again from ngspice runs, `make passives` the table of the kit's resistors and `cap_cmim`, and `make bias` runs the bias study at every corner.
+`make signoff` builds the tile's views from the sizing file and signs them off with `signoff run signoff/lna24.toml`, then prints the open items. CI runs it after the tests. `make build` only writes the views, into `build/gds/`, `build/cells/` and `build/views/`. `make sparams` writes the Touchstone view `views/lna24_schematic.s2p` and plots of S11, S21 and NF into `build/sparams/`, and `make sensitivity` runs the worst corners of the small-signal benches again with one setting at a time put back to typical. `make characterise` writes the device table again from ngspice runs, `make passives` the table of the kit's resistors and `cap_cmim`, and `make bias` runs the bias study at every corner.
 
 ## Tools
 
@@ -28,7 +28,7 @@ The project needs these tools on the machine. They are not installed by the proj
 
 The tests apply the planted bugs of `tests/faults/` with `patch`, which `.ci/run` installs from Debian's packages where the machine lacks it.
 
-The plan names numpy, scipy, pandas, spicelib, gdstk and the klayout module. All of them are served by the package registry. `pyproject.toml` lists only what the code imports so far, which is gdstk, klayout, numpy, scipy and spicelib, with pytest for the tests.
+The plan names numpy, scipy, pandas, spicelib, gdstk and the klayout module. All of them are served by the package registry. `pyproject.toml` lists only what the code imports so far, which is gdstk, klayout, matplotlib, numpy, scikit-rf, scipy and spicelib, with pytest for the tests.
 
 ## The device table
 
@@ -46,7 +46,7 @@ The plan names numpy, scipy, pandas, spicelib, gdstk and the klayout module. All
 | `sitvane/data/passives.csv` | Ohm per square and end resistance of rppd, rhigh and rsil, and cap_cmim per area and edge, at every corner and temperature, from `sitvane passives` |
 | `sizing/lna24.toml` | The sizing file that the sizer writes and the schematic and layout generators read |
 | `sizing/lna24_sized.sp` | The sized stage and its load as a netlist for benches |
-| `sizing/lna24_external.sp` | The values of Lg, Ls and the load inductor, which the tile's benches include |
+| `sizing/lna24_external.sp` | The values of Lg, Ls and the load inductor, and the sizer's pad and Cdc plate capacitances, which the tile's benches include |
 
 `make test` also proves the sizer on whole circuits. `tests/proof.py` sizes the stage at 2.44 GHz and at 5.8 GHz under the power cap, and at 5.8 GHz without it, and simulates each sized netlist in ngspice with its output matched to 50 ohm. The predicted gain and NF must agree with the simulation, and a planted bug that drops the Miller term from Eq. 2 must make the proof fail. `doc/sizer.rst` gives the windows and the results.
 
@@ -88,6 +88,11 @@ The benches are plain ngspice decks in `benches/lna24/`, which signoff runs at a
 |---|---|---|
 | `supply` | `idd_ua`, `idd_pd_na` | Operating point with PD low, then with PD high |
 | `startup` | `t_on_ns` | A 10.1 us transient with gear integration from PD high to low. `benches/lna24/settling.py` then finds the time until the supply current stays within 2 percent of its operating point with PD low. |
+| `sparam` | `s11_db`, `s21_db`, `s12_db` | `sp` over the band with port 1 ahead of Lg and port 2 on OUT through a DC block |
+| `gain` | `gain_db` | AC over the band, v(OUT) over half the source EMF |
+| `noise` | `nf_db` | `noise` over the band, with the 50 ohm source held at 290 K |
+
+The three small-signal benches print the worst value over 2.40 to 2.48 GHz and its frequency, through `benches/lna24/band.py`. Until the pads are drawn they carry the sizer's pad and Cdc plate capacitances as bench parts.
 
 The planted fault `bias_short` makes the bias writer draw a short in place of the reference resistor in a copy of the project, and the `current` row must then fail.
 
@@ -101,7 +106,8 @@ The planted fault `bias_short` makes the bias writer draw a short in place of th
 | `cells/` | Schematics in SPICE, with the scripts that write them |
 | `layout/` | gdstk generators, one per cell |
 | `checks/` | The project's own layout checks, in KLayout Python |
-| `benches/` | The tile's ngspice benches, with the start-up measurement |
+| `benches/` | The tile's ngspice benches, with the start-up, in-band and Touchstone scripts |
+| `views/` | The Touchstone view of the schematic at tt_27 |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | The design review table, with the test or run that closes each finding, and the notes on the sizer and its device table |
+| `doc/` | The design review table, with the test or run that closes each finding, and the notes on the sizer, its device table, the bias and the benches |
 | `tests/` | Tests, with the project's own cases and decks in `tests/cases/`, lines copied from the references in `tests/fixtures/` and the planted bugs in `tests/faults/` |
