@@ -96,8 +96,9 @@ the bench's own.
      - 21.066 dB
      - 22.000 dB predicted by the sizer, within 1 dB
 
-The same file checks damaged raw files, a 5.01 MHz step, and a sweep that
-stops 10 kHz short of 2.48 GHz, each of which must fail.
+The same file checks damaged raw files, a 5.01 MHz step, a sweep that
+stops 10 kHz short of 2.48 GHz and one that starts 10 kHz above 2.40 GHz,
+each of which must fail.
 
 Results over the corners
 ------------------------

@@ -208,15 +208,16 @@ def printed(stdout):
     return found
 
 
-# Sweeps of 17 points from 2.40 GHz. The short one stops 10 kHz before the band edge, at the
-# finest stop that the bench's six significant digits can write.
-@pytest.mark.parametrize("stop_hz, reason", [
-    (2.48e9, None),
-    (2.48016e9, "a step of 5.010 MHz in the band is coarser than 5 MHz"),
-    (2.47999e9, "does not cover 2.40 to 2.48 GHz"),
-], ids=["5 MHz to the edge", "5.01 MHz steps", "10 kHz short of the edge"])
-def test_sweep_through_the_command_line(tmp_path, stop_hz, reason):
-    folder = run_network("gain", "matched_load", tmp_path, sweep=(17, 2.40e9, stop_hz))
+# Sweeps of 17 points. The short ones start or stop 10 kHz inside the band edge, at the
+# finest value that the bench's six significant digits can write.
+@pytest.mark.parametrize("start_hz, stop_hz, reason", [
+    (2.40e9, 2.48e9, None),
+    (2.40e9, 2.48016e9, "a step of 5.010 MHz in the band is coarser than 5 MHz"),
+    (2.40e9, 2.47999e9, "does not cover 2.40 to 2.48 GHz"),
+    (2.40001e9, 2.48e9, "does not cover 2.40 to 2.48 GHz"),
+], ids=["5 MHz to the edge", "5.01 MHz steps", "10 kHz short of the high edge", "10 kHz past the low edge"])
+def test_sweep_through_the_command_line(tmp_path, start_hz, stop_hz, reason):
+    folder = run_network("gain", "matched_load", tmp_path, sweep=(17, start_hz, stop_hz))
     result = subprocess.run([sys.executable, str(SCRIPT), "gain", "--folder", str(folder)], cwd=ROOT,
                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
     if reason is None:
@@ -224,8 +225,8 @@ def test_sweep_through_the_command_line(tmp_path, stop_hz, reason):
         assert printed(result.stdout) == {"gain_db": 0.0, "gain_freq_ghz": 2.4}, \
             f"the matched load printed {result.stdout!r}, not 0 dB at 2.4 GHz"
     else:
-        assert result.returncode == 1, f"band.py exited with {result.returncode} for a sweep to {stop_hz / 1e9:g} GHz"
-        assert result.stdout == "", f"band.py printed {result.stdout!r} for a sweep to {stop_hz / 1e9:g} GHz"
+        assert result.returncode == 1, f"band.py exited with {result.returncode} for a sweep from {start_hz / 1e9:g} to {stop_hz / 1e9:g} GHz"
+        assert result.stdout == "", f"band.py printed {result.stdout!r} for a sweep from {start_hz / 1e9:g} to {stop_hz / 1e9:g} GHz"
         assert result.stderr.startswith("band: ") and reason in result.stderr, \
             f"band.py said {result.stderr.strip()!r}, not {reason!r}"
 
