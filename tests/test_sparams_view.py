@@ -62,3 +62,25 @@ def test_command_fails_without_s21(without_s21, tmp_path, monkeypatch, capsys):
     assert message.startswith("sparams: ") and "no vector s_2_1" in message
     assert len(message.splitlines()) == 1
     assert not out.exists() and not list(tmp_path.glob("*.partial"))
+
+
+@pytest.mark.parametrize("offset_hz, points, fails", [(0.0, 301, False), (10.0, 301, True), (0.0, 300, True)],
+                         ids=["the sweep", "10 Hz off", "one point short"])
+def test_frequencies_must_be_the_sweep(offset_hz, points, fails):
+    start, stop = sparams.SWEEP[1:]
+    plot = {"frequency": np.linspace(start, stop, points) + offset_hz}
+    if fails:
+        with pytest.raises(sparams.SparamsError, match="not the sweep's"):
+            sparams.frequencies(plot, "run.raw", sparams.SWEEP)
+    else:
+        assert np.array_equal(sparams.frequencies(plot, "run.raw", sparams.SWEEP), sparams.grid())
+
+
+@pytest.mark.parametrize("factor, fails", [([1.0, 2.0], False), ([0.999, 2.0], True), ([2.0, 0.999], True),
+                                           ([1.0 + 0.1j, 2.0], True)])
+def test_noise_factor_must_be_real_and_one_or_more(factor, fails):
+    if fails:
+        with pytest.raises(sparams.SparamsError, match="real noise factor of 1 or more"):
+            sparams.decibels("run.raw", factor)
+    else:
+        assert sparams.decibels("run.raw", factor) == pytest.approx([0.0, 10 * np.log10(2.0)])

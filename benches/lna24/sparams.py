@@ -107,10 +107,15 @@ def read_noise_figure(folder, sweep=SWEEP):
     path = run_folder(folder) / "noise_band.raw"
     plot = spice.only_plot(path)
     frequency = frequencies(plot, path, sweep)
-    factor = finite(path, "factor", spice.vector(plot, "factor", path))
+    return frequency, decibels(path, finite(path, "factor", spice.vector(plot, "factor", path)))
+
+
+def decibels(path, factor):
+    """The noise figure in dB of a noise factor, which must be real and 1 or more."""
+    factor = np.asarray(factor)
     if np.iscomplexobj(factor) or np.any(factor < 1):
         raise SparamsError(f"{path}: factor must be a real noise factor of 1 or more")
-    return frequency, 10 * np.log10(factor)
+    return 10 * np.log10(factor)
 
 
 def touchstone(network):
