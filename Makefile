@@ -3,7 +3,7 @@ VENV := .venv
 RUN := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all setup size build layout netlists touchstone sparams sensitivity characterise passives bias signoff test clean
+.PHONY: all setup size predict build layout netlists touchstone sparams sensitivity characterise passives bias signoff test clean
 
 all: size
 
@@ -15,9 +15,14 @@ $(VENV)/ready: pyproject.toml
 
 setup: $(VENV)/ready
 
-# Sizing of the 2.44 GHz stage from the committed device table, into sizing/
+# Sizing of the 2.44 GHz stage from the committed device table, into sizing/, with its corner prediction
 size: setup
-	$(VENV)/bin/sitvane size --freq 2.44e9 --power-cap 0.48e-3
+	$(VENV)/bin/sitvane size --freq 2.44e9 --power-cap 0.46e-3
+	$(VENV)/bin/sitvane predict
+
+# The sized tile at the 13 corners and the band edges, into sizing/lna24_prediction.csv
+predict: setup
+	$(VENV)/bin/sitvane predict
 
 # Views built from the sizing file
 build: layout netlists touchstone
@@ -43,9 +48,9 @@ sparams: setup
 sensitivity: setup
 	$(RUN) benches/lna24/sensitivity.py
 
-# Device table of one sg13_lv_nmos finger at tt and 27 C, which the sizer reads
+# Device tables of one sg13_lv_nmos finger at each MOS corner and temperature of the specification, for the sizer
 characterise: setup
-	$(VENV)/bin/sitvane characterise
+	$(VENV)/bin/sitvane characterise --all-corners
 
 # Sheet values of the kit's resistors and cap_cmim at every corner, which the sizer draws with
 passives: setup

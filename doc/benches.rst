@@ -52,7 +52,7 @@ They must leave the benches once the drawn pads are extracted, and
 Each deck sweeps 2.40 to 2.48 GHz in 17 points, a 5 MHz grid, and writes
 its vectors to a raw file. ``benches/lna24/band.py``, the post script of
 all three, reads that file and prints the worst value in the band and its
-frequency, for example ``s11_db = -11.524`` and ``s11_freq_ghz = 2.4800``
+frequency, for example ``s11_db = -12.120`` and ``s11_freq_ghz = 2.4800``
 at tt_27. The worst is the greatest S11, S12 and NF and the least S21 and
 gain. The script fails the run when the raw file or a vector is missing,
 when a value is not finite or is zero, when the sweep does not reach both
@@ -89,11 +89,11 @@ the bench's own.
      - -10.2988 dB at 2.480 GHz
      - the hand formula at the high edge, within 0.01 dB
    * - S11 of the tile at tt_27 and 2.44 GHz
-     - -20.834 dB from ``sp``
-     - -20.834 dB from Zin = 48.98 + j8.97 ohm in an AC run of the same
+     - -21.201 dB from ``sp``
+     - -21.201 dB from Zin = 49.62 + j8.70 ohm in an AC run of the same
        netlist, within 0.1 dB
    * - Gain of the tile at tt_27 and 2.44 GHz
-     - 21.066 dB
+     - 21.523 dB
      - 22.000 dB predicted by the sizer, within 1 dB
 
 The same file checks damaged raw files, a 5.01 MHz step, a sweep that
@@ -119,92 +119,91 @@ value in the band and its frequency in GHz.
      - S12 (dB)
      - S21 (dB)
    * - tt_27
-     - 20.582 at 2.480
-     - 2.850 at 2.480
-     - -11.524 at 2.480
-     - -45.161 at 2.415
-     - 2.089 at 2.480
+     - 21.076 at 2.480
+     - 2.812 at 2.480
+     - -12.120 at 2.480
+     - -42.713 at 2.415
+     - 2.280 at 2.480
    * - tt_m40
-     - 20.371 at 2.480
-     - 2.394 at 2.480
-     - -9.749 at 2.480
-     - -46.854 at 2.400
-     - 1.806 at 2.480
+     - 20.711 at 2.480
+     - 2.395 at 2.480
+     - -9.836 at 2.480
+     - -44.428 at 2.400
+     - 1.822 at 2.480
    * - tt_85
-     - 20.581 at 2.480
-     - 3.244 at 2.400
-     - -13.085 at 2.480
-     - -43.931 at 2.425
-     - 2.128 at 2.480
+     - 21.183 at 2.480
+     - 3.203 at 2.400
+     - -14.204 at 2.480
+     - -41.495 at 2.430
+     - 2.441 at 2.480
    * - ss_wcs_m40
-     - 19.747 at 2.480
-     - 2.582 at 2.480
-     - -7.965 at 2.480
-     - -48.110 at 2.400
-     - 0.577 at 2.480
+     - 20.224 at 2.480
+     - 2.573 at 2.480
+     - -8.909 at 2.480
+     - -45.776 at 2.400
+     - 0.702 at 2.480
    * - ss_wcs_85
-     - 19.856 at 2.480
-     - 3.483 at 2.480
-     - -10.251 at 2.480
-     - -44.901 at 2.405
-     - 0.789 at 2.480
+     - 20.574 at 2.480
+     - 3.399 at 2.480
+     - -12.592 at 2.480
+     - -42.568 at 2.415
+     - 1.186 at 2.480
    * - ff_bcs_m40
-     - 21.209 at 2.480
-     - 2.204 at 2.480
-     - -11.847 at 2.480
-     - -46.597 at 2.415
-     - 3.270 at 2.480
+     - 21.451 at 2.480
+     - 2.194 at 2.480
+     - -10.488 at 2.480
+     - -44.125 at 2.400
+     - 3.210 at 2.480
    * - ff_bcs_85
-     - 21.307 at 2.480
-     - 3.112 at 2.400
-     - -13.223 at 2.400
-     - -43.769 at 2.445
-     - 3.483 at 2.480
+     - 21.816 at 2.480
+     - 3.023 at 2.400
+     - -15.514 at 2.480
+     - -41.251 at 2.435
+     - 3.726 at 2.480
    * - sf_m40
-     - 20.226 at 2.480
-     - 2.428 at 2.480
-     - -10.123 at 2.480
-     - -47.486 at 2.400
-     - 1.640 at 2.480
+     - 20.547 at 2.480
+     - 2.439 at 2.480
+     - -10.279 at 2.480
+     - -45.107 at 2.400
+     - 1.625 at 2.480
    * - sf_85
-     - 20.334 at 2.480
-     - 3.326 at 2.400
-     - -13.708 at 2.480
-     - -44.438 at 2.430
-     - 1.855 at 2.480
+     - 20.909 at 2.480
+     - 3.301 at 2.400
+     - -15.149 at 2.480
+     - -42.041 at 2.430
+     - 2.125 at 2.480
    * - fs_m40
-     - 20.669 at 2.480
-     - 2.332 at 2.480
-     - -9.263 at 2.480
-     - -46.654 at 2.400
-     - 2.118 at 2.480
+     - 21.027 at 2.480
+     - 2.322 at 2.480
+     - -9.218 at 2.480
+     - -44.206 at 2.400
+     - 2.160 at 2.480
    * - fs_85
-     - 20.890 at 2.480
-     - 3.162 at 2.480
-     - -12.297 at 2.480
-     - -43.771 at 2.420
-     - 2.454 at 2.480
+     - 21.505 at 2.480
+     - 3.095 at 2.400
+     - -13.062 at 2.480
+     - -41.292 at 2.420
+     - 2.791 at 2.480
    * - ss_bcs_m40
-     - 20.248 at 2.480
-     - 2.429 at 2.400
-     - -14.835 at 2.400
-     - -48.218 at 2.435
-     - 2.244 at 2.480
+     - 20.460 at 2.480
+     - 2.434 at 2.400
+     - -13.439 at 2.480
+     - -45.908 at 2.420
+     - 2.117 at 2.480
    * - ff_wcs_85
-     - 20.989 at 2.480
-     - 3.171 at 2.480
-     - -8.617 at 2.480
-     - -43.560 at 2.400
-     - 2.013 at 2.480
+     - 21.765 at 2.480
+     - 3.047 at 2.480
+     - -9.789 at 2.480
+     - -41.025 at 2.400
+     - 2.525 at 2.480
 
-The least gain is 19.747 dB at ss_wcs_m40, against at least 12 dB. The
-greatest NF is 3.483 dB at ss_wcs_85, against at most 4.5 dB, and all six
-85 C corners miss the 3 dB stretch row. S12 is -43.56 dB at worst, at
-ff_wcs_85. S11 misses the -9 dB row at two corners, -7.965 dB at
-ss_wcs_m40 and -8.617 dB at ff_wcs_85, both at the upper band edge. These
-two stay in ``signoff/pending``. Lg and Ls are sized at tt_27 only, and
-sizing for the corners is the next step of the sizer, so the design is not
-tuned here.
+The least gain is 20.224 dB at ss_wcs_m40, against at least 12 dB. The
+greatest NF is 3.399 dB at ss_wcs_85, against at most 4.5 dB, and all six
+85 C corners miss the 3 dB stretch row. S12 is -41.025 dB at worst, at
+ff_wcs_85. S11 misses the -9 dB row at ss_wcs_m40, with -8.909 dB at the
+upper band edge, and ff_wcs_85 passes with -9.789 dB. The miss stays in
+``signoff/pending``. Lg and Ls are sized at tt_27 only, and sizing for the
+corners is the next step of the sizer, so the design is not tuned here.
 
 .. list-table:: Gain under mismatch, 30 fixed-seed samples
    :header-rows: 1
@@ -214,13 +213,13 @@ tuned here.
      - Sigma
      - Worst sample
    * - ``gain_mc`` at tt_27
-     - 20.642 dB
-     - 0.242 dB
-     - 20.231 dB (sample 26)
+     - 21.131 dB
+     - 0.303 dB
+     - 20.244 dB (sample 7)
    * - ``gain_mc_slow`` at ss_wcs_85
-     - 19.918 dB
-     - 0.241 dB
-     - 19.510 dB (sample 26)
+     - 20.628 dB
+     - 0.307 dB
+     - 19.728 dB (sample 7)
 
 The mean and sigma are those of the 30 values of each row in the run's
 ``spec/values.csv``, with the sigma of a sample (divided by 29).
@@ -246,50 +245,51 @@ figures as signoff.
      - Capacitors typ
      - 27 C
    * - S11 at ss_wcs_m40
-     - -7.965
-     - -7.463
-     - -7.822
-     - -10.799
-     - -9.202
+     - -8.909
+     - -8.209
+     - -8.621
+     - -11.200
+     - -10.859
    * - S11 at ff_wcs_85
-     - -8.617
-     - -9.495
-     - -8.447
-     - -11.904
-     - -7.832
+     - -9.789
+     - -11.242
+     - -9.477
+     - -12.571
+     - -8.666
    * - Gain at ss_wcs_m40
-     - 19.747
-     - 20.056
-     - 19.510
-     - 20.285
-     - 19.879
+     - 20.224
+     - 20.563
+     - 20.004
+     - 20.580
+     - 20.494
    * - NF at ss_wcs_85
-     - 3.483
-     - 3.329
-     - 3.458
-     - 3.470
-     - 3.072
+     - 3.399
+     - 3.219
+     - 3.364
+     - 3.473
+     - 3.024
 
 The capacitor corner moves S11 most. The wcs ``cap_cmim`` raises Cex and
 Cdc, which pulls the best match down to 2.385 GHz at ss_wcs_m40 and
-2.395 GHz at ff_wcs_85, so the upper band edge misses. With typical
-capacitors the best match returns to 2.415 and 2.425 GHz and both corners
-pass by 1.8 dB or more. The best match also rises with temperature. At
-ss_wcs_m40 it moves from 2.385 to 2.400 GHz when the corner is run at
-27 C, and at ff_wcs_85 it falls from 2.395 to 2.385 GHz. The fast process
-lowers it by 10 MHz at ff_wcs_85. These frequencies are points of the
-5 MHz grid. At tt_27 the best match already sits at
-2.420 GHz, 20 MHz below the design frequency, which is why the upper edge
-is the worst point of S11 at 11 of the 13 corners.
+2.400 GHz at ff_wcs_85, so the upper band edge is the worst. With
+typical capacitors the best match returns to 2.410 and 2.425 GHz and
+both corners pass by 2.2 dB or more. The best match also rises with
+temperature. At ss_wcs_m40 it moves from 2.385 to 2.410 GHz when the
+corner is run at 27 C, and at ff_wcs_85 it falls from 2.400 to
+2.385 GHz. These frequencies are points of the 5 MHz grid. At tt_27 the
+best match already sits at 2.420 GHz, 20 MHz below the design frequency,
+because the search leaves out the 3.45 fF that the bias cell puts at the
+M1 gate (``doc/sizer.rst``). That is why the upper edge is the worst
+point of S11 at most corners.
 
 The gain is least at 2.48 GHz at every corner. At ss_wcs_m40 the
-capacitor corner costs 0.54 dB and the slow process 0.31 dB, while the wcs
-resistors help by 0.24 dB, because they raise Rload. The supply current is
-also least at that corner, 296.6 uA (``doc/bias.rst``).
+capacitor corner costs 0.36 dB and the slow process 0.34 dB, while the
+wcs resistors help by 0.22 dB, because they raise Rload. The supply
+current is also least at that corner, 275.2 uA (``doc/bias.rst``).
 
-Temperature sets the NF. At ss_wcs_85 it falls by 0.41 dB at 27 C and by
-0.15 dB with the typical process, and the passives move it by less than
-0.03 dB.
+Temperature sets the NF. At ss_wcs_85 it falls by 0.38 dB at 27 C and by
+0.18 dB with the typical process, and the passives move it by less than
+0.08 dB.
 
 Against the sizer
 -----------------
@@ -305,22 +305,25 @@ against the prediction in ``sizing/lna24.toml``.
      - Sizer
      - Difference
    * - Voltage gain
-     - 21.066 dB
+     - 21.524 dB
      - 22.000 dB
-     - -0.934 dB
+     - -0.476 dB
    * - Tile NF
-     - 2.797 dB
-     - 2.676 dB
-     - +0.121 dB
+     - 2.778 dB
+     - 2.761 dB
+     - +0.017 dB
    * - S11
-     - -20.834 dB
+     - -21.201 dB
      - matched, Zin = 50 ohm
      -
 
-The tile's core current is 319.0 uA where the sizer expects 345.5 uA
-(``doc/bias.rst``). We expect this to account for part of the gain
-shortfall, but no run here separates it from the other differences
-between the drawn tile and the sizer's network.
+The tile's core current at tt_27 is 321.9 uA in the bias study, where the
+sizer expects 320.7 uA (``doc/bias.rst``), so the current no longer
+explains the gain shortfall. The sizer sets Rload from Eq. 2 scaled by
+the delivery factor, while the corner prediction, which takes the
+network's own transconductance, gives 21.288 dB as the least gain at
+tt_27 against 21.076 dB on the bench. The corner prediction and its
+proof against these benches are in ``doc/sizer.rst``.
 
 The full form
 -------------

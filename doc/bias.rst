@@ -3,7 +3,7 @@ Bias of the lna24 tile
 
 The tile's current comes from a mirror. M3, the reference device, is a
 diode-connected ``sg13_lv_nmos`` of four one-finger instances with the
-length and finger width of M1, so the mirror ratio M1:M3 is 16:4 by finger
+length and finger width of M1, so the mirror ratio M1:M3 is 22:4 by finger
 count. An rppd resistor from VDD, through a PMOS header, sets the reference
 current. The M3 gate feeds the M1 gate through Rbias, a 200 kohm rhigh
 resistor, and a ``cap_cmim`` decouples the M3 gate to VSS.
@@ -33,9 +33,9 @@ file, and ``cells/lna24.py`` writes the tile, ``cells/lna24.spice``.
      - Notes
    * - Header
      - ``sg13_lv_pmos`` 10 um by 0.13 um, gate on PD
-     - Drops 15 mV at tt_27
+     - Drops 10.7 mV at tt_27
    * - Reference resistor
-     - rppd 1 um by 33.27 um, 8.62 kohm
+     - rppd 1 um by 49.805 um, 12.87 kohm
      - Length set by the sizer, see below
    * - M3
      - four ``sg13_lv_nmos`` fingers, 2 um by 0.13 um, ``rfmode=1``
@@ -66,27 +66,28 @@ fingers of M3, the supply current is
 
     I_supply = I_ref (1 + k N1/N3)
 
-where k is the current per finger of M1 over that of M3. The resistor is
-the headroom across it over I_ref. The headroom and k are the bias study's
-figures at tt_27, kept in ``sizing/bias.toml``, and the rppd length comes
-from the passives table ``sitvane/data/passives.csv``. For the present
-sizing, 394.6 uA of supply with k = 1.0556 gives I_ref = 75.6 uA, and a
-headroom of 0.6512 V then asks for 8.62 kohm.
+where k is the current per finger of M1 over that of M3. The bias study
+below measures k at every corner, and the sizer moves it with VGS as
+``doc/sizer.rst`` describes. The resistor sees VDD less VGS and the
+header drop, and its rppd length comes from the passives table
+``sitvane/data/passives.csv``. For the present sizing, 320.7 uA of core
+current at VGS = 0.510 V and k = 1.104 gives I_ref = 52.8 uA and a
+supply of 373.5 uA. The headroom of 0.679 V then asks for 12.87 kohm.
 
-As a hand calculation we take the header drop (15.4 mV) and VGS3
-(0.5335 V) that the supply bench printed at tt_27, the rppd's 8618 ohm from
-the passives table, and the mirror ratio of 4 by fingers. That gives
-(1.2 - 0.5335 - 0.0154)/8618 = 75.6 uA of reference current and 75.6 uA
-times (1 + 4) = 377.8 uA of supply, against 394.6 uA simulated, 4.3 percent
-low. The difference is the mirror ratio, 4.22 and not 4, because M1 sits at
-a higher VDS than M3. The tests hold the same calculation to 5 percent and
-the simulated supply current to the sizer's within 2 percent.
+As a hand calculation we take the headroom (0.6804 V) that the study
+printed at tt_27, the rppd's 12866 ohm from the passives table, and k from
+the device table, exp(gds/id (Vd - VGS)) with the study's M1 gate and
+drain voltages, 1.1046 against 1.1070 in the study. That gives 374.2 uA
+of supply against 374.9 uA simulated. k is not 1 because M1 sits at a
+higher VDS than the diode-connected M3. The tests hold this calculation
+to 2 percent and the simulated supply current to the sizer's within
+2 percent.
 
 Supply current over the corners
 -------------------------------
 
-These figures come from the sign-off run that ``.ci/run`` made on a clean
-clone of this change. signoff holds the schematic to the rows until the
+These figures come from a ``make signoff`` run of this change on this
+machine. signoff holds the schematic to the rows until the
 tile has a layout.
 
 .. list-table:: Supply bench and start-up bench on the schematic
@@ -97,62 +98,62 @@ tile has a layout.
      - idd_pd_na
      - t_on_ns
    * - tt_27
-     - 394.6
-     - 1.27
-     - 2361
+     - 374.9
+     - 1.62
+     - 2422
    * - tt_m40
-     - 364.1
-     - 0.03
-     - 2823
-   * - tt_85
-     - 422.6
-     - 17.2
-     - 2007
-   * - ss_wcs_m40
-     - 296.6
-     - 0.003
-     - 3975
-   * - ss_wcs_85
-     - 341.9
-     - 1.74
-     - 2831
-   * - ff_bcs_m40
-     - 450.8
-     - 0.31
-     - 1874
-   * - ff_bcs_85
-     - 518.6
-     - 88.6
-     - 1330
-   * - sf_m40
-     - 342.8
+     - 341.6
      - 0.04
-     - 2860
+     - 2901
+   * - tt_85
+     - 405.7
+     - 21.8
+     - 2058
+   * - ss_wcs_m40
+     - 275.2
+     - 0.004
+     - 4086
+   * - ss_wcs_85
+     - 324.8
+     - 2.17
+     - 2904
+   * - ff_bcs_m40
+     - 426.0
+     - 0.39
+     - 1927
+   * - ff_bcs_85
+     - 500.7
+     - 110
+     - 1363
+   * - sf_m40
+     - 319.6
+     - 0.04
+     - 2941
    * - sf_85
-     - 396.1
-     - 16.4
-     - 2035
+     - 377.9
+     - 17.9
+     - 2088
    * - fs_m40
-     - 387.6
-     - 0.07
-     - 2796
+     - 365.3
+     - 0.10
+     - 2871
    * - fs_85
-     - 448.7
-     - 28.5
-     - 1985
+     - 432.5
+     - 38.6
+     - 2034
    * - ss_bcs_m40
-     - 349.8
-     - 0.003
-     - 1960
+     - 325.2
+     - 0.004
+     - 2021
    * - ff_wcs_85
-     - 445.3
-     - 88.5
-     - 2690
+     - 430.2
+     - 110
+     - 2750
 
-The largest current is 518.6 uA at ff_bcs_85 and the smallest 296.6 uA at
-ss_wcs_m40, 1.75 to 1. At the fast, hot corner VGS3 falls, which widens the
+The largest current is 500.7 uA at ff_bcs_85 and the smallest 275.2 uA at
+ss_wcs_m40, 1.82 to 1. At the fast, hot corner VGS3 falls, which widens the
 headroom, the bcs rppd is 10 percent below typical, and the mirror ratio
-rises to 4.63 because M1 sits further above VGS3 in VDS.
+rises to 6.77 because M1 sits further above VGS3 in VDS.
 
 .. list-table:: Mismatch, 30 fixed-seed samples
    :header-rows: 1
@@ -162,18 +163,18 @@ rises to 4.63 because M1 sits further above VGS3 in VDS.
      - Sigma
      - Worst sample
    * - tt_27
-     - 394.9 uA
-     - 11.9 uA (3.0 percent)
-     - 420.9 uA
+     - 374.9 uA
+     - 17.0 uA (4.5 percent)
+     - 407.2 uA
    * - ff_bcs_85
-     - 518.7 uA
-     - 13.5 uA (2.6 percent)
-     - 547.8 uA
+     - 500.5 uA
+     - 19.6 uA (3.9 percent)
+     - 537.1 uA
 
 The mean and sigma are those of the 30 values of ``current_mc`` and
 ``current_mc_hot`` that the run wrote to ``spec/values.csv``. Every
 schematic item of ``current``, ``current_mc`` and ``current_mc_hot`` passes
-against 550 uA. Note that the worst sample at ff_bcs_85 leaves only 2.2 uA.
+against 550 uA. Note that the worst sample at ff_bcs_85 leaves 12.9 uA.
 
 Reference branch and mirror ratio
 ---------------------------------
@@ -182,8 +183,14 @@ Reference branch and mirror ratio
 limits file, with a zero-volt probe in series with the reference resistor,
 and writes ``sitvane/data/bias_corners.csv``. Its supply currents agree with
 the sign-off run above to the printed digit. The mirror ratio is the M1
-current over the current in the reference resistor. The sizer will spend
-supply current and convert it with these figures.
+current over the current in the reference resistor. The sizer spends
+supply current and converts it with these figures, and the study also
+writes the M1 gate and drain voltages, the header drop and the
+capacitance into the bias cell at the M1 gate, which the corner
+prediction reads. The sizer and the study must be of the same tile, so
+when a sizing moves the finger count, we write the cells, run the study
+and size again until it stops moving. A test holds the study's finger
+count to the sizing's.
 
 .. list-table:: From ``sitvane/data/bias_corners.csv``
    :header-rows: 1
@@ -192,55 +199,53 @@ supply current and convert it with these figures.
      - Reference current
      - Mirror ratio M1:M3
    * - tt_27
-     - 75.6 uA
-     - 4.222
+     - 52.9 uA
+     - 6.088
    * - tt_m40
-     - 72.5 uA
-     - 4.022
+     - 50.7 uA
+     - 5.738
    * - tt_85
-     - 78.1 uA
-     - 4.413
+     - 54.7 uA
+     - 6.417
    * - ss_wcs_m40
-     - 61.6 uA
-     - 3.812
+     - 43.1 uA
+     - 5.386
    * - ss_wcs_85
-     - 66.4 uA
-     - 4.150
+     - 46.5 uA
+     - 5.978
    * - ff_bcs_m40
-     - 86.1 uA
-     - 4.237
+     - 60.1 uA
+     - 6.084
    * - ff_bcs_85
-     - 92.1 uA
-     - 4.631
+     - 64.4 uA
+     - 6.770
    * - sf_m40
-     - 70.0 uA
-     - 3.901
+     - 48.9 uA
+     - 5.535
    * - sf_85
-     - 75.4 uA
-     - 4.255
+     - 52.8 uA
+     - 6.155
    * - fs_m40
-     - 75.2 uA
-     - 4.153
+     - 52.6 uA
+     - 5.950
    * - fs_85
-     - 80.7 uA
-     - 4.561
+     - 56.5 uA
+     - 6.654
    * - ss_bcs_m40
-     - 73.4 uA
-     - 3.766
+     - 51.5 uA
+     - 5.309
    * - ff_wcs_85
-     - 77.2 uA
-     - 4.769
+     - 53.8 uA
+     - 6.994
 
-Note that the reference branch takes 75.6 uA of the 394.6 uA at tt_27, and
-the core 319.0 uA. The sizer still splits its current with the plan's
-starting share of 36 uA in 290 uA and a ratio of 7.04, and so expects
-345.5 uA in the core.
+Note that the reference branch takes 52.9 uA of the 374.9 uA at tt_27, and
+the core 322.0 uA, where the sizer expects 320.7 uA.
 
 Choosing the bias
 -----------------
 
 ``sitvane bias`` also builds three variants of the bias with the same cell
-writer, sets each for the sizer's 394.6 uA at tt_27 by scaling its
+writer, sets each for the sizer's supply current at tt_27 by scaling its
 reference resistor, and runs each at the 13 corners. It writes
 ``doc/bias_variants.csv``. The gain at ss_wcs_85 follows the core current
 there, so we compare the largest supply current with the core current at
@@ -253,7 +258,11 @@ M2 over one finger as M1 at the M1 gate voltage, and drives the M3 gate. A
 long, narrow start-up device lifts the M3 gate while the M3 drain is high,
 because the amplifier otherwise rests with no current in it.
 
-.. list-table:: Variants at 394.6 uA at tt_27
+We chose the topology on the earlier sizing of 16 fingers at 394.6 uA,
+with the figures below. Their mismatch column came from ``signoff sim``
+runs that we have not repeated on the present sizing.
+
+.. list-table:: Variants on the earlier sizing, 16 fingers at 394.6 uA at tt_27
    :header-rows: 1
 
    * - Variant
@@ -281,7 +290,7 @@ because the amplifier otherwise rests with no current in it.
      - 1.88
      - 576.3 uA
 
-The last column of the drawn bias comes from the sign-off run above. For
+The last column of the drawn bias came from the sign-off run of that sizing. For
 the other two it comes from ``signoff sim signoff/lna24.toml supply
 --schematic`` at the largest corner, on a copy of the project with the
 variant's bias netlist in place. For the amplifier that netlist was the one
@@ -311,24 +320,52 @@ input pair and a load mirror of 4 um by 1 um cut the amplifier's sigma at
 tt_27 from 20.7 to 19.7 uA only, and four replica fingers in place of one
 raised it to 6.3 percent.
 
+On the present sizing, 22 fingers at 373.5 uA, ``sitvane bias`` gives the
+same order without mismatch.
+
+.. list-table:: Variants on the present sizing, from ``doc/bias_variants.csv``
+   :header-rows: 1
+
+   * - Variant
+     - Largest supply current
+     - Largest over smallest
+     - Core at ss_wcs_85
+     - Largest over core at ss_wcs_85
+   * - Diode-connected M3, rppd alone (drawn)
+     - 499.3 uA at ff_bcs_85
+     - 1.82
+     - 277.4 uA
+     - 1.80
+   * - Diode-connected M3, rppd with an rsil share of 40 percent
+     - 482.3 uA at ff_bcs_85
+     - 1.66
+     - 260.6 uA
+     - 1.85
+   * - M3 drain held by the error amplifier, rppd alone
+     - 490.5 uA at ss_bcs_m40
+     - 1.62
+     - 276.9 uA
+     - 1.77
+
 The stretch row
 ---------------
 
 The stretch row asks for 400 uA at every corner. The drawn bias would meet
-it with a tt_27 current of 394.6 times 400/518.6, about 304 uA. The design
-spends the sizer's 394.6 uA, the supply current under the 0.48 mW cap, so
-the row misses at five corners, by 118.6 uA at ff_bcs_85. The two other
-variants above are the steps we tried to cut the spread. The rsil share
-brings ff_bcs_85 down to 500.7 uA, and the amplifier brings it to
-385.3 uA but puts 514.5 uA at ss_bcs_m40. None of them brings the largest
-current under 400 uA at 394.6 uA of nominal.
+it with a tt_27 current of 374.9 times 400/500.7, about 299 uA. The design
+spends the sizer's 373.5 uA, the supply current under the 0.46 mW cap, so
+the row misses at five corners, by 100.7 uA at ff_bcs_85. The two other
+variants above are the steps we tried to cut the spread. On the earlier
+sizing the rsil share brought ff_bcs_85 down to 500.7 uA from 518.6 uA,
+and the amplifier brought it to 385.3 uA but put 514.5 uA at ss_bcs_m40.
+None of them brings the largest current under 400 uA at the nominal
+current of either sizing.
 
 Start-up
 --------
 
 ``t_on_ns`` is the time from the PD edge until the supply current stays
 within 2 percent of its operating point with PD low, over a 10.1 us window
-with gear integration. It is 2361 ns at tt_27 and 3975 ns at ss_wcs_m40.
+with gear integration. It is 2422 ns at tt_27 and 4086 ns at ss_wcs_m40.
 The gate voltage at the end of every run equals its operating point to the
 printed 0.001 mV. Most of the time is Rbias charging Cdc, Cex and the M1
 gate, about 2.1 pF through 200 kohm, a time constant near 0.42 us at
@@ -342,13 +379,13 @@ Fault
 ``tests/faults/bias_short.patch`` is planted by signoff. It makes the cell
 writer draw a short in place of the whole reference resistor, and signoff's
 ``spec:current`` must fail. M3 then takes the header's full current. In the
-sign-off run the schematic item caught it at all 13 corners, with 4008 to
-6569 uA against 550 uA. The fault's layout
+sign-off run the schematic item caught it at all 13 corners, with 5149 to
+8418 uA against 550 uA. The fault's layout
 half waits for the tile layout.
 
 What is not done
 ----------------
 
 The tile has no layout, so nothing here is extracted, and the current rows
-stay on the pending list until it is drawn. The sizer does not yet read the
-reference current and the mirror ratio of each corner.
+stay on the pending list until it is drawn. The search reads the study at
+tt_27 only, and the corner prediction reads every corner.

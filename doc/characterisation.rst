@@ -9,41 +9,84 @@ each transistor as repeated one-finger instances, and a transistor of N
 fingers is N table entries in parallel. For example, M1 of 24 fingers at
 VGS = 0.5 V has 24 times the tabulated gm and Y11.
 
-``sitvane characterise`` writes the table. It runs ngspice 45 in batch
+``sitvane characterise`` writes the tables. It runs ngspice 45 in batch
 through spicelib, with the kit's ``.spiceinit`` beside each deck. The
 finger sits at VDS = 0.6 V with source and bulk grounded, and the runs
 sweep VGS from 0.30 to 0.90 V in 10 mV steps at gate lengths of 0.13,
-0.18, 0.25, 0.5 and 1.0 um. The small-signal parts are taken at 2.44 GHz
-and 5.8 GHz.
+0.18, 0.25, 0.5 and 1.0 um. The small-signal parts are taken at 2.40,
+2.44 and 2.48 GHz, the edges and the centre of the band, and at 5.8 GHz.
+
+There is one table for each MOS corner and temperature that the
+specification uses. The 13 corners in ``signoff/lna24.limits.toml`` hold
+11 distinct pairs of process and temperature, because the resistor and
+capacitor corners do not change the transistor. The pairs are tt at -40,
+27 and 85 C, and ss, ff, sf and fs at -40 and 85 C. For example, the
+corners ``ss_wcs_m40`` and ``ss_bcs_m40`` share the table
+``sg13_lv_nmos_ss_m40.csv``. The tt table at 27 C,
+``sg13_lv_nmos_tt_27.csv``, is the default table of the sizer.
 
 Running it
 ----------
 
-``make characterise`` writes the default table,
-``sitvane/data/sg13_lv_nmos_tt_27.csv``, at tt and 27 C. A corner and a
-temperature can be given for the corner study, and the table is then
-named after them::
+``make characterise`` writes all 11 tables to ``sitvane/data/``. It runs::
+
+    .venv/bin/sitvane characterise --all-corners
+
+which characterises the pairs one after the other and prints the wall
+time of each table and of the whole. Each table is named after its pair
+by ``characterise.default_table(process, temp)``, with ``m`` standing for
+a minus sign. Code that needs the table of a corner takes the pairs from
+``characterise.corner_pairs()``, which reads the limits file through
+``sitvane.bias.read_corners()`` and drops the repeated pairs.
+
+A single table is written by naming its corner and temperature, and
+``--out`` sends it to another file::
 
     .venv/bin/sitvane characterise --corner ss --temp 85
+
+Note that ``--all-corners`` refuses ``--corner``, ``--temp``,
+``--length`` and ``--out``, because it always writes the 11 default
+tables whole.
 
 Each deck holds eight bias points of one length and runs in its own
 folder under ``build/characterise/``, with one ngspice thread. The decks
 are kept small because every noise run evaluates the noise of every
-device in its deck. In one timing run on one core, the 61 points of
-0.13 um took 11.4 s as one deck and 2.9 s as eight decks of eight. The
-decks run in parallel, one per core unless ``--jobs`` says otherwise, and
-a progress line is printed as each length completes.
+device in its deck. In one timing run of ``characterise.measure`` on one
+core, the 61 points of 0.13 um at the four frequencies took 28.2 s as one
+deck and 3.9 s as eight decks of eight. The decks of a table run in
+parallel, one per core unless ``--jobs`` says otherwise, and a progress
+line is printed as each length of each table completes.
 
-The whole tt table took 3.1 s of wall time with eight jobs, 8.3 s with
-two and 15.5 s with one, in three runs of ``sitvane characterise --jobs N``
-on an 8-core machine. All three wrote the same numbers.
+We timed the 11 tables on an 8-core machine. All three runs below wrote
+the same numbers, and the 2.44 GHz and 5.8 GHz rows of the tt table at
+27 C came out identical to those of the earlier two-frequency table. We
+have not run the target on the 2-core CI machine, so the two-job run
+stands in for it. The times are those that the command prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 10 22 22
+
+   * - Command
+     - Jobs
+     - All 11 tables
+     - Each table
+   * - ``sitvane characterise --all-corners``, two runs
+     - 8
+     - 43.4 s and 42.8 s
+     - 3.0 to 5.0 s
+   * - ``sitvane characterise --all-corners --jobs 2``
+     - 2
+     - 115.1 s
+     - 8.6 to 11.9 s
 
 What the table holds
 --------------------
 
 Each row is one finger at one length, bias and frequency. The first line
 names the generator and the command that wrote the file, and the second
-line gives the conditions. The default table is 192 kB.
+line gives the conditions. Each table is about 383 kB, and the 11
+together take 4.2 MB.
 
 .. list-table::
    :header-rows: 1
@@ -170,9 +213,13 @@ the four cross terms, each held to the table within 2 percent. The
 same width, which shows 46.0 ohm of real input part against 7.10 ohm,
 the reason why the schematics repeat single fingers.
 
-CI regenerates the 0.13 um part of the default table and compares it
-with the committed file within 0.5 percent, so a stale table fails the
-tests.
+CI regenerates the 0.13 um part of the default table at the four
+frequencies and compares it with the committed file within 0.5 percent,
+so a stale table fails the tests. The other ten tables are not
+regenerated in CI. The tests read each of the 11 tables and check that
+its conditions line names the corner and temperature of its file name,
+that it holds the four frequencies and the five lengths, and that it is
+smaller than 1 MB. A missing or damaged table fails these checks.
 
 Limits of the table
 -------------------

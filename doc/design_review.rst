@@ -19,13 +19,15 @@ on it. SR1 was found by reading the plan and was not simulated.
 The cascode core ``lna24_core`` exists, with its schematic, its layout,
 and passing DRC, LVS and extraction in sign-off, and so do the device
 table of one ``sg13_lv_nmos`` finger, the sizer, the tile's netlist with
-its bias, and the supply, start-up, sparam, gain and noise benches on the schematic. DR3 is
-closed by a test of that table, and DR4, DR5 and DR6 by the sizer's tests
-and its whole-circuit proof. DR10, BR3, BR4 and BR5 are closed by the
-supply and start-up benches in sign-off, the bias study and the bias-short
-fault. The sizer's tests, the bias study and the small-signal benches
-cover part of DR1, DR2, DR7, DR9, BR1, BR2 and CR2, and each of those rows
-says which part. The covering tests of
+its bias, the supply, start-up, sparam, gain and noise benches on the
+schematic, and the sizer's corner prediction. DR3 is closed by a test of
+that table, and DR4, DR5 and DR6 by the sizer's tests and its
+whole-circuit proof. DR10, BR3, BR4 and BR5 are closed by the supply and
+start-up benches in sign-off, the bias study and the bias-short fault.
+BR1, CR1 and CR4 are closed by the corner proof and the supply bench of
+tiles of other widths. The sizer's tests, the bias study and the
+small-signal benches cover part of DR1, DR2, DR7, DR9, BR2 and CR2, and
+each of those rows says which part. The covering tests of
 the other rows belong to later parts of the work, which each row names.
 
 .. list-table::
@@ -50,7 +52,7 @@ the other rows belong to later parts of the work, which each row names.
        tt_27, ss_wcs_m40 and ff_bcs_85. Part of the lna24 netlist and
        benches.
      - Open. The gain bench runs at all 13 corners in sign-off. On the
-       schematic the least gain in the band is 19.75 to 21.31 dB, so no
+       schematic the least gain in the band is 20.22 to 21.82 dB, so no
        corner comes near the tank's 40 dB (``doc/benches.rst``). The
        compression bench is not built.
    * - DR2
@@ -71,7 +73,7 @@ the other rows belong to later parts of the work, which each row names.
        benches.
      - Open. The sizer's part is closed by
        ``test_gate_shunt_more_than_doubles_ls`` in ``tests/test_sizer.py``.
-       At the main sizing it moves Ls from 1.163 to 5.156 nH, 4.43 times.
+       At the main sizing it moves Ls from 1.038 to 4.923 nH, 4.74 times.
        The sparam, gain and noise benches run on the schematic, with the
        sizer's pad and plate estimates as bench capacitors. The tile is
        not drawn, so they do not run on an extracted tile.
@@ -277,15 +279,16 @@ the other rows belong to later parts of the work, which each row names.
        current and mirror ratio that the bias study measures.
      - The current-spread study, and the sizer's power against the supply
        bench at one point. Part of the lna24 netlist and benches.
-     - Open. The bias study (``sitvane bias``, ``doc/bias.rst``) measures
-       the reference current and the mirror ratio at every corner, and the
-       supply bench runs at all 13 corners. ``test_supply_meets_the_sizers_power``
-       in ``tests/test_bias.py`` holds the tile's supply current at tt_27
-       to the sizer's within 2 percent, and it agrees within 0.1 percent.
-       The sizer still splits that current with the plan's starting share
-       and a ratio of 7.04, so it expects 345.5 uA in the core where the
-       tile has 319.0 uA. It reads the measured figures in the corner
-       prediction.
+     - Closed. The bias study (``sitvane bias``, ``doc/bias.rst``)
+       measures the reference current and k at every corner, and the sizer
+       converts the supply current with them (``doc/sizer.rst``).
+       ``test_supply_meets_the_sizers_power`` in ``tests/test_bias.py``
+       holds the tile's supply current at tt_27 to the sizer's within
+       2 percent, and the tile draws 374.9 uA against 373.5 uA, with
+       322.0 uA in the core against the sizer's 320.7 uA.
+       ``test_other_width_supply`` holds the same for tiles of 12 and 28
+       fingers within 3 percent, and ``test_prediction_within_its_windows``
+       the predicted current at three more corners within 5 percent.
    * - BR2
      - Rload's noise moves NF from an estimated 2.55 to 3.23 dB at tt_27
        and from 3.22 to 4.15 dB at ss_wcs_85, which leaves 0.35 dB on the
@@ -300,9 +303,10 @@ the other rows belong to later parts of the work, which each row names.
        ``tests/test_sizer_spice.py`` holds the tile prediction to an AC and
        noise run of the output network, and Rload costs 0.45 dB at 22 dB of
        gain in the main sizing. The noise bench runs at all 13 corners. At
-       tt_27 and 2.44 GHz it gives 2.80 dB against the sizer's tile NF of
-       2.68 dB, and the greatest NF in the band is 3.48 dB at ss_wcs_85
-       (``doc/benches.rst``). The compression bench is not built.
+       tt_27 and 2.44 GHz it gives 2.78 dB against the sizer's tile NF of
+       2.76 dB, and the greatest NF in the band is 3.40 dB at ss_wcs_85
+       (``doc/benches.rst``), where the corner prediction gives 3.39 dB.
+       The compression bench is not built.
    * - BR3
      - The plan asked for the worst of 30 samples at ff_bcs_85 below
        400 uA, a rule that the lock does not contain, which needs about
@@ -362,7 +366,17 @@ the other rows belong to later parts of the work, which each row names.
      - The sizer's supply current for a candidate of another width than
        the study's, against the supply bench, within 3 percent. Part of
        the sizing for the corners.
-     - Open
+     - Closed. N3 is ``m3_fingers`` in ``sizing/bias.toml``, and the
+       sizer and the corner prediction take k from the study at each
+       corner and move it with VGS by the table's gds/id
+       (``doc/sizer.rst``). ``test_other_width_supply`` in
+       ``tests/test_corner_proof.py`` draws tiles of 12 and 28 fingers,
+       against 22 in the study, and their supply bench at tt_27 gives
+       436.7 and 401.0 uA against the sizer's 437.5 and 399.0 uA. With k
+       held at the study's value the same check missed by +4.2 and
+       -3.3 percent. The study and the sizing were run again until the
+       finger count stopped moving, and ``test_study_was_taken_at_the_sized_width``
+       holds them together.
    * - CR2
      - Over Lg from 0.98 to 1.0 and Ls from 0.8 to 1.6 times the sized
        values, the best worst S11 over the band and the 13 corners was an
@@ -377,12 +391,12 @@ the other rows belong to later parts of the work, which each row names.
        pending list.
      - A sizer test with margins that no candidate can meet. Part of the
        sizing for the corners.
-     - Open. The sparam bench now measures the S11 of the present sizing
-       at all 13 corners on the schematic (``doc/benches.rst``). It misses
-       the row at ss_wcs_m40 (-7.965 dB) and ff_wcs_85 (-8.617 dB), both
-       at 2.48 GHz. ``make sensitivity`` shows that the wcs capacitors
-       pull the best match down to 2.385 and 2.395 GHz there. The sizer
-       test is not written.
+     - Open. The sparam bench measures the S11 of the present sizing at
+       all 13 corners on the schematic (``doc/benches.rst``). It misses
+       the row at ss_wcs_m40 with -8.909 dB at 2.48 GHz, and the corner
+       prediction gives -9.375 dB there. ``make sensitivity`` shows that
+       the wcs capacitors pull the best match down to 2.385 GHz there.
+       The sizer test is not written.
    * - CR3
      - A candidate predicted at 500 uA at ff_bcs_85 may read 525 uA inside
        the 5 percent proof window. The worst of 30 samples at 4.5 percent
@@ -406,7 +420,14 @@ the other rows belong to later parts of the work, which each row names.
        corner must fail it.
      - The corner proof and its patch. Part of the sizing for the
        corners.
-     - Open
+     - Closed. ``tests/test_corner_proof.py`` runs the sparam, gain,
+       noise and supply benches at tt_27, ss_wcs_85, ff_bcs_85 and
+       ss_wcs_m40 and holds them to ``sitvane predict``. Every absolute
+       figure and every change from tt_27 lies inside its window, the
+       largest change error being 0.104 dB of gain at ff_bcs_85.
+       ``tests/faults/corner_tables.patch`` hands the tt_27 table to every
+       corner. Four of the six cases can catch it, and all four fail
+       (``doc/sizer.rst``).
    * - CR5
      - A tile at +0.9 dB at -32.5 dBm and +1.2 dB at -30 dBm crosses near
        -31.7 dBm, but on a 2.5 dB grid the first level at or over 1 dB is

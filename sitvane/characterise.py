@@ -17,7 +17,7 @@ VDS = 0.6
 VGS = tuple(round(0.30 + 0.01 * step, 2) for step in range(61))
 LENGTHS_UM = (0.13, 0.18, 0.25, 0.5, 1.0)
 LONGEST_LENGTH_UM = 10.0
-FREQUENCIES_HZ = (2.44e9, 5.8e9)
+FREQUENCIES_HZ = (2.40e9, 2.44e9, 2.48e9, 5.8e9)
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 CHUNK = 8
 DATA = ROOT / "sitvane" / "data"
@@ -30,6 +30,27 @@ def temperature_label(temp):
 
 def default_table(corner="tt", temp=27):
     return DATA / f"{DEVICE}_{corner}_{temperature_label(temp)}.csv"
+
+
+def corner_pairs(limits=None):
+    """The distinct (process, temperature) pairs of the specification's corners, in the order
+    of the limits file. Each pair has one device table, named by default_table."""
+    # Imported here because bias imports passives, which imports this module.
+    from sitvane import bias
+
+    path = limits or bias.LIMITS
+    pairs = []
+    for corner in bias.read_corners(path):
+        if corner.process not in CORNERS:
+            raise bias.BiasError(f"{path}: corner {corner.name} has process {corner.process!r}, "
+                                 f"which is not one of {', '.join(CORNERS)}")
+        if (corner.process, corner.temp) not in pairs:
+            pairs.append((corner.process, corner.temp))
+    return pairs
+
+
+def job_count(jobs=None):
+    return max(1, jobs or len(os.sched_getaffinity(0)))
 
 
 def finger(index, length_um):
@@ -135,7 +156,8 @@ def characterise(corner="tt", temp=27, lengths=LENGTHS_UM, out=None, jobs=None, 
             raise spice.SpiceError(f"l = {length:g} um is outside the model's {SMALLEST_LENGTH_UM:g} to "
                                    f"{LONGEST_LENGTH_UM:g} um")
     out = Path(out or default_table(corner, temp))
-    jobs = max(1, jobs or len(os.sched_getaffinity(0)))
+    jobs = job_count(jobs)
+    label = f"{corner}_{temperature_label(temp)}"
     start = time.monotonic()
 
     # Small decks run far faster than one large one, since every noise run evaluates the
@@ -146,12 +168,13 @@ def characterise(corner="tt", temp=27, lengths=LENGTHS_UM, out=None, jobs=None, 
 
     def one(part):
         length_um, first = part
-        folder = Path(runs) / f"{corner}_{temperature_label(temp)}" / f"l{length_um:g}_{first}"
+        folder = Path(runs) / label / f"l{length_um:g}_{first}"
         rows = measure(corner, temp, length_um, VGS[first:first + CHUNK], FREQUENCIES_HZ, VDS, folder, kit)
         with lock:
             left[length_um] -= 1
             if not left[length_um]:
-                print(f"characterise: l = {length_um:g} um done, {time.monotonic() - start:.1f} s", flush=True)
+                print(f"characterise: {label}, l = {length_um:g} um done, {time.monotonic() - start:.1f} s",
+                      flush=True)
         return rows
 
     with ThreadPoolExecutor(jobs) as pool:
@@ -163,23 +186,48 @@ def characterise(corner="tt", temp=27, lengths=LENGTHS_UM, out=None, jobs=None, 
     return out, time.monotonic() - start
 
 
+def all_corners(lengths=LENGTHS_UM, jobs=None, runs=RUNS, kit=spice.KIT, command="sitvane characterise"):
+    """Write the default table of every corner pair, one table after the other."""
+    pairs = corner_pairs()
+    spice.kit_folder(kit)
+    start = time.monotonic()
+    for corner, temp in pairs:
+        out, seconds = characterise(corner, temp, lengths, None, jobs, runs, kit, command)
+        print(f"characterise: wrote {out} in {seconds:.1f} s", flush=True)
+    return len(pairs), time.monotonic() - start
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sitvane characterise", description=__doc__)
     parser.add_argument("--kit", default=spice.KIT)
-    parser.add_argument("--corner", default="tt", choices=CORNERS)
-    parser.add_argument("--temp", type=float, default=27.0, help="temperature in C")
-    parser.add_argument("--length", type=float, nargs="+", default=list(LENGTHS_UM), help="gate lengths in um")
+    parser.add_argument("--corner", choices=CORNERS, help="MOS corner, tt unless given")
+    parser.add_argument("--temp", type=float, help="temperature in C, 27 unless given")
+    parser.add_argument("--all-corners", action="store_true",
+                        help="write the default table of every corner and temperature in signoff/lna24.limits.toml")
+    parser.add_argument("--length", type=float, nargs="+", help="gate lengths in um, all five unless given")
     parser.add_argument("--jobs", type=int, help="parallel ngspice runs, one thread each")
     parser.add_argument("--out", type=Path)
     parser.add_argument("--runs", type=Path, default=RUNS, help="parent of the run folders")
     argv = sys.argv[1:] if argv is None else list(argv)
     options = parser.parse_args(argv)
+    if options.all_corners:
+        given = [name for name in ("corner", "temp", "length", "out") if getattr(options, name) is not None]
+        if given:
+            parser.error("--all-corners writes every default table and takes no "
+                         + " or ".join(f"--{name}" for name in given))
+
+    from sitvane.bias import BiasError
 
     command = " ".join(["sitvane characterise", *argv])
     try:
-        out, seconds = characterise(options.corner, options.temp, options.length, options.out, options.jobs,
-                                    options.runs, options.kit, command=command)
-    except (spice.SpiceError, table.TableError) as error:
+        if options.all_corners:
+            count, seconds = all_corners(LENGTHS_UM, options.jobs, options.runs, options.kit, command)
+            print(f"characterise: {count} tables in {seconds:.1f} s with {job_count(options.jobs)} jobs")
+            return 0
+        out, seconds = characterise(options.corner or "tt", 27.0 if options.temp is None else options.temp,
+                                    options.length or LENGTHS_UM, options.out, options.jobs, options.runs, options.kit,
+                                    command=command)
+    except (spice.SpiceError, table.TableError, BiasError) as error:
         print(f"sitvane characterise: {error}", file=sys.stderr)
         return 1
     print(f"characterise: wrote {out} in {seconds:.1f} s")

@@ -2,9 +2,10 @@
 
 import sys
 
-from sitvane import bias, characterise, passives, size
+from sitvane import bias, characterise, passives, predict, size
 
-COMMANDS = {"bias": bias.main, "characterise": characterise.main, "passives": passives.main, "size": size.main}
+COMMANDS = {"bias": bias.main, "characterise": characterise.main, "passives": passives.main, "predict": predict.main,
+            "size": size.main}
 
 
 def main(argv=None):

@@ -96,9 +96,11 @@ class Geometry:
     rload_length_um: float
 
 
-def geometry(design, drawn, table):
-    reference_current = drawn.reference_current(design.supply_current, design.fingers)
-    reference_ohm = drawn.reference_ohm(design.supply_current, design.fingers)
+def geometry(design, drawn, mirror, table):
+    # Stage-current sizings draw the bias at the study's own k
+    factor = design.factor if design.factor is not None else mirror.factor
+    reference_current = mirror.reference(design.core_current, design.fingers, factor)
+    reference_ohm = mirror.reference_ohm(reference_current, design.vgs, design.network.vdd)
     return Geometry(
         drawn=drawn, reference_current=reference_current, reference_ohm=reference_ohm,
         reference_length_um=table.length_um("rppd", reference_ohm, drawn.reference_width_um),
@@ -134,14 +136,15 @@ def sizing_text(design, command, drawing):
         f"core_current_a = {design.core_current:.6e}",
         f"supply_current_a = {design.supply_current:.6e}",
         f"reference_current_a = {design.reference_current:.6e}",
-        f"mirror_ratio = {bias.mirror_ratio:g}" if bias else "# stage current only, no bias branch",
+        *([f"mirror_ratio = {bias.ratio(design.fingers, design.factor):.4f}",
+           f"ratio_factor = {design.factor:.4f}"] if bias else ["# stage current only, no bias branch"]),
         f"rbias_ohm = {design.network.rbias:.6g}",
         "",
         "[bias.drawn]",
         f'topology = "{drawing.drawn.topology}"',
         f"m3_fingers = {drawing.drawn.m3_fingers}",
-        f"reference_current_a = {drawing.reference_current:.6e}",
         f"reference_ohm = {drawing.reference_ohm:.6g}",
+        f"headroom_v = {drawing.reference_ohm * drawing.reference_current:.4f}",
         f"reference_width_um = {drawing.drawn.reference_width_um:g}",
         f"reference_length_um = {drawing.reference_length_um:.3f}",
         f"rbias_width_um = {drawing.drawn.rbias_width_um:g}",
@@ -276,6 +279,7 @@ def main(argv=None):
     parser.add_argument("--table", type=Path, help="device table, by default the one of tt at 27 C")
     parser.add_argument("--network", type=Path, default=sizer.NETWORK)
     parser.add_argument("--bias", type=Path, default=sizer.BIAS)
+    parser.add_argument("--study", type=Path, default=drawn_bias.CORNERS_TABLE, help="bias study at every corner")
     parser.add_argument("--inductors", type=Path, default=inductor.MODEL)
     parser.add_argument("--sizing", type=Path, default=sizing.DEFAULT, help="sizing file to write")
     parser.add_argument("--netlist", type=Path, default=NETLIST, help="sized netlist to write")
@@ -288,11 +292,11 @@ def main(argv=None):
     start = time.monotonic()
     try:
         table = Table(options.table or characterise.default_table())
-        bias = None if options.stage_current else sizer.read_bias(options.bias)
+        mirror = sizer.read_bias(options.bias, options.study)
         design = sizer.size(options.freq, options.power_cap, options.voltage_gain, table,
-                            sizer.read_network(options.network), bias, inductor.read(options.inductors),
-                            options.length)
-        drawing = geometry(design, drawn_bias.read_drawn(options.bias), passives.Passives(options.passives))
+                            sizer.read_network(options.network), None if options.stage_current else mirror,
+                            inductor.read(options.inductors), options.length)
+        drawing = geometry(design, drawn_bias.read_drawn(options.bias), mirror, passives.Passives(options.passives))
         texts = {options.sizing: sizing_text(design, command, drawing), options.netlist: netlist_text(design, command),
                  options.external: external_text(design, command)}
         write_together(texts)
@@ -305,5 +309,8 @@ def main(argv=None):
           f"{drawing.drawn.reference_width_um:g} x {drawing.reference_length_um:.3f} um ({drawing.reference_ohm / 1e3:.2f} kohm) "
           f"for {drawing.reference_current * 1e6:.1f} uA, Rbias rhigh {drawing.drawn.rbias_width_um:g} x "
           f"{drawing.rbias_length_um:.3f} um, Rload rppd {RLOAD_WIDTH_UM:g} x {drawing.rload_length_um:.3f} um")
+    if mirror.study_fingers != design.fingers:
+        print(f"Bias study: taken on a tile of {mirror.study_fingers} fingers, not {design.fingers}. Write the cells, "
+              f"run sitvane bias and size again until the finger count stops moving.")
     print(f"size: wrote {options.sizing}, {options.netlist} and {options.external} in {time.monotonic() - start:.1f} s")
     return 0

@@ -6,13 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
+from sitvane import bias as study
 from sitvane import equations, inductor, sizing
 from sitvane.sizing import ROOT
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
 NETWORK = ROOT / "sizing" / "network.toml"
-BIAS = ROOT / "sizing" / "bias.toml"
+BIAS = study.BIAS
 
 # Search grid and limits
 FINGERS = range(1, 129)
@@ -85,30 +86,9 @@ def read_network(path=NETWORK):
     return network
 
 
-@dataclasses.dataclass(frozen=True)
-class Bias:
-    """Shares of the supply current in the reference branch and the core."""
-    reference_current: float
-    mirror_ratio: float
-    supply_current: float
-
-    def supply(self, core):
-        return core * (1 + 1 / self.mirror_ratio)
-
-    def reference(self, core):
-        return core / self.mirror_ratio
-
-
-def read_bias(path=BIAS):
-    values = _numbers(path, ("supply_current_a", "reference_current_a", "mirror_ratio"))
-    bias = Bias(values["reference_current_a"], values["mirror_ratio"], values["supply_current_a"])
-    if min(bias.reference_current, bias.mirror_ratio, bias.supply_current) <= 0:
-        raise SizerError(f"{path}: the currents and the mirror ratio must be positive")
-    core = bias.supply_current - bias.reference_current
-    if abs(core / bias.reference_current - bias.mirror_ratio) > 0.02 * bias.mirror_ratio:
-        raise SizerError(f"{path}: the core takes {core * 1e6:.1f} uA, which is not the mirror ratio times "
-                         f"the reference current")
-    return bias
+def read_bias(path=BIAS, table=study.CORNERS_TABLE):
+    """The mirror at tt_27, which splits the supply current that the search spends."""
+    return study.read_mirror(path, table, study.TYPICAL)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -117,12 +97,15 @@ class Device:
     vgs: np.ndarray
     id: np.ndarray
     gm: np.ndarray
+    gds: np.ndarray
     cgs: np.ndarray
     cgd: np.ndarray
     cx: np.ndarray
     matrix: np.ndarray
     sid: np.ndarray
     length_um: float
+    table: object
+    freq_hz: float
 
     @classmethod
     def from_table(cls, table, length_um, freq_hz, vgs_values=None):
@@ -133,35 +116,60 @@ class Device:
         return cls(vgs=np.array([point.vgs for point in points]),
                    id=np.array([point.id for point in points]),
                    gm=np.array([point.gm for point in points]),
+                   gds=np.array([point.gds for point in points]),
                    cgs=np.array([point.cgs for point in points]),
                    cgd=np.array([point.cgd for point in points]),
                    cx=np.array([point.cdd - point.cgd + point.css for point in points]),
                    matrix=np.array([point.matrix() for point in points]),
                    sid=np.array([point.sid for point in points]),
-                   length_um=length_um)
+                   length_um=length_um, table=table, freq_hz=freq_hz)
+
+    def slope(self, vgs):
+        """gds/id of one finger at any VGS of the table."""
+        point = self.table.at(float(vgs), self.length_um, self.freq_hz)
+        return point.gds / point.id
 
 
 @dataclasses.dataclass(frozen=True)
 class Context:
+    """One frequency of a circuit whose inductors have their loss set at the design frequency."""
     freq_hz: float
     network: Network
     model: inductor.Model
     solver: inductor.Solver
     kelvin: float
-    bias: Bias | None
+    bias: study.Mirror | None
+    design_hz: float
 
     @property
     def omega(self):
         return 2 * math.pi * self.freq_hz
 
-    def power(self, core_current):
-        supply = self.bias.supply(core_current) if self.bias else core_current
-        return equations.power(self.network.vdd, supply)
+    def supply(self, core_current, fingers, factor):
+        return self.bias.supply(core_current, fingers, factor) if self.bias else core_current
+
+    def power(self, core_current, fingers, factor):
+        return equations.power(self.network.vdd, self.supply(core_current, fingers, factor))
+
+    def impedance(self, inductance):
+        return self.model.impedance(inductance, self.design_hz, self.freq_hz)
+
+    def resistance(self, inductance):
+        return self.model.resistance(inductance, self.design_hz)
 
 
-def context(table, freq_hz, network, model, bias):
-    kelvin = float(table.conditions["temp_c"]) + 273.15
-    return Context(freq_hz, network, model, model.solver(freq_hz), kelvin, bias)
+def mirror_factor(ctx, device, index):
+    """The mirror's k at the VGS of each point, or nothing without a bias branch."""
+    if ctx.bias is None:
+        return None
+    return ctx.bias.factor_at(device.vgs[index], device.gds[index] / device.id[index],
+                              device.slope(ctx.bias.gate_voltage))
+
+
+def context(table, freq_hz, network, model, bias, design_hz=None, kelvin=None):
+    kelvin = float(table.conditions["temp_c"]) + 273.15 if kelvin is None else kelvin
+    design_hz = freq_hz if design_hz is None else design_hz
+    return Context(freq_hz, network, model, model.solver(design_hz), kelvin, bias, design_hz)
 
 
 @dataclasses.dataclass
@@ -214,10 +222,10 @@ def pad_impedance(ctx, gate):
 
 def input_impedance(ctx, open_source, ls):
     """Lg for resonance and the impedance that the port then sees, for each Ls."""
-    source = ctx.model.impedance(ls, ctx.freq_hz)
+    source = ctx.impedance(ls)
     pad = pad_impedance(ctx, gate_impedance(open_source, source))
     lg = ctx.solver.value(-pad.imag)
-    return lg, ctx.model.impedance(lg, ctx.freq_hz) + pad
+    return lg, ctx.impedance(lg) + pad
 
 
 def match(ctx, open_source):
@@ -270,7 +278,7 @@ def stage_matrix(ctx, device, points, ls, lg):
     """Node admittance matrix of port, pad, gate, drain and source, with the port's 50 ohm."""
     network = ctx.network
     jw = 1j * ctx.omega
-    lg_model = 1 / ctx.model.impedance(lg, ctx.freq_hz)
+    lg_model = 1 / ctx.impedance(lg)
     nodes = np.zeros((len(points), 5, 5), dtype=complex)
     nodes[:, 0, 0] = 1 / network.source_ohm + lg_model
     nodes[:, 0, 1] = nodes[:, 1, 0] = -lg_model
@@ -278,7 +286,7 @@ def stage_matrix(ctx, device, points, ls, lg):
     nodes[:, 1, 2] = nodes[:, 2, 1] = -jw * network.cdc
     nodes[:, 2:, 2:] = core_matrix(ctx, device, points)
     nodes[:, 2, 2] += jw * network.cdc
-    nodes[:, 4, 4] += 1 / ctx.model.impedance(ls, ctx.freq_hz)
+    nodes[:, 4, 4] += 1 / ctx.impedance(ls)
     return nodes
 
 
@@ -303,8 +311,8 @@ def performance(ctx, device, points, ls, lg):
     fingers = points.fingers
     per_finger = device.matrix[points.index]
 
-    lg_series = 1 / (ctx.model.resistance(lg, ctx.freq_hz) + jw * lg)
-    ls_series = 1 / (ctx.model.resistance(ls, ctx.freq_hz) + jw * ls)
+    lg_series = 1 / (ctx.resistance(lg) + jw * lg)
+    ls_series = 1 / (ctx.resistance(ls) + jw * ls)
     nodes = stage_matrix(ctx, device, points, ls, lg)
 
     # Output current into the M2 drain with OUT shorted, by the adjoint of the network
@@ -374,7 +382,7 @@ def evaluate(ctx, device, points, power_cap=None):
     """Every point matched and scored, or rejected with its reason."""
     count = len(points)
     core = device.id[points.index] * points.fingers
-    power = ctx.power(core)
+    power = ctx.power(core, points.fingers, mirror_factor(ctx, device, points.index))
     ratio = ctx.omega * device.cx[points.index] / device.gm[points.index]
     reasons = np.full(count, ACCEPTED, dtype=object)
     if power_cap is not None:
@@ -483,12 +491,12 @@ def output_network(ctx, transconductance, admittance, voltage_gain_db):
     capacitance = network.load + network.out_pad
     susceptance = admittance.imag + omega * capacitance
     values = ctx.solver.values
-    inductor_susceptance = (1 / ctx.model.impedance(values, ctx.freq_hz)).imag
+    inductor_susceptance = (1 / ctx.impedance(values)).imag
     wanted = -susceptance
     if not inductor_susceptance[0] <= wanted <= inductor_susceptance[-1]:
         raise SizerError(f"no load inductor in the model tunes {susceptance / omega * 1e15:.0f} fF at OUT")
     lload = float(np.interp(wanted, inductor_susceptance, values))
-    tank = float((1 / ctx.model.impedance(lload, ctx.freq_hz)).real)
+    tank = float((1 / ctx.impedance(lload)).real)
 
     gm = abs(transconductance)
     tank_alone = 2 * gm / (admittance.real + tank)
@@ -522,6 +530,7 @@ class Design:
     core_current: float
     supply_current: float
     reference_current: float
+    factor: float | None
     power: float
     gain: float
     noise_factor: float
@@ -533,7 +542,7 @@ class Design:
     output: Output
     rejected: dict
     network: Network
-    bias: Bias | None
+    bias: study.Mirror | None
     model: inductor.Model
 
     @property
@@ -566,13 +575,16 @@ def design(ctx, device, evaluation, choice, voltage_gain_db, power_cap=None, rej
     transconductance = math.sqrt(gain) / ctx.network.source_ohm
     output = output_network(ctx, transconductance, admittance, voltage_gain_db)
     core = float(device.id[index] * fingers)
-    supply = ctx.bias.supply(core) if ctx.bias else core
+    factor = mirror_factor(ctx, device, index)
+    factor = None if factor is None else float(factor)
+    supply = ctx.supply(core, fingers, factor)
     return Design(
         freq_hz=ctx.freq_hz, power_cap=power_cap, binds=binds, cex_searched=cex_searched,
         length_um=device.length_um, fingers=fingers, vgs=float(device.vgs[index]), cex=float(point.cex[0]),
         ls=float(ls), lg=float(lg),
         zin=complex(evaluation.zin[choice]), core_current=core, supply_current=supply,
-        reference_current=ctx.bias.reference(core) if ctx.bias else 0.0, power=float(evaluation.power[choice]),
+        reference_current=ctx.bias.reference(core, fingers, factor) if ctx.bias else 0.0, factor=factor,
+        power=float(evaluation.power[choice]),
         gain=gain, noise_factor=float(evaluation.noise_factor[choice]),
         terms={name: float(value[choice]) for name, value in evaluation.terms.items()},
         fom=float(evaluation.fom[choice]), transconductance=transconductance,

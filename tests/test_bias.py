@@ -6,7 +6,8 @@ import sys
 import pytest
 
 from conftest import ROOT
-from sitvane import bias, passives, sizing, spice
+from sitvane import bias, characterise, inductor, passives, sizing, spice
+from sitvane.table import Table
 
 CELLS = ROOT / "cells"
 WRITERS = ("lna24_bias", "lna24")
@@ -160,16 +161,40 @@ def test_missing_sizing_writes_nothing(tmp_path):
 
 # Reference resistor
 
-def test_reference_current_by_hand():
-    drawn = bias.Drawn("amplifier", 4, 1.0, 0.5, 25.0, headroom_v=0.56, ratio_factor=1.0, amplifier_current=4e-6)
+def mirror(topology, **values):
+    fields = dict(corner="tt_27", factor=1.0, reference_current=80e-6, headroom=0.56, header_drop=0.02,
+                  gate_voltage=0.52, drain_voltage=0.62, gate_capacitance=3e-15, study_fingers=20, m3_fingers=4,
+                  topology=topology, amplifier_current=4e-6 if topology == "amplifier" else 0.0)
+    return bias.Mirror(**{**fields, **values})
 
-    # 404 uA less 4 uA of amplifier over 1 + (16 + 1)/4 branches of M3's size
-    assert drawn.reference_current(404e-6, 16) == pytest.approx(400e-6 / 5.25)
-    assert drawn.reference_ohm(404e-6, 16) == pytest.approx(0.56 * 5.25 / 400e-6)
-    diode = bias.Drawn("diode", 4, 1.0, 0.5, 25.0, headroom_v=0.56, ratio_factor=1.0, amplifier_current=0.0)
-    assert diode.reference_current(400e-6, 16) == pytest.approx(80e-6)
-    with pytest.raises(bias.BiasError, match="no reference current"):
-        drawn.reference_ohm(3e-6, 16)
+
+def test_reference_current_by_hand():
+    amplifier = mirror("amplifier")
+
+    # 320 uA in 16 fingers over M3 of 4 at k = 1 is 80 uA of reference, the replica takes 20 uA
+    assert amplifier.reference(320e-6, 16, 1.0) == pytest.approx(80e-6)
+    assert amplifier.supply(320e-6, 16, 1.0) == pytest.approx(320e-6 + 80e-6 + 20e-6 + 4e-6)
+    assert amplifier.reference_ohm(80e-6, 0.52, 1.2) == pytest.approx(0.56 / 80e-6)
+    diode = mirror("diode")
+    assert diode.supply(320e-6, 16, 1.25) == pytest.approx(320e-6 + 64e-6)
+
+    # A diode-connected M3 sees VDD less the header drop and VGS, the drop scaled by the current
+    assert diode.reference_ohm(40e-6, 0.52, 1.2) == pytest.approx((1.2 - 0.01 - 0.52) / 40e-6)
+    assert diode.reference_at(0.52, 1.2, (1.2 - 0.01 - 0.52) / 40e-6) == pytest.approx(40e-6)
+    with pytest.raises(bias.BiasError, match="not positive"):
+        diode.reference_ohm(0.0, 0.52, 1.2)
+    with pytest.raises(bias.BiasError, match="no headroom"):
+        diode.reference_ohm(40e-6, 1.19, 1.2)
+
+
+def test_mirror_factor_by_hand():
+    diode = mirror("diode", factor=1.08)
+    assert diode.factor_at(0.52, 0.9, 0.9) == pytest.approx(1.08)
+
+    # 10 mV more VGS takes 10 mV from M1's drain and adds 10 mV to M3's, so k falls by exp(-0.02 slope)
+    assert diode.factor_at(0.53, 0.9, 0.9) == pytest.approx(1.08 * math.exp(-0.018))
+    assert diode.factor_at(0.51, 0.9, 0.9) == pytest.approx(1.08 * math.exp(0.018))
+    assert mirror("amplifier", factor=1.02).factor_at(0.60, 0.9, 0.7) == pytest.approx(1.02)
 
 
 def test_sizing_resistors_meet_their_values():
@@ -194,8 +219,8 @@ def test_sizing_resistors_meet_their_values():
 @pytest.mark.parametrize("change, words", [
     (('topology = "diode"', 'topology = "cascode"'), "topology"),
     (("m3_fingers = 4", "m3_fingers = 3"), "at least 4"),
-    ((r"headroom_v = [0-9.]+", "headroom_v = nan"), "headroom_v"),
-    ((r"ratio_factor = [0-9.]+", "ratio_factor = 0"), "ratio_factor"),
+    ((r"reference_width_um = [0-9.]+", "reference_width_um = nan"), "reference_width_um"),
+    ((r"decouple_side_um = [0-9.]+", "decouple_side_um = 0"), "decouple_side_um"),
     (('topology = "diode"', 'topology = "amplifier"'), "amplifier_current_a must be a positive number"),
     ((r"amplifier_current_a = [0-9.e-]+", "amplifier_current_a = 1e-6"), "no amplifier current"),
     ((r"\[drawn\]", "[drawing]"), "no [drawn] table"),
@@ -217,35 +242,41 @@ def test_supply_meets_the_sizers_power(typical_point):
     assert typical_point["supply"] == pytest.approx(target, rel=0.02)
 
 
-def test_supply_against_hand_calculation(typical_point):
-    """The headroom over the table's rppd, times one plus the finger ratio of M1 over M3, within
-    5 percent of the simulated supply current."""
+def test_supply_against_hand_calculation(typical_point, figure):
+    """The headroom over the table's rppd, times one plus k times the finger ratio of M1 over M3,
+    within 2 percent of the simulated supply current. k is the drain-induced current of the
+    device table between the M1 drain and a diode-connected M3 at VDS = VGS."""
     data = sizing.load(sizing.DEFAULT)
     drawn = data["bias"]["drawn"]
     fingers = data["core"]["m1"]["fingers"]
     resistance = passives.Passives().ohms("rppd", drawn["reference_width_um"], drawn["reference_length_um"])
     reference = typical_point["headroom"] / resistance
     assert reference == pytest.approx(typical_point["reference"], rel=0.01)
-    hand = reference * (1 + (fingers + bias.REPLICA_FINGERS[drawn["topology"]]) / drawn["m3_fingers"])
-    assert hand == pytest.approx(typical_point["supply"], rel=0.05)
+    factor = 1.0
+    if drawn["topology"] == "diode":
+        point = Table(characterise.default_table()).at(typical_point["gate_bias"], data["core"]["length_um"], 2.44e9)
+        factor = math.exp(point.gds / point.id * (typical_point["drain"] - typical_point["gate_bias"]))
+    hand = reference * (1 + factor * (fingers + bias.REPLICA_FINGERS[drawn["topology"]]) / drawn["m3_fingers"])
+    figure(f"bias: k {factor:.4f} by hand against {typical_point['core'] / typical_point['reference'] * drawn['m3_fingers'] / fingers:.4f} "
+           f"in the study, supply {hand * 1e6:.1f} uA by hand against {typical_point['supply'] * 1e6:.1f} uA")
+    assert hand == pytest.approx(typical_point["supply"], rel=0.02)
 
 
-def test_drawn_constants_match_the_study():
+def test_amplifier_current_matches_the_study():
     rows = bias.read_table(bias.CORNERS_TABLE, bias.CORNER_COLUMNS)
     summary = bias.summary(rows, sizing.read(), drawn_values())
-    drawn = bias.read_drawn()
-    assert drawn.headroom_v == pytest.approx(summary["headroom_v"], rel=2e-3)
-    assert drawn.ratio_factor == pytest.approx(summary["ratio_factor"], rel=2e-3)
-    assert drawn.amplifier_current == pytest.approx(summary["amplifier_current_a"], rel=0.05, abs=0.1e-6)
+    assert bias.read_drawn().amplifier_current == pytest.approx(summary["amplifier_current_a"], rel=0.05, abs=0.1e-6)
 
 
 def test_committed_corner_table_is_current(typical_point):
     rows = bias.read_table(bias.CORNERS_TABLE, bias.CORNER_COLUMNS)
     assert [row["corner"] for row in rows] == [corner.name for corner in bias.read_corners()]
     row = next(row for row in rows if row["corner"] == "tt_27")
-    for name in ("supply", "core", "reference", "headroom", "drain"):
-        assert row[f"{name}_a" if name in ("supply", "core", "reference") else f"{name}_v"] == pytest.approx(
-            typical_point[name], rel=1e-3)
+    columns = {"supply": "supply_a", "core": "core_a", "reference": "reference_a", "headroom": "headroom_v",
+               "drain": "drain_v", "gate_bias": "gate_v", "header_drop": "header_drop_v", "gate_capacitance": "gate_f"}
+    for name, column in columns.items():
+        assert row[column] == pytest.approx(typical_point[name], rel=1e-3)
+    assert (row["m1_fingers"], row["m3_fingers"]) == (sizing.read().m1.fingers, drawn_values()["m3_fingers"])
     assert row["mirror_ratio"] == pytest.approx(typical_point["core"] / typical_point["reference"], rel=1e-3)
 
 
@@ -373,3 +404,67 @@ def test_ratio_factor_by_hand():
     assert found["amplifier_current_a"] == pytest.approx(
         405e-6 - 80e-6 * (1 + found["ratio_factor"] * (core.m1.fingers + 1) / 4))
     assert math.isfinite(found["headroom_v"])
+
+
+# The study as the sizer reads it
+
+def edited(tmp_path, edit):
+    lines = bias.CORNERS_TABLE.read_text().splitlines()
+    header = lines[1].split(",")
+    rows = [dict(zip(header, line.split(","))) for line in lines[2:]]
+    edit(rows)
+    path = tmp_path / "bias_corners.csv"
+    path.write_text("\n".join(lines[:2] + [",".join(row[column] for column in header) for row in rows]) + "\n")
+    return path
+
+
+def scale(rows, corner, column, factor):
+    row = next(row for row in rows if row["corner"] == corner)
+    row[column] = f"{float(row[column]) * factor:.9g}"
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda rows: rows.pop(0), "no row for tt_27"),
+    (lambda rows: rows.append(dict(rows[3])), "a second row for"),
+    (lambda rows: rows[4].update(m1_fingers="12"), "different M1 finger counts"),
+    (lambda rows: [row.update(m3_fingers="3") for row in rows], "m3_fingers must be a whole number of at least 4"),
+    (lambda rows: rows[2].update(m1_fingers="16.5"), "m1_fingers must be a whole number"),
+    (lambda rows: rows[5].update(gate_f="0"), "gate_f must be positive"),
+    (lambda rows: rows[6].update(header_drop_v="-0.001"), "header_drop_v must not be negative"),
+    (lambda rows: scale(rows, "ff_bcs_85", "mirror_ratio", 1 + 1.1e-4), "mirror_ratio is not core_a over reference_a"),
+    (lambda rows: scale(rows, "ff_bcs_85", "mirror_ratio", 1 - 1.1e-4), "mirror_ratio is not core_a over reference_a"),
+])
+def test_damaged_study_is_refused(tmp_path, edit, words):
+    with pytest.raises(bias.BiasError, match=re.escape(words)):
+        bias.read_mirrors(bias.BIAS, edited(tmp_path, edit))
+
+
+@pytest.mark.parametrize("factor", [1 + 0.9e-4, 1 - 0.9e-4])
+def test_study_ratio_inside_its_rounding_is_read(tmp_path, factor):
+    path = edited(tmp_path, lambda rows: scale(rows, "ff_bcs_85", "mirror_ratio", factor))
+    assert bias.read_mirrors(bias.BIAS, path)["ff_bcs_85"].m3_fingers == drawn_values()["m3_fingers"]
+
+
+def test_study_was_taken_at_the_sized_width():
+    """The sizer spends current through the study's k, so the study must be of the sized tile.
+    When this fails, write the cells, run sitvane bias and size again until the fingers stop moving."""
+    mirrors = bias.read_mirrors()
+    assert {mirror.study_fingers for mirror in mirrors.values()} == {sizing.read().m1.fingers}
+    assert [corner.name for corner in bias.read_corners()] == list(mirrors)
+
+
+def test_gate_capacitance_against_the_kit_model(figure):
+    """The Rbias end of the gate from the rhigh model's own area and perimeter terms, which must
+    make up most of what the study measures into the bias cell. The rest is the pull-down drain."""
+    text = (spice.kit_folder() / "libs.tech" / "ngspice" / "models" / "resistors_mod.lib").read_text()
+    block = text[text.index(".subckt rhigh"):]
+    value = {name: inductor.spice_number(re.search(rf"\+{name}=([-+0-9.eE]+)", block)[1])
+             for name in ("cax", "cpx", "lhead")}
+    width, length = drawn_values()["rbias_width_um"] * 1e-6, drawn_values()["rbias_length_um"] * 1e-6
+    area = 0.5 * (length + value["lhead"]) * width * 1e12
+    perimeter = (length + value["lhead"] + width) * 1e6
+    hand = value["cax"] * area + value["cpx"] * perimeter
+    measured = bias.read_mirrors()["tt_27"].gate_capacitance
+    figure(f"bias: Rbias end {hand * 1e15:.3f} fF by hand from the rhigh model, {measured * 1e15:.3f} fF measured "
+           f"into the bias cell at tt_27")
+    assert 0.75 * measured < hand < measured

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -8,7 +9,8 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
-from sitvane import characterise, spice
+from sitvane import characterise, cli, spice
+from sitvane.bias import BiasError
 from sitvane.table import ADMITTANCES, Table, differences
 
 BOLTZMANN = 1.380649e-23
@@ -16,6 +18,11 @@ DECKS = CASES / "characterise"
 VGS = 0.5
 LENGTH = 0.13
 FREQUENCY = 2.44e9
+BAND_EDGES = (2.40e9, 2.48e9)
+FREQUENCIES = (2.40e9, 2.44e9, 2.48e9, 5.8e9)
+LENGTHS = (0.13, 0.18, 0.25, 0.5, 1.0)
+CORNER_PAIRS = [("tt", 27), ("tt", -40), ("tt", 85), ("ss", -40), ("ss", 85), ("ff", -40), ("ff", 85),
+                ("sf", -40), ("sf", 85), ("fs", -40), ("fs", 85)]
 
 
 @pytest.fixture(scope="module")
@@ -137,7 +144,7 @@ def test_interpolation_against_direct_run(table, tmp_path, figure):
     (VGS, 0.15, FREQUENCY, "l = 0.15 um is not characterised"),
     (VGS, 0.12, FREQUENCY, "l = 0.12 um is not characterised"),
     (VGS, 2.0, FREQUENCY, "l = 2 um is not characterised"),
-    (VGS, LENGTH, 2.4e9, "2.4e+09 Hz is not characterised"),
+    (VGS, LENGTH, 2.42e9, "2.42e+09 Hz is not characterised"),
     (VGS, LENGTH, 1e10, "1e+10 Hz is not characterised"),
 ])
 def test_request_outside_the_grid_fails(table, vgs, length, frequency, words):
@@ -148,12 +155,16 @@ def test_request_outside_the_grid_fails(table, vgs, length, frequency, words):
 @pytest.mark.parametrize("vgs, length, frequency", [
     (0.30, LENGTH, FREQUENCY), (0.90, 1.0, 5.8e9),
     (VGS, LENGTH + 0.9e-6, FREQUENCY), (VGS, LENGTH, FREQUENCY * (1 + 0.9e-9)),
+    (VGS, LENGTH, BAND_EDGES[0] * (1 - 0.9e-9)), (VGS, LENGTH, BAND_EDGES[1] * (1 + 0.9e-9)),
 ])
 def test_request_at_the_grid_edge_is_answered(table, vgs, length, frequency):
     assert table.at(vgs, length, frequency).id > 0
 
 
-@pytest.mark.parametrize("length, frequency", [(LENGTH + 1.1e-6, FREQUENCY), (LENGTH, FREQUENCY * (1 + 1.1e-9))])
+@pytest.mark.parametrize("length, frequency", [
+    (LENGTH + 1.1e-6, FREQUENCY), (LENGTH, FREQUENCY * (1 + 1.1e-9)),
+    (LENGTH, BAND_EDGES[0] * (1 - 1.1e-9)), (LENGTH, BAND_EDGES[1] * (1 + 1.1e-9)),
+])
 def test_request_just_off_the_grid_fails(table, length, frequency):
     with pytest.raises(ValueError, match="is not characterised"):
         table.at(VGS, length, frequency)
@@ -170,8 +181,9 @@ def command(tmp_path, *arguments, environment=None):
 def test_committed_table_is_current(table, tmp_path):
     done, out = command(tmp_path, "--length", str(LENGTH))
     assert done.returncode == 0, done.stderr
-    assert "l = 0.13 um done" in done.stdout
+    assert "tt_27, l = 0.13 um done" in done.stdout
     fresh = Table(out)
+    assert table.frequencies == characterise.FREQUENCIES_HZ == FREQUENCIES
     assert fresh.lengths == (LENGTH,) and fresh.frequencies == table.frequencies
     assert differences(fresh, table) == []
 
@@ -201,7 +213,8 @@ def test_longest_length_is_characterised(tmp_path):
 def test_unknown_command_is_refused(arguments):
     done = subprocess.run([sys.executable, "-m", "sitvane", *arguments], capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 2
-    assert "usage: sitvane {bias,characterise,passives,size}" in done.stderr
+    assert "characterise" in cli.COMMANDS
+    assert f"usage: sitvane {{{','.join(cli.COMMANDS)}}}" in done.stderr
 
 
 def test_unknown_corner_is_refused(tmp_path):
@@ -209,3 +222,66 @@ def test_unknown_corner_is_refused(tmp_path):
                           capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 2
     assert "invalid choice: 'xx'" in done.stderr
+
+
+# Corner tables
+def limits(folder, *corners):
+    path = folder / "limits.toml"
+    path.write_text("".join(f'[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = 1.2\ntemp = {temp}\n\n'
+                            for name, process, temp in corners))
+    return path
+
+
+def test_corner_pairs_of_the_limits_file():
+    assert characterise.corner_pairs() == CORNER_PAIRS
+    assert characterise.default_table("ss", -40.0).name == "sg13_lv_nmos_ss_m40.csv"
+
+
+def test_repeated_pair_gives_one_table(tmp_path):
+    path = limits(tmp_path, ("ss_wcs_m40", "ss", -40), ("tt_27", "tt", 27), ("ss_bcs_m40", "ss", -40.0))
+    assert characterise.corner_pairs(path) == [("ss", -40), ("tt", 27)]
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "no such limits file"),
+    ("[[corner]\nname = ", "limits.toml: "),
+    ('[[spec]]\nname = "gain"\n', "no [[corner]] entries"),
+    ('[[corner]]\nname = "tt_27"\nprocess = "tt"\nvdd = 1.2\n', "lacks its name, process, vdd or temp"),
+    ('[[corner]]\nname = "xx_27"\nprocess = "xx"\nvdd = 1.2\ntemp = 27\n', "corner xx_27 has process 'xx'"),
+])
+def test_bad_limits_file_is_refused(tmp_path, text, words):
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(BiasError, match=re.escape(words)):
+        characterise.corner_pairs(path)
+
+
+@pytest.mark.parametrize("process, temp", CORNER_PAIRS)
+def test_corner_table_is_committed(process, temp):
+    path = characterise.default_table(process, temp)
+    found = Table(path)
+    corner, label = path.stem.removeprefix(f"{characterise.DEVICE}_").split("_")
+    assert (corner, label) == (process, characterise.temperature_label(temp))
+    assert found.conditions["corner"] == corner
+    assert characterise.temperature_label(float(found.conditions["temp_c"])) == label
+    assert found.frequencies == FREQUENCIES
+    assert found.lengths == LENGTHS
+    assert path.stat().st_size < 1_000_000
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--corner", "ss"], "takes no --corner"),
+    (["--temp", "85"], "takes no --temp"),
+    (["--out", "table.csv"], "takes no --out"),
+    (["--length", "0.13"], "takes no --length"),
+])
+def test_all_corners_refuses_one_table_options(tmp_path, arguments, words):
+    tables = [characterise.default_table(*pair) for pair in CORNER_PAIRS]
+    before = [(path.stat().st_mtime_ns, path.stat().st_size) for path in tables]
+    done = subprocess.run([sys.executable, "-m", "sitvane", "characterise", "--all-corners", *arguments,
+                           "--runs", tmp_path / "runs"], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode != 0
+    assert words in done.stderr
+    assert list(tmp_path.iterdir()) == []
+    assert [(path.stat().st_mtime_ns, path.stat().st_size) for path in tables] == before

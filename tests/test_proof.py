@@ -1,5 +1,6 @@
 import dataclasses
 import json
+import re
 import shutil
 from pathlib import Path
 from typing import NamedTuple
@@ -173,7 +174,7 @@ def main_sizing(tmp_path_factory):
 @pytest.mark.parametrize("edit, words", [
     (lambda text: text.replace("cascode_node_ratio", "ratio"), "[core] cascode_node_ratio must be a number"),
     (lambda text: text.replace("gain_db = ", "gain_db = 'x'#"), "[prediction] gain_db must be a number"),
-    (lambda text: text.replace("fingers = 16", "fingers = 1.5", 1), "[core.m1] fingers must be a whole number"),
+    (lambda text: re.sub(r"fingers = \d+", "fingers = 1.5", text, count=1), "[core.m1] fingers must be a whole number"),
     (lambda text: text[:len(text) // 3] + "[[", "lna24.toml"),
     (lambda text: "", "[core.m1] fingers"),
 ])

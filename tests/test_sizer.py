@@ -11,7 +11,7 @@ import pytest
 from conftest import CASES, MAIN_FREQUENCY as FREQUENCY, MAIN_POWER_CAP as CAP, ROOT
 from sitvane import inductor, size, sizer
 
-MAIN = ["--freq", "2.44e9", "--power-cap", "0.48e-3"]
+MAIN = ["--freq", "2.44e9", "--power-cap", "0.46e-3"]
 
 
 @pytest.fixture(scope="module")
@@ -38,7 +38,7 @@ def test_main_case(main_design, figure):
     assert design.cascode_ratio <= sizer.CASCODE_LIMIT
     assert design.output.voltage_gain_db == pytest.approx(22.0, abs=1e-6)
     assert design.output.rload > 0 and design.network.rbias >= sizer.SMALLEST_RBIAS_OHM
-    figure(f"size: 2.44 GHz under 0.48 mW: {design.fingers} fingers at VGS = {design.vgs:.2f} V, Cex "
+    figure(f"size: 2.44 GHz under {CAP * 1e3:g} mW: {design.fingers} fingers at VGS = {design.vgs:.2f} V, Cex "
            f"{design.cex * 1e15:.0f} fF, Lg {design.lg * 1e9:.2f} nH, Ls {design.ls * 1e9:.2f} nH, supply "
            f"{design.supply_current * 1e6:.1f} uA, stage gain {design.gain_db:.2f} dB and NF "
            f"{design.noise_figure_db:.2f} dB, tile {design.output.voltage_gain_db:.1f} dB and NF "
@@ -56,9 +56,22 @@ def test_eq2_scaled_by_delivery_tracks_the_network(main_design, figure):
 
 def test_supply_counts_the_reference_branch(main_design, bias):
     design = main_design
-    assert design.supply_current == pytest.approx(design.core_current * (1 + 1 / bias.mirror_ratio))
+    ratio = design.factor * design.fingers / bias.m3_fingers
+    assert design.supply_current == pytest.approx(design.core_current * (1 + 1 / ratio))
     assert design.power == pytest.approx(1.2 * design.supply_current)
     assert design.reference_current == pytest.approx(design.supply_current - design.core_current)
+
+
+def test_mirror_factor_follows_the_candidate(grid, bias):
+    # A diode-connected M3 sits at VDS = VGS, so k falls as VGS rises towards the M1 drain voltage
+    ctx, device = grid
+    low, high = (int(np.argmin(np.abs(device.vgs - vgs))) for vgs in (0.50, 0.56))
+    factors = sizer.mirror_factor(ctx, device, np.array([low, high]))
+    assert factors[0] > bias.factor > factors[1]
+    at_study = sizer.mirror_factor(ctx, dataclasses.replace(
+        device, vgs=np.array([bias.gate_voltage]), gds=np.array([device.slope(bias.gate_voltage)]),
+        id=np.array([1.0])), np.array([0]))
+    assert at_study[0] == pytest.approx(bias.factor, rel=1e-9)
 
 
 # Gate shunt and Ls
@@ -193,9 +206,6 @@ def test_voltage_gain_edges(main_design, table, network, bias, model):
     (sizer.read_network, "network/text_value.toml", "rfin_pad_f must be a number"),
     (sizer.read_network, "network/garbled.toml", "line 2"),
     (sizer.read_network, "network/absent.toml", "no such file"),
-    (sizer.read_bias, "bias/inconsistent.toml", "not the mirror ratio times the reference current"),
-    (sizer.read_bias, "bias/negative.toml", "must be positive"),
-    (sizer.read_bias, "bias/no_ratio.toml", "mirror_ratio must be a number"),
     (inductor.read, "inductor/no_shunt.lib", "no .param for inductor_shunt"),
     (inductor.read, "inductor/garbled_value.lib", "line 12: '4O' is not a SPICE number"),
     (inductor.read, "inductor/no_subcircuit.lib", "no subcircuit external_inductor"),
@@ -210,7 +220,7 @@ def test_bad_input_file_is_refused(reader, case, words):
 
 def test_committed_inputs_read(network, bias, model):
     assert network.cdc == pytest.approx(2e-12) and network.rbias == pytest.approx(200e3)
-    assert bias.mirror_ratio == pytest.approx(7.04)
+    assert bias.corner == "tt_27" and bias.m3_fingers >= 4 and 1.0 < bias.factor < 1.2
     assert (model.q0, model.k, model.shunt) == pytest.approx((40, 0.5e9, 50e-15))
 
 
@@ -246,6 +256,7 @@ def run(arguments, tmp_path):
     (["--freq", "2.44e9", "--power-cap", "0.48e-3", "--inductors", "absent.lib"], "no such inductor model"),
     (["--freq", "2.44e9", "--power-cap", "0.48e-3", "--passives", "absent.csv"], "no such passives table"),
     (["--freq", "2.44e9", "--power-cap", "0.48e-3", "--bias", "tests/cases/bias/no_drawn.toml"], "no [drawn] table"),
+    (["--freq", "2.44e9", "--power-cap", "0.48e-3", "--study", "absent.csv"], "no such table"),
 ])
 def test_bad_request_writes_nothing(tmp_path, arguments, words):
     result, sizing_file, netlist = run(arguments, tmp_path)
@@ -275,6 +286,25 @@ def test_committed_sizing_is_the_main_command(tmp_path, figure):
     figure("size: " + result.stdout.strip().splitlines()[-1].split(" in ")[-1].join(["main command ran in ", ""]))
 
 
+def test_study_of_another_width_is_named(tmp_path):
+    lines = sizer.study.CORNERS_TABLE.read_text().splitlines()
+    header = lines[1].split(",")
+    column = header.index("m1_fingers")
+    rows = [line.split(",") for line in lines[2:]]
+    fingers = int(rows[0][column])
+    for row in rows:
+        row[column] = str(fingers - 6)
+    study = tmp_path / "study.csv"
+    study.write_text("\n".join(lines[:2] + [",".join(row) for row in rows]) + "\n")
+    result, sizing_file, _ = run(MAIN + ["--study", str(study)], tmp_path)
+    assert result.returncode == 0, result.stderr
+    chosen = tomllib.loads(sizing_file.read_text())["core"]["m1"]["fingers"]
+    assert chosen != fingers - 6
+    assert f"taken on a tile of {fingers - 6} fingers, not {chosen}" in result.stdout
+    result, _, _ = run(MAIN, tmp_path)
+    assert "Bias study" not in result.stdout
+
+
 @pytest.mark.parametrize("side, fails", [(1.14, False), (1.135, True), (75.0, False), (75.005, True)])
 def test_cmim_side_limits(side, fails):
     capacitance = size.cmim_capacitance(side)
@@ -300,19 +330,6 @@ def test_drain_noise_below_the_gate_share_is_refused(grid, main_design, share, f
             sizer.performance(*arguments)
     else:
         assert np.isfinite(sizer.performance(*arguments)[1]).all()
-
-
-# The core takes 254 uA for 36 uA of reference, 7.056 times, and 2 percent either side passes
-@pytest.mark.parametrize("ratio, fails", [(254 / 36 / 1.02 * (1 - 1e-4), True), (254 / 36 / 1.02 * (1 + 1e-4), False),
-                                          (254 / 36 / 0.98 * (1 - 1e-4), False), (254 / 36 / 0.98 * (1 + 1e-4), True)])
-def test_bias_ratio_edges(tmp_path, ratio, fails):
-    path = tmp_path / "bias.toml"
-    path.write_text(re.sub(r"(?m)^mirror_ratio = .*$", f"mirror_ratio = {ratio:.6f}", sizer.BIAS.read_text()))
-    if fails:
-        with pytest.raises(sizer.SizerError, match="not the mirror ratio times"):
-            sizer.read_bias(path)
-    else:
-        assert sizer.read_bias(path).mirror_ratio == pytest.approx(ratio, rel=1e-6)
 
 
 def test_lg_past_self_resonance_is_rejected(table, network, bias, main_design):

@@ -56,10 +56,10 @@ def test_committed_table_reads(figure):
 @pytest.mark.parametrize("case, change, words", [
     ("cut inside a line", lambda lines: "\n".join(lines)[:-40], "ends inside a line"),
     ("last rows gone", lambda lines: "\n".join(lines[:-11] + [""]), "l = 1 um at 5.8e+09 Hz has 51 rows"),
-    ("block gone", lambda lines: "\n".join(lines[:-62] + [""]), "line 553: l = 1 um at 5.8e+09 Hz has 0 rows"),
+    ("block gone", lambda lines: "\n".join(lines[:-62] + [""]), "line 1163: l = 1 um at 5.8e+09 Hz has 0 rows"),
     ("row gone in the middle", lambda lines: "\n".join(lines[:100] + lines[101:]),
-     "line 101: l = 0.13 um at 5.8e+09 Hz has 60 rows"),
-    ("row twice", lambda lines: "\n".join(lines[:100] + lines[99:]), "line 101: l = 0.13 um at 5.8e+09 Hz has 62 rows"),
+     "line 101: l = 0.13 um at 2.44e+09 Hz has 60 rows"),
+    ("row twice", lambda lines: "\n".join(lines[:100] + lines[99:]), "line 101: l = 0.13 um at 2.44e+09 Hz has 62 rows"),
     ("garbled number", field(50, 4, "1.2.3e-04"), "line 50: gm_s is not a number"),
     ("empty field", field(51, 7, ""), "line 51: y11_im is not a number"),
     ("not finite", field(52, 24, "nan"), "line 52: sid_a2hz is not a number"),
@@ -97,7 +97,7 @@ def test_missing_table_is_refused(tmp_path):
 # Staleness, with the 0.5 percent bound
 @pytest.mark.parametrize("factor, found", [(1.0049, 0), (1.0051, 1), (0.9951, 0), (0.9949, 1)])
 def test_differences_bound(tmp_path, factor, found):
-    # line 64 holds the last bias point of l = 0.13 um at 2.44 GHz, far above every column's floor
+    # line 64 holds the last bias point of l = 0.13 um at 2.40 GHz, far above every column's floor
     changed = Table(damaged(tmp_path, scaled(64, 3, factor)))
     committed = Table(COMMITTED)
     assert len(differences(changed, committed)) == found

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from sitvane import spice
+from sitvane.predict import BAND_HZ
 
-BAND_HZ = (2.40e9, 2.48e9)
 COARSEST_STEP_HZ = 5e6
 
 # The simulator's frequencies carry rounding, so a point within this fraction of a band

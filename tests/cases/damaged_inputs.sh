@@ -23,9 +23,6 @@ case_file network text_value toml '#' $network "a pad capacitance given as text"
 case_file network garbled toml '#' $network "an unclosed table header on line 2" '1s/^# /[# /'
 
 bias=sizing/bias.toml
-case_file bias inconsistent toml '#' $bias "a mirror ratio of 6 against 36 uA of 290 uA" 's/^mirror_ratio = 7.04/mirror_ratio = 6.0/'
-case_file bias negative toml '#' $bias "a negative reference current" 's/^reference_current_a = 36e-6/reference_current_a = -36e-6/'
-case_file bias no_ratio toml '#' $bias "no mirror ratio" '/^mirror_ratio/d'
 case_file bias no_drawn toml '#' $bias "no drawn bias" '/^\[drawn\]/,$d'
 
 model=models/inductor.lib

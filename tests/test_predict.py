@@ -1,0 +1,323 @@
+import dataclasses
+import math
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from sitvane import bias as study
+from sitvane import characterise, passives, predict, sizer, sizing
+from sitvane.predict import Figure, Point, PredictError, Prediction
+
+BAND = predict.FREQUENCIES_HZ
+LOW, MIDDLE, HIGH = BAND
+DATA = ROOT / "sitvane" / "data"
+REFERENCE_KELVIN = 290.0
+SOURCE_OHM = 50.0
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, "-m", "sitvane", "predict", *map(str, arguments)], cwd=ROOT,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+
+
+def corner_names(limits=study.LIMITS):
+    return [corner.name for corner in study.read_corners(limits)]
+
+
+def edited(source, target, pattern, replacement):
+    text, count = re.subn(pattern, replacement, source.read_text(), flags=re.MULTILINE)
+    assert count == 1, f"{pattern!r} matches {count} times in {source}"
+    target.write_text(text)
+    return target
+
+
+def copied_tables(tmp_path):
+    folder = tmp_path / "data"
+    folder.mkdir()
+    for path in DATA.glob("*.csv"):
+        shutil.copy(path, folder)
+    return folder
+
+
+# Worst over the band
+
+@pytest.mark.parametrize("values, sense, value, index", [
+    ((20.5, 21.0, 19.5), "least", 19.5, 2),
+    ((20.5, 21.0, 19.5), "greatest", 21.0, 1),
+    ((3.1, 2.9, 2.7), "greatest", 3.1, 0),
+    ((3.1, 2.9, 2.7), "least", 2.7, 2),
+    ((-12.0, -9.5, -14.0), "greatest", -9.5, 1),
+    ((-12.0, -9.5, -14.0), "least", -14.0, 2),
+])
+def test_worst_in_both_orders(values, sense, value, index):
+    assert predict.worst(BAND, values, sense) == Figure(value, BAND[index])
+    assert predict.worst(BAND, values[::-1], sense) == Figure(value, BAND[len(BAND) - 1 - index])
+
+
+@pytest.mark.parametrize("values, sense, index", [
+    ((2.0, 2.0, 1.0), "greatest", 0),
+    ((1.0, 2.0, 2.0), "greatest", 1),
+    ((1.0, 1.0, 2.0), "least", 0),
+    ((2.0, 1.0, 1.0), "least", 1),
+    ((2.5, 2.5, 2.5), "greatest", 0),
+    ((2.5, 2.5, 2.5), "least", 0),
+])
+def test_worst_tie_goes_to_the_first_frequency(values, sense, index):
+    assert predict.worst(BAND, values, sense) == Figure(values[index], BAND[index])
+
+
+@pytest.mark.parametrize("frequencies, values", [
+    pytest.param(BAND, None, id="no values"),
+    pytest.param(None, (1.0, 2.0, 3.0), id="no frequencies"),
+    pytest.param(BAND, (1.0, None, 3.0), id="missing value"),
+    pytest.param(BAND, (), id="empty values"),
+    pytest.param((), (), id="empty band"),
+    pytest.param(BAND, (1.0, math.nan, 3.0), id="nan"),
+    pytest.param(BAND, (1.0, 2.0), id="short values"),
+    pytest.param(BAND, (1.0, 2.0, 3.0, 4.0), id="long values"),
+    pytest.param(BAND[:2], (1.0, 2.0, 3.0), id="short band"),
+])
+@pytest.mark.parametrize("sense", ("greatest", "least"))
+def test_worst_refuses(frequencies, values, sense):
+    with pytest.raises(PredictError):
+        predict.worst(frequencies, values, sense)
+
+
+# Worst of a prediction
+
+def point(freq_hz, gain_db, nf_db, s11_db):
+    return Point(freq_hz, gain_db, nf_db, s11_db, complex(SOURCE_OHM, 0.0))
+
+
+# Each figure is worst at another frequency, and the best of each is unequal to its worst.
+POINTS = (point(LOW, 21.0, 3.0, -12.0), point(MIDDLE, 22.0, 2.5, -10.0), point(HIGH, 20.0, 2.0, -14.0))
+
+
+@pytest.mark.parametrize("points", [POINTS, POINTS[::-1]], ids=["rising", "falling"])
+def test_prediction_picks_the_worst(points):
+    prediction = Prediction("tt_27", 400e-6, 330e-6, 0.52, points)
+    assert prediction.gain == Figure(20.0, HIGH)
+    assert prediction.nf == Figure(3.0, LOW)
+    assert prediction.s11 == Figure(-10.0, MIDDLE)
+
+
+# The command
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    out = tmp_path_factory.mktemp("predict") / "x.csv"
+    return run("--sizing", sizing.DEFAULT, "--out", out), out
+
+
+def test_command_writes_every_corner(written):
+    done, out = written
+    assert done.returncode == 0, done.stderr
+    names = corner_names()
+    printed = [line.split()[0] for line in done.stdout.splitlines() if line.split() and line.split()[0] in names]
+    assert printed == names
+    assert out.read_text().startswith(predict.GENERATED)
+    assert list(predict.read_csv(out)) == names
+
+
+def test_default_csv_lies_beside_the_sizing(tmp_path):
+    shutil.copy(sizing.DEFAULT, tmp_path / "lna24.toml")
+    done = run("--sizing", tmp_path / "lna24.toml")
+    assert done.returncode == 0, done.stderr
+    assert list(predict.read_csv(tmp_path / "lna24_prediction.csv")) == corner_names()
+
+
+def replaced_cell(lines, text):
+    cells = lines[2].split(",")
+    cells[4] = text
+    return [*lines[:2], ",".join(cells), *lines[3:]]
+
+
+@pytest.mark.parametrize("damage", [
+    pytest.param(None, id="missing"),
+    pytest.param(lambda lines: lines[1:], id="no generator line"),
+    pytest.param(lambda lines: [lines[0], lines[1].replace("nf_db", "noise_db"), *lines[2:]], id="wrong header"),
+    pytest.param(lambda lines: [*lines[:2], lines[2].rsplit(",", 1)[0], *lines[3:]], id="short row"),
+    pytest.param(lambda lines: replaced_cell(lines, "abc"), id="not a number"),
+    pytest.param(lambda lines: replaced_cell(lines, "nan"), id="nan"),
+    pytest.param(lambda lines: lines[:2], id="empty body"),
+    pytest.param(lambda lines: [], id="empty file"),
+])
+def test_read_csv_refuses(written, tmp_path, damage):
+    path = tmp_path / "damaged.csv"
+    if damage:
+        path.write_text("".join(f"{line}\n" for line in damage(written[1].read_text().splitlines())))
+    with pytest.raises(PredictError):
+        predict.read_csv(path)
+
+
+# Refusals of the command
+
+def missing_sizing(tmp_path):
+    return ["--sizing", tmp_path / "lna24.toml"]
+
+
+def sizing_without_lg(tmp_path):
+    return ["--sizing", edited(sizing.DEFAULT, tmp_path / "lna24.toml", r"^lg_h = .*\n", "")]
+
+
+def sizing_without_reference(tmp_path):
+    return ["--sizing", edited(sizing.DEFAULT, tmp_path / "lna24.toml", r"^reference_current_a = .*$",
+                               "reference_current_a = 0")]
+
+
+def tables_without_one(tmp_path):
+    folder = copied_tables(tmp_path)
+    (folder / characterise.default_table("ff", -40).name).unlink()
+    return ["--tables", folder]
+
+
+def table_of_another_corner(tmp_path):
+    folder = copied_tables(tmp_path)
+    shutil.copy(DATA / characterise.default_table("tt", 27).name, folder / characterise.default_table("ss", 85).name)
+    return ["--tables", folder]
+
+
+def study_without(corner):
+    def damage(tmp_path):
+        return ["--study", edited(study.CORNERS_TABLE, tmp_path / "bias_corners.csv", rf"^{corner},.*\n", "")]
+    return damage
+
+
+# The kit's cornerMOSlv.lib has a statistical mos_tt_stat, which we never characterise.
+def limits_with_untabled_process(tmp_path):
+    return ["--limits", edited(study.LIMITS, tmp_path / "lna24.limits.toml",
+                               r'(name = "ff_wcs_85"\nprocess = )"ff"', r'\1"tt_stat"')]
+
+
+@pytest.mark.parametrize("damage, named", [
+    pytest.param(missing_sizing, "lna24.toml", id="missing sizing"),
+    pytest.param(sizing_without_lg, "lg_h", id="no lg_h"),
+    pytest.param(sizing_without_reference, "reference", id="no reference branch"),
+    pytest.param(tables_without_one, characterise.default_table("ff", -40).name, id="missing table"),
+    pytest.param(table_of_another_corner, "ss_wcs_85", id="table of tt_27 as ss_85"),
+    pytest.param(study_without("ff_bcs_85"), "ff_bcs_85", id="study without ff_bcs_85"),
+    pytest.param(study_without("tt_27"), "tt_27", id="study without tt_27"),
+    pytest.param(limits_with_untabled_process, "tt_stat", id="process without table"),
+])
+def test_command_refuses(tmp_path, damage, named):
+    out = tmp_path / "x.csv"
+    done = run(*damage(tmp_path), "--out", out)
+    assert done.returncode == 1, done.stdout
+    assert done.stderr.startswith("sitvane predict:") and named in done.stderr, done.stderr
+    assert not out.exists()
+    assert not out.with_name(out.name + ".partial").exists()
+
+
+# Bias point
+
+@pytest.fixture(scope="module")
+def sized():
+    return predict.read_sizing()
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return next(corner for corner in study.read_corners() if corner.name == study.TYPICAL)
+
+
+@pytest.fixture(scope="module")
+def mirror():
+    return study.read_mirrors()[study.TYPICAL]
+
+
+@pytest.fixture(scope="module")
+def sheets():
+    return passives.Passives()
+
+
+@pytest.fixture(scope="module")
+def drawn_reference(sized, typical, sheets):
+    return sheets.ohms("rppd", sized.reference_width_um, sized.reference_length_um, typical.res, typical.temp)
+
+
+def test_bias_point_balances_the_mirror(table, sized, typical, mirror, drawn_reference):
+    vgs, factor, reference = predict.bias_point(table, sized, mirror, drawn_reference, typical.vdd)
+    carried = sized.fingers * table.at(vgs, sized.length_um, MIDDLE).id
+    assert carried == pytest.approx(sized.fingers / mirror.m3_fingers * factor * reference, rel=1e-6)
+    assert reference == pytest.approx(mirror.reference_at(vgs, typical.vdd, drawn_reference), rel=1e-9)
+
+
+# The upper edge lies near 3.1 Mohm. We found no lower edge above zero: the header drop, about
+# 203 ohm at the study's current, holds the reference near 1.5 mA, which 20 fingers carry at
+# VGS = 0.897 V. A short is then the smallest resistance left to refuse.
+@pytest.mark.parametrize("resistance, balances", [
+    pytest.param(0.0, False, id="short"),
+    pytest.param(1.5e6, True, id="below the upper edge"),
+    pytest.param(6e6, False, id="past the upper edge"),
+])
+def test_bias_point_edges(table, sized, typical, mirror, resistance, balances):
+    if balances:
+        vgs, _, _ = predict.bias_point(table, sized, mirror, resistance, typical.vdd)
+        assert table.vgs_range[0] < vgs < table.vgs_range[1]
+    else:
+        with pytest.raises(PredictError):
+            predict.bias_point(table, sized, mirror, resistance, typical.vdd)
+
+
+# Tile noise and gain by hand
+
+def inductor_impedance(model, inductance, design_hz, freq_hz):
+    omega = 2 * math.pi * freq_hz
+    series = 2 * math.pi * design_hz * inductance / (model.q0 - model.k * inductance) + 1j * omega * inductance
+    return series / (1 + 1j * omega * model.shunt * series)
+
+
+def test_tile_noise_and_gain_by_hand(table, sized, typical, mirror, sheets, network, model, figure):
+    result = predict.predict_corner(typical, sized, table, mirror, sheets, network, model)
+
+    # Passives at tt_27
+    rload = sheets.ohms("rppd", sized.rload_width_um, sized.rload_length_um, typical.res, typical.temp)
+    cex = sheets.capacitance(sized.cex_side_um, typical.cap, typical.temp)
+    cdc = sheets.capacitance(sized.cdc_side_um, typical.cap, typical.temp)
+    rbias = sheets.ohms("rhigh", sized.rbias_width_um, sized.rbias_length_um, typical.res, typical.temp)
+    corner_network = dataclasses.replace(network, cdc=cdc, cdc_plate_ratio=network.plate / cdc, rbias=rbias,
+                                         gate=mirror.gate_capacitance)
+    kelvin = typical.temp + 273.15
+    points = sizer.Points(np.array([sized.fingers]), np.array([0]), np.array([cex]))
+    ls, lg = np.array([sized.ls]), np.array([sized.lg])
+
+    for found in result.points:
+        ctx = sizer.context(table, found.freq_hz, corner_network, model, None, design_hz=sized.freq_hz,
+                            kelvin=kelvin)
+        device = sizer.Device.from_table(table, sized.length_um, found.freq_hz, [result.vgs])
+        _, noise_factor, _, transconductance, _ = sizer.performance(ctx, device, points, ls, lg)
+        gm = abs(complex(transconductance[0]))
+        tank = 1 / inductor_impedance(model, sized.lload, sized.freq_hz, found.freq_hz)
+
+        # Noise
+        stage = float(noise_factor[0])
+        term = (1 / rload + tank.real) * kelvin / (REFERENCE_KELVIN * SOURCE_OHM * gm ** 2)
+        assert found.nf_db == pytest.approx(10 * math.log10(stage + term), abs=1e-6)
+        doubled = 10 * math.log10((stage + 2 * term) / (stage + term))
+        assert doubled > 0.1
+
+        # Gain
+        out = (complex(sizer.output_admittance(ctx, device, points, ls, lg)[0])
+               + 2j * math.pi * found.freq_hz * (corner_network.load + corner_network.out_pad) + tank + 1 / rload)
+        assert found.gain_db == pytest.approx(20 * math.log10(2 * gm / abs(out)), abs=1e-6)
+        figure(f"predict: tt_27 at {found.freq_hz / 1e9:.2f} GHz, Rload and Lload add {term:.4f} to a stage noise "
+               f"factor of {stage:.4f}; doubling them would move the NF by {doubled:.3f} dB")
+
+
+# The committed prediction
+
+def test_committed_prediction_is_fresh(written):
+    assert predict.DEFAULT.exists(), f"{predict.DEFAULT} is missing; run sitvane predict and commit it"
+
+    # Both files hold six digits, so we compare what was written rather than the floats of a run.
+    committed, fresh = predict.read_csv(predict.DEFAULT), predict.read_csv(written[1])
+    assert list(fresh) == list(committed)
+    for name, row in committed.items():
+        for column, value in row.items():
+            if column != "corner":
+                assert fresh[name][column] == pytest.approx(value, rel=1e-6), f"{name} {column}"

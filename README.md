@@ -2,7 +2,7 @@
 
 Sitvane sizes the inductively degenerated cascode LNA by the figure-of-merit method of the one-stage LNA reference (Design Optimization of a One-Stage Low Noise Amplifier below 20 GHz in 65 nm CMOS Technology, sections II and III). We prove it on `lna24`, a 2.4 GHz LNA tile in IHP SG13G2 for a sub-milliwatt wake-up receiver, built from 1.2 V `sg13_lv_nmos` devices.
 
-The sizer is built. From the device table it chooses the finger count, the gate bias, Cex, Lg, Ls, the load inductor and Rload of the stage, sets the bias's reference resistor for the supply current it spends, and writes them to `sizing/lna24.toml`. The cells are written from that file. `lna24_core`, the cascode pair M1 and M2, each 16 fingers of 2 um by 0.13 um with `rfmode=1` in the present sizing, is drawn and passes the DRC, LVS and extraction checks of `signoff run`. The tile `lna24`, with its bias, power-down, Rload, Cex and Cdc, is a netlist so far, and signoff runs its supply, start-up, sparam, gain and noise benches on the schematic. The run as a whole ends in SIGNOFF OPEN, because the tile layout and the compression and two-tone benches do not exist yet, and because S11 misses its row at two corners. `doc/sizer.rst` describes the sizer, `doc/bias.rst` the bias and its current over the corners, `doc/benches.rst` the small-signal benches and their results, and `doc/characterisation.rst` the device table. Everything that is still open stands in `signoff/pending`.
+The sizer is built. From the device table it chooses the finger count, the gate bias, Cex, Lg, Ls, the load inductor and Rload of the stage, sets the bias's reference resistor for the supply current it spends, and writes them to `sizing/lna24.toml`. The cells are written from that file. `lna24_core`, the cascode pair M1 and M2, each 22 fingers of 2 um by 0.13 um with `rfmode=1` in the present sizing, is drawn and passes the DRC, LVS and extraction checks of `signoff run`. The tile `lna24`, with its bias, power-down, Rload, Cex and Cdc, is a netlist so far, and signoff runs its supply, start-up, sparam, gain and noise benches on the schematic. The run as a whole ends in SIGNOFF OPEN, because the tile layout and the compression and two-tone benches do not exist yet, and because S11 misses its row at one corner. `doc/sizer.rst` describes the sizer and its prediction at every corner, `doc/bias.rst` the bias and its current over the corners, `doc/benches.rst` the small-signal benches and their results, and `doc/characterisation.rst` the device table. Everything that is still open stands in `signoff/pending`.
 
 ## Getting started
 
@@ -10,10 +10,10 @@ On a fresh machine of the project's kind, these two commands do all the set-up. 
 
 | Command | What it does |
 |---|---|
-| `make size` | The main job. Sizes the 2.44 GHz stage under a 0.48 mW supply cap from the committed device table, prints the chosen point, and writes `sizing/lna24.toml`, `sizing/lna24_sized.sp` and `sizing/lna24_external.sp`. |
+| `make size` | The main job. Sizes the 2.44 GHz stage under a 0.46 mW supply cap from the committed device table, prints the chosen point, and writes `sizing/lna24.toml`, `sizing/lna24_sized.sp` and `sizing/lna24_external.sp`. It then predicts the sized tile at the 13 corners and writes `sizing/lna24_prediction.csv`. |
 | `make test` | Runs the project's tests. CI calls it from `.ci/run`. |
 
-`make signoff` builds the tile's views from the sizing file and signs them off with `signoff run signoff/lna24.toml`, then prints the open items. CI runs it after the tests. `make build` only writes the views, into `build/gds/`, `build/cells/` and `build/views/`. `make sparams` writes the Touchstone view `views/lna24_schematic.s2p` and plots of S11, S21 and NF into `build/sparams/`, and `make sensitivity` runs the worst corners of the small-signal benches again with one setting at a time put back to typical. `make characterise` writes the device table again from ngspice runs, `make passives` the table of the kit's resistors and `cap_cmim`, and `make bias` runs the bias study at every corner.
+`make signoff` builds the tile's views from the sizing file and signs them off with `signoff run signoff/lna24.toml`, then prints the open items. CI runs it after the tests. `make build` only writes the views, into `build/gds/`, `build/cells/` and `build/views/`. `make sparams` writes the Touchstone view `views/lna24_schematic.s2p` and plots of S11, S21 and NF into `build/sparams/`, and `make sensitivity` runs the worst corners of the small-signal benches again with one setting at a time put back to typical. `make characterise` writes the 11 device tables of the corners again from ngspice runs, `make passives` the table of the kit's resistors and `cap_cmim`, and `make bias` runs the bias study at every corner.
 
 ## Tools
 
@@ -32,23 +32,27 @@ The plan names numpy, scipy, pandas, spicelib, gdstk and the klayout module. All
 
 ## The device table
 
-`sitvane characterise` runs one `sg13_lv_nmos` finger (2 um, `ng=1`, `rfmode=1`) in ngspice at VDS = 0.6 V over VGS from 0.30 to 0.90 V and five gate lengths. It writes the operating point, the Y-parameters at 2.44 and 5.8 GHz and the drain noise density to `sitvane/data/sg13_lv_nmos_tt_27.csv`. A corner and a temperature can be given. `sitvane.table.Table` reads the file, refuses a damaged one, and answers for any VGS inside the grid. The tests hold the table to second simulations and hand calculations, and CI regenerates its 0.13 um part to catch a stale file.
+`sitvane characterise` runs one `sg13_lv_nmos` finger (2 um, `ng=1`, `rfmode=1`) in ngspice at VDS = 0.6 V over VGS from 0.30 to 0.90 V and five gate lengths. It writes the operating point, the Y-parameters at 2.40, 2.44, 2.48 and 5.8 GHz and the drain noise density to `sitvane/data/sg13_lv_nmos_tt_27.csv`. A corner and a temperature can be given, and `--all-corners` writes one table for each MOS corner and temperature of the 13 corners, 11 in all. `sitvane.table.Table` reads the file, refuses a damaged one, and answers for any VGS inside the grid. The tests hold the table to second simulations and hand calculations, and CI regenerates its 0.13 um part to catch a stale file.
 
 ## The sizer
 
-`sitvane size --freq 2.44e9 --power-cap 0.48e-3` is the main command. It scores every finger count from 1 to 128 at every VGS of the table by the figure of merit of the one-stage LNA reference, G f/((F - 1) P), and adds Cex between gate and source when the best point without it breaks the power cap. For each point it solves Lg and Ls on the complex input network, with the RFIN pad, Cdc and its bottom plate, and the external inductor model of `models/inductor.lib`. It then tunes OUT with the load inductor and sets Rload for a voltage gain of 22 dB unless `--voltage-gain` says otherwise. The power cap is on the supply current, which includes the reference branch of the bias mirror at the share that `sizing/bias.toml` gives. A request that cannot be met is refused with a message, and then nothing is written.
+`sitvane size --freq 2.44e9 --power-cap 0.46e-3` is the main command. It scores every finger count from 1 to 128 at every VGS of the table by the figure of merit of the one-stage LNA reference, G f/((F - 1) P), and adds Cex between gate and source when the best point without it breaks the power cap. For each point it solves Lg and Ls on the complex input network, with the RFIN pad, Cdc and its bottom plate, and the external inductor model of `models/inductor.lib`. It then tunes OUT with the load inductor and sets Rload for a voltage gain of 22 dB unless `--voltage-gain` says otherwise. The power cap is on the supply current, which includes the reference branch of the bias mirror. M1 of N fingers carries (N/N3) k times the reference current, with N3 the M3 finger count of `sizing/bias.toml` and k the factor that the bias study measures at tt_27, moved with VGS by the device table. A request that cannot be met is refused with a message, and then nothing is written.
 
 | File | Contents |
 |---|---|
 | `models/inductor.lib` | The inductor model that the sizer and every bench share |
 | `sizing/network.toml` | The pads, Cdc, Rbias and the 100 fF load, which the sizer counts around the core |
-| `sizing/bias.toml` | The share of the supply current that the sizer gives the reference branch, at the plan's starting values, and the drawn bias with the bias study's figures at tt_27 |
+| `sizing/bias.toml` | The drawn bias: the M3 finger count, the topology and the widths of its resistors |
+| `sitvane/data/bias_corners.csv` | The bias study of the drawn tile at every corner, from `sitvane bias` |
 | `sitvane/data/passives.csv` | Ohm per square and end resistance of rppd, rhigh and rsil, and cap_cmim per area and edge, at every corner and temperature, from `sitvane passives` |
 | `sizing/lna24.toml` | The sizing file that the sizer writes and the schematic and layout generators read |
 | `sizing/lna24_sized.sp` | The sized stage and its load as a netlist for benches |
 | `sizing/lna24_external.sp` | The values of Lg, Ls and the load inductor, and the sizer's pad and Cdc plate capacitances, which the tile's benches include |
+| `sizing/lna24_prediction.csv` | The sized tile at every corner, from `sitvane predict` |
 
 `make test` also proves the sizer on whole circuits. `tests/proof.py` sizes the stage at 2.44 GHz and at 5.8 GHz under the power cap, and at 5.8 GHz without it, and simulates each sized netlist in ngspice with its output matched to 50 ohm. The predicted gain and NF must agree with the simulation, and a planted bug that drops the Miller term from Eq. 2 must make the proof fail. `doc/sizer.rst` gives the windows and the results.
+
+`sitvane predict` reads the sizing file and computes the drawn tile at each of the 13 corners over 2.40 to 2.48 GHz, with Lg, Ls and the load inductor held at their sized values, the corner's device table, its resistor and `cap_cmim` values and the bias study's mirror. It prints the supply current and the least gain, the greatest NF and the greatest S11 in the band with their frequencies. `tests/test_corner_proof.py` holds it to the tile's benches at tt_27, ss_wcs_85, ff_bcs_85 and ss_wcs_m40, in each figure and in the change from tt_27, and a planted bug that reads the tt_27 table at every corner must fail that proof.
 
 ## The core cell
 
