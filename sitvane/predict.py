@@ -46,6 +46,8 @@ class Sized:
     rload_length_um: float
     rbias_width_um: float
     rbias_length_um: float
+    topology: str
+    m3_fingers: int
 
 
 def _number(data, section, key, path, least=0.0):
@@ -72,6 +74,9 @@ def read_sizing(path=sizing.DEFAULT):
     reference = _number(data, "bias", "reference_current_a", path)
     if not reference > 0:
         raise PredictError(f"{path}: the sizing has no reference branch, so its corners cannot be predicted")
+    drawn = data.get("bias", {}).get("drawn", {})
+    if drawn.get("rsil_length_um", 0):
+        raise PredictError(f"{path}: the prediction has no model of an rsil share in the reference resistor")
     return Sized(
         freq_hz=_number(data, "design", "freq_hz", path), length_um=core.m1.length_um, fingers=core.m1.fingers,
         vgs=_number(data, "core", "vgs_v", path), core_current=_number(data, "bias", "core_current_a", path),
@@ -83,7 +88,8 @@ def read_sizing(path=sizing.DEFAULT):
         rload_width_um=_number(data, "output", "rload_width_um", path),
         rload_length_um=_number(data, "output", "rload_length_um", path),
         rbias_width_um=_number(data, "bias.drawn", "rbias_width_um", path),
-        rbias_length_um=_number(data, "bias.drawn", "rbias_length_um", path))
+        rbias_length_um=_number(data, "bias.drawn", "rbias_length_um", path),
+        topology=str(drawn.get("topology")), m3_fingers=int(_number(data, "bias.drawn", "m3_fingers", path, 1)))
 
 
 def corner_tables(corners, folder=characterise.DATA):
@@ -246,6 +252,10 @@ def predict(sizing_path=sizing.DEFAULT, limits=study.LIMITS, bias_path=study.BIA
     missing = [corner.name for corner in corners if corner.name not in mirrors]
     if missing:
         raise PredictError(f"{bias_table}: no row for {', '.join(missing)}")
+    typical = mirrors[study.TYPICAL]
+    if (sized.topology, sized.m3_fingers) != (typical.topology, typical.m3_fingers):
+        raise PredictError(f"{sizing_path} draws M3 of {sized.m3_fingers} fingers in the {sized.topology} bias, "
+                           f"where {bias_path} has {typical.m3_fingers} in the {typical.topology} bias")
     found = corner_tables(corners, tables)
     sheets = passives.Passives(passives_path)
     network = sizer.read_network(network_path)
@@ -283,26 +293,11 @@ def read_csv(path=DEFAULT):
         raise PredictError(f"{path}: no such prediction") from None
     if not lines or not lines[0].startswith(GENERATED):
         raise PredictError(f"{path}:1: not a prediction written by sitvane predict")
-    if len(lines) < 2 or lines[1] != ",".join(COLUMNS):
-        raise PredictError(f"{path}:2: the header must be {','.join(COLUMNS)}")
-    found = {}
-    for number, line in enumerate(lines[2:], start=3):
-        cells = line.split(",")
-        if len(cells) != len(COLUMNS):
-            raise PredictError(f"{path}:{number}: {len(cells)} fields, not {len(COLUMNS)}")
-        row = {"corner": cells[0]}
-        for column, cell in zip(COLUMNS[1:], cells[1:]):
-            try:
-                value = float(cell)
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                raise PredictError(f"{path}:{number}: {column} is not a finite number")
-            row[column] = value
-        found[row["corner"]] = row
-    if not found:
-        raise PredictError(f"{path}: no rows")
-    return found
+    try:
+        rows = study.read_table(path, COLUMNS)
+    except study.BiasError as error:
+        raise PredictError(str(error)) from None
+    return {row["corner"]: row for row in rows}
 
 
 def table_text(results):

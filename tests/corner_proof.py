@@ -6,6 +6,8 @@ import re
 from pathlib import Path
 
 from conftest import ROOT, load_script
+from proof import GAIN_WINDOW_DB as GAIN_DB
+from proof import NOISE_WINDOW_DB as NF_DB
 from sitvane import bench, bias, spice
 
 band = load_script(ROOT / "benches" / "lna24" / "band.py")
@@ -13,9 +15,7 @@ band = load_script(ROOT / "benches" / "lna24" / "band.py")
 TYPICAL = "tt_27"
 CORNERS = ("ss_wcs_85", "ff_bcs_85", "ss_wcs_m40")
 
-# Windows
-GAIN_DB = 1.5
-NF_DB = 0.7
+# Windows beside the whole-circuit proof's gain and NF
 SUPPLY = 0.05
 S11_DB = 2.0
 S11_FLOOR_DB = -20.0

@@ -321,3 +321,19 @@ def test_committed_prediction_is_fresh(written):
         for column, value in row.items():
             if column != "corner":
                 assert fresh[name][column] == pytest.approx(value, rel=1e-6), f"{name} {column}"
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda text: text.replace("m3_fingers = 4", "m3_fingers = 5", 1), "M3 of 5 fingers in the diode bias"),
+    (lambda text: text.replace('topology = "diode"', 'topology = "amplifier"', 1), "in the amplifier bias"),
+    (lambda text: text.replace("[bias.drawn]\n", "[bias.drawn]\nrsil_length_um = 20.0\nrsil_width_um = 1.0\n", 1),
+     "no model of an rsil share"),
+])
+def test_sizing_of_another_bias_is_refused(tmp_path, edit, words):
+    text = sizing.DEFAULT.read_text()
+    changed = edit(text)
+    assert changed != text
+    path = tmp_path / "lna24.toml"
+    path.write_text(changed)
+    with pytest.raises(PredictError, match=words):
+        predict.predict(sizing_path=path)
