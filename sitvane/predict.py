@@ -32,9 +32,6 @@ class Sized:
     freq_hz: float
     length_um: float
     fingers: int
-    vgs: float
-    core_current: float
-    reference_current: float
     cex_side_um: float
     cdc_side_um: float
     lg: float
@@ -50,16 +47,8 @@ class Sized:
     m3_fingers: int
 
 
-def _number(data, section, key, path, least=0.0):
-    table = data
-    for part in section.split("."):
-        table = table.get(part, {}) if isinstance(table, dict) else {}
-    value = table.get(key) if isinstance(table, dict) else None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise PredictError(f"{path}: [{section}] {key} must be a number")
-    if not value >= least:
-        raise PredictError(f"{path}: [{section}] {key} must be {least:g} or more")
-    return float(value)
+def _number(data, section, key, path):
+    return float(sizing.number(data, section, key, path, PredictError))
 
 
 def read_sizing(path=sizing.DEFAULT):
@@ -71,16 +60,18 @@ def read_sizing(path=sizing.DEFAULT):
         raise PredictError(str(error)) from None
     if core.m1 != core.m2:
         raise PredictError(f"{path}: M1 and M2 must be alike")
-    reference = _number(data, "bias", "reference_current_a", path)
-    if not reference > 0:
+    if not _number(data, "bias", "reference_current_a", path) > 0:
         raise PredictError(f"{path}: the sizing has no reference branch, so its corners cannot be predicted")
     drawn = data.get("bias", {}).get("drawn", {})
     if drawn.get("rsil_length_um", 0):
         raise PredictError(f"{path}: the prediction has no model of an rsil share in the reference resistor")
+    m3_fingers = drawn.get("m3_fingers")
+    if isinstance(m3_fingers, bool) or not isinstance(m3_fingers, int) or drawn.get("topology") not in study.TOPOLOGIES:
+        raise PredictError(f"{path}: [bias.drawn] needs a whole m3_fingers and a topology of "
+                           f"{' or '.join(study.TOPOLOGIES)}")
     return Sized(
         freq_hz=_number(data, "design", "freq_hz", path), length_um=core.m1.length_um, fingers=core.m1.fingers,
-        vgs=_number(data, "core", "vgs_v", path), core_current=_number(data, "bias", "core_current_a", path),
-        reference_current=reference, cex_side_um=_number(data, "input", "cex_side_um", path),
+        cex_side_um=_number(data, "input", "cex_side_um", path),
         cdc_side_um=_number(data, "input", "cdc_side_um", path), lg=_number(data, "input", "lg_h", path),
         ls=_number(data, "input", "ls_h", path), lload=_number(data, "output", "lload_h", path),
         reference_width_um=_number(data, "bias.drawn", "reference_width_um", path),
@@ -89,7 +80,7 @@ def read_sizing(path=sizing.DEFAULT):
         rload_length_um=_number(data, "output", "rload_length_um", path),
         rbias_width_um=_number(data, "bias.drawn", "rbias_width_um", path),
         rbias_length_um=_number(data, "bias.drawn", "rbias_length_um", path),
-        topology=str(drawn.get("topology")), m3_fingers=int(_number(data, "bias.drawn", "m3_fingers", path, 1)))
+        topology=drawn["topology"], m3_fingers=m3_fingers)
 
 
 def corner_tables(corners, folder=characterise.DATA):

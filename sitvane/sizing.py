@@ -1,6 +1,7 @@
 """The sizing file that the schematic writer and the layout generators share."""
 
 import dataclasses
+import math
 import tomllib
 from pathlib import Path
 
@@ -69,6 +70,17 @@ def load(path, error=SizingError, what="sizing file"):
         raise error(f"{path}: no such {what}") from None
     except tomllib.TOMLDecodeError as problem:
         raise error(f"{path}: {problem}") from None
+
+
+def number(data, section, key, path, error=SizingError):
+    """A finite number of a sizing file, found by its dotted section and key."""
+    table = data
+    for part in section.split("."):
+        table = table.get(part) if isinstance(table, dict) else None
+    value = table.get(key) if isinstance(table, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise error(f"{path}: [{section}] {key} must be a number")
+    return value
 
 
 def source_name(path):

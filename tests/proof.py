@@ -129,10 +129,7 @@ def impedance(reflection):
 
 
 def number(data, section, key, path):
-    value = data.get(section, {}).get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ProofError(f"{path}: [{section}] {key} must be a number")
-    return value
+    return sizing.number(data, section, key, path, ProofError)
 
 
 def read_sizing(path):

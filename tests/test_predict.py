@@ -328,6 +328,8 @@ def test_committed_prediction_is_fresh(written):
     (lambda text: text.replace('topology = "diode"', 'topology = "amplifier"', 1), "in the amplifier bias"),
     (lambda text: text.replace("[bias.drawn]\n", "[bias.drawn]\nrsil_length_um = 20.0\nrsil_width_um = 1.0\n", 1),
      "no model of an rsil share"),
+    (lambda text: text.replace("m3_fingers = 4", "m3_fingers = 4.0", 1), "needs a whole m3_fingers"),
+    (lambda text: text.replace('topology = "diode"\n', "", 1), "needs a whole m3_fingers and a topology"),
 ])
 def test_sizing_of_another_bias_is_refused(tmp_path, edit, words):
     text = sizing.DEFAULT.read_text()

@@ -35,3 +35,20 @@ def test_bad_sizing_is_refused(case, words):
 def test_missing_file_is_refused(tmp_path):
     with pytest.raises(sizing.SizingError, match="no such sizing file"):
         sizing.read(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("data, words", [
+    ({"bias": {"drawn": {"m3_fingers": 4}}}, None),
+    ({"bias": {"drawn": {"m3_fingers": float("nan")}}}, "must be a number"),
+    ({"bias": {"drawn": {"m3_fingers": "4"}}}, "must be a number"),
+    ({"bias": {"drawn": {"m3_fingers": True}}}, "must be a number"),
+    ({"bias": {"drawn": {}}}, "must be a number"),
+    ({"bias": 4}, "must be a number"),
+    ({}, "must be a number"),
+])
+def test_number_by_dotted_section(data, words):
+    if words is None:
+        assert sizing.number(data, "bias.drawn", "m3_fingers", "lna24.toml") == 4
+    else:
+        with pytest.raises(sizing.SizingError, match=r"lna24.toml: \[bias.drawn\] m3_fingers " + words):
+            sizing.number(data, "bias.drawn", "m3_fingers", "lna24.toml")
