@@ -3,7 +3,7 @@ VENV := .venv
 RUN := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all setup size predict build layout netlists touchstone sparams sensitivity characterise passives bias signoff test clean
+.PHONY: all setup size predict build layout netlists touchstone sparams sensitivity speed characterise passives bias signoff test clean
 
 all: size
 
@@ -17,7 +17,7 @@ setup: $(VENV)/ready
 
 # Sizing of the 2.44 GHz stage from the committed device table, into sizing/, with its corner prediction
 size: setup
-	$(VENV)/bin/sitvane size --freq 2.44e9 --power-cap 0.46e-3
+	$(VENV)/bin/sitvane size --freq 2.44e9 --rank nf
 	$(VENV)/bin/sitvane predict
 
 # The sized tile at the 13 corners and the band edges, into sizing/lna24_prediction.csv
@@ -47,6 +47,10 @@ sparams: setup
 # Worst corners of the sparam, gain and noise benches again, each with one setting put back to typical
 sensitivity: setup
 	$(RUN) benches/lna24/sensitivity.py
+
+# The whole sizing timed against one ngspice run of the tile at one frequency
+speed: setup
+	$(RUN) benches/lna24/speed.py
 
 # Device tables of one sg13_lv_nmos finger at each MOS corner and temperature of the specification, for the sizer
 characterise: setup

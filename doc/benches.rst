@@ -52,7 +52,7 @@ They must leave the benches once the drawn pads are extracted, and
 Each deck sweeps 2.40 to 2.48 GHz in 17 points, a 5 MHz grid, and writes
 its vectors to a raw file. ``benches/lna24/band.py``, the post script of
 all three, reads that file and prints the worst value in the band and its
-frequency, for example ``s11_db = -12.120`` and ``s11_freq_ghz = 2.4800``
+frequency, for example ``s11_db = -16.940`` and ``s11_freq_ghz = 2.4000``
 at tt_27. The worst is the greatest S11, S12 and NF and the least S21 and
 gain. The script fails the run when the raw file or a vector is missing,
 when a value is not finite or is zero, when the sweep does not reach both
@@ -89,12 +89,15 @@ the bench's own.
      - -10.2988 dB at 2.480 GHz
      - the hand formula at the high edge, within 0.01 dB
    * - S11 of the tile at tt_27 and 2.44 GHz
-     - -21.201 dB from ``sp``
-     - -21.201 dB from Zin = 49.62 + j8.70 ohm in an AC run of the same
+     - -33.471 dB from ``sp``
+     - -33.471 dB from Zin = 52.12 - j0.44 ohm in an AC run of the same
        netlist, within 0.1 dB
    * - Gain of the tile at tt_27 and 2.44 GHz
-     - 21.523 dB
+     - 21.839 dB
      - 22.000 dB predicted by the sizer, within 1 dB
+
+The measured figures are those that a ``make test`` run of the present
+sizing printed.
 
 The same file checks damaged raw files, a 5.01 MHz step, a sweep that
 stops 10 kHz short of 2.48 GHz and one that starts 10 kHz above 2.40 GHz,
@@ -119,91 +122,98 @@ value in the band and its frequency in GHz.
      - S12 (dB)
      - S21 (dB)
    * - tt_27
-     - 21.076 at 2.480
-     - 2.812 at 2.480
-     - -12.120 at 2.480
-     - -42.713 at 2.415
-     - 2.280 at 2.480
+     - 21.567 at 2.480
+     - 2.737 at 2.400
+     - -16.940 at 2.400
+     - -44.433 at 2.435
+     - 1.001 at 2.480
    * - tt_m40
-     - 20.711 at 2.480
-     - 2.395 at 2.480
-     - -9.836 at 2.480
-     - -44.428 at 2.400
-     - 1.822 at 2.480
+     - 21.342 at 2.480
+     - 2.295 at 2.480
+     - -14.309 at 2.480
+     - -46.108 at 2.415
+     - 0.710 at 2.480
    * - tt_85
-     - 21.183 at 2.480
-     - 3.203 at 2.400
-     - -14.204 at 2.480
-     - -41.495 at 2.430
-     - 2.441 at 2.480
+     - 21.607 at 2.480
+     - 3.127 at 2.400
+     - -14.750 at 2.400
+     - -43.227 at 2.445
+     - 1.075 at 2.480
    * - ss_wcs_m40
-     - 20.224 at 2.480
-     - 2.573 at 2.480
-     - -8.909 at 2.480
-     - -45.776 at 2.400
-     - 0.702 at 2.480
+     - 20.844 at 2.480
+     - 2.501 at 2.480
+     - -11.166 at 2.480
+     - -47.433 at 2.400
+     - -0.437 at 2.480
    * - ss_wcs_85
-     - 20.574 at 2.480
-     - 3.399 at 2.480
-     - -12.592 at 2.480
-     - -42.568 at 2.415
-     - 1.186 at 2.480
+     - 21.024 at 2.480
+     - 3.324 at 2.480
+     - -14.662 at 2.480
+     - -44.279 at 2.420
+     - -0.161 at 2.480
    * - ff_bcs_m40
-     - 21.451 at 2.480
-     - 2.194 at 2.480
-     - -10.488 at 2.480
-     - -44.125 at 2.400
-     - 3.210 at 2.480
+     - 22.016 at 2.480
+     - 2.118 at 2.400
+     - -15.814 at 2.400
+     - -45.854 at 2.440
+     - 2.045 at 2.480
    * - ff_bcs_85
-     - 21.816 at 2.480
-     - 3.023 at 2.400
-     - -15.514 at 2.480
-     - -41.251 at 2.435
-     - 3.726 at 2.480
+     - 22.153 at 2.480
+     - 2.977 at 2.400
+     - -11.749 at 2.400
+     - -43.012 at 2.470
+     - 2.279 at 2.480
    * - sf_m40
-     - 20.547 at 2.480
-     - 2.439 at 2.480
-     - -10.279 at 2.480
-     - -45.107 at 2.400
-     - 1.625 at 2.480
+     - 21.173 at 2.480
+     - 2.343 at 2.480
+     - -14.831 at 2.480
+     - -46.767 at 2.415
+     - 0.511 at 2.480
    * - sf_85
-     - 20.909 at 2.480
-     - 3.301 at 2.400
-     - -15.149 at 2.480
-     - -42.041 at 2.430
-     - 2.125 at 2.480
+     - 21.345 at 2.480
+     - 3.228 at 2.400
+     - -14.121 at 2.400
+     - -43.739 at 2.450
+     - 0.778 at 2.480
    * - fs_m40
-     - 21.027 at 2.480
-     - 2.322 at 2.480
-     - -9.218 at 2.480
-     - -44.206 at 2.400
-     - 2.160 at 2.480
+     - 21.660 at 2.480
+     - 2.215 at 2.480
+     - -13.569 at 2.480
+     - -45.916 at 2.410
+     - 1.044 at 2.480
    * - fs_85
-     - 21.505 at 2.480
-     - 3.095 at 2.400
-     - -13.062 at 2.480
-     - -41.292 at 2.420
-     - 2.791 at 2.480
+     - 21.922 at 2.480
+     - 3.015 at 2.400
+     - -15.727 at 2.400
+     - -43.066 at 2.440
+     - 1.411 at 2.480
    * - ss_bcs_m40
-     - 20.460 at 2.480
-     - 2.434 at 2.400
-     - -13.439 at 2.480
-     - -45.908 at 2.420
-     - 2.117 at 2.480
+     - 21.006 at 2.480
+     - 2.414 at 2.400
+     - -13.100 at 2.400
+     - -47.508 at 2.455
+     - 0.955 at 2.480
    * - ff_wcs_85
-     - 21.765 at 2.480
-     - 3.047 at 2.480
-     - -9.789 at 2.480
-     - -41.025 at 2.400
-     - 2.525 at 2.480
+     - 22.182 at 2.480
+     - 2.946 at 2.480
+     - -12.385 at 2.480
+     - -42.891 at 2.400
+     - 1.119 at 2.480
 
-The least gain is 20.224 dB at ss_wcs_m40, against at least 12 dB. The
-greatest NF is 3.399 dB at ss_wcs_85, against at most 4.5 dB, and all six
-85 C corners miss the 3 dB stretch row. S12 is -41.025 dB at worst, at
-ff_wcs_85. S11 misses the -9 dB row at ss_wcs_m40, with -8.909 dB at the
-upper band edge, and ff_wcs_85 passes with -9.789 dB. The miss stays in
-``signoff/pending``. Lg and Ls are sized at tt_27 only, and sizing for the
-corners is the next step of the sizer, so the design is not tuned here.
+The least gain is 20.844 dB at ss_wcs_m40, against at least 12 dB. The
+greatest NF is 3.324 dB at ss_wcs_85, against at most 4.5 dB. Four of the
+six 85 C corners miss the 3 dB stretch row, while ff_bcs_85 and ff_wcs_85
+meet it. S12 is -42.891 dB at worst, at ff_wcs_85.
+
+S11 meets the -9 dB row at all 13 corners. The worst is -11.166 dB at
+ss_wcs_m40 at the upper band edge, and the next is -11.749 dB at
+ff_bcs_85 at the lower edge. The sizer counts the 3.45 fF that the bias
+cell puts at the M1 gate, and it chooses Lg and Ls for the least worst
+S11 over the band and the 13 corners, with Re(Zin) at tt_27 and 2.44 GHz
+held within 5 ohm of 50 ohm (see "The sizer", section "Sizing for the
+worst corner"). The match is therefore centred on the band. S11 is worst
+at 2.48 GHz at the wcs corners and the other -40 C corners, and at
+2.40 GHz at tt_27, the bcs corners and the other 85 C corners.
 
 .. list-table:: Gain under mismatch, 30 fixed-seed samples
    :header-rows: 1
@@ -213,13 +223,13 @@ corners is the next step of the sizer, so the design is not tuned here.
      - Sigma
      - Worst sample
    * - ``gain_mc`` at tt_27
-     - 21.131 dB
-     - 0.303 dB
-     - 20.244 dB (sample 7)
+     - 21.556 dB
+     - 0.266 dB
+     - 20.784 dB (sample 7)
    * - ``gain_mc_slow`` at ss_wcs_85
-     - 20.628 dB
-     - 0.307 dB
-     - 19.728 dB (sample 7)
+     - 21.011 dB
+     - 0.267 dB
+     - 20.232 dB (sample 7)
 
 The mean and sigma are those of the 30 values of each row in the run's
 ``spec/values.csv``, with the sigma of a sample (divided by 29).
@@ -228,12 +238,13 @@ What moves the worst corners
 ----------------------------
 
 ``make sensitivity`` (``benches/lna24/sensitivity.py``) runs the worst
-corner of each row again with our own ngspice runs, once as listed and
-once with each of the process, resistor, capacitor and temperature
-settings put back to typical. It sweeps 2.30 to 2.60 GHz on the same 5 MHz
-grid, so that the frequency of the best match shows, and writes
-``doc/bench_sensitivity.csv``. Its runs as listed give the same worst
-figures as signoff.
+corner of each row again with our own ngspice runs, and for S11 also
+ff_wcs_85, the next worst at the upper band edge. It runs each corner
+once as listed and once with each of the process, resistor, capacitor
+and temperature settings put back to typical. It sweeps 2.30 to
+2.60 GHz on the same 5 MHz grid, so that the frequency of the best match
+shows, and writes ``doc/bench_sensitivity.csv``. Its runs as listed give
+the same worst figures as signoff.
 
 .. list-table:: Worst figure with one setting put back to typical
    :header-rows: 1
@@ -245,50 +256,50 @@ figures as signoff.
      - Capacitors typ
      - 27 C
    * - S11 at ss_wcs_m40
-     - -8.909
-     - -8.209
-     - -8.621
-     - -11.200
-     - -10.859
+     - -11.166
+     - -10.565
+     - -10.955
+     - -15.925
+     - -13.067
    * - S11 at ff_wcs_85
-     - -9.789
+     - -12.385
+     - -13.606
+     - -12.134
+     - -16.211
      - -11.242
-     - -9.477
-     - -12.571
-     - -8.666
    * - Gain at ss_wcs_m40
-     - 20.224
-     - 20.563
-     - 20.004
-     - 20.580
-     - 20.494
+     - 20.844
+     - 21.193
+     - 20.579
+     - 21.249
+     - 21.000
    * - NF at ss_wcs_85
-     - 3.399
-     - 3.219
-     - 3.364
-     - 3.473
-     - 3.024
+     - 3.324
+     - 3.132
+     - 3.291
+     - 3.397
+     - 2.951
 
 The capacitor corner moves S11 most. The wcs ``cap_cmim`` raises Cex and
-Cdc, which pulls the best match down to 2.385 GHz at ss_wcs_m40 and
-2.400 GHz at ff_wcs_85, so the upper band edge is the worst. With
-typical capacitors the best match returns to 2.410 and 2.425 GHz and
-both corners pass by 2.2 dB or more. The best match also rises with
-temperature. At ss_wcs_m40 it moves from 2.385 to 2.410 GHz when the
-corner is run at 27 C, and at ff_wcs_85 it falls from 2.400 to
-2.385 GHz. These frequencies are points of the 5 MHz grid. At tt_27 the
-best match already sits at 2.420 GHz, 20 MHz below the design frequency,
-because the search leaves out the 3.45 fF that the bias cell puts at the
-M1 gate (``doc/sizer.rst``). That is why the upper edge is the worst
-point of S11 at most corners.
+Cdc, which pulls the best match down to 2.395 GHz at ss_wcs_m40 and
+2.410 GHz at ff_wcs_85, so the upper band edge is the worst. With
+typical capacitors the best match returns to 2.435 and 2.445 GHz, and
+S11 improves by 4.8 and 3.8 dB. The best match also rises with
+temperature. At ss_wcs_m40 it moves from 2.395 to 2.415 GHz when the
+corner is run at 27 C, and at ff_wcs_85 it falls from 2.410 to
+2.395 GHz. These frequencies are points of the 5 MHz grid. At tt_27 the
+best match sits at 2.440 GHz, the design frequency, with -33.471 dB, and
+the Touchstone view of the full form below puts it at the same point of
+its 10 MHz grid.
 
 The gain is least at 2.48 GHz at every corner. At ss_wcs_m40 the
-capacitor corner costs 0.36 dB and the slow process 0.34 dB, while the
-wcs resistors help by 0.22 dB, because they raise Rload. The supply
-current is also least at that corner, 275.2 uA (``doc/bias.rst``).
+capacitor corner costs 0.41 dB and the slow process 0.35 dB, while the
+wcs resistors help by 0.27 dB, because they raise Rload. The supply
+current is also least at that corner, 264.7 uA (see "Bias of the lna24
+tile", section "Supply current over the corners").
 
-Temperature sets the NF. At ss_wcs_85 it falls by 0.38 dB at 27 C and by
-0.18 dB with the typical process, and the passives move it by less than
+Temperature sets the NF. At ss_wcs_85 it falls by 0.37 dB at 27 C and by
+0.19 dB with the typical process, and the passives move it by less than
 0.08 dB.
 
 Against the sizer
@@ -305,25 +316,27 @@ against the prediction in ``sizing/lna24.toml``.
      - Sizer
      - Difference
    * - Voltage gain
-     - 21.524 dB
+     - 21.839 dB
      - 22.000 dB
-     - -0.476 dB
+     - -0.161 dB
    * - Tile NF
-     - 2.778 dB
-     - 2.761 dB
-     - +0.017 dB
+     - 2.697 dB
+     - 2.681 dB
+     - +0.016 dB
    * - S11
-     - -21.201 dB
-     - matched, Zin = 50 ohm
-     -
+     - -33.471 dB
+     - -33.117 dB from Zin = 51.47 - j1.69 ohm
+     - -0.353 dB
 
-The tile's core current at tt_27 is 321.9 uA in the bias study, where the
-sizer expects 320.7 uA (``doc/bias.rst``), so the current no longer
-explains the gain shortfall. The sizer sets Rload from Eq. 2 scaled by
-the delivery factor, while the corner prediction, which takes the
-network's own transconductance, gives 21.288 dB as the least gain at
-tt_27 against 21.076 dB on the bench. The corner prediction and its
-proof against these benches are in ``doc/sizer.rst``.
+The tile's core current at tt_27 is 307.2 uA in the bias study, where the
+sizer expects 306.1 uA (see "Bias of the lna24 tile", section "Reference
+branch and mirror ratio"), so the current does not explain the gain
+shortfall. The sizer sets Rload from Eq. 2 scaled by the delivery factor,
+while the corner prediction, which takes the network's own
+transconductance, gives 21.740 dB as the least gain at tt_27 against
+21.567 dB on the bench. The corner prediction and its proof against these
+benches are in "The sizer", sections "The corner prediction" and "Corner
+proof".
 
 The full form
 -------------

@@ -3,7 +3,7 @@ Bias of the lna24 tile
 
 The tile's current comes from a mirror. M3, the reference device, is a
 diode-connected ``sg13_lv_nmos`` of four one-finger instances with the
-length and finger width of M1, so the mirror ratio M1:M3 is 22:4 by finger
+length and finger width of M1, so the mirror ratio M1:M3 is 21:4 by finger
 count. An rppd resistor from VDD, through a PMOS header, sets the reference
 current. The M3 gate feeds the M1 gate through Rbias, a 200 kohm rhigh
 resistor, and a ``cap_cmim`` decouples the M3 gate to VSS.
@@ -35,7 +35,7 @@ file, and ``cells/lna24.py`` writes the tile, ``cells/lna24.spice``.
      - ``sg13_lv_pmos`` 10 um by 0.13 um, gate on PD
      - Drops 10.7 mV at tt_27
    * - Reference resistor
-     - rppd 1 um by 49.805 um, 12.87 kohm
+     - rppd 1 um by 49.730 um, 12.85 kohm
      - Length set by the sizer, see below
    * - M3
      - four ``sg13_lv_nmos`` fingers, 2 um by 0.13 um, ``rfmode=1``
@@ -67,21 +67,21 @@ fingers of M3, the supply current is
     I_supply = I_ref (1 + k N1/N3)
 
 where k is the current per finger of M1 over that of M3. The bias study
-below measures k at every corner, and the sizer moves it with VGS as
-``doc/sizer.rst`` describes. The resistor sees VDD less VGS and the
-header drop, and its rppd length comes from the passives table
-``sitvane/data/passives.csv``. For the present sizing, 320.7 uA of core
-current at VGS = 0.510 V and k = 1.104 gives I_ref = 52.8 uA and a
-supply of 373.5 uA. The headroom of 0.679 V then asks for 12.87 kohm.
+below measures k at every corner, and the sizer moves it with VGS, as
+described in "The sizer". The resistor sees VDD less VGS and the header
+drop, and its rppd length comes from the passives table
+``sitvane/data/passives.csv``. For the present sizing, 306.1 uA of core
+current at VGS = 0.510 V and k = 1.103 gives I_ref = 52.9 uA and a
+supply of 359.0 uA. The headroom of 0.679 V then asks for 12.85 kohm.
 
-As a hand calculation we take the headroom (0.6804 V) that the study
-printed at tt_27, the rppd's 12866 ohm from the passives table, and k from
+As a hand calculation we take the headroom (0.6803 V) that the study
+printed at tt_27, the rppd's 12846 ohm from the passives table, and k from
 the device table, exp(gds/id (Vd - VGS)) with the study's M1 gate and
-drain voltages, 1.1046 against 1.1070 in the study. That gives 374.2 uA
-of supply against 374.9 uA simulated. k is not 1 because M1 sits at a
-higher VDS than the diode-connected M3. The tests hold this calculation
-to 2 percent and the simulated supply current to the sizer's within
-2 percent.
+drain voltages, 1.1045 against 1.1051 in the study. That gives 360.0 uA
+of supply against 360.2 uA simulated, in a ``make test`` run of the
+present sizing. k is not 1 because M1 sits at a higher VDS than the
+diode-connected M3. The tests hold this calculation to 2 percent and the
+simulated supply current to the sizer's within 2 percent.
 
 Supply current over the corners
 -------------------------------
@@ -98,62 +98,62 @@ tile has a layout.
      - idd_pd_na
      - t_on_ns
    * - tt_27
-     - 374.9
-     - 1.62
-     - 2422
+     - 360.2
+     - 1.56
+     - 2448
    * - tt_m40
-     - 341.6
+     - 328.4
      - 0.04
-     - 2901
+     - 2931
    * - tt_85
-     - 405.7
-     - 21.8
-     - 2058
+     - 389.7
+     - 21.1
+     - 2080
    * - ss_wcs_m40
-     - 275.2
+     - 264.7
      - 0.004
-     - 4086
+     - 4131
    * - ss_wcs_85
-     - 324.8
-     - 2.17
-     - 2904
+     - 312.1
+     - 2.10
+     - 2936
    * - ff_bcs_m40
-     - 426.0
-     - 0.39
-     - 1927
+     - 409.2
+     - 0.38
+     - 1946
    * - ff_bcs_85
-     - 500.7
-     - 110
-     - 1363
+     - 480.7
+     - 107
+     - 1378
    * - sf_m40
-     - 319.6
+     - 307.3
      - 0.04
-     - 2941
+     - 2972
    * - sf_85
-     - 377.9
-     - 17.9
-     - 2088
+     - 363.1
+     - 17.7
+     - 2111
    * - fs_m40
-     - 365.3
-     - 0.10
-     - 2871
+     - 351.1
+     - 0.09
+     - 2901
    * - fs_85
-     - 432.5
-     - 38.6
-     - 2034
+     - 415.4
+     - 36.9
+     - 2056
    * - ss_bcs_m40
-     - 325.2
+     - 312.8
      - 0.004
-     - 2021
+     - 2042
    * - ff_wcs_85
-     - 430.2
-     - 110
-     - 2750
+     - 413.0
+     - 107
+     - 2780
 
-The largest current is 500.7 uA at ff_bcs_85 and the smallest 275.2 uA at
+The largest current is 480.7 uA at ff_bcs_85 and the smallest 264.7 uA at
 ss_wcs_m40, 1.82 to 1. At the fast, hot corner VGS3 falls, which widens the
 headroom, the bcs rppd is 10 percent below typical, and the mirror ratio
-rises to 6.77 because M1 sits further above VGS3 in VDS.
+rises to 6.45 because M1 sits further above VGS3 in VDS.
 
 .. list-table:: Mismatch, 30 fixed-seed samples
    :header-rows: 1
@@ -163,34 +163,38 @@ rises to 6.77 because M1 sits further above VGS3 in VDS.
      - Sigma
      - Worst sample
    * - tt_27
-     - 374.9 uA
-     - 17.0 uA (4.5 percent)
-     - 407.2 uA
+     - 357.5 uA
+     - 16.3 uA (4.6 percent)
+     - 384.1 uA (sample 18)
    * - ff_bcs_85
-     - 500.5 uA
-     - 19.6 uA (3.9 percent)
-     - 537.1 uA
+     - 477.4 uA
+     - 18.8 uA (3.9 percent)
+     - 508.3 uA (sample 18)
 
 The mean and sigma are those of the 30 values of ``current_mc`` and
-``current_mc_hot`` that the run wrote to ``spec/values.csv``. Every
-schematic item of ``current``, ``current_mc`` and ``current_mc_hot`` passes
-against 550 uA. Note that the worst sample at ff_bcs_85 leaves 12.9 uA.
+``current_mc_hot`` that the run wrote to ``spec/values.csv``, with the
+sigma of a sample (divided by 29). Every schematic item of ``current``,
+``current_mc`` and ``current_mc_hot`` passes against 550 uA, and the worst
+sample at ff_bcs_85 leaves 41.7 uA. ``sitvane bias`` now samples the same
+30 seeds at ff_bcs_85 into ``sitvane/data/bias_mismatch.csv``, which the
+sizer's current margin reads, and their mean, sigma and worst equal those
+of ``current_mc_hot`` to the printed digit.
 
 Reference branch and mirror ratio
 ---------------------------------
 
 ``sitvane bias`` runs the drawn tile in ngspice at the 13 corners of the
 limits file, with a zero-volt probe in series with the reference resistor,
-and writes ``sitvane/data/bias_corners.csv``. Its supply currents agree with
-the sign-off run above to the printed digit. The mirror ratio is the M1
-current over the current in the reference resistor. The sizer spends
+and writes ``sitvane/data/bias_corners.csv``. Its supply currents agree
+with the sign-off run above to the printed digit. The mirror ratio is the
+M1 current over the current in the reference resistor. The sizer spends
 supply current and converts it with these figures, and the study also
-writes the M1 gate and drain voltages, the header drop and the
-capacitance into the bias cell at the M1 gate, which the corner
-prediction reads. The sizer and the study must be of the same tile, so
-when a sizing moves the finger count, we write the cells, run the study
-and size again until it stops moving. A test holds the study's finger
-count to the sizing's.
+writes the M1 gate and drain voltages, the header drop and the capacitance
+into the bias cell at the M1 gate, 3.45 fF at tt_27, which the sizer and
+the corner prediction read. The sizer and the study must be of the same
+tile, so when a sizing moves the finger count, we write the cells, run the
+study and size again until it stops moving. A test holds the study's
+finger count to the sizing's.
 
 .. list-table:: From ``sitvane/data/bias_corners.csv``
    :header-rows: 1
@@ -199,47 +203,47 @@ count to the sizing's.
      - Reference current
      - Mirror ratio M1:M3
    * - tt_27
-     - 52.9 uA
-     - 6.088
+     - 53.0 uA
+     - 5.802
    * - tt_m40
-     - 50.7 uA
-     - 5.738
+     - 50.8 uA
+     - 5.468
    * - tt_85
-     - 54.7 uA
-     - 6.417
+     - 54.8 uA
+     - 6.114
    * - ss_wcs_m40
      - 43.1 uA
-     - 5.386
+     - 5.134
    * - ss_wcs_85
-     - 46.5 uA
-     - 5.978
+     - 46.6 uA
+     - 5.698
    * - ff_bcs_m40
-     - 60.1 uA
-     - 6.084
+     - 60.2 uA
+     - 5.797
    * - ff_bcs_85
-     - 64.4 uA
-     - 6.770
+     - 64.5 uA
+     - 6.449
    * - sf_m40
-     - 48.9 uA
-     - 5.535
+     - 49.0 uA
+     - 5.275
    * - sf_85
-     - 52.8 uA
-     - 6.155
+     - 52.9 uA
+     - 5.865
    * - fs_m40
      - 52.6 uA
-     - 5.950
+     - 5.670
    * - fs_85
-     - 56.5 uA
-     - 6.654
+     - 56.6 uA
+     - 6.341
    * - ss_bcs_m40
-     - 51.5 uA
-     - 5.309
+     - 51.6 uA
+     - 5.060
    * - ff_wcs_85
-     - 53.8 uA
-     - 6.994
+     - 53.9 uA
+     - 6.664
 
-Note that the reference branch takes 52.9 uA of the 374.9 uA at tt_27, and
-the core 322.0 uA, where the sizer expects 320.7 uA.
+Note that the reference branch takes 53.0 uA of the 360.2 uA at tt_27, and
+the core 307.2 uA, where the sizer expects 306.1 uA.
 
 Choosing the bias
 -----------------
@@ -320,7 +324,7 @@ input pair and a load mirror of 4 um by 1 um cut the amplifier's sigma at
 tt_27 from 20.7 to 19.7 uA only, and four replica fingers in place of one
 raised it to 6.3 percent.
 
-On the present sizing, 22 fingers at 373.5 uA, ``sitvane bias`` gives the
+On the present sizing, 21 fingers at 359.0 uA, ``sitvane bias`` gives the
 same order without mismatch.
 
 .. list-table:: Variants on the present sizing, from ``doc/bias_variants.csv``
@@ -332,40 +336,42 @@ same order without mismatch.
      - Core at ss_wcs_85
      - Largest over core at ss_wcs_85
    * - Diode-connected M3, rppd alone (drawn)
-     - 499.3 uA at ff_bcs_85
+     - 479.5 uA at ff_bcs_85
      - 1.82
-     - 277.4 uA
-     - 1.80
+     - 264.8 uA
+     - 1.81
    * - Diode-connected M3, rppd with an rsil share of 40 percent
-     - 482.3 uA at ff_bcs_85
+     - 463.1 uA at ff_bcs_85
      - 1.66
-     - 260.6 uA
-     - 1.85
+     - 248.8 uA
+     - 1.86
    * - M3 drain held by the error amplifier, rppd alone
-     - 490.5 uA at ss_bcs_m40
+     - 471.3 uA at ss_bcs_m40
      - 1.62
-     - 276.9 uA
-     - 1.77
+     - 263.6 uA
+     - 1.79
 
 The stretch row
 ---------------
 
 The stretch row asks for 400 uA at every corner. The drawn bias would meet
-it with a tt_27 current of 374.9 times 400/500.7, about 299 uA. The design
-spends the sizer's 373.5 uA, the supply current under the 0.46 mW cap, so
-the row misses at five corners, by 100.7 uA at ff_bcs_85. The two other
-variants above are the steps we tried to cut the spread. On the earlier
-sizing the rsil share brought ff_bcs_85 down to 500.7 uA from 518.6 uA,
-and the amplifier brought it to 385.3 uA but put 514.5 uA at ss_bcs_m40.
-None of them brings the largest current under 400 uA at the nominal
-current of either sizing.
+it with a tt_27 current of 360.2 times 400/480.7, about 300 uA, from the
+sign-off run above. The design spends the sizer's 359.0 uA at tt_27, for
+which the sizer predicts 474.7 uA at ff_bcs_85, just under the target that
+its current margin sets below 550 uA ("The sizer", section "Sizing for the
+worst corner"). The row therefore misses at four corners, by 80.7 uA at
+ff_bcs_85. The two other variants above are the steps we tried to cut the
+spread. On the earlier sizing the rsil share brought ff_bcs_85 down to
+500.7 uA from 518.6 uA, and the amplifier brought it to 385.3 uA but put
+514.5 uA at ss_bcs_m40. None of them brings the largest current under
+400 uA at the nominal current of either sizing.
 
 Start-up
 --------
 
 ``t_on_ns`` is the time from the PD edge until the supply current stays
 within 2 percent of its operating point with PD low, over a 10.1 us window
-with gear integration. It is 2422 ns at tt_27 and 4086 ns at ss_wcs_m40.
+with gear integration. It is 2448 ns at tt_27 and 4131 ns at ss_wcs_m40.
 The gate voltage at the end of every run equals its operating point to the
 printed 0.001 mV. Most of the time is Rbias charging Cdc, Cex and the M1
 gate, about 2.1 pF through 200 kohm, a time constant near 0.42 us at
@@ -379,13 +385,14 @@ Fault
 ``tests/faults/bias_short.patch`` is planted by signoff. It makes the cell
 writer draw a short in place of the whole reference resistor, and signoff's
 ``spec:current`` must fail. M3 then takes the header's full current. In the
-sign-off run the schematic item caught it at all 13 corners, with 5149 to
-8418 uA against 550 uA. The fault's layout
-half waits for the tile layout.
+sign-off run the schematic item caught it at all 13 corners, with 4932 to
+8044 uA against 550 uA. The fault's layout half waits for the tile
+layout.
 
 What is not done
 ----------------
 
 The tile has no layout, so nothing here is extracted, and the current rows
 stay on the pending list until it is drawn. The search reads the study at
-tt_27 only, and the corner prediction reads every corner.
+tt_27 only, while the corner sizing and the corner prediction read every
+corner.

@@ -25,9 +25,10 @@ that table, and DR4, DR5 and DR6 by the sizer's tests and its
 whole-circuit proof. DR10, BR3, BR4 and BR5 are closed by the supply and
 start-up benches in sign-off, the bias study and the bias-short fault.
 BR1, CR1 and CR4 are closed by the corner proof and the supply bench of
-tiles of other widths. The sizer's tests, the bias study and the
-small-signal benches cover part of DR1, DR2, DR7, DR9, BR2 and CR2, and
-each of those rows says which part. The covering tests of
+tiles of other widths, and CR2 and CR3 by the sizing for the worst corner,
+its tests and the sign-off run of the sizing that it chose. The sizer's
+tests, the bias study and the small-signal benches cover part of DR1,
+DR2, DR7, DR9 and BR2, and each of those rows says which part. The covering tests of
 the other rows belong to later parts of the work, which each row names.
 
 .. list-table::
@@ -52,7 +53,7 @@ the other rows belong to later parts of the work, which each row names.
        tt_27, ss_wcs_m40 and ff_bcs_85. Part of the lna24 netlist and
        benches.
      - Open. The gain bench runs at all 13 corners in sign-off. On the
-       schematic the least gain in the band is 20.22 to 21.82 dB, so no
+       schematic the least gain in the band is 20.84 to 22.18 dB, so no
        corner comes near the tank's 40 dB (``doc/benches.rst``). The
        compression bench is not built.
    * - DR2
@@ -160,8 +161,8 @@ the other rows belong to later parts of the work, which each row names.
        ``tests/test_sizer_spice.py`` holds the model file to j w Leff + R
        from the sizer at five values, with R set at the design frequency.
        In ``tests/test_proof.py`` the three sized stages, whose Lg and Ls
-       are instances of the model, reach an S11 of -33.6, -32.4 and
-       -28.8 dB.
+       are instances of the model, reach an S11 of -33.9, -35.1 and
+       -31.6 dB.
    * - DR7
      - A nominal of 336 uA becomes an estimated 242 uA at ss_wcs_m40 and
        456 uA at ff_bcs_85. VGS3 drops, and the mirror ratio moves
@@ -284,8 +285,8 @@ the other rows belong to later parts of the work, which each row names.
        converts the supply current with them (``doc/sizer.rst``).
        ``test_supply_meets_the_sizers_power`` in ``tests/test_bias.py``
        holds the tile's supply current at tt_27 to the sizer's within
-       2 percent, and the tile draws 374.9 uA against 373.5 uA, with
-       322.0 uA in the core against the sizer's 320.7 uA.
+       2 percent, and the tile draws 360.2 uA against 359.0 uA, with
+       307.2 uA in the core against the sizer's 306.1 uA.
        ``test_other_width_supply`` holds the same for tiles of 12 and 28
        fingers within 3 percent, and ``test_prediction_within_its_windows``
        the predicted current at three more corners within 5 percent.
@@ -301,11 +302,12 @@ the other rows belong to later parts of the work, which each row names.
        netlist and benches.
      - Open. ``test_output_network_against_ngspice`` in
        ``tests/test_sizer_spice.py`` holds the tile prediction to an AC and
-       noise run of the output network, and Rload costs 0.45 dB at 22 dB of
-       gain in the main sizing. The noise bench runs at all 13 corners. At
-       tt_27 and 2.44 GHz it gives 2.78 dB against the sizer's tile NF of
-       2.76 dB, and the greatest NF in the band is 3.40 dB at ss_wcs_85
-       (``doc/benches.rst``), where the corner prediction gives 3.39 dB.
+       noise run of the output network, and Rload costs 0.58 dB at 22 dB of
+       gain in the committed sizing. The noise bench runs at all 13
+       corners. At tt_27 and 2.44 GHz it gives 2.70 dB against the sizer's
+       tile NF of 2.68 dB, and the greatest NF in the band is 3.32 dB at
+       ss_wcs_85 (``doc/benches.rst``), where the corner prediction gives
+       3.33 dB.
        The compression bench is not built.
    * - BR3
      - The plan asked for the worst of 30 samples at ff_bcs_85 below
@@ -371,8 +373,8 @@ the other rows belong to later parts of the work, which each row names.
        corner and move it with VGS by the table's gds/id
        (``doc/sizer.rst``). ``test_other_width_supply`` in
        ``tests/test_corner_proof.py`` draws tiles of 12 and 28 fingers,
-       against 22 in the study, and their supply bench at tt_27 gives
-       436.7 and 401.0 uA against the sizer's 437.5 and 399.0 uA. With k
+       against 21 in the study, and their supply bench at tt_27 gives
+       436.8 and 400.8 uA against the sizer's 437.6 and 399.1 uA. With k
        held at the study's value the same check missed by +4.2 and
        -3.3 percent. The study and the sizing were run again until the
        finger count stopped moving, and ``test_study_was_taken_at_the_sized_width``
@@ -391,12 +393,21 @@ the other rows belong to later parts of the work, which each row names.
        pending list.
      - A sizer test with margins that no candidate can meet. Part of the
        sizing for the corners.
-     - Open. The sparam bench measures the S11 of the present sizing at
-       all 13 corners on the schematic (``doc/benches.rst``). It misses
-       the row at ss_wcs_m40 with -8.909 dB at 2.48 GHz, and the corner
-       prediction gives -9.375 dB there. ``make sensitivity`` shows that
-       the wcs capacitors pull the best match down to 2.385 GHz there.
-       The sizer test is not written.
+     - Closed. The sizer chooses Lg and Ls for the least worst S11 over
+       the band and the 13 corners with Re(Zin) at tt_27 within 5 ohm of
+       50 ohm, and the committed sizing predicts -11.667 dB at
+       ss_wcs_m40 against its -10 dB target. The sign-off run of that
+       sizing measures -11.166 dB there on the schematic, the worst of
+       the 13 corners, so S11 passes at every corner.
+       ``test_margins_that_no_candidate_meets_write_nothing`` in
+       ``tests/test_corner_search.py`` asks for a 4 dB NF margin, which
+       no candidate meets. The sizer exits with 1, marks the missed row
+       and writes no file. ``test_shortfall_is_written_only_when_asked``
+       writes the same candidate with ``--write-shortfall`` and finds
+       ``nf`` among its missed rows, and
+       ``test_missed_rows_of_the_sizing_are_pending`` holds the missed
+       rows of the committed sizing file to ``signoff/pending``. The
+       committed sizing misses none.
    * - CR3
      - A candidate predicted at 500 uA at ff_bcs_85 may read 525 uA inside
        the 5 percent proof window. The worst of 30 samples at 4.5 percent
@@ -407,7 +418,17 @@ the other rows belong to later parts of the work, which each row names.
        bias study at ff_bcs_85, about 17 percent or 470 uA.
      - ``current_mc_hot`` at the chosen point, 30 samples at ff_bcs_85.
        Part of the sizing for the corners.
-     - Open
+     - Closed. ``sitvane bias`` samples the drawn tile's supply current
+       at ff_bcs_85 with the kit's mismatch models and 30 fixed seeds,
+       and its sigma of 3.94 percent sets the target at 550 uA over
+       1.05 (1 + 2.5 x 0.0394), or 476.9 uA.
+       ``test_current_target_by_hand`` checks that arithmetic. The
+       committed sizing predicts 474.7 uA at ff_bcs_85. In the sign-off
+       run of that sizing, the supply bench reads 480.7 uA there, and the
+       worst of the 30 samples of ``current_mc_hot`` is 508.3 uA, which
+       leaves 41.7 uA to the row. The study's 30 samples repeat those of
+       ``current_mc_hot`` to the printed digit, mean 477.37 uA and
+       sigma 18.80 uA.
    * - CR4
      - The tt_27 figures copied to the three proof corners miss the
        simulated gain by an estimated 0.61 to 0.78 dB and the NF by 0.30

@@ -3,23 +3,25 @@ The sizer
 
 Sitvane sizes the inductively degenerated cascode stage by the method of
 *Design Optimization of a One-Stage Low Noise Amplifier below 20 GHz in
-65 nm CMOS Technology*, sections II and III. It searches finger count,
-gate bias and Cex for the greatest figure of merit under a power cap,
+65 nm CMOS Technology*, sections II and III. It scores finger count,
+gate bias and Cex by the figure of merit
 
     FoM = G f / ((F - 1) P),
 
 with G from Eq. 2, F from Eq. 3 and P from Eq. 4 of the reference, all
 taken on the characterised ``sg13_lv_nmos`` finger rather than on
 analytic device models. It then sizes the tile's output for a voltage
-gain and predicts the tile's gain and NF.
+gain. The reference sizes at one corner and one frequency. The tile must
+meet its rows from 2.40 to 2.48 GHz at the 13 corners of the
+specification, so the sizer takes every candidate to those corners and
+keeps only those that hold each binding row with a design margin.
 
-The main command sizes the 2.44 GHz stage of ``lna24`` under a cap of
-0.46 mW on the power from VDD, 383 uA from 1.2 V, and then predicts the
-sized tile at every corner::
+The main command sizes the 2.44 GHz stage of ``lna24`` and then predicts
+the sized tile at every corner::
 
     make size
     # which runs
-    .venv/bin/sitvane size --freq 2.44e9 --power-cap 0.46e-3
+    .venv/bin/sitvane size --freq 2.44e9 --rank nf
     .venv/bin/sitvane predict
 
 It writes ``sizing/lna24.toml``, which the schematic writer and the
@@ -27,18 +29,19 @@ layout generator read, ``sizing/lna24_sized.sp``, the sized stage and
 its load as subcircuits for benches, and ``sizing/lna24_prediction.csv``.
 Each file names its command in the first line.
 
-The cap was 0.48 mW, the 400 uA of the stretch current row, until the
-sizer spent current through the measured mirror. At 0.48 mW the search
-then chose 20 fingers, and in a ``make signoff`` run of that sizing the
-tile drew 526.3 uA at ff_bcs_85 and 567.2 uA in the worst of the 30
-mismatch samples there, against the binding 550 uA. At 0.46 mW the worst
-sample is 537.1 uA. The stretch row misses at five corners either way.
+With ``--rank nf`` the sizer takes the candidate of least worst NF among
+those that hold every binding row with its margin. Without it, the FoM
+at tt_27 and 2.44 GHz ranks the candidates, as the reference does, and
+``--power-cap`` caps the power from VDD at tt_27. We commit the
+least-NF point because the current-against-noise table below shows that
+the NF falls with current all the way to the current margin, and the
+wake-up receiver needs the noise more than the last 10 uA.
 
 The chosen point
 ----------------
 
-``make size`` on the committed files printed this table. The search took
-0.8 s of wall time on this machine.
+``make size`` on the committed files printed these figures. The
+figures at tt_27 are at the design frequency.
 
 .. list-table::
    :header-rows: 1
@@ -47,33 +50,66 @@ The chosen point
    * - Quantity
      - Value
    * - M1 and M2, each
-     - 22 fingers of 2 um by 0.13 um
+     - 21 fingers of 2 um by 0.13 um
    * - VGS
      - 0.510 V
-   * - Core and supply current
-     - 320.7 uA and 373.5 uA
+   * - Core and supply current at tt_27
+     - 306.1 uA and 359.0 uA
    * - Mirror factor k and ratio
-     - 1.104 and 6.07
-   * - Power from VDD
-     - 0.448 mW
+     - 1.103 and 5.79
+   * - Power from VDD at tt_27
+     - 0.431 mW
    * - Cex, Cdc, Rbias
-     - 40 fF, 2 pF, 200 kohm
+     - 70 fF, 2 pF, 200 kohm
    * - Lg, Ls
-     - 19.829 nH, 1.038 nH
+     - 17.413 nH, 1.887 nH
+   * - Zin at the port at tt_27
+     - 51.47 -1.69j ohm
    * - Lload, Rload
-     - 18.647 nH, 429.6 ohm
+     - 18.954 nH, 543.1 ohm
    * - Stage gain (Eq. 2), NF (Eq. 3), FoM
-     - -1.92 dB, 2.28 dB, 5.080 GHz/mW
+     - -3.71 dB, 2.06 dB, 3.966 GHz/mW
    * - Tile voltage gain and NF
-     - 22.00 dB and 2.76 dB
+     - 22.00 dB and 2.68 dB
    * - Tile NF without the noise of Rload
-     - 2.30 dB
+     - 2.10 dB
+
+The same run printed each binding row at its worst corner and band edge.
+
+.. list-table:: Binding rows of the committed sizing, as the sizer predicts them
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Design target
+     - Worst
+     - Where
+   * - Supply current
+     - 550 uA
+     - 476.9 uA
+     - 474.7 uA
+     - ff_bcs_85
+   * - Voltage gain
+     - 12 dB
+     - 15 dB
+     - 21.084 dB
+     - ss_wcs_m40 at 2.48 GHz
+   * - NF
+     - 4.5 dB
+     - 3.5 dB
+     - 3.329 dB
+     - ss_wcs_85 at 2.48 GHz
+   * - S11
+     - -9 dB
+     - -10 dB
+     - -11.667 dB
+     - ss_wcs_m40 at 2.48 GHz
 
 The stage gain is the transducer gain into a matched 50 ohm output, the
-quantity of Eq. 2. It is small because a sub-milliwatt stage of 44 um
-has an fT near 9.8 GHz and Cex lowers it further. The tile does not run
+quantity of Eq. 2. It is small because a sub-milliwatt stage of 42 um
+has an fT near 9 GHz and Cex lowers it further. The tile does not run
 into 50 ohm. Its OUT is a tank of the load inductor and 100 fF, which
-alone would give 43 dB of voltage gain, and Rload brings that down to
+alone would give 42 dB of voltage gain, and Rload brings that down to
 the 22 dB asked for.
 
 How a point is scored
@@ -88,13 +124,14 @@ described without a two-port approximation.
 
 **Input network.** From the port, the signal passes the external Lg, the
 RFIN pad and the bottom plate of Cdc to ground, Cdc itself, and reaches
-the M1 gate. Cex sits between gate and source, Rbias goes from the gate
-to AC ground, Ls goes from the source to ground, and the M1 drain sees
-the source admittance of M2. We solve Ls and Lg together so that the port
-sees 50 ohm at the design frequency. Lg cancels the imaginary part and Ls
-raises the real part, and both are solved with the whole inductor model,
-shunt included. With 100 fF more at the gate, Ls more than doubles
-(4.43 times at the chosen point), which is why the pad and plate must be
+the M1 gate. Cex sits between gate and source, Rbias and the capacitance
+that the bias cell puts at the gate go from the gate to AC ground, Ls
+goes from the source to ground, and the M1 drain sees the source
+admittance of M2. The search solves Ls and Lg together so that the port
+sees 50 ohm at the design frequency. Lg cancels the imaginary part and
+Ls raises the real part, and both are solved with the whole inductor
+model, shunt included. With 100 fF more at the gate, Ls grows 4.82 times
+at the 2.44 GHz proof point below, which is why the pad and plate must be
 in this network.
 
 **Gain.** Eq. 2 gives
@@ -105,8 +142,8 @@ which assumes that the port current at match, vs / 2 Rs, flows into the
 composite transistor of M1 and Cex. In this stage the pad, the Cdc plate
 and the losses of Lg take part of that current, so we multiply Eq. 2 by
 the square of the ratio of the current that reaches M1 and Cex in the
-network solution to vs / 2 Rs. At the chosen point that factor is
--2.68 dB, and the result lies within 0.2 dB of the network's own gain.
+network solution to vs / 2 Rs. At the 2.44 GHz proof point the result is
+-1.91 dB against -2.10 dB for the network's own gain.
 
 **Noise factor.** Eq. 3 adds to 1 the loss of Lg and the real part of the
 gate, the drain noise of M1 and the drain noise of M2, each referred to
@@ -115,27 +152,27 @@ is its noise at the output over the noise of the port's 50 ohm at 290 K.
 The drain noise comes from the table. The table's Sid was taken with the
 gate shorted, so it includes the gate-resistance noise through gm, and
 we take that share out before adding the gate resistance as its own
-source in series with the gate. The terms at the chosen point are 0.392
-for Lg, 0.039 for the gate, 0.017 for Rbias, 0.004 for Ls, 0.123 for M1
-and 0.086 for M2.
+source in series with the gate. The terms at the chosen point are 0.279
+for Lg, 0.031 for the gate, 0.010 for Rbias, 0.007 for Ls, 0.151 for M1
+and 0.129 for M2.
 
-**Power.** P is VDD times the supply current. The power cap is on the
-supply, so the sizer adds the reference branch of the bias mirror to the
-core current. M1 of N fingers carries (N/N3) k times the reference
-current, where N3 is the finger count of the diode-connected M3 in
-``sizing/bias.toml`` and k is the M1 current per finger over the M3
-current per finger. The bias study measures k at every corner on the
-drawn tile (``sitvane/data/bias_corners.csv``, ``doc/bias.rst``). k is
-not 1, because M3 sits at VDS = VGS and M1 near 0.6 V, and the short
-channel's drain-induced current makes M1 carry more. For a candidate at
-another VGS we move k by the same effect, taken from the table,
+**Power.** P is VDD times the supply current. The sizer adds the
+reference branch of the bias mirror to the core current. M1 of N fingers
+carries (N/N3) k times the reference current, where N3 is the finger
+count of the diode-connected M3 in ``sizing/bias.toml`` and k is the M1
+current per finger over the M3 current per finger. The bias study
+measures k at every corner on the drawn tile
+(``sitvane/data/bias_corners.csv``, ``doc/bias.rst``). k is not 1,
+because M3 sits at VDS = VGS and M1 near 0.6 V, and the short channel's
+drain-induced current makes M1 carry more. For a candidate at another
+VGS we move k by the same effect, taken from the table,
 
     k(VGS) = k0 exp(g(VGS) (Vd - VGS) - g(V0) (Vd0 - V0)),
 
 where g is gds/id of the table, V0 and Vd0 are the gate and drain
 voltages of M1 in the study, and Vd = Vd0 + V0 - VGS, since the M2 gate
 sits at VDD and the M1 drain falls as far as VGS rises. At the chosen
-point k is 1.104, and a reference branch of 52.8 uA takes 14 percent of
+point k is 1.103, and a reference branch of 52.9 uA takes 15 percent of
 the supply. A narrow candidate pays a larger share. At 4 fingers the
 reference takes about half of the supply, which is why the 5.8 GHz case
 below under the cap carries only 187 uA in its core.
@@ -144,18 +181,24 @@ The reference resistor is then drawn for that reference current. Its
 headroom is VDD less VGS and the header drop, which the study measures
 and which we scale with the current.
 
-The search
-----------
+The search at tt_27
+-------------------
 
-The search first scores every point without Cex, with N from 1 to 128 and
-VGS at each of the 61 values of the table. If the best of these keeps
-within the power cap, it is the answer. If it breaks the cap, or no point
-without Cex can be matched, the search scores every point again with Cex
-from 0 to 500 fF in 10 fF steps and keeps the best within the cap. This is
-the trade of section III of the reference, where Cex holds the power down
-and Ls and gain are given up for it. Ties in FoM go to the point of less
-power, then fewer fingers, then lower VGS and less Cex, so the order of
-the grid never decides.
+The search scores every point with N from 1 to 128, VGS at each of the
+61 values of the table and Cex from 0 to 500 fF in 10 fF steps, and
+keeps the best FoM. Ties in FoM go to the point of less power, then fewer
+fingers, then lower VGS and less Cex, so the order of the grid never
+decides.
+
+Cex is searched at every power. The reference adds Cex only when the best
+point without it breaks the power cap, as the trade of its section III,
+where Cex holds the power down and Ls and gain are given up for it. On
+this device the best FoM uses Cex even without a cap. With no cap and no
+corner check, the search gives 42 fingers at VGS = 0.580 V with 70 fF at
+9.88 GHz/mW, and the reference's rule 98 fingers without Cex at
+8.96 GHz/mW (``make test``). The sizer prints the answer of the
+reference's rule beside the best FoM with every sizing, and
+``--typical-only --reference-rule`` sizes by that rule.
 
 A point is rejected, and its reason counted in the printed table, for
 these reasons.
@@ -167,10 +210,12 @@ these reasons.
    * - Reason
      - Why
    * - Over the power cap
-     - The supply current times VDD exceeds the cap.
-   * - w Cx/gm2 above 0.3
-     - Eq. 2 leaves out the current lost into the cascode node, which
-       stays small only below this ratio.
+     - The supply current at tt_27 times VDD exceeds ``--power-cap``.
+   * - Supply at tt_27 above the current target
+     - tt_27 is one of the corners, so a point that already breaks the
+       current target there cannot hold the current row.
+   * - w Cx/gm2 above its limit
+     - The limit is an option, described below.
    * - Re(Zin) above 50 ohm at Ls = 0
      - The port already sees more than 50 ohm, and no Ls can bring it
        down.
@@ -185,10 +230,230 @@ these reasons.
      - A bond wire alone is about 1 nH, so no external part can be
        smaller.
 
-The 1 nH floor is ours. In a run of the search without it, the 2.44 GHz
-point had 0.04 nH of Ls, because the real input part of a small device
-with little Cex is already close to 50 ohm. With the floor, the chosen
-point sits at 1.16 nH, near the floor.
+The 1 nH floor is ours, and at 2.44 GHz it binds. The real input part of
+a small device with little Cex is already close to 50 ohm, so many of the
+best points would need far less than 1 nH of Ls. The sizer keeps the
+figures of the points that only the floor rejects and prints an
+"Ls floor binds" line when the best of them beats the best FoM. In the
+committed sizing that point has 0.075 nH of Ls, 21 fingers at 0.530 V
+without Cex, and a FoM of 6.90 against 5.95 GHz/mW, so the floor costs
+14 percent of FoM at tt_27.
+
+**The cascode limit.** The 0.3 limit on w Cx/gm2 was set for the 5.8 GHz
+proof cases, where Eq. 2 leaves out the current lost into the cascode
+node and stays accurate only below it. At 2.44 GHz it rejects the wide,
+low-density points whose S11 holds best over the corners, while the
+noise factor already counts M2 through Cx. The sizer therefore keeps it
+by default, so that the proof cases stay inside the range where Eq. 2
+was proved, and ``--cascode-limit`` sets it or ``--no-cascode-limit``
+lifts it. The current-against-noise table below is given both ways.
+
+Sizing for the worst corner
+---------------------------
+
+A candidate of the search is accepted only when each binding row holds at
+its worst corner and band edge with the design margin of
+``sizing/margins.toml``. The margins cover the prediction's error and
+the move that mismatch and extraction add. They are design targets of
+the sizer and never change a limit of the specification, which the sizer
+reads from ``signoff/lna24.limits.toml``.
+
+.. list-table:: Design margins
+   :header-rows: 1
+
+   * - Row
+     - Margin
+     - Why
+   * - Supply current
+     - the limit over 1.05 (1 + 2.5 sigma)
+     - 1.05 is the corner proof's window on current. Sigma is the
+       spread of the supply current over 30 fixed-seed mismatch samples
+       at ff_bcs_85, which ``sitvane bias`` runs and writes to
+       ``sitvane/data/bias_mismatch.csv``. The worst of 30 samples sits
+       near 2 sigma.
+   * - Voltage gain
+     - 3 dB
+     - The corner proof's 1.5 dB window and the loss of the layout.
+   * - NF
+     - 1 dB
+     - The proof's 0.7 dB window and the layout's parasitics.
+   * - S11
+     - 1 dB
+     - Lg and Ls are centred again on the extracted tile, so before that
+       S11 only has to hold over the corners.
+
+The committed study gives a sigma of 3.94 percent, so the current target
+is 550 uA over 1.153, or 476.9 uA.
+
+For each candidate, the sizer draws the parts as the cells would draw
+them, Cex and Cdc as square ``cap_cmim`` plates, the reference resistor
+and Rload as rppd of the sizing's widths, and predicts the tile at the 13
+corners and at 2.40, 2.44 and 2.48 GHz, as ``sitvane predict`` does (see
+The corner prediction). Lg and Ls are fixed parts, so one pair must serve
+every corner. The sizer chooses them for the least worst S11 over the
+band and the corners, while Re(Zin) at tt_27 and the design frequency
+stays within 5 ohm of 50 ohm. It tries Lg from 0.92 to 1.08 and Ls from
+0.7 to 1.9 times the tt_27 match, then a finer grid around the best, and
+neither may fall below 1 nH. At the chosen point this lowered the worst
+S11 from -11.06 dB, with Lg and Ls of the tt_27 match, to -11.67 dB, with
+ss_wcs_m40 and ff_bcs_85 within 0.01 dB of each other.
+
+The corners cost time, so the sizer takes the candidates there in stages.
+It first predicts each at tt_27 over the band, then its supply at every
+corner, and only those within the current target and within 0.5 dB of the
+gain and NF targets are predicted at every corner with their tt_27 match.
+Centring Lg and Ls moves gain and NF by a few tenths of a dB at most,
+which the 0.5 dB allows for. The survivors are then centred and checked
+in batches of 32, in the order of the ranking, and the first batch that
+holds a candidate gives the pick. In the committed run 2442 candidates
+went to every corner and 32 were centred.
+
+When no candidate holds every row with its margin, the sizer prints the
+candidate of least shortfall with its missed rows marked, writes nothing
+and exits non-zero. The shortfall is the sum over the rows of how far
+each misses its target, in dB, with a current counted as the power it
+draws. We look for it among the 512 points of least shortfall at tt_27,
+take those to the corners, and centre the best 32. With
+``--write-shortfall`` the sizer writes that candidate, and the sizing
+file names its missed rows in ``[corners] missed_rows``. Each such row
+must then stand in ``signoff/pending`` as ``sizing:margin:ROW``, and a
+test holds the two together.
+
+``--supply-budget`` adds a cap on the supply current predicted at
+ff_bcs_85, which the current-against-noise table uses.
+
+Current against noise
+---------------------
+
+For the wake-up receiver the question is how much current buys how much
+noise. ``sitvane size --freq 2.44e9 --current-table`` prints, for each
+supply budget at ff_bcs_85 from 250 to 550 uA in steps of 25 uA, the
+candidate of least worst NF among those that hold the current, gain and
+S11 rows with their margins and whose supply at ff_bcs_85 stays within
+the budget. It marks whether the NF holds its own target of 3.5 dB. The
+runs below used the committed files and the 22 dB tile gain.
+
+.. list-table:: Least worst NF for a supply budget, with the cascode limit of 0.3
+   :header-rows: 1
+
+   * - Budget at ff_bcs_85 (uA)
+     - Point
+     - Worst NF (dB), ss_wcs_85
+     - NF target
+     - Supply at ff_bcs_85 and tt_27 (uA)
+     - FoM at tt_27 (GHz/mW)
+   * - 250
+     - 13 fingers, 0.490 V, 100 fF
+     - 4.562
+     - missed
+     - 238.0 and 179.6
+     - 1.821
+   * - 275
+     - 15 fingers, 0.490 V, 60 fF
+     - 4.155
+     - missed
+     - 267.6 and 201.4
+     - 2.788
+   * - 300
+     - 17 fingers, 0.490 V, 60 fF
+     - 3.973
+     - missed
+     - 297.1 and 223.2
+     - 3.064
+   * - 325
+     - 18 fingers, 0.490 V, 60 fF
+     - 3.896
+     - missed
+     - 311.9 and 234.2
+     - 3.189
+   * - 350
+     - 20 fingers, 0.490 V, 60 fF
+     - 3.764
+     - missed
+     - 341.4 and 256.0
+     - 3.416
+   * - 375
+     - 22 fingers, 0.490 V, 60 fF
+     - 3.637
+     - missed
+     - 371.0 and 277.8
+     - 3.614
+   * - 400
+     - 20 fingers, 0.500 V, 70 fF
+     - 3.566
+     - missed
+     - 395.4 and 297.9
+     - 3.573
+   * - 425
+     - 25 fingers, 0.490 V, 70 fF
+     - 3.500
+     - held
+     - 415.3 and 310.5
+     - 3.638
+   * - 450
+     - 23 fingers, 0.500 V, 60 fF
+     - 3.397
+     - held
+     - 446.6 and 335.8
+     - 4.128
+   * - 475 to 550
+     - 21 fingers, 0.510 V, 70 fF
+     - 3.329
+     - held
+     - 474.7 and 359.0
+     - 4.084
+
+Above 475 uA the current target of 476.9 uA binds, so the last four
+budgets give the same point. It is the committed one.
+
+Without the cascode limit the table is the same at 300 uA and from
+375 uA up. At the other budgets wider points at lower VGS win. 20 fingers
+at 0.470 V give 4.233 dB at 250 uA, 22 fingers at 0.470 V give 4.101 dB
+at 275 uA, 22 fingers at 0.480 V give 3.852 dB at 325 uA and 24 fingers
+at 0.480 V give 3.758 dB at 350 uA. The limit therefore costs noise only
+at currents where no point holds the NF target anyway.
+
+**The stretch pair.** The stretch rows ask for an NF of 3 dB and a supply
+current of 400 uA, each at all 13 corners. At a budget of 400 uA the
+least worst NF is 3.566 dB, above even the binding target of 3.5 dB, so
+this method cannot meet the two together at the 22 dB tile gain. The
+table is the analysis that keeps ``nf_stretch`` and ``current_stretch``
+on the pending list with their best figures. We tried three ways to reach
+both, each a run of the table with one input changed.
+
+.. list-table:: Attempts at the stretch pair, least worst NF at a 400 uA budget
+   :header-rows: 1
+
+   * - Attempt
+     - Command
+     - Worst NF at 400 uA
+     - Result
+   * - More width at a lower current density
+     - ``--current-table --no-cascode-limit``
+     - 3.566 dB
+     - No change at 400 uA. The wider points win only below 375 uA.
+   * - A lower-noise input network, Rbias of 400 kohm
+     - ``--current-table --network`` with ``rbias_ohm = 400e3``
+     - 3.550 dB
+     - 0.016 dB better, and it doubles the gate's time constant at
+       start-up.
+   * - A higher tile gain, 26 and 30 dB
+     - ``--current-table --voltage-gain 26`` and ``30``
+     - 3.231 and 3.001 dB
+     - Rload's share of the noise falls, and at 30 dB the pair misses by
+       0.001 dB at 395.4 uA. The compression row decides the gain, and
+       its bench is not built, so the gain stays at 22 dB.
+
+Speed
+-----
+
+``make speed`` runs ``benches/lna24/speed.py``. It times the main sizing,
+from a fresh interpreter, against one ngspice run of the committed tile
+at tt_27 (``benches/lna24/single.sp``, which runs the operating point, AC
+and noise at 2.44 GHz), three times each, and prints the medians. In its
+run on this machine the sizing took 2.57 s and one ngspice run 0.35 s, so
+the whole sizing, 13 corners at three frequencies each, costs 7.4 such
+runs. It is a benchmark and gates nothing.
 
 The tile's output
 -----------------
@@ -197,11 +462,16 @@ OUT carries the 100 fF of the next stage, the OUT pad and the output
 admittance of the cascode, which the network gives. The load inductor
 is the value whose whole model tunes that out at the design frequency.
 Rload then sets the voltage gain to the incident wave, v(OUT) over
-vs / 2. The target is 22 dB by default and must be 15 dB or more, and a
-target above what the tank alone gives is refused. The tile NF adds the
-noise of Rload and of the load inductor's loss to the stage's noise
-factor, referred through the stage transconductance. At the chosen point
-Rload costs 0.45 dB of NF.
+vs / 2, from the network's own transconductance at the design frequency.
+It used to be set from Eq. 2 scaled by the delivery factor, which left
+the simulated tile gain at tt_27 0.37 dB below the asked gain. In the
+latest ``make test`` run the sparam bench gives 21.839 dB at 2.44 GHz and
+tt_27, 0.16 dB below.
+The target is 22 dB by default and must be 15 dB or more, and a target
+above what the tank alone gives is refused. The tile NF adds the noise of
+Rload and of the load inductor's loss to the stage's noise factor,
+referred through the stage transconductance. At the chosen point Rload
+costs 0.58 dB of NF at tt_27.
 
 Input files
 -----------
@@ -212,8 +482,10 @@ Input files
 
    * - File
      - Contents
-   * - ``sitvane/data/sg13_lv_nmos_tt_27.csv``
-     - The device table, described in ``doc/characterisation.rst``.
+   * - ``sitvane/data/sg13_lv_nmos_*.csv``
+     - The device tables of the 11 MOS corners and temperatures,
+       described in ``doc/characterisation.rst``. The search at tt_27
+       reads the tt_27 table.
    * - ``models/inductor.lib``
      - The external inductor as a series L and R with 50 fF across both,
        with Q(L) = 40 - 0.5 L/nH and R = 2 pi f0 L/Q(L) at the design
@@ -222,26 +494,44 @@ Input files
    * - ``sizing/network.toml``
      - VDD, the 50 ohm port, the RFIN and OUT pads (30 fF each), Cdc
        (2 pF, between 1 and 2 pF), its bottom plate (0.55 percent of Cdc),
-       a gate parasitic for the search (none yet), Rbias (200 kohm or more) and the
-       100 fF load. The pad and plate values are estimates until the tile
+       a gate parasitic beside the bias cell's (none yet), Rbias
+       (200 kohm or more) and the 100 fF load. The pad and plate values are estimates until the tile
        is extracted.
    * - ``sizing/bias.toml``
      - The drawn bias, with M3's finger count N3 (four or more), the
        topology and the widths of its resistors.
    * - ``sitvane/data/bias_corners.csv``
      - The bias study of the drawn tile at every corner, from
-       ``sitvane bias``. The search reads the tt_27 row, the corner
-       prediction every row.
+       ``sitvane bias``. The search at tt_27 reads the tt_27 row and its
+       capacitance into the bias cell, the corners every row.
+   * - ``sitvane/data/bias_mismatch.csv``
+     - The supply current of 30 fixed-seed mismatch samples at
+       ff_bcs_85, from ``sitvane bias``, whose sigma sets the current
+       margin.
+   * - ``sizing/margins.toml``
+     - The design margins and the window on Re(Zin) for centring Lg and
+       Ls.
+   * - ``signoff/lna24.limits.toml`` and ``sitvane/data/passives.csv``
+     - The corners and the limits of the binding rows, and the kit's
+       resistors and ``cap_cmim`` at every corner.
 
 A missing or damaged file, a negative frequency, a frequency that the
-table does not hold, a cap that no point meets and a voltage gain below
-15 dB are each refused with a message and a non-zero exit, and then
-neither output file is written.
+table does not hold, a cap that no point meets, a voltage gain below
+15 dB and margins that no candidate meets are each refused with a message
+and a non-zero exit, and then no output file is written.
+
+``--typical-only`` sizes at tt_27 alone, as the reference does, with no
+corner check. The whole-circuit proof below uses it, since the corner
+tables hold only the 2.4 GHz band and 5.8 GHz, and its 2.44 GHz case
+runs under the 0.46 mW cap that the committed sizing used before the
+corner sizing. ``--stage-current`` and ``--reference-rule`` go with it.
 
 Checks
 ------
 
-``make test`` printed these comparisons at the end of its run.
+``make test`` printed these comparisons at the end of its run. The
+point of the tile comparisons is the 2.44 GHz proof point, 19 fingers at
+VGS = 0.520 V with 40 fF, which ``--typical-only`` gives under 0.46 mW.
 
 .. list-table::
    :header-rows: 1
@@ -268,17 +558,17 @@ Checks
      - equal
      - within 1e-13 percent
      - 1 percent
-   * - Tile output network at the chosen point, gain and NF
-     - 22.00 dB and 2.76 dB
-     - 22.00 dB and 2.76 dB
+   * - Tile output network, gain and NF
+     - 22.00 dB and 2.77 dB
+     - 22.00 dB and 2.77 dB
      - 1 dB and 0.5 dB
-   * - Whole sized tile at the chosen point, current, gain and NF
-     - 320.7 uA, 22.00 dB, 2.76 dB
-     - 326.8 uA, 21.71 dB, 2.78 dB
+   * - Whole sized tile, core current, gain and NF
+     - 317.3 uA, 22.00 dB, 2.77 dB
+     - 320.9 uA, 21.86 dB, 2.79 dB
      - 5 percent, 1 dB, 0.5 dB
    * - Port impedance of the whole sized tile
      - 50.00 ohm
-     - 52.94 +6.19j ohm (S11 -23.6 dB)
+     - 52.60 +5.91j ohm (S11 -24.0 dB)
      - S11 below -15 dB
    * - cap_cmim plate sides for 50 fF, 150 fF and 2 pF
      - 50, 150, 2000 fF
@@ -333,29 +623,30 @@ prediction and the simulated NF within 0.7 dB.
      - Re(Zin), sizer and bench
      - Core current, sizer and bench
    * - 2.44 GHz under the 0.46 mW cap
-     - 22 fingers, VGS 0.510 V, Cex 40 fF, w Cx/gm2 0.242
-     - -1.92 and -2.13 dB
-     - 2.28 and 2.28 dB
-     - 50.00 and 50.80 ohm
-     - 320.7 and 326.8 uA
+     - 19 fingers, VGS 0.520 V, Cex 40 fF, w Cx/gm2 0.222
+     - -1.91 and -2.18 dB
+     - 2.28 and 2.29 dB
+     - 50.00 and 50.78 ohm
+     - 317.3 and 321.0 uA
    * - 5.8 GHz under the 0.46 mW cap
      - 4 fingers, VGS 0.610 V, Cex 0, w Cx/gm2 0.272
-     - -8.02 and -8.45 dB
-     - 2.99 and 3.01 dB
-     - 50.00 and 50.91 ohm
-     - 186.5 and 179.8 uA
-   * - 5.8 GHz without a cap
-     - 6 fingers, VGS 0.670 V, Cex 0, w Cx/gm2 0.195
-     - -2.85 and -3.35 dB
-     - 2.34 and 2.38 dB
-     - 50.00 and 50.41 ohm
-     - 476.7 and 450.2 uA
+     - -8.53 and -8.89 dB
+     - 2.88 and 2.91 dB
+     - 50.00 and 50.76 ohm
+     - 186.5 and 179.6 uA
+   * - 5.8 GHz without a cap, by the reference's rule
+     - 9 fingers, VGS 0.650 V, Cex 0, w Cx/gm2 0.216
+     - -2.18 and -2.59 dB
+     - 2.06 and 2.09 dB
+     - 50.00 and 50.35 ohm
+     - 605.3 and 574.3 uA
 
 These figures were printed by ``make test`` in a run on this machine, which
-sized and simulated the three cases in 3.1 s. At 5.8 GHz under the cap the
-sizer searched Cex as well, and the best point it found still had none.
-In every case the simulated gain is below the prediction, by 0.21 to
-0.49 dB, while the NF agrees within 0.03 dB. The S-parameters from ``.sp``
+sized and simulated the three cases in 5.6 s. The third case sizes by the
+reference's rule, so that Cex stays at zero and the Miller term is large.
+At 5.8 GHz under the cap the sizer searched Cex as well, and the best
+point it found still had none. In every case the simulated gain is below
+the prediction, by 0.26 to 0.41 dB, while the NF agrees within 0.03 dB. The S-parameters from ``.sp``
 and the AC run agree to the printed digit, and a deck of two 50 ohm
 resistors at 290 K in series gives 3.0103 dB, which is 10 log10(2).
 
@@ -377,29 +668,27 @@ shift could stay inside the window.
      - Gain, predicted and simulated
      - Verdict
    * - 2.44 GHz under the cap
-     - 26 fingers, VGS 0.500 V, Cex 40 fF
-     - +1.79 dB
-     - -0.31 and -2.23 dB
+     - 31 fingers, VGS 0.490 V, Cex 30 fF
+     - +2.03 dB
+     - -0.04 and -2.11 dB
      - Counted, fails
    * - 5.8 GHz under the cap
      - 4 fingers, VGS 0.610 V, Cex 0
      - +2.30 dB
-     - -5.72 and -8.45 dB
+     - -6.23 and -8.89 dB
      - Counted, fails
    * - 5.8 GHz without a cap
-     - 6 fingers, VGS 0.670 V, Cex 0
-     - +2.24 dB
-     - -0.61 and -3.35 dB
+     - 9 fingers, VGS 0.650 V, Cex 0
+     - +2.26 dB
+     - +0.08 and -2.59 dB
      - Counted, fails
 
-The patched proof took 3.6 s in the same run. An unpatched copy, run the
+The patched proof took 6.5 s in the same run. An unpatched copy, run the
 same way, repeats the unpatched results exactly.
 
 The corner prediction
 ---------------------
 
-The search sizes at tt_27 and 2.44 GHz, as the reference does, but the
-specification judges the tile from 2.40 to 2.48 GHz at 13 corners.
 ``sitvane predict`` reads a sizing file and computes the drawn tile at
 each corner of ``signoff/lna24.limits.toml`` and at 2.40, 2.44 and
 2.48 GHz. Lg, Ls and the load inductor keep their sized values and their
@@ -418,7 +707,8 @@ At each corner the prediction takes
   tile's do,
 * k and the header drop of the bias study at the corner, and the
   capacitance that the study measures into the bias cell at the M1 gate,
-  3.45 fF at tt_27, most of it the end of Rbias over the substrate.
+  3.45 fF at tt_27, most of it the end of Rbias over the substrate. The
+  search at tt_27 counts the same capacitance.
 
 The bias then follows from the drawn reference resistor. We solve for the
 VGS at which N fingers of the corner's table carry (N/N3) k(VGS) times the
@@ -431,7 +721,10 @@ load inductor's loss to the stage's. The pad and Cdc plate estimates stay
 as the benches carry them.
 
 ``make size`` runs the prediction after the sizing, and a test holds the
-committed CSV to a fresh run. The whole prediction takes 0.3 s.
+committed CSV to a fresh run. The whole prediction takes 0.2 s. The
+corner sizing evaluates many candidates at once with the same code, and
+a test holds the worst figures that it accepted to those of
+``sitvane predict`` on the file that it wrote.
 
 .. list-table:: Prediction of the committed sizing, worst in the band
    :header-rows: 1
@@ -442,30 +735,30 @@ committed CSV to a fresh run. The whole prediction takes 0.3 s.
      - Greatest NF (dB at GHz)
      - Greatest S11 (dB at GHz)
    * - tt_27
-     - 373.5
-     - 21.288 at 2.48
-     - 2.798 at 2.48
-     - -12.568 at 2.48
+     - 359.0
+     - 21.740 at 2.48
+     - 2.715 at 2.40
+     - -16.247 at 2.40
    * - ss_wcs_m40
-     - 276.4
-     - 20.529 at 2.48
-     - 2.536 at 2.48
-     - -9.375 at 2.48
+     - 265.9
+     - 21.084 at 2.48
+     - 2.476 at 2.48
+     - -11.667 at 2.48
    * - ss_wcs_85
-     - 324.0
-     - 20.751 at 2.48
-     - 3.392 at 2.48
-     - -13.057 at 2.48
+     - 311.5
+     - 21.171 at 2.48
+     - 3.329 at 2.48
+     - -15.099 at 2.48
    * - ff_bcs_85
-     - 494.2
-     - 21.924 at 2.48
-     - 3.007 at 2.40
-     - -15.410 at 2.40
+     - 474.7
+     - 22.253 at 2.48
+     - 2.964 at 2.40
+     - -11.675 at 2.40
    * - ff_wcs_85
-     - 423.5
-     - 21.844 at 2.48
-     - 3.090 at 2.48
-     - -9.691 at 2.48
+     - 406.8
+     - 22.268 at 2.48
+     - 2.994 at 2.48
+     - -12.298 at 2.48
 
 The other eight corners are in the CSV.
 
@@ -492,25 +785,25 @@ in NF.
      - Greatest NF (dB)
      - Greatest S11 (dB)
    * - tt_27
-     - 373.5 and 374.9
-     - 21.288 and 21.076
-     - 2.798 and 2.812
-     - -12.568 and -12.120
+     - 359.0 and 360.2
+     - 21.740 and 21.567
+     - 2.715 and 2.737
+     - -16.247 and -16.940
    * - ss_wcs_85
-     - 324.0 and 324.8
-     - 20.751 and 20.574
-     - 3.392 and 3.399
-     - -13.057 and -12.592
+     - 311.5 and 312.1
+     - 21.171 and 21.024
+     - 3.329 and 3.324
+     - -15.099 and -14.662
    * - ff_bcs_85
-     - 494.2 and 500.7
-     - 21.924 and 21.816
-     - 3.007 and 3.023
-     - -15.410 and -15.514
+     - 474.7 and 480.7
+     - 22.253 and 22.153
+     - 2.964 and 2.977
+     - -11.675 and -11.749
    * - ss_wcs_m40
-     - 276.4 and 275.2
-     - 20.529 and 20.224
-     - 2.536 and 2.573
-     - -9.375 and -8.909
+     - 265.9 and 264.7
+     - 21.084 and 20.844
+     - 2.476 and 2.501
+     - -11.667 and -11.166
 
 .. list-table:: Change from tt_27, predicted and simulated
    :header-rows: 1
@@ -519,17 +812,19 @@ in NF.
      - Gain (dB)
      - NF (dB)
    * - ss_wcs_85
-     - -0.537 and -0.502
-     - +0.594 and +0.587
+     - -0.569 and -0.543
+     - +0.614 and +0.587
    * - ff_bcs_85
-     - +0.636 and +0.740
-     - +0.209 and +0.211
+     - +0.512 and +0.586
+     - +0.249 and +0.239
    * - ss_wcs_m40
-     - -0.758 and -0.852
-     - -0.262 and -0.239
+     - -0.656 and -0.723
+     - -0.239 and -0.236
 
 Every figure lies inside its window. The largest error of a change is
-0.104 dB of gain at ff_bcs_85, against 0.3 dB.
+0.074 dB of gain at ff_bcs_85, against 0.3 dB. The supply current at
+ff_bcs_85 reads 1.3 percent above the prediction, which the current
+margin's factor of 1.05 covers.
 
 The planted bug ``tests/faults/corner_tables.patch`` hands the tt_27
 table to every corner, while the passives, the study and the temperature
@@ -546,28 +841,28 @@ unpatched error.
      - Error of the change, unpatched and patched
      - Verdict
    * - ss_wcs_85 gain
-     - +0.428 dB
-     - -0.035 and +0.394 dB
+     - +0.489 dB
+     - -0.026 and +0.463 dB
      - Counted, fails
    * - ss_wcs_85 NF
-     - -0.235 dB
-     - +0.007 and -0.228 dB
+     - -0.268 dB
+     - +0.027 and -0.241 dB
      - Counted, fails
    * - ff_bcs_85 gain
-     - -1.076 dB
-     - -0.104 and -1.180 dB
+     - -0.975 dB
+     - -0.074 and -1.048 dB
      - Counted, fails
    * - ff_bcs_85 NF
-     - +0.161 dB
-     - -0.002 and +0.159 dB
+     - +0.169 dB
+     - +0.010 and +0.179 dB
      - Cannot catch the patch, not counted
    * - ss_wcs_m40 gain
-     - +0.731 dB
-     - +0.094 and +0.825 dB
+     - +0.614 dB
+     - +0.067 and +0.681 dB
      - Counted, fails
    * - ss_wcs_m40 NF
-     - -0.023 dB
-     - -0.023 and -0.047 dB
+     - -0.011 dB
+     - -0.003 and -0.014 dB
      - Cannot catch the patch, not counted
 
 An unpatched copy repeats the prediction exactly.
@@ -588,15 +883,15 @@ the bench, and the predicted current at the proof corners within
      - ff_bcs_85
      - ss_wcs_m40
    * - 12 fingers, VGS 0.56 V, Cex 100 fF
-     - 437.5 and 436.7 uA
-     - 379.3 and 378.2 uA
-     - 563.5 and 565.3 uA
-     - 337.2 and 335.1 uA
+     - 437.6 and 436.8 uA
+     - 379.5 and 378.3 uA
+     - 563.7 and 565.3 uA
+     - 337.4 and 335.2 uA
    * - 28 fingers, VGS 0.50 V, Cex 40 fF
-     - 399.0 and 401.0 uA
-     - 346.0 and 347.2 uA
-     - 531.8 and 540.2 uA
-     - 292.0 and 290.7 uA
+     - 399.1 and 400.8 uA
+     - 346.2 and 347.1 uA
+     - 531.8 and 539.8 uA
+     - 292.1 and 290.6 uA
 
 In an earlier run of the same check, with k held at the study's value
 and the study taken on a tile of 20 fingers, the sizer's current at tt_27
@@ -613,18 +908,22 @@ Limits
   cases. At 5.8 GHz most of the gap comes from the operating point. M2
   has the size and current of M1 and its gate at VDD, so it needs about
   the VGS of M1, and a higher VGS pulls the M1 drain down. It sits at
-  0.540 and 0.489 V in the two 5.8 GHz benches, against the table's
-  0.6 V. The bench current is then 3.6 and 5.6 percent below the
-  sizer's, which alone would cost 0.32 and 0.50 dB of gain if gm follows
-  the current. The gain gaps are 0.43 and 0.49 dB. At 2.44 GHz the M1
-  drain sits at 0.625 V and the bench current is 1.9 percent above the
+  0.540 and 0.506 V in the two 5.8 GHz benches, against the table's
+  0.6 V. The bench current is then 3.7 and 5.1 percent below the
+  sizer's, which alone would cost 0.33 and 0.46 dB of gain if gm follows
+  the current. The gain gaps are 0.36 and 0.41 dB. At 2.44 GHz the M1
+  drain sits at 0.617 V and the bench current is 1.2 percent above the
   sizer's.
 * The table takes M2 with its source at the bulk potential and at
   VDS = 0.6 V. In the stage its source sits about 0.6 V above the bulk.
   The whole-tile comparison above includes that error.
-* The search scores at tt_27 only and does not use the corner
-  prediction. Its input network also leaves out the 3.45 fF that the
-  bias cell puts at the gate, which the prediction counts, so the drawn
-  tile matches best below 2.44 GHz and its greatest S11 at tt_27 lies
-  at 2.48 GHz.
+* The corner sizing takes only the candidates of the tt_27 screen within
+  0.5 dB of their gain and NF targets to be centred, and centres them in
+  batches in the order of the ranking. A candidate that centring would
+  move by more than 0.5 dB could be missed. The least shortfall is
+  searched among the 512 points of least shortfall at tt_27 only.
+* With ``--rank nf`` the pick is the least worst NF of the first batch
+  that holds a candidate, which need not be the least of all batches.
+* The design margins rest on the corner proof at three corners and on
+  the mismatch of the schematic. Extraction is not in them yet.
 * The pad capacitances and the Cdc plate are the plan's estimates.

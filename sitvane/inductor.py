@@ -1,6 +1,7 @@
 """The external inductor model that the sizer and every bench share."""
 
 import dataclasses
+import functools
 import math
 import re
 from pathlib import Path
@@ -59,6 +60,7 @@ class Model:
         impedance = self.impedance(inductance, design_hz)
         return impedance.imag / (2 * math.pi * design_hz), impedance.real
 
+    @functools.lru_cache(maxsize=16)
     def solver(self, design_hz, points=20000):
         """Element value for a wanted reactance at the design frequency, on a dense grid of
         the model below its self-resonance and below the value where Q(L) reaches zero."""

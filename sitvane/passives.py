@@ -300,12 +300,19 @@ class Passives:
         ohms = finite(ohms, "resistance")
         if not ohms > 0:
             raise PassivesError(f"a resistance of {ohms:g} ohm is not positive")
-        exact = (ohms - values["ohm_ends"]) / values["ohm_per_square"] * width_um
-        length = round(round(exact / GRID_UM) * GRID_UM, 3)
-        if not SHORTEST_UM - MATCH <= length <= LONGEST_UM + MATCH:
+        length = float(self.lengths_um(device, ohms, width_um, corner, temp))
+        if math.isnan(length):
+            exact = (ohms - values["ohm_ends"]) / values["ohm_per_square"] * width_um
             raise PassivesError(f"{ohms:g} ohm of {device} at w = {width_um:g} um needs l = {exact:.4g} um, "
                                 f"outside {SHORTEST_UM:g} to {LONGEST_UM:g} um")
         return length
+
+    def lengths_um(self, device, ohms, width_um, corner="typ", temp=27):
+        """The drawn lengths on the grid for many resistances, NaN where a length falls outside the kit's range."""
+        values = self.resistor(device, width_um, corner, temp)
+        exact = (np.asarray(ohms, dtype=float) - values["ohm_ends"]) / values["ohm_per_square"] * width_um
+        length = np.round(np.round(exact / GRID_UM) * GRID_UM, 3)
+        return np.where((SHORTEST_UM - MATCH <= length) & (length <= LONGEST_UM + MATCH), length, np.nan)
 
     def capacitance(self, side_um, corner="typ", temp=27):
         """The capacitance of a square cap_cmim, in farad."""

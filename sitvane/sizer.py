@@ -27,7 +27,8 @@ CHUNK = 4096
 
 # Reasons for rejecting a point, in the order they are tested
 OVER_CAP = "over the power cap"
-CASCODE_NODE = f"w Cx/gm2 above {CASCODE_LIMIT}"
+OVER_SUPPLY = "supply at tt_27 above the current target"
+CASCODE_NODE = "w Cx/gm2 above its limit"
 ABOVE_50_OHM = "Re(Zin) above 50 ohm at Ls = 0"
 LG_Q = "Lg would need Q(L) of zero or less"
 LG_SRF = "Lg would lie past its self-resonance"
@@ -112,22 +113,16 @@ class Device:
         if vgs_values is None:
             block = table.block(length_um, freq_hz)
             vgs_values = block[:, 1]
-        points = [table.at(float(vgs), length_um, freq_hz) for vgs in vgs_values]
-        return cls(vgs=np.array([point.vgs for point in points]),
-                   id=np.array([point.id for point in points]),
-                   gm=np.array([point.gm for point in points]),
-                   gds=np.array([point.gds for point in points]),
-                   cgs=np.array([point.cgs for point in points]),
-                   cgd=np.array([point.cgd for point in points]),
-                   cx=np.array([point.cdd - point.cgd + point.css for point in points]),
-                   matrix=np.array([point.matrix() for point in points]),
-                   sid=np.array([point.sid for point in points]),
+        point = table.points(np.atleast_1d(np.asarray(vgs_values, dtype=float)), length_um, freq_hz)
+        return cls(vgs=point.vgs, id=point.id, gm=point.gm, gds=point.gds, cgs=point.cgs, cgd=point.cgd,
+                   cx=point.cdd - point.cgd + point.css, matrix=np.moveaxis(point.matrix(), -1, 0), sid=point.sid,
                    length_um=length_um, table=table, freq_hz=freq_hz)
 
     def slope(self, vgs):
         """gds/id of one finger at any VGS of the table."""
-        point = self.table.at(float(vgs), self.length_um, self.freq_hz)
-        return point.gds / point.id
+        point = self.table.points(np.atleast_1d(np.asarray(vgs, dtype=float)), self.length_um, self.freq_hz)
+        found = point.gds / point.id
+        return found if np.ndim(vgs) else float(found[0])
 
 
 @dataclasses.dataclass(frozen=True)
@@ -259,7 +254,7 @@ def match(ctx, open_source):
     good = reasons == ACCEPTED
     low = np.where(good, steps[np.maximum(crossing - 1, 0)], 0.0)
     high = np.where(good, steps[crossing], 0.0)
-    for _ in range(60):
+    for _ in range(40):
         middle = 0.5 * (low + high)
         _, impedance = input_impedance(ctx, open_source, middle)
         over = impedance.real - ctx.network.source_ohm >= 0
@@ -270,8 +265,8 @@ def match(ctx, open_source):
 
     # A bond wire alone is about 1 nH, so no external part can be smaller
     reasons[good & ((ls < SMALLEST_INDUCTOR_H) | (lg < SMALLEST_INDUCTOR_H))] = SMALL_INDUCTOR
-    good = reasons == ACCEPTED
-    return np.where(good, ls, np.nan), np.where(good, lg, np.nan), impedance, reasons
+    kept = (reasons == ACCEPTED) | (reasons == SMALL_INDUCTOR)
+    return np.where(kept, ls, np.nan), np.where(kept, lg, np.nan), impedance, reasons
 
 
 def stage_matrix(ctx, device, points, ls, lg):
@@ -298,7 +293,9 @@ def output_admittance(ctx, device, points, ls, lg):
     nodes[:, 5, 5] = per_finger[:, 1, 1]
     nodes[:, 5, 3] = per_finger[:, 1, 2]
     nodes[:, 3, 5] = per_finger[:, 2, 1]
-    return 1 / np.linalg.inv(nodes)[:, 5, 5]
+    unit = np.zeros((len(points), 6, 1), dtype=complex)
+    unit[:, 5] = 1
+    return 1 / np.linalg.solve(nodes, unit)[:, 5, 0]
 
 
 def performance(ctx, device, points, ls, lg):
@@ -364,6 +361,8 @@ def performance(ctx, device, points, ls, lg):
 
 @dataclasses.dataclass
 class Evaluation:
+    """Every point of a grid, with figures where it was matched. Points that only the 1 nH floor
+    rejects keep their figures too, so that the cost of the floor can be told."""
     points: Points
     reasons: np.ndarray
     ls: np.ndarray
@@ -376,18 +375,25 @@ class Evaluation:
     delivery: np.ndarray
     power: np.ndarray
     fom: np.ndarray
+    supply: np.ndarray
+    cascode_ratio: np.ndarray
 
 
-def evaluate(ctx, device, points, power_cap=None):
+def evaluate(ctx, device, points, power_cap=None, cascode_limit=CASCODE_LIMIT, supply_cap=None):
     """Every point matched and scored, or rejected with its reason."""
     count = len(points)
     core = device.id[points.index] * points.fingers
-    power = ctx.power(core, points.fingers, mirror_factor(ctx, device, points.index))
+    factor = mirror_factor(ctx, device, points.index)
+    supply = ctx.supply(core, points.fingers, factor)
+    power = ctx.power(core, points.fingers, factor)
     ratio = ctx.omega * device.cx[points.index] / device.gm[points.index]
     reasons = np.full(count, ACCEPTED, dtype=object)
     if power_cap is not None:
         reasons[power > power_cap] = OVER_CAP
-    reasons[(reasons == ACCEPTED) & (ratio > CASCODE_LIMIT)] = CASCODE_NODE
+    if supply_cap is not None:
+        reasons[(reasons == ACCEPTED) & (supply > supply_cap)] = OVER_SUPPLY
+    if cascode_limit is not None:
+        reasons[(reasons == ACCEPTED) & (ratio > cascode_limit)] = CASCODE_NODE
 
     ls = np.full(count, np.nan)
     lg = np.full(count, np.nan)
@@ -406,25 +412,29 @@ def evaluate(ctx, device, points, power_cap=None):
         found_ls, found_lg, found_zin, found_reasons = match(ctx, np.linalg.inv(core_matrix(ctx, device, part)))
         reasons[rows] = found_reasons
         ls[rows], lg[rows], zin[rows] = found_ls, found_lg, found_zin
-        matched = rows[found_reasons == ACCEPTED]
+        keep = (found_reasons == ACCEPTED) | (found_reasons == SMALL_INDUCTOR)
+        matched = rows[keep]
         if not len(matched):
             continue
-        keep = found_reasons == ACCEPTED
         results = performance(ctx, device, points.take(matched), found_ls[keep], found_lg[keep])
         gain[matched], noise_factor[matched], found_terms, transconductance[matched], delivery[matched] = results
         for name, value in found_terms.items():
             terms.setdefault(name, np.full(count, np.nan))[matched] = value
 
     fom = np.full(count, np.nan)
-    good = reasons == ACCEPTED
+    good = np.isfinite(gain)
     fom[good] = [equations.fom(g, f, p, ctx.freq_hz) for g, f, p in zip(gain[good], noise_factor[good], power[good])]
-    return Evaluation(points, reasons, ls, lg, zin, gain, noise_factor, terms, transconductance, delivery, power, fom)
+    return Evaluation(points, reasons, ls, lg, zin, gain, noise_factor, terms, transconductance, delivery, power, fom,
+                      supply, ratio)
 
 
-def best(evaluation):
-    """Index of the greatest FoM. Ties go to less power, then fewer fingers, then lower VGS and
-    less Cex, so that the order of the points never decides."""
-    good = np.flatnonzero(evaluation.reasons == ACCEPTED)
+def best(evaluation, among=None):
+    """Index of the greatest FoM among the accepted points, or among those picked. Ties go to less
+    power, then fewer fingers, then lower VGS and less Cex, so that the order of the points never decides."""
+    good = evaluation.reasons == ACCEPTED
+    if among is not None:
+        good = good & among
+    good = np.flatnonzero(good)
     if not len(good):
         return None
     points = evaluation.points
@@ -435,26 +445,42 @@ def best(evaluation):
 
 @dataclasses.dataclass
 class Search:
+    """The best FoM with Cex searched at every power, the answer of the reference's rule, and the
+    best point that only the floor on Ls and Lg rejects."""
     evaluation: Evaluation
     choice: int
     binds: bool
-    cex_searched: bool
+    rule: int
+    floor: int | None
 
 
-def search(ctx, device, power_cap=None, fingers=FINGERS, cex_values=CEX_F):
-    """Best FoM without Cex, and when that point breaks the power cap or none exists, best FoM
-    under the cap with Cex added between gate and source."""
-    first = evaluate(ctx, device, grid(device, fingers, [0.0]))
-    choice = best(first)
-    binds = choice is not None and power_cap is not None and first.power[choice] > power_cap
-    if choice is not None and not binds:
-        return Search(first, choice, False, False)
-    evaluation = evaluate(ctx, device, grid(device, fingers, cex_values), power_cap)
+def search(ctx, device, power_cap=None, fingers=FINGERS, cex_values=CEX_F, cascode_limit=CASCODE_LIMIT,
+           supply_cap=None):
+    """Best FoM over the whole grid with Cex, under the power cap and the supply cap. The reference's
+    rule adds Cex only when the best point without it breaks the power cap, and its answer is kept beside."""
+    evaluation = evaluate(ctx, device, grid(device, fingers, cex_values), power_cap, cascode_limit, supply_cap)
     choice = best(evaluation)
     if choice is None:
-        raise SizerError(f"no point of the grid meets a power cap of {power_cap:g} W" if power_cap is not None
-                         else "no point of the grid can be matched")
-    return Search(evaluation, choice, binds, True)
+        if power_cap is not None:
+            raise SizerError(f"no point of the grid meets a power cap of {power_cap:g} W")
+        if supply_cap is not None:
+            raise SizerError(f"no point of the grid meets a supply of {supply_cap * 1e6:.1f} uA at tt_27")
+        raise SizerError("no point of the grid can be matched")
+    without = evaluate(ctx, device, grid(device, fingers, [0.0]), None, cascode_limit, supply_cap)
+    first = best(without)
+    binds = first is not None and power_cap is not None and without.power[first] > power_cap
+    if first is None or binds:
+        rule = choice
+    else:
+        same = ((evaluation.points.fingers == without.points.fingers[first])
+                & (evaluation.points.index == without.points.index[first]) & (evaluation.points.cex == 0))
+        rule = int(np.flatnonzero(same)[0])
+    floored = evaluation.reasons == SMALL_INDUCTOR
+    floor = None
+    if np.any(floored):
+        candidates = np.flatnonzero(floored)
+        floor = int(candidates[np.nanargmax(evaluation.fom[candidates])])
+    return Search(evaluation, choice, binds, rule, floor)
 
 
 def reasons(evaluation):
@@ -480,28 +506,38 @@ class Output:
     tank_term: float
 
 
+def output_networks(ctx, transconductance, admittance, voltage_gain_db):
+    """Lload that tunes OUT, with the whole inductor model, and the conductance of Rload for the
+    voltage gain to the incident wave, vs / 2, as arrays. NaN marks a point that no load
+    inductor tunes, and a conductance of zero or less one whose tank alone falls short."""
+    network = ctx.network
+    admittance = np.asarray(admittance, dtype=complex)
+    susceptance = admittance.imag + ctx.omega * (network.load + network.out_pad)
+    values = ctx.solver.values
+    inductor_susceptance = (1 / ctx.impedance(values)).imag
+    wanted = -susceptance
+    inside = (inductor_susceptance[0] <= wanted) & (wanted <= inductor_susceptance[-1])
+    lload = np.where(inside, np.interp(wanted, inductor_susceptance, values), np.nan)
+    tank = np.where(inside, (1 / ctx.impedance(np.where(inside, lload, values[0]))).real, np.nan)
+    gm = np.abs(transconductance)
+    conductance = 2 * gm / 10 ** (voltage_gain_db / 20) - admittance.real - tank
+    return lload, tank, conductance
+
+
 def output_network(ctx, transconductance, admittance, voltage_gain_db):
-    """Lload that tunes OUT, with the whole inductor model, and Rload for the voltage gain to the
-    incident wave, vs / 2."""
+    """The tile's OUT for one point, with its noise terms."""
     if voltage_gain_db < SMALLEST_VOLTAGE_GAIN_DB:
         raise SizerError(f"a voltage gain of {voltage_gain_db:g} dB is below the {SMALLEST_VOLTAGE_GAIN_DB:g} dB "
                          f"that the tile keeps")
     network = ctx.network
-    omega = ctx.omega
-    capacitance = network.load + network.out_pad
-    susceptance = admittance.imag + omega * capacitance
-    values = ctx.solver.values
-    inductor_susceptance = (1 / ctx.impedance(values)).imag
-    wanted = -susceptance
-    if not inductor_susceptance[0] <= wanted <= inductor_susceptance[-1]:
-        raise SizerError(f"no load inductor in the model tunes {susceptance / omega * 1e15:.0f} fF at OUT")
-    lload = float(np.interp(wanted, inductor_susceptance, values))
-    tank = float((1 / ctx.impedance(lload)).real)
-
+    lload, tank, rload_conductance = (float(value[0]) for value in
+                                      output_networks(ctx, np.array([transconductance]), np.array([admittance]),
+                                                      voltage_gain_db))
+    susceptance = admittance.imag + ctx.omega * (network.load + network.out_pad)
+    if not math.isfinite(lload):
+        raise SizerError(f"no load inductor in the model tunes {susceptance / ctx.omega * 1e15:.0f} fF at OUT")
     gm = abs(transconductance)
     tank_alone = 2 * gm / (admittance.real + tank)
-    wanted_conductance = 2 * gm / 10 ** (voltage_gain_db / 20)
-    rload_conductance = wanted_conductance - admittance.real - tank
     if rload_conductance <= 0:
         raise SizerError(f"the tank alone gives {20 * math.log10(tank_alone):.1f} dB, below the {voltage_gain_db:g} dB "
                          f"asked for")
@@ -510,8 +546,26 @@ def output_network(ctx, transconductance, admittance, voltage_gain_db):
 
     # Rload and the tank loss add their noise currents to the output current of the stage
     scale = ctx.kelvin / (REFERENCE_KELVIN * network.source_ohm * gm ** 2)
-    return Output(capacitance, admittance, lload, tank, rload, 20 * math.log10(tank_alone),
+    return Output(network.load + network.out_pad, admittance, lload, tank, rload, 20 * math.log10(tank_alone),
                   20 * math.log10(voltage_gain), rload_conductance * scale, tank * scale)
+
+
+@dataclasses.dataclass(frozen=True)
+class Alternative:
+    """A point of the search that is printed beside the pick."""
+    fingers: int
+    vgs: float
+    cex: float
+    ls: float
+    fom: float
+
+
+def alternative(device, evaluation, index):
+    if index is None:
+        return None
+    points = evaluation.points
+    return Alternative(int(points.fingers[index]), float(device.vgs[points.index[index]]), float(points.cex[index]),
+                       float(evaluation.ls[index]), float(evaluation.fom[index]))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -519,7 +573,6 @@ class Design:
     freq_hz: float
     power_cap: float | None
     binds: bool
-    cex_searched: bool
     length_um: float
     fingers: int
     vgs: float
@@ -544,6 +597,8 @@ class Design:
     network: Network
     bias: study.Mirror | None
     model: inductor.Model
+    rule: Alternative | None = None
+    floor: Alternative | None = None
 
     @property
     def noise_figure_db(self):
@@ -562,9 +617,9 @@ class Design:
         return 10 * math.log10(self.tile_noise_factor)
 
 
-def design(ctx, device, evaluation, choice, voltage_gain_db, power_cap=None, rejected=None, binds=False,
-           cex_searched=False):
-    """The chosen point with its tile output."""
+def design(ctx, device, evaluation, choice, voltage_gain_db, power_cap=None, rejected=None, binds=False, rule=None,
+           floor=None):
+    """The chosen point with its tile output. Rload is set from the network's own transconductance."""
     point = evaluation.points.take(np.array([choice]))
     index = int(point.index[0])
     fingers = int(point.fingers[0])
@@ -572,14 +627,14 @@ def design(ctx, device, evaluation, choice, voltage_gain_db, power_cap=None, rej
     lg = evaluation.lg[choice]
     admittance = complex(output_admittance(ctx, device, point, np.array([ls]), np.array([lg]))[0])
     gain = float(evaluation.gain[choice])
-    transconductance = math.sqrt(gain) / ctx.network.source_ohm
+    transconductance = abs(complex(evaluation.transconductance[choice]))
     output = output_network(ctx, transconductance, admittance, voltage_gain_db)
     core = float(device.id[index] * fingers)
     factor = mirror_factor(ctx, device, index)
     factor = None if factor is None else float(factor)
     supply = ctx.supply(core, fingers, factor)
     return Design(
-        freq_hz=ctx.freq_hz, power_cap=power_cap, binds=binds, cex_searched=cex_searched,
+        freq_hz=ctx.freq_hz, power_cap=power_cap, binds=binds,
         length_um=device.length_um, fingers=fingers, vgs=float(device.vgs[index]), cex=float(point.cex[0]),
         ls=float(ls), lg=float(lg),
         zin=complex(evaluation.zin[choice]), core_current=core, supply_current=supply,
@@ -588,14 +643,13 @@ def design(ctx, device, evaluation, choice, voltage_gain_db, power_cap=None, rej
         gain=gain, noise_factor=float(evaluation.noise_factor[choice]),
         terms={name: float(value[choice]) for name, value in evaluation.terms.items()},
         fom=float(evaluation.fom[choice]), transconductance=transconductance,
-        network_gain=float((abs(evaluation.transconductance[choice]) * ctx.network.source_ohm) ** 2),
-        cascode_ratio=float(ctx.omega * device.cx[index] / device.gm[index]), output=output,
-        rejected=rejected or {}, network=ctx.network, bias=ctx.bias, model=ctx.model)
+        network_gain=float((transconductance * ctx.network.source_ohm) ** 2),
+        cascode_ratio=float(evaluation.cascode_ratio[choice]), output=output,
+        rejected=rejected or {}, network=ctx.network, bias=ctx.bias, model=ctx.model,
+        rule=alternative(device, evaluation, rule), floor=alternative(device, evaluation, floor))
 
 
-def size(freq_hz, power_cap=None, voltage_gain_db=22.0, table=None, network=None, bias=None, model=None,
-         length_um=0.13):
-    """Size the stage at one frequency from the device table."""
+def check_request(freq_hz, power_cap, voltage_gain_db):
     if not (isinstance(freq_hz, (int, float)) and math.isfinite(freq_hz) and freq_hz > 0):
         raise SizerError(f"the frequency must be positive, not {freq_hz}")
     if power_cap is not None and not (math.isfinite(power_cap) and power_cap > 0):
@@ -603,13 +657,25 @@ def size(freq_hz, power_cap=None, voltage_gain_db=22.0, table=None, network=None
     if voltage_gain_db < SMALLEST_VOLTAGE_GAIN_DB:
         raise SizerError(f"a voltage gain of {voltage_gain_db:g} dB is below the {SMALLEST_VOLTAGE_GAIN_DB:g} dB "
                          f"that the tile keeps")
-    ctx = context(table, freq_hz, network, model, bias)
+
+
+def search_network(network, bias):
+    """The fixed parts as the search counts them, with the bias cell's capacitance at the gate."""
+    return dataclasses.replace(network, gate=network.gate + bias.gate_capacitance) if bias else network
+
+
+def size(freq_hz, power_cap=None, voltage_gain_db=22.0, table=None, network=None, bias=None, model=None,
+         length_um=0.13, cascode_limit=CASCODE_LIMIT, rule=False):
+    """Size the stage at one frequency from the device table, by the best FoM with Cex at every
+    power, or by the reference's rule when asked."""
+    check_request(freq_hz, power_cap, voltage_gain_db)
+    ctx = context(table, freq_hz, search_network(network, bias), model, bias)
     device = Device.from_table(table, length_um, freq_hz)
     with np.errstate(invalid="ignore", divide="ignore"):
-        found = search(ctx, device, power_cap)
+        found = search(ctx, device, power_cap, cascode_limit=cascode_limit)
         rejected = reasons(found.evaluation)
-        return design(ctx, device, found.evaluation, found.choice, voltage_gain_db, power_cap, rejected, found.binds,
-                      found.cex_searched)
+        return design(ctx, device, found.evaluation, found.rule if rule else found.choice, voltage_gain_db, power_cap,
+                      rejected, found.binds, found.rule, found.floor)
 
 
 def gate_input(table, freq_hz, fingers, vgs, cex, ls, network, model, length_um=0.13):
@@ -623,11 +689,11 @@ def gate_input(table, freq_hz, fingers, vgs, cex, ls, network, model, length_um=
 
 def at(table, freq_hz, fingers, vgs, cex, network, model, bias=None, voltage_gain_db=22.0, length_um=0.13):
     """The design at one given point, matched as the search would match it."""
-    ctx = context(table, freq_hz, network, model, bias)
+    ctx = context(table, freq_hz, search_network(network, bias), model, bias)
     device = Device.from_table(table, length_um, freq_hz, [vgs])
     points = Points(np.array([fingers]), np.array([0]), np.array([cex]))
     with np.errstate(invalid="ignore", divide="ignore"):
-        evaluation = evaluate(ctx, device, points)
+        evaluation = evaluate(ctx, device, points, cascode_limit=None)
         if evaluation.reasons[0] != ACCEPTED:
             raise SizerError(f"{fingers} fingers at VGS = {vgs:g} V with Cex = {cex * 1e15:g} fF: "
                              f"{evaluation.reasons[0]}")

@@ -215,16 +215,38 @@ class Table:
 
     def at(self, vgs, length_um, freq_hz):
         """One finger at a bias inside the grid, interpolated along VGS by a cubic spline."""
+        found = self.points(np.array([vgs], dtype=float), length_um, freq_hz)
+        values = {field.name: getattr(found, field.name) for field in dataclasses.fields(Point)}
+        scalars = {name: value[0].item() if isinstance(value, np.ndarray) else value for name, value in values.items()}
+        return Point(**dict(scalars, vgs=vgs))
+
+    def currents(self, vgs, length_um, freq_hz):
+        """ID and gds of one finger at each of many biases, from a spline of those two columns alone."""
         key = self._key(length_um, freq_hz)
         low, high = self.vgs_range
-        if not (low - VGS_TOLERANCE <= vgs <= high + VGS_TOLERANCE):
-            raise TableError(f"{self.path}: VGS = {vgs:g} V is outside the characterised {low:g} to {high:g} V")
+        spline = self._splines.get((key, "currents"))
+        if spline is None:
+            block = self._blocks[key]
+            columns = [COLUMNS.index("id_a"), COLUMNS.index("gds_s")]
+            spline = self._splines[(key, "currents")] = CubicSpline(block[:, 1], block[:, columns], axis=0)
+        found = spline(np.clip(np.asarray(vgs, dtype=float), low, high))
+        return found[..., 0], found[..., 1]
+
+    def points(self, vgs, length_um, freq_hz):
+        """One finger at each of many biases, as a Point whose fields are arrays."""
+        key = self._key(length_um, freq_hz)
+        low, high = self.vgs_range
+        vgs = np.asarray(vgs, dtype=float)
+        outside = ~((low - VGS_TOLERANCE <= vgs) & (vgs <= high + VGS_TOLERANCE))
+        if np.any(outside):
+            raise TableError(f"{self.path}: VGS = {vgs[outside][0]:g} V is outside the characterised {low:g} to "
+                             f"{high:g} V")
         block = self._blocks[key]
         spline = self._splines.get(key)
         if spline is None:
             spline = self._splines[key] = CubicSpline(block[:, 1], block[:, 3:], axis=0)
-        values = dict(zip(COLUMNS[3:], map(float, spline(min(max(vgs, low), high)))))
-        admittances = {name: complex(values[f"{name}_re"], values[f"{name}_im"]) for name in ADMITTANCES}
+        values = dict(zip(COLUMNS[3:], spline(np.clip(vgs, low, high)).T))
+        admittances = {name: values[f"{name}_re"] + 1j * values[f"{name}_im"] for name in ADMITTANCES}
         return Point(vgs=vgs, length_um=float(key[0]), freq_hz=float(key[1]), id=values["id_a"], gm=values["gm_s"],
                      gds=values["gds_s"], sid=values["sid_a2hz"], **admittances)
 

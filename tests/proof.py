@@ -31,18 +31,21 @@ class Case:
     name: str
     freq_hz: float
     power_cap: float | None
+    reference_rule: bool = False
 
     def arguments(self):
-        words = [f"--freq={self.freq_hz:.6g}"]
+        words = [f"--freq={self.freq_hz:.6g}", "--typical-only"]
         if self.power_cap is not None:
             words.append(f"--power-cap={self.power_cap:.6g}")
+        if self.reference_rule:
+            words.append("--reference-rule")
         return words
 
 
 CASES = (
     Case("circuit_2g44", MAIN_FREQUENCY, MAIN_POWER_CAP),
     Case("circuit_5g8", 5.8e9, MAIN_POWER_CAP),
-    Case("circuit_5g8_miller", 5.8e9, None),
+    Case("circuit_5g8_miller", 5.8e9, None, reference_rule=True),
 )
 
 

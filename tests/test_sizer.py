@@ -11,27 +11,27 @@ import pytest
 from conftest import CASES, MAIN_FREQUENCY as FREQUENCY, MAIN_POWER_CAP as CAP, ROOT
 from sitvane import inductor, size, sizer
 
-MAIN = ["--freq", "2.44e9", "--power-cap", "0.46e-3"]
+MAIN = ["--freq", "2.44e9", "--rank", "nf"]
 
 
 @pytest.fixture(scope="module")
 def grid(table, network, bias, model):
-    ctx = sizer.context(table, FREQUENCY, network, model, bias)
+    ctx = sizer.context(table, FREQUENCY, sizer.search_network(network, bias), model, bias)
     device = sizer.Device.from_table(table, 0.13, FREQUENCY)
     return ctx, device
 
 
-def evaluate(ctx, device, fingers, vgs, cex, cap=None):
+def evaluate(ctx, device, fingers, vgs, cex, cap=None, cascode_limit=sizer.CASCODE_LIMIT):
     index = int(np.argmin(np.abs(device.vgs - vgs)))
     points = sizer.Points(np.array([fingers]), np.array([index]), np.array([cex]))
     with np.errstate(invalid="ignore", divide="ignore"):
-        return sizer.evaluate(ctx, device, points, cap)
+        return sizer.evaluate(ctx, device, points, cap, cascode_limit)
 
 
 # The main case
 def test_main_case(main_design, figure):
     design = main_design
-    assert design.binds and design.cex_searched
+    assert design.binds
     assert design.power <= CAP
     assert design.zin.real == pytest.approx(50, abs=0.01) and abs(design.zin.imag) < 0.01
     assert design.ls >= sizer.SMALLEST_INDUCTOR_H and design.lg >= sizer.SMALLEST_INDUCTOR_H
@@ -103,7 +103,7 @@ def scored(foms, powers):
     points = sizer.Points(np.arange(1, count + 1), np.zeros(count, dtype=int), np.zeros(count))
     blank = np.zeros(count)
     return sizer.Evaluation(points, np.full(count, sizer.ACCEPTED, dtype=object), blank, blank, blank, blank,
-                            blank, {}, blank, blank, np.array(powers), np.array(foms))
+                            blank, {}, blank, blank, np.array(powers), np.array(foms), blank, blank)
 
 
 @pytest.mark.parametrize("foms, powers, fingers", [
@@ -132,13 +132,14 @@ def test_power_cap_edge(grid, main_design):
     assert just_above.reasons[0] == sizer.ACCEPTED
 
 
-def test_cascode_node_edge(grid, main_design, monkeypatch):
+def test_cascode_node_edge(grid, main_design):
     ctx, device = grid
     design = main_design
-    monkeypatch.setattr(sizer, "CASCODE_LIMIT", design.cascode_ratio * (1 - 1e-9))
-    assert evaluate(ctx, device, design.fingers, design.vgs, design.cex).reasons[0].startswith("w Cx/gm2 above")
-    monkeypatch.setattr(sizer, "CASCODE_LIMIT", design.cascode_ratio * (1 + 1e-9))
-    assert evaluate(ctx, device, design.fingers, design.vgs, design.cex).reasons[0] == sizer.ACCEPTED
+    below = evaluate(ctx, device, design.fingers, design.vgs, design.cex, cascode_limit=design.cascode_ratio * (1 - 1e-9))
+    assert below.reasons[0] == sizer.CASCODE_NODE
+    above = evaluate(ctx, device, design.fingers, design.vgs, design.cex, cascode_limit=design.cascode_ratio * (1 + 1e-9))
+    assert above.reasons[0] == sizer.ACCEPTED
+    assert evaluate(ctx, device, design.fingers, design.vgs, design.cex, cascode_limit=None).reasons[0] == sizer.ACCEPTED
 
 
 def test_real_part_above_50_ohm_at_no_ls(table, network, bias, model):
@@ -252,7 +253,9 @@ def run(arguments, tmp_path):
     (["--freq", "2.44e9", "--power-cap", "1e-6"], "no point of the grid meets a power cap of 1e-06 W"),
     (["--freq", "2.44e9", "--power-cap", "-1"], "the power cap must be positive"),
     (["--freq", "2.44e9", "--power-cap", "0.48e-3", "--voltage-gain", "14"], "below the 15 dB"),
-    (["--freq", "2.44e9", "--power-cap", "0.48e-3", "--table", "absent.csv"], "no such device table"),
+    (["--freq", "2.44e9", "--power-cap", "0.48e-3", "--typical-only", "--table", "absent.csv"], "no such device table"),
+    (["--freq", "2.44e9", "--tables", "absent"], "no such device table"),
+    (["--freq", "2.44e9", "--margins", "absent.toml"], "no such"),
     (["--freq", "2.44e9", "--power-cap", "0.48e-3", "--inductors", "absent.lib"], "no such inductor model"),
     (["--freq", "2.44e9", "--power-cap", "0.48e-3", "--passives", "absent.csv"], "no such passives table"),
     (["--freq", "2.44e9", "--power-cap", "0.48e-3", "--bias", "tests/cases/bias/no_drawn.toml"], "no [drawn] table"),

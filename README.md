@@ -2,7 +2,7 @@
 
 Sitvane sizes the inductively degenerated cascode LNA by the figure-of-merit method of the one-stage LNA reference (Design Optimization of a One-Stage Low Noise Amplifier below 20 GHz in 65 nm CMOS Technology, sections II and III). We prove it on `lna24`, a 2.4 GHz LNA tile in IHP SG13G2 for a sub-milliwatt wake-up receiver, built from 1.2 V `sg13_lv_nmos` devices.
 
-The sizer is built. From the device table it chooses the finger count, the gate bias, Cex, Lg, Ls, the load inductor and Rload of the stage, sets the bias's reference resistor for the supply current it spends, and writes them to `sizing/lna24.toml`. The cells are written from that file. `lna24_core`, the cascode pair M1 and M2, each 22 fingers of 2 um by 0.13 um with `rfmode=1` in the present sizing, is drawn and passes the DRC, LVS and extraction checks of `signoff run`. The tile `lna24`, with its bias, power-down, Rload, Cex and Cdc, is a netlist so far, and signoff runs its supply, start-up, sparam, gain and noise benches on the schematic. The run as a whole ends in SIGNOFF OPEN, because the tile layout and the compression and two-tone benches do not exist yet, and because S11 misses its row at one corner. `doc/sizer.rst` describes the sizer and its prediction at every corner, `doc/bias.rst` the bias and its current over the corners, `doc/benches.rst` the small-signal benches and their results, and `doc/characterisation.rst` the device table. Everything that is still open stands in `signoff/pending`.
+The sizer is built. From the device tables of every corner it chooses the finger count, the gate bias, Cex, Lg, Ls, the load inductor and Rload of the stage for the worst of the 13 corners, sets the bias's reference resistor for the supply current it spends, and writes them to `sizing/lna24.toml`. The cells are written from that file. `lna24_core`, the cascode pair M1 and M2, each 21 fingers of 2 um by 0.13 um with `rfmode=1` in the present sizing, is drawn and passes the DRC, LVS and extraction checks of `signoff run`. The tile `lna24`, with its bias, power-down, Rload, Cex and Cdc, is a netlist so far, and signoff runs its supply, start-up, sparam, gain and noise benches on the schematic. The run as a whole ends in SIGNOFF OPEN, because the tile layout and the compression and two-tone benches do not exist yet. `doc/sizer.rst` describes the sizer and its prediction at every corner, `doc/bias.rst` the bias and its current over the corners, `doc/benches.rst` the small-signal benches and their results, and `doc/characterisation.rst` the device table. Everything that is still open stands in `signoff/pending`.
 
 ## Getting started
 
@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, these two commands do all the set-up. 
 
 | Command | What it does |
 |---|---|
-| `make size` | The main job. Sizes the 2.44 GHz stage under a 0.46 mW supply cap from the committed device table, prints the chosen point, and writes `sizing/lna24.toml`, `sizing/lna24_sized.sp` and `sizing/lna24_external.sp`. It then predicts the sized tile at the 13 corners and writes `sizing/lna24_prediction.csv`. |
+| `make size` | The main job. Sizes the 2.44 GHz stage for the worst of the 13 corners from the committed device tables, prints the chosen point, and writes `sizing/lna24.toml`, `sizing/lna24_sized.sp` and `sizing/lna24_external.sp`. It then predicts the sized tile at the 13 corners and writes `sizing/lna24_prediction.csv`. |
 | `make test` | Runs the project's tests. CI calls it from `.ci/run`. |
 
 `make signoff` builds the tile's views from the sizing file and signs them off with `signoff run signoff/lna24.toml`, then prints the open items. CI runs it after the tests. `make build` only writes the views, into `build/gds/`, `build/cells/` and `build/views/`. `make sparams` writes the Touchstone view `views/lna24_schematic.s2p` and plots of S11, S21 and NF into `build/sparams/`, and `make sensitivity` runs the worst corners of the small-signal benches again with one setting at a time put back to typical. `make characterise` writes the 11 device tables of the corners again from ngspice runs, `make passives` the table of the kit's resistors and `cap_cmim`, and `make bias` runs the bias study at every corner.
@@ -36,7 +36,9 @@ The plan names numpy, scipy, pandas, spicelib, gdstk and the klayout module. All
 
 ## The sizer
 
-`sitvane size --freq 2.44e9 --power-cap 0.46e-3` is the main command. It scores every finger count from 1 to 128 at every VGS of the table by the figure of merit of the one-stage LNA reference, G f/((F - 1) P), and adds Cex between gate and source when the best point without it breaks the power cap. For each point it solves Lg and Ls on the complex input network, with the RFIN pad, Cdc and its bottom plate, and the external inductor model of `models/inductor.lib`. It then tunes OUT with the load inductor and sets Rload for a voltage gain of 22 dB unless `--voltage-gain` says otherwise. The power cap is on the supply current, which includes the reference branch of the bias mirror. M1 of N fingers carries (N/N3) k times the reference current, with N3 the M3 finger count of `sizing/bias.toml` and k the factor that the bias study measures at tt_27, moved with VGS by the device table. A request that cannot be met is refused with a message, and then nothing is written.
+`sitvane size --freq 2.44e9 --rank nf` is the main command. It scores every finger count from 1 to 128 at every VGS of the table and every Cex from 0 to 500 fF by the figure of merit of the one-stage LNA reference, G f/((F - 1) P), at tt_27 and 2.44 GHz. For each point it solves Lg and Ls on the complex input network, with the RFIN pad, Cdc and its bottom plate, the bias cell's capacitance at the gate, and the external inductor model of `models/inductor.lib`. It then tunes OUT with the load inductor and sets Rload from the network's transconductance for a voltage gain of 22 dB unless `--voltage-gain` says otherwise. The power counts the reference branch of the bias mirror. M1 of N fingers carries (N/N3) k times the reference current, with N3 the M3 finger count of `sizing/bias.toml` and k the factor that the bias study measures, moved with VGS by the device table.
+
+A candidate is accepted only when the supply current, the gain, the NF and S11 hold at their worst corner and band edge with the design margins of `sizing/margins.toml`. Lg and Ls are centred for the least worst S11 over the band and the 13 corners. By default the FoM at tt_27 ranks the accepted candidates, and `--rank nf` takes the least worst NF, which the committed sizing uses. The printout names the worst corner of each row with its figure and what is left to its target, the answer of the reference's rule for Cex, and what the 1 nH floor on Ls costs. When no candidate holds every row, the sizer prints the one of least shortfall, writes nothing and exits with 1, unless `--write-shortfall` asks for it. `--current-table` prints the least worst NF for each supply budget at ff_bcs_85, and `--typical-only` sizes at tt_27 alone, as the reference does. A request that cannot be met is refused with a message, and then nothing is written. `make speed` times the whole sizing against one ngspice run of the tile.
 
 | File | Contents |
 |---|---|
@@ -44,13 +46,15 @@ The plan names numpy, scipy, pandas, spicelib, gdstk and the klayout module. All
 | `sizing/network.toml` | The pads, Cdc, Rbias and the 100 fF load, which the sizer counts around the core |
 | `sizing/bias.toml` | The drawn bias: the M3 finger count, the topology and the widths of its resistors |
 | `sitvane/data/bias_corners.csv` | The bias study of the drawn tile at every corner, from `sitvane bias` |
+| `sitvane/data/bias_mismatch.csv` | The supply current of 30 fixed-seed mismatch samples at ff_bcs_85, from `sitvane bias` |
+| `sizing/margins.toml` | The design margins of the corner sizing, which never change a limit |
 | `sitvane/data/passives.csv` | Ohm per square and end resistance of rppd, rhigh and rsil, and cap_cmim per area and edge, at every corner and temperature, from `sitvane passives` |
 | `sizing/lna24.toml` | The sizing file that the sizer writes and the schematic and layout generators read |
 | `sizing/lna24_sized.sp` | The sized stage and its load as a netlist for benches |
 | `sizing/lna24_external.sp` | The values of Lg, Ls and the load inductor, and the sizer's pad and Cdc plate capacitances, which the tile's benches include |
 | `sizing/lna24_prediction.csv` | The sized tile at every corner, from `sitvane predict` |
 
-`make test` also proves the sizer on whole circuits. `tests/proof.py` sizes the stage at 2.44 GHz and at 5.8 GHz under the power cap, and at 5.8 GHz without it, and simulates each sized netlist in ngspice with its output matched to 50 ohm. The predicted gain and NF must agree with the simulation, and a planted bug that drops the Miller term from Eq. 2 must make the proof fail. `doc/sizer.rst` gives the windows and the results.
+`make test` also proves the sizer on whole circuits. `tests/proof.py` sizes the stage at tt_27 alone, at 2.44 GHz and at 5.8 GHz under a 0.46 mW power cap, and at 5.8 GHz without it by the reference's rule, and simulates each sized netlist in ngspice with its output matched to 50 ohm. The predicted gain and NF must agree with the simulation, and a planted bug that drops the Miller term from Eq. 2 must make the proof fail. `doc/sizer.rst` gives the windows and the results.
 
 `sitvane predict` reads the sizing file and computes the drawn tile at each of the 13 corners over 2.40 to 2.48 GHz, with Lg, Ls and the load inductor held at their sized values, the corner's device table, its resistor and `cap_cmim` values and the bias study's mirror. It prints the supply current and the least gain, the greatest NF and the greatest S11 in the band with their frequencies. `tests/test_corner_proof.py` holds it to the tile's benches at tt_27, ss_wcs_85, ff_bcs_85 and ss_wcs_m40, in each figure and in the change from tt_27, and a planted bug that reads the tt_27 table at every corner must fail that proof.
 
