@@ -6,7 +6,7 @@ import math
 import numpy as np
 
 from sitvane import bias as study
-from sitvane import characterise, predict, sizer
+from sitvane import predict, sizer
 from sitvane.margins import ROWS
 from sitvane.sizing import GRID_UM
 

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, MAIN_FREQUENCY as FREQUENCY, MAIN_POWER_CAP as CAP, ROOT
-from sitvane import inductor, size, sizer
+from sitvane import corner_search, inductor, size, sizer
 
 MAIN = ["--freq", "2.44e9", "--rank", "nf"]
 
@@ -310,12 +310,12 @@ def test_study_of_another_width_is_named(tmp_path):
 
 @pytest.mark.parametrize("side, fails", [(1.14, False), (1.135, True), (75.0, False), (75.005, True)])
 def test_cmim_side_limits(side, fails):
-    capacitance = size.cmim_capacitance(side)
+    capacitance = corner_search.cmim_capacitance(side)
     if fails:
         with pytest.raises(sizer.SizerError, match="cap_cmim"):
-            size.cmim_side(capacitance)
+            corner_search.cmim_side(capacitance)
     else:
-        assert size.cmim_side(capacitance) == pytest.approx(side)
+        assert corner_search.cmim_side(capacitance) == pytest.approx(side)
 
 
 @pytest.mark.parametrize("share, fails", [(1 - 1e-6, True), (1 + 1e-6, False)])

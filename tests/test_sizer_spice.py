@@ -5,7 +5,7 @@ import pytest
 
 from conftest import CASES, MAIN_FREQUENCY as FREQUENCY
 from proof import SOURCE_OHM, noise_figure_db
-from sitvane import inductor, size, sizer, spice
+from sitvane import corner_search, inductor, size, sizer, spice
 
 DECKS = CASES / "sizer"
 
@@ -179,7 +179,7 @@ def test_sized_tile_against_ngspice(main_design, tmp_path, figure):
 
 def test_cmim_sides_against_ngspice(tmp_path, figure):
     wanted = {"small": 50e-15, "middle": 150e-15, "large": 2e-12}
-    sides = {name: size.cmim_side(capacitance) for name, capacitance in wanted.items()}
+    sides = {name: corner_search.cmim_side(capacitance) for name, capacitance in wanted.items()}
     files = {"sides.inc": parameters({f"side_{name}": side * 1e-6 for name, side in sides.items()})}
     folder = simulate("cap_cmim.sp", tmp_path / "run", files)
     vectors = spice.read(folder / "admittance.raw")
@@ -192,7 +192,7 @@ def test_cmim_sides_against_ngspice(tmp_path, figure):
         label = f"cap_cmim of {side:.3f} um for {capacitance * 1e15:g} fF,"
         checks.append(abs(relative(figure, f"{label} wanted against ngspice", capacitance * 1e15, simulated * 1e15,
                                    CMIM, " fF")) <= CMIM)
-        area = size.CMIM_AREA_F * side * side
+        area = corner_search.CMIM_AREA_F * side * side
         checks.append(abs(relative(figure, f"{label} 1.5 fF/um2 times the area against ngspice", area * 1e15,
                                    simulated * 1e15, CMIM_AREA, " fF")) <= CMIM_AREA)
     assert all(checks)
