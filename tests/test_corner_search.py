@@ -343,3 +343,19 @@ def test_corners_without_typical_or_hot_are_refused(setting, name):
     with pytest.raises(sizer.SizerError, match=f"the corners lack {name}"):
         corner_search.setting(corners, setting.tables, setting.mirrors, setting.sheets, setting.network,
                               setting.model, setting.margins, setting.drawn)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_shortfall_in_both_orders(order):
+    # One candidate misses NF by 0.2 dB, the other S11 by 0.5 dB and current by 1 percent
+    near = batch("near", [400e-6], [[20.0]], [[3.7]], [[-11.0]])
+    far = batch("far", [481.9e-6], [[20.0]], [[3.0]], [[-9.5]])
+    candidates = [(near, far)[index] for index in order]
+    merged = predict.Batch("tt_27", *(np.concatenate([getattr(one, field) for one in candidates])
+                                      for field in ("supply", "core", "vgs", "gain", "nf", "s11", "zin")))
+    found = margins.read()
+    totals = corner_search.shortfalls(corner_search.worst([merged], ["tt_27"]), found)
+    current = 10 * math.log10(481.9e-6 / found.targets["current"].target)
+    expected = {0: 0.2, 1: 0.5 + current}
+    assert list(totals) == pytest.approx([expected[index] for index in order])
+    assert order[int(np.argmin(totals))] == 0
