@@ -15,8 +15,13 @@ Each bench is a plain ngspice deck in ``benches/lna24/``. It instantiates
 ``lna24`` with PD low and feeds it from ``{vdd}``. Lg, Ls and the load
 inductor are instances of ``external_inductor`` from
 ``models/inductor.lib``, at the values that ``sitvane size`` writes to
-``sizing/lna24_external.sp``. OUT carries the 100 fF of the next stage.
-The signal comes from a 50 ohm source or port ahead of Lg.
+``sizing/lna24_external.sp``. The signal comes from a 50 ohm source or
+port ahead of Lg.
+
+In use, OUT carries the load inductor to VDD, the 100 fF of the next
+stage and the sizer's 30 fF estimate of the OUT pad. The gain and noise
+benches load OUT with exactly these three, and so does the in-use half of
+the sparam bench.
 
 .. list-table:: Benches and figures
    :header-rows: 1
@@ -25,17 +30,34 @@ The signal comes from a 50 ohm source or port ahead of Lg.
      - Figures
      - Analysis
    * - ``sparam``
-     - ``s11_db``, ``s21_db``, ``s12_db``
+     - ``s11_port_db``, ``s11_use_db``, ``s11_db``, ``s21_db``,
+       ``s12_db``
      - ``sp`` with port 1 ahead of Lg and port 2 on OUT behind a 1 nF DC
-       block, both 50 ohm
+       block, both 50 ohm, and port 3 ahead of Lg of a second tile whose
+       OUT is loaded as in use
    * - ``gain``
      - ``gain_db``
      - AC, v(OUT) over the incident voltage, which is half of the source
-       EMF. OUT sees only the 100 fF, the load inductor and the tile.
+       EMF, with OUT loaded as in use
    * - ``noise``
      - ``nf_db``
      - ``noise`` on v(OUT), referred to the source EMF, with NF =
        10 log10(inoise squared / (4 k 290 K 50 ohm))
+
+The tile is not one-way at its input. S12 is only about -44.7 dB, but S22
+is about -1.7 dB at tt_27, so the reflection at RFIN moves with the load on
+OUT. A network analyser sees the tile with its 50 ohm port on OUT, while
+the antenna sees it with OUT loaded as in use, and both conditions are
+real. The sparam bench therefore measures S11 under both loads.
+``s11_port_db`` is S11 of the tile with port 2 on OUT, and ``s11_use_db``
+is S33 of the second tile. ``s11_db``, which signoff holds to the row,
+takes the worse of the two at each frequency before it picks the worst in
+the band. At tt_27 the port reads -16.722 dB at 2.40 GHz and the tile in
+use -16.629 dB at 2.48 GHz, so ``s11_db`` is -16.629 dB.
+
+Note that ngspice's ``sp`` analysis loads every port with its z0, so the
+tile in use must be a second instance with no port on OUT. The two tiles
+share only the ideal supplies, and neither moves the figures of the other.
 
 The noise bench must hold the 50 ohm source at 290 K at every corner.
 ngspice adds a resistor's ``temp`` to the circuit temperature, so the deck
@@ -52,11 +74,12 @@ They must leave the benches once the drawn pads are extracted, and
 Each deck sweeps 2.40 to 2.48 GHz in 17 points, a 5 MHz grid, and writes
 its vectors to a raw file. ``benches/lna24/band.py``, the post script of
 all three, reads that file and prints the worst value in the band and its
-frequency, for example ``s11_db = -16.940`` and ``s11_freq_ghz = 2.4000``
+frequency, for example ``s11_db = -16.629`` and ``s11_freq_ghz = 2.4800``
 at tt_27. The worst is the greatest S11, S12 and NF and the least S21 and
 gain. The script fails the run when the raw file or a vector is missing,
-when a value is not finite or is zero, when the sweep does not reach both
-band edges, or when a step inside the band is coarser than 5 MHz.
+when the two S11 vectors differ in length, when a value is not finite or
+is zero, when the sweep does not reach both band edges, or when a step
+inside the band is coarser than 5 MHz.
 
 Checks of the measurement
 -------------------------
@@ -88,12 +111,22 @@ the bench's own.
    * - Low-pass network, least gain
      - -10.2988 dB at 2.480 GHz
      - the hand formula at the high edge, within 0.01 dB
-   * - S11 of the tile at tt_27 and 2.44 GHz
-     - -33.471 dB from ``sp``
-     - -33.471 dB from Zin = 52.12 - j0.44 ohm in an AC run of the same
+   * - S11 of the tile at tt_27 and 2.44 GHz, port on OUT
+     - -37.002 dB from ``sp``
+     - -37.002 dB from Zin = 50.12 - j1.41 ohm in an AC run of the same
        netlist, within 0.1 dB
+   * - S11 of the tile at tt_27 and 2.44 GHz, in use
+     - 0.0166 + j0.0186 from ``sp``
+     - 0.0166 + j0.0186 from Zin = 51.65 + j1.92 ohm in an AC run of the
+       gain bench, within 0.001. The port case reads 0.0014 - j0.0141 and
+       the tile without the 100 fF -0.0070 + j0.0134, each more than ten
+       times the tolerance away.
+   * - Two S11 vectors, each the worse at one band edge, in both orders
+     - -11.8 dB at 2.40 GHz
+     - the vector that is worse there, whichever load it belongs to, and
+       not -12.2 dB at 2.48 GHz of the other
    * - Gain of the tile at tt_27 and 2.44 GHz
-     - 21.839 dB
+     - 21.846 dB
      - 22.000 dB predicted by the sizer, within 1 dB
 
 The measured figures are those that a ``make test`` run of the present
@@ -122,98 +155,168 @@ value in the band and its frequency in GHz.
      - S12 (dB)
      - S21 (dB)
    * - tt_27
-     - 21.567 at 2.480
-     - 2.737 at 2.400
-     - -16.940 at 2.400
-     - -44.433 at 2.435
-     - 1.001 at 2.480
+     - 21.594 at 2.480
+     - 2.711 at 2.400
+     - -16.629 at 2.480
+     - -44.694 at 2.435
+     - 0.808 at 2.480
    * - tt_m40
-     - 21.342 at 2.480
-     - 2.295 at 2.480
-     - -14.309 at 2.480
-     - -46.108 at 2.415
-     - 0.710 at 2.480
+     - 21.390 at 2.480
+     - 2.270 at 2.480
+     - -14.203 at 2.480
+     - -46.360 at 2.415
+     - 0.542 at 2.480
    * - tt_85
-     - 21.607 at 2.480
-     - 3.127 at 2.400
-     - -14.750 at 2.400
-     - -43.227 at 2.445
-     - 1.075 at 2.480
+     - 21.624 at 2.480
+     - 3.097 at 2.400
+     - -14.696 at 2.400
+     - -43.492 at 2.445
+     - 0.870 at 2.480
    * - ss_wcs_m40
-     - 20.844 at 2.480
-     - 2.501 at 2.480
-     - -11.166 at 2.480
-     - -47.433 at 2.400
-     - -0.437 at 2.480
+     - 20.872 at 2.480
+     - 2.489 at 2.480
+     - -10.982 at 2.480
+     - -47.701 at 2.400
+     - -0.625 at 2.480
    * - ss_wcs_85
-     - 21.024 at 2.480
-     - 3.324 at 2.480
-     - -14.662 at 2.480
-     - -44.279 at 2.420
-     - -0.161 at 2.480
+     - 21.023 at 2.480
+     - 3.311 at 2.480
+     - -13.675 at 2.480
+     - -44.558 at 2.415
+     - -0.383 at 2.480
    * - ff_bcs_m40
-     - 22.016 at 2.480
-     - 2.118 at 2.400
-     - -15.814 at 2.400
-     - -45.854 at 2.440
-     - 2.045 at 2.480
+     - 22.068 at 2.480
+     - 2.098 at 2.400
+     - -15.061 at 2.400
+     - -46.092 at 2.445
+     - 1.881 at 2.480
    * - ff_bcs_85
-     - 22.153 at 2.480
-     - 2.977 at 2.400
-     - -11.749 at 2.400
-     - -43.012 at 2.470
-     - 2.279 at 2.480
+     - 22.172 at 2.480
+     - 2.951 at 2.400
+     - -11.439 at 2.400
+     - -43.260 at 2.475
+     - 2.068 at 2.400
    * - sf_m40
-     - 21.173 at 2.480
-     - 2.343 at 2.480
-     - -14.831 at 2.480
-     - -46.767 at 2.415
-     - 0.511 at 2.480
+     - 21.218 at 2.480
+     - 2.319 at 2.480
+     - -14.781 at 2.480
+     - -47.018 at 2.420
+     - 0.342 at 2.480
    * - sf_85
-     - 21.345 at 2.480
-     - 3.228 at 2.400
-     - -14.121 at 2.400
-     - -43.739 at 2.450
-     - 0.778 at 2.480
+     - 21.361 at 2.480
+     - 3.199 at 2.400
+     - -14.097 at 2.400
+     - -44.001 at 2.450
+     - 0.575 at 2.480
    * - fs_m40
-     - 21.660 at 2.480
-     - 2.215 at 2.480
-     - -13.569 at 2.480
-     - -45.916 at 2.410
-     - 1.044 at 2.480
+     - 21.710 at 2.480
+     - 2.188 at 2.480
+     - -13.457 at 2.480
+     - -46.172 at 2.410
+     - 0.877 at 2.480
    * - fs_85
-     - 21.922 at 2.480
-     - 3.015 at 2.400
-     - -15.727 at 2.400
-     - -43.066 at 2.440
-     - 1.411 at 2.480
+     - 21.940 at 2.480
+     - 2.985 at 2.400
+     - -15.633 at 2.400
+     - -43.333 at 2.440
+     - 1.206 at 2.480
    * - ss_bcs_m40
-     - 21.006 at 2.480
-     - 2.414 at 2.400
-     - -13.100 at 2.400
-     - -47.508 at 2.455
-     - 0.955 at 2.480
+     - 21.048 at 2.480
+     - 2.398 at 2.400
+     - -12.606 at 2.400
+     - -47.738 at 2.465
+     - 0.785 at 2.480
    * - ff_wcs_85
-     - 22.182 at 2.480
-     - 2.946 at 2.480
-     - -12.385 at 2.480
-     - -42.891 at 2.400
-     - 1.119 at 2.480
+     - 22.187 at 2.480
+     - 2.924 at 2.480
+     - -11.485 at 2.480
+     - -43.179 at 2.400
+     - 0.897 at 2.480
 
-The least gain is 20.844 dB at ss_wcs_m40, against at least 12 dB. The
-greatest NF is 3.324 dB at ss_wcs_85, against at most 4.5 dB. Four of the
-six 85 C corners miss the 3 dB stretch row, while ff_bcs_85 and ff_wcs_85
-meet it. S12 is -42.891 dB at worst, at ff_wcs_85.
+The least gain is 20.872 dB at ss_wcs_m40, against at least 12 dB. The
+greatest NF is 3.311 dB at ss_wcs_85, against at most 4.5 dB. Three of the
+six 85 C corners, tt_85, ss_wcs_85 and sf_85, miss the 3 dB stretch row,
+while ff_bcs_85, fs_85 and ff_wcs_85 meet it. S12 is -43.179 dB at worst,
+at ff_wcs_85.
 
-S11 meets the -9 dB row at all 13 corners. The worst is -11.166 dB at
-ss_wcs_m40 at the upper band edge, and the next is -11.749 dB at
-ff_bcs_85 at the lower edge. The sizer counts the 3.45 fF that the bias
-cell puts at the M1 gate, and it chooses Lg and Ls for the least worst
-S11 over the band and the 13 corners, with Re(Zin) at tt_27 and 2.44 GHz
-held within 5 ohm of 50 ohm (see "The sizer", section "Sizing for the
-worst corner"). The match is therefore centred on the band. S11 is worst
-at 2.48 GHz at the wcs corners and the other -40 C corners, and at
-2.40 GHz at tt_27, the bcs corners and the other 85 C corners.
+S11 meets the -9 dB row at all 13 corners. The table below gives it under
+both loads, each as the worst in the band and its frequency in GHz, from
+the post script's output of the same run.
+
+.. list-table:: S11 under both loads, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Port on OUT (dB)
+     - In use (dB)
+     - ``s11_db`` (dB)
+   * - tt_27
+     - -16.722 at 2.400
+     - -16.629 at 2.480
+     - -16.629 at 2.480
+   * - tt_m40
+     - -15.255 at 2.480
+     - -14.203 at 2.480
+     - -14.203 at 2.480
+   * - tt_85
+     - -14.696 at 2.400
+     - -16.836 at 2.400
+     - -14.696 at 2.400
+   * - ss_wcs_m40
+     - -11.392 at 2.480
+     - -10.982 at 2.480
+     - -10.982 at 2.480
+   * - ss_wcs_85
+     - -14.573 at 2.480
+     - -13.675 at 2.480
+     - -13.675 at 2.480
+   * - ff_bcs_m40
+     - -15.061 at 2.400
+     - -16.627 at 2.400
+     - -15.061 at 2.400
+   * - ff_bcs_85
+     - -11.439 at 2.400
+     - -12.934 at 2.400
+     - -11.439 at 2.400
+   * - sf_m40
+     - -15.785 at 2.480
+     - -14.781 at 2.480
+     - -14.781 at 2.480
+   * - sf_85
+     - -14.097 at 2.400
+     - -15.883 at 2.400
+     - -14.097 at 2.400
+   * - fs_m40
+     - -14.511 at 2.480
+     - -13.457 at 2.480
+     - -13.457 at 2.480
+   * - fs_85
+     - -15.633 at 2.400
+     - -17.317 at 2.480
+     - -15.633 at 2.400
+   * - ss_bcs_m40
+     - -12.606 at 2.400
+     - -13.463 at 2.400
+     - -12.606 at 2.400
+   * - ff_wcs_85
+     - -12.636 at 2.480
+     - -11.485 at 2.480
+     - -11.485 at 2.480
+
+The worst is -10.982 dB at ss_wcs_m40 in use, at the upper band edge,
+where the port reads -11.392 dB. The next are -11.439 dB at ff_bcs_85,
+from the port at the lower edge, and -11.485 dB at ff_wcs_85 in use at the
+upper edge. The load in use moves the best match 5 to 10 MHz lower than
+the port does (see the sweeps of ``make sensitivity`` below). It therefore
+costs 0.4 to 1.2 dB at the six corners whose match is worst at 2.48 GHz,
+the three wcs corners with tt_m40, sf_m40 and fs_m40, and it helps by 0.9
+to 2.1 dB at the six that are worst at 2.40 GHz, the three bcs corners
+with tt_85, sf_85 and fs_85. At tt_27 the two loads differ by 0.09 dB. The sizer counts the 3.45 fF that the bias cell puts at the M1
+gate and both loads on OUT, and it chooses Lg and Ls for the least worst
+S11 over the band, the 13 corners and the two loads, with Re(Zin) at tt_27
+and 2.44 GHz held within 5 ohm of 50 ohm (see "The sizer", section
+"Sizing for the worst corner"). The match is therefore centred on the
+band.
 
 .. list-table:: Gain under mismatch, 30 fixed-seed samples
    :header-rows: 1
@@ -223,13 +326,13 @@ at 2.48 GHz at the wcs corners and the other -40 C corners, and at
      - Sigma
      - Worst sample
    * - ``gain_mc`` at tt_27
-     - 21.556 dB
-     - 0.266 dB
-     - 20.784 dB (sample 7)
+     - 21.583 dB
+     - 0.265 dB
+     - 20.814 dB (sample 7)
    * - ``gain_mc_slow`` at ss_wcs_85
-     - 21.011 dB
-     - 0.267 dB
-     - 20.232 dB (sample 7)
+     - 21.010 dB
+     - 0.266 dB
+     - 20.235 dB (sample 7)
 
 The mean and sigma are those of the 30 values of each row in the run's
 ``spec/values.csv``, with the sigma of a sample (divided by 29).
@@ -256,51 +359,52 @@ the same worst figures as signoff.
      - Capacitors typ
      - 27 C
    * - S11 at ss_wcs_m40
-     - -11.166
-     - -10.565
-     - -10.955
-     - -15.925
-     - -13.067
+     - -10.982
+     - -10.351
+     - -10.812
+     - -15.850
+     - -12.495
    * - S11 at ff_wcs_85
-     - -12.385
-     - -13.606
-     - -12.134
-     - -16.211
-     - -11.242
+     - -11.485
+     - -12.618
+     - -11.330
+     - -16.066
+     - -10.685
    * - Gain at ss_wcs_m40
-     - 20.844
-     - 21.193
-     - 20.579
-     - 21.249
-     - 21.000
+     - 20.872
+     - 21.225
+     - 20.604
+     - 21.297
+     - 21.009
    * - NF at ss_wcs_85
-     - 3.324
-     - 3.132
-     - 3.291
-     - 3.397
-     - 2.951
+     - 3.311
+     - 3.116
+     - 3.277
+     - 3.368
+     - 2.938
 
-The capacitor corner moves S11 most. The wcs ``cap_cmim`` raises Cex and
-Cdc, which pulls the best match down to 2.395 GHz at ss_wcs_m40 and
-2.410 GHz at ff_wcs_85, so the upper band edge is the worst. With
-typical capacitors the best match returns to 2.435 and 2.445 GHz, and
-S11 improves by 4.8 and 3.8 dB. The best match also rises with
-temperature. At ss_wcs_m40 it moves from 2.395 to 2.415 GHz when the
-corner is run at 27 C, and at ff_wcs_85 it falls from 2.410 to
-2.395 GHz. These frequencies are points of the 5 MHz grid. At tt_27 the
-best match sits at 2.440 GHz, the design frequency, with -33.471 dB, and
-the Touchstone view of the full form below puts it at the same point of
-its 10 MHz grid.
+The S11 rows are ``s11_db``, the worse of the two loads. The capacitor
+corner moves S11 most. The wcs ``cap_cmim`` raises Cex and Cdc, which
+pulls the best match down to 2.395 GHz at ss_wcs_m40 and 2.400 GHz at
+ff_wcs_85, so the upper band edge is the worst. With typical capacitors
+the best match returns to 2.435 and 2.440 GHz, and S11 improves by 4.9
+and 4.6 dB. The best match also rises with temperature. At ss_wcs_m40 it
+moves from 2.395 to 2.410 GHz when the corner is run at 27 C, and at
+ff_wcs_85 it falls from 2.400 to 2.390 GHz. These frequencies are points
+of the 5 MHz grid. At tt_27 the port's best match sits at 2.445 GHz and
+the in-use one at 2.435 GHz. At the design frequency the port reads
+-37.002 dB and the tile in use -32.071 dB, and the Touchstone view of the
+full form below has its best S11 at 2.44 GHz on its 10 MHz grid.
 
 The gain is least at 2.48 GHz at every corner. At ss_wcs_m40 the
-capacitor corner costs 0.41 dB and the slow process 0.35 dB, while the
+capacitor corner costs 0.43 dB and the slow process 0.35 dB, while the
 wcs resistors help by 0.27 dB, because they raise Rload. The supply
 current is also least at that corner, 264.7 uA (see "Bias of the lna24
 tile", section "Supply current over the corners").
 
 Temperature sets the NF. At ss_wcs_85 it falls by 0.37 dB at 27 C and by
-0.19 dB with the typical process, and the passives move it by less than
-0.08 dB.
+0.20 dB with the typical process, and the passives move it by less than
+0.06 dB.
 
 Against the sizer
 -----------------
@@ -316,25 +420,34 @@ against the prediction in ``sizing/lna24.toml``.
      - Sizer
      - Difference
    * - Voltage gain
-     - 21.839 dB
+     - 21.846 dB
      - 22.000 dB
-     - -0.161 dB
+     - -0.154 dB
    * - Tile NF
-     - 2.697 dB
-     - 2.681 dB
-     - +0.016 dB
-   * - S11
-     - -33.471 dB
-     - -33.117 dB from Zin = 51.47 - j1.69 ohm
-     - -0.353 dB
+     - 2.671 dB
+     - 2.657 dB
+     - +0.014 dB
+   * - S11, port on OUT
+     - -37.002 dB
+     - -31.854 dB from Zin = 49.52 - j2.50 ohm
+     - -5.148 dB
+   * - S11 in use
+     - -32.071 dB
+     - -31.854 dB from the same Zin
+     - -0.217 dB
+
+The sizer's Zin takes OUT at AC ground, so it stands for neither load
+exactly. Near -35 dB a change of 1 ohm in Zin moves S11 by several dB,
+which is why the port case differs by 5 dB while both Zin lie within
+3 ohm of 50 ohm.
 
 The tile's core current at tt_27 is 307.2 uA in the bias study, where the
 sizer expects 306.1 uA (see "Bias of the lna24 tile", section "Reference
 branch and mirror ratio"), so the current does not explain the gain
 shortfall. The sizer sets Rload from Eq. 2 scaled by the delivery factor,
 while the corner prediction, which takes the network's own
-transconductance, gives 21.740 dB as the least gain at tt_27 against
-21.567 dB on the bench. The corner prediction and its proof against these
+transconductance, gives 21.759 dB as the least gain at tt_27 against
+21.594 dB on the bench. The corner prediction and its proof against these
 benches are in "The sizer", sections "The corner prediction" and "Corner
 proof".
 

@@ -60,19 +60,22 @@ figures at tt_27 are at the design frequency.
    * - Power from VDD at tt_27
      - 0.431 mW
    * - Cex, Cdc, Rbias
-     - 70 fF, 2 pF, 200 kohm
+     - 80 fF, 2 pF, 200 kohm
    * - Lg, Ls
-     - 17.413 nH, 1.887 nH
-   * - Zin at the port at tt_27
-     - 51.47 -1.69j ohm
+     - 16.713 nH, 1.933 nH
+   * - Zin with OUT at AC ground, at tt_27
+     - 49.52 -2.50j ohm
    * - Lload, Rload
-     - 18.954 nH, 543.1 ohm
+     - 18.974 nH, 558.6 ohm
    * - Stage gain (Eq. 2), NF (Eq. 3), FoM
-     - -3.71 dB, 2.06 dB, 3.966 GHz/mW
+     - -3.95 dB, 2.01 dB, 3.870 GHz/mW
    * - Tile voltage gain and NF
-     - 22.00 dB and 2.68 dB
+     - 22.00 dB and 2.66 dB
    * - Tile NF without the noise of Rload
-     - 2.10 dB
+     - 2.05 dB
+
+The sizer's Zin takes OUT at AC ground, so it stands for neither of the
+two loads on OUT that S11 counts (see The corner prediction).
 
 The same run printed each binding row at its worst corner and band edge.
 
@@ -92,18 +95,22 @@ The same run printed each binding row at its worst corner and band edge.
    * - Voltage gain
      - 12 dB
      - 15 dB
-     - 21.084 dB
+     - 21.101 dB
      - ss_wcs_m40 at 2.48 GHz
    * - NF
      - 4.5 dB
      - 3.5 dB
-     - 3.329 dB
+     - 3.319 dB
      - ss_wcs_85 at 2.48 GHz
-   * - S11
+   * - S11, the worse of the two loads
      - -9 dB
      - -10 dB
-     - -11.667 dB
+     - -11.434 dB
      - ss_wcs_m40 at 2.48 GHz
+
+The S11 row binds in use. At ss_wcs_m40 the tile in use gives the
+-11.434 dB of the table, while the port's worst in the band there is
+-11.816 dB.
 
 The stage gain is the transducer gain into a matched 50 ohm output, the
 quantity of Eq. 2. It is small because a sub-milliwatt stage of 42 um
@@ -128,11 +135,12 @@ the M1 gate. Cex sits between gate and source, Rbias and the capacitance
 that the bias cell puts at the gate go from the gate to AC ground, Ls
 goes from the source to ground, and the M1 drain sees the source
 admittance of M2. The search solves Ls and Lg together so that the port
-sees 50 ohm at the design frequency. Lg cancels the imaginary part and
-Ls raises the real part, and both are solved with the whole inductor
-model, shunt included. With 100 fF more at the gate, Ls grows 4.82 times
-at the 2.44 GHz proof point below, which is why the pad and plate must be
-in this network.
+sees 50 ohm at the design frequency with OUT at AC ground. Lg cancels the
+imaginary part and Ls raises the real part, and both are solved with the
+whole inductor model, shunt included. The corner sizing later moves both
+for the loads that OUT really sees. With 100 fF more at the gate, Ls
+grows 4.82 times at the 2.44 GHz proof point below, which is why the pad
+and plate must be in this network.
 
 **Gain.** Eq. 2 gives
 
@@ -152,9 +160,9 @@ is its noise at the output over the noise of the port's 50 ohm at 290 K.
 The drain noise comes from the table. The table's Sid was taken with the
 gate shorted, so it includes the gate-resistance noise through gm, and
 we take that share out before adding the gate resistance as its own
-source in series with the gate. The terms at the chosen point are 0.279
-for Lg, 0.031 for the gate, 0.010 for Rbias, 0.007 for Ls, 0.151 for M1
-and 0.129 for M2.
+source in series with the gate. The terms at the chosen point are 0.260
+for Lg, 0.029 for the gate, 0.009 for Rbias, 0.007 for Ls, 0.159 for M1
+and 0.126 for M2.
 
 **Power.** P is VDD times the supply current. The sizer adds the
 reference branch of the bias mirror to the core current. M1 of N fingers
@@ -290,13 +298,16 @@ them, Cex and Cdc as square ``cap_cmim`` plates, the reference resistor
 and Rload as rppd of the sizing's widths, and predicts the tile at the 13
 corners and at 2.40, 2.44 and 2.48 GHz, as ``sitvane predict`` does (see
 The corner prediction). Lg and Ls are fixed parts, so one pair must serve
-every corner. The sizer chooses them for the least worst S11 over the
-band and the corners, while Re(Zin) at tt_27 and the design frequency
-stays within 5 ohm of 50 ohm. It tries Lg from 0.92 to 1.08 and Ls from
-0.7 to 1.9 times the tt_27 match, then a finer grid around the best, and
-neither may fall below 1 nH. At the chosen point this lowered the worst
-S11 from -11.06 dB, with Lg and Ls of the tt_27 match, to -11.67 dB, with
-ss_wcs_m40 and ff_bcs_85 within 0.01 dB of each other.
+every corner and both loads on OUT. The sizer chooses them for the least
+worst S11 over the band, the corners and the two loads, while Re(Zin) at
+tt_27 and the design frequency stays within 5 ohm of 50 ohm under each
+load. It tries Lg from 0.92 to 1.08 and Ls from 0.7 to 1.9 times the
+tt_27 match, then a finer grid around the best, and neither may fall
+below 1 nH. At the chosen point the centred pair gives -11.434 dB at
+ss_wcs_m40 in use, and ff_bcs_85 follows at -11.461 dB under the port.
+On the sizing before S11 counted the in-use load (Cex 70 fF), centring
+lowered the worst S11 from -11.06 dB, with Lg and Ls of the tt_27 match,
+to -11.67 dB.
 
 The corners cost time, so the sizer takes the candidates there in stages.
 It first predicts each at tt_27 over the band, then its supply at every
@@ -331,7 +342,10 @@ supply budget at ff_bcs_85 from 250 to 550 uA in steps of 25 uA, the
 candidate of least worst NF among those that hold the current, gain and
 S11 rows with their margins and whose supply at ff_bcs_85 stays within
 the budget. It marks whether the NF holds its own target of 3.5 dB. The
-runs below used the committed files and the 22 dB tile gain.
+runs below used the 22 dB tile gain. They were made on the sizing before
+S11 counted the in-use load (Cex 70 fF), and this holds for the table, the
+runs without the cascode limit and the three attempts at the stretch pair.
+They have not been run again on the present sizing.
 
 .. list-table:: Least worst NF for a supply budget, with the cascode limit of 0.3
    :header-rows: 1
@@ -404,7 +418,10 @@ runs below used the committed files and the 22 dB tile gain.
      - 4.084
 
 Above 475 uA the current target of 476.9 uA binds, so the last four
-budgets give the same point. It is the committed one.
+budgets give the same point. It was the committed point of that sizing.
+The present sizing keeps its 21 fingers and 0.510 V and moves Cex to
+80 fF, and ``make size`` on the committed files predicts a worst NF of
+3.319 dB for it at ss_wcs_85.
 
 Without the cascode limit the table is the same at 300 uA and from
 375 uA up. At the other budgets wider points at lower VGS win. 20 fingers
@@ -453,7 +470,9 @@ at tt_27 (``benches/lna24/single.sp``, which runs the operating point, AC
 and noise at 2.44 GHz), three times each, and prints the medians. In its
 run on this machine the sizing took 2.57 s and one ngspice run 0.35 s, so
 the whole sizing, 13 corners at three frequencies each, costs 7.4 such
-runs. It is a benchmark and gates nothing.
+runs. That run was made on the sizing before S11 counted the in-use load
+(Cex 70 fF), whose centring took OUT at AC ground where the present sizer
+centres under both loads. It is a benchmark and gates nothing.
 
 The tile's output
 -----------------
@@ -464,14 +483,14 @@ is the value whose whole model tunes that out at the design frequency.
 Rload then sets the voltage gain to the incident wave, v(OUT) over
 vs / 2, from the network's own transconductance at the design frequency.
 It used to be set from Eq. 2 scaled by the delivery factor, which left
-the simulated tile gain at tt_27 0.37 dB below the asked gain. In the
-latest ``make test`` run the sparam bench gives 21.839 dB at 2.44 GHz and
-tt_27, 0.16 dB below.
-The target is 22 dB by default and must be 15 dB or more, and a target
-above what the tank alone gives is refused. The tile NF adds the noise of
+the simulated tile gain at tt_27 0.37 dB below the asked gain. In a
+``make test`` run of the present sizing the gain bench gives 21.846 dB at
+2.44 GHz and tt_27, 0.154 dB below. The target is 22 dB by default and
+must be 15 dB or more, and a target above what the tank alone gives is
+refused. The tile NF adds the noise of
 Rload and of the load inductor's loss to the stage's noise factor,
-referred through the stage transconductance. At the chosen point Rload
-costs 0.58 dB of NF at tt_27.
+referred through the stage transconductance. At the chosen point the
+noise of Rload raises the tile NF at tt_27 from 2.05 to 2.66 dB.
 
 Input files
 -----------
@@ -566,8 +585,8 @@ VGS = 0.520 V with 40 fF, which ``--typical-only`` gives under 0.46 mW.
      - 317.3 uA, 22.00 dB, 2.77 dB
      - 320.9 uA, 21.86 dB, 2.79 dB
      - 5 percent, 1 dB, 0.5 dB
-   * - Port impedance of the whole sized tile
-     - 50.00 ohm
+   * - Input impedance of the whole sized tile, OUT loaded as in use
+     - 50.00 ohm, OUT at AC ground
      - 52.60 +5.91j ohm (S11 -24.0 dB)
      - S11 below -15 dB
    * - cap_cmim plate sides for 50 fF, 150 fF and 2 pF
@@ -602,7 +621,7 @@ inductor and reaches port 2 through an ideal DC block. These three parts
 belong to the bench and never to the stage.
 
 ``sparam.sp`` runs ``.sp`` at the design frequency, and the gain is
-|S21| squared. ``noise.sp`` runs ``.noise`` with the source resistor at
+the squared magnitude of S21. ``noise.sp`` runs ``.noise`` with the source resistor at
 290 K. The shunt and port 2 are written without noise there, because they
 are the load of the two-port and Eq. 3 leaves them out. Note that their
 noise would otherwise add about 2/G to the noise factor, several dB
@@ -694,8 +713,10 @@ each corner of ``signoff/lna24.limits.toml`` and at 2.40, 2.44 and
 2.48 GHz. Lg, Ls and the load inductor keep their sized values and their
 loss at the design frequency, as the benches have them. It prints the
 supply current and the least gain, the greatest NF and the greatest S11
-over the band with the frequency of each, and writes them to
-``sizing/lna24_prediction.csv``.
+over the band with the frequency of each, and beside them the greatest
+S11 under each load on OUT. It writes them to
+``sizing/lna24_prediction.csv``, the two loads as ``s11_port_db`` and
+``s11_use_db``.
 
 At each corner the prediction takes
 
@@ -720,6 +741,17 @@ and the 100 fF load at OUT, and the NF adds the noise of Rload and the
 load inductor's loss to the stage's. The pad and Cdc plate estimates stay
 as the benches carry them.
 
+S11 is the worse of two loads on OUT, taken at each frequency before the
+worst in the band is picked. In use, OUT carries the load inductor, the
+100 fF of the next stage and the 30 fF OUT pad estimate beside the tile's
+own Rload. The port case adds the 50 ohm port of a network analyser
+behind a 1 nF DC block, as the sparam bench has it. The tile is not
+one-way, so the load on OUT moves Zin, and the two cases can differ by
+more than a dB at a corner. The prediction solves the input with M2 whole
+and OUT as a node of its own under each load, while the gain and NF
+are those of the load in use. The sparam bench measures the same two
+figures (see "Small-signal benches of lna24", section "The benches").
+
 ``make size`` runs the prediction after the sizing, and a test holds the
 committed CSV to a fresh run. The whole prediction takes 0.2 s. The
 corner sizing evaluates many candidates at once with the same code, and
@@ -734,33 +766,48 @@ a test holds the worst figures that it accepted to those of
      - Least gain (dB at GHz)
      - Greatest NF (dB at GHz)
      - Greatest S11 (dB at GHz)
+     - S11, port (dB)
+     - S11 in use (dB)
    * - tt_27
      - 359.0
-     - 21.740 at 2.48
-     - 2.715 at 2.40
-     - -16.247 at 2.40
+     - 21.759 at 2.48
+     - 2.691 at 2.40
+     - -16.199 at 2.40
+     - -16.199
+     - -17.501
    * - ss_wcs_m40
      - 265.9
-     - 21.084 at 2.48
-     - 2.476 at 2.48
-     - -11.667 at 2.48
+     - 21.101 at 2.48
+     - 2.467 at 2.48
+     - -11.434 at 2.48
+     - -11.816
+     - -11.434
    * - ss_wcs_85
      - 311.5
-     - 21.171 at 2.48
-     - 3.329 at 2.48
-     - -15.099 at 2.48
+     - 21.164 at 2.48
+     - 3.319 at 2.48
+     - -14.150 at 2.48
+     - -14.867
+     - -14.150
    * - ff_bcs_85
      - 474.7
-     - 22.253 at 2.48
-     - 2.964 at 2.40
-     - -11.675 at 2.40
+     - 22.267 at 2.48
+     - 2.940 at 2.40
+     - -11.461 at 2.40
+     - -11.461
+     - -12.521
    * - ff_wcs_85
      - 406.8
-     - 22.268 at 2.48
-     - 2.994 at 2.48
-     - -12.298 at 2.48
+     - 22.271 at 2.48
+     - 2.975 at 2.48
+     - -11.657 at 2.48
+     - -12.455
+     - -11.657
 
-The other eight corners are in the CSV.
+The greatest S11 is the worse of the two loads. The port and in-use
+columns are each the worst of their load in the band. The figures are
+those of ``make size`` on the committed files, and the other eight
+corners are in the CSV.
 
 Corner proof
 ------------
@@ -770,7 +817,8 @@ benches of ``benches/lna24/`` on the committed schematic at tt_27 and at
 the three proof corners, and holds them to the prediction. A corner
 passes when the least gain lies within 1.5 dB, the greatest NF within
 0.7 dB and the supply current within 5 percent of the simulated value,
-and the greatest S11 within 2 dB where either figure is above -20 dB.
+and the greatest S11 within 2 dB where either figure is above -20 dB. On
+both sides S11 is the worse of the two loads.
 Because a prediction that copied the tt_27 figures to every corner
 would already pass those windows, the change from tt_27 to each corner
 must also lie within 0.3 dB of the simulated change in gain and 0.2 dB
@@ -786,24 +834,49 @@ in NF.
      - Greatest S11 (dB)
    * - tt_27
      - 359.0 and 360.2
-     - 21.740 and 21.567
-     - 2.715 and 2.737
-     - -16.247 and -16.940
+     - 21.759 and 21.594
+     - 2.691 and 2.711
+     - -16.199 and -16.629
    * - ss_wcs_85
      - 311.5 and 312.1
-     - 21.171 and 21.024
-     - 3.329 and 3.324
-     - -15.099 and -14.662
+     - 21.164 and 21.023
+     - 3.319 and 3.311
+     - -14.150 and -13.675
    * - ff_bcs_85
      - 474.7 and 480.7
-     - 22.253 and 22.153
-     - 2.964 and 2.977
-     - -11.675 and -11.749
+     - 22.267 and 22.172
+     - 2.940 and 2.951
+     - -11.461 and -11.439
    * - ss_wcs_m40
      - 265.9 and 264.7
-     - 21.084 and 20.844
-     - 2.476 and 2.501
-     - -11.667 and -11.166
+     - 21.101 and 20.872
+     - 2.467 and 2.489
+     - -11.434 and -10.982
+
+The next table splits the S11 of the same corners into its two loads, each
+the worst in the band. The predicted figures are those of ``make size`` on
+the committed files and the simulated ones those of the sparam bench in
+the sign-off run, whose ``s11_db`` equals that of the ``make test`` run at
+each of the four corners.
+
+.. list-table:: S11 under both loads, predicted and simulated
+   :header-rows: 1
+
+   * - Corner
+     - Port on OUT (dB)
+     - In use (dB)
+   * - tt_27
+     - -16.199 and -16.722
+     - -17.501 and -16.629
+   * - ss_wcs_85
+     - -14.867 and -14.573
+     - -14.150 and -13.675
+   * - ff_bcs_85
+     - -11.461 and -11.439
+     - -12.521 and -12.934
+   * - ss_wcs_m40
+     - -11.816 and -11.392
+     - -11.434 and -10.982
 
 .. list-table:: Change from tt_27, predicted and simulated
    :header-rows: 1
@@ -812,58 +885,67 @@ in NF.
      - Gain (dB)
      - NF (dB)
    * - ss_wcs_85
-     - -0.569 and -0.543
-     - +0.614 and +0.587
+     - -0.596 and -0.571
+     - +0.628 and +0.600
    * - ff_bcs_85
-     - +0.512 and +0.586
-     - +0.249 and +0.239
+     - +0.507 and +0.578
+     - +0.249 and +0.240
    * - ss_wcs_m40
-     - -0.656 and -0.723
-     - -0.239 and -0.236
+     - -0.659 and -0.722
+     - -0.224 and -0.222
 
 Every figure lies inside its window. The largest error of a change is
-0.074 dB of gain at ff_bcs_85, against 0.3 dB. The supply current at
+0.071 dB of gain at ff_bcs_85, against 0.3 dB. The supply current at
 ff_bcs_85 reads 1.3 percent above the prediction, which the current
-margin's factor of 1.05 covers.
+margin's factor of 1.05 covers. The prediction reads S11 less than 0.5 dB
+better than the bench at tt_27 and the two ss corners, and 0.02 dB better
+at ff_bcs_85, well inside the 2 dB window. At ss_wcs_m40, where S11 binds,
+the load in use is the worse on both sides. At tt_27 the prediction finds
+the port the worse load and the bench the load in use, but the bench's
+two figures lie within 0.1 dB of each other there.
 
 The planted bug ``tests/faults/corner_tables.patch`` hands the tt_27
 table to every corner, while the passives, the study and the temperature
 still follow the corner. The test runs the prediction in a patched copy
-of the package. A case, one corner and one quantity, counts only when the
-patch moves its predicted change by at least the window plus its
-unpatched error.
+of the package and holds it to the bench with the same windows, absolute
+and as a change from tt_27. The unpatched prediction must pass at every
+corner, and the patched copy must fail at one corner at least. At tt_27
+the patch changes nothing, so the copy passes there.
 
-.. list-table:: Corner proof under the patch
+.. list-table:: Corner proof under the patch, patched prediction and bench
    :header-rows: 1
 
-   * - Case
-     - Shift of the change
-     - Error of the change, unpatched and patched
-     - Verdict
-   * - ss_wcs_85 gain
-     - +0.489 dB
-     - -0.026 and +0.463 dB
-     - Counted, fails
-   * - ss_wcs_85 NF
-     - -0.268 dB
-     - +0.027 and -0.241 dB
-     - Counted, fails
-   * - ff_bcs_85 gain
-     - -0.975 dB
-     - -0.074 and -1.048 dB
-     - Counted, fails
-   * - ff_bcs_85 NF
-     - +0.169 dB
-     - +0.010 and +0.179 dB
-     - Cannot catch the patch, not counted
-   * - ss_wcs_m40 gain
-     - +0.614 dB
-     - +0.067 and +0.681 dB
-     - Counted, fails
-   * - ss_wcs_m40 NF
-     - -0.011 dB
-     - -0.003 and -0.014 dB
-     - Cannot catch the patch, not counted
+   * - Corner
+     - Supply (uA)
+     - Least gain (dB)
+     - Greatest NF (dB)
+     - Error of the change, gain and NF (dB)
+     - Windows missed
+   * - ss_wcs_85
+     - 331.4 and 312.1
+     - 21.666 and 21.023
+     - 3.041 and 3.311
+     - +0.478 and -0.250
+     - Supply, change of gain, change of NF
+   * - ff_bcs_85
+     - 363.9 and 480.7
+     - 21.282 and 22.172
+     - 3.111 and 2.951
+     - -1.055 and +0.180
+     - Supply, change of gain
+   * - ss_wcs_m40
+     - 335.9 and 264.7
+     - 21.700 and 20.872
+     - 2.459 and 2.489
+     - +0.663 and -0.010
+     - Supply, change of gain
+
+The patched copy fails at all three corners, while the unpatched
+prediction passes at all four. The supply current catches the patch
+everywhere, because the bias point that sets it follows from the
+corner's device table. The absolute gain and NF stay inside their windows,
+and so does S11, so only the windows on supply and on the change from
+tt_27 see the patch. The figures are those of the same ``make test`` run.
 
 An unpatched copy repeats the prediction exactly.
 
@@ -883,9 +965,9 @@ the bench, and the predicted current at the proof corners within
      - ff_bcs_85
      - ss_wcs_m40
    * - 12 fingers, VGS 0.56 V, Cex 100 fF
-     - 437.6 and 436.8 uA
-     - 379.5 and 378.3 uA
-     - 563.7 and 565.3 uA
+     - 437.7 and 436.7 uA
+     - 379.4 and 378.3 uA
+     - 563.6 and 565.3 uA
      - 337.4 and 335.2 uA
    * - 28 fingers, VGS 0.50 V, Cex 40 fF
      - 399.1 and 400.8 uA

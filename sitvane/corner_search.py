@@ -211,19 +211,22 @@ def shortfalls(worst, margins):
 
 
 def centre(setting, pool, batches):
-    """Lg and Ls for the least worst S11 over the band and the corners, with Re(Zin) at tt_27 and the
-    design frequency held near the source resistance."""
+    """Lg and Ls for the least worst S11 over the band, the corners and both loads of OUT, with
+    Re(Zin) at tt_27 and the design frequency held near the source resistance under both loads."""
     sized = pool.sized
     count = len(pool)
     states = []
     for corner, batch in zip(setting.corners, batches):
         mirror = setting.mirrors[corner.name]
         around = predict.corner_network(corner, sized, mirror, setting.sheets, setting.network)
-        cex, _, _ = predict.drawn_values(corner, sized, setting.sheets)
+        cex, _, rload = predict.drawn_values(corner, sized, setting.sheets)
         for freq_hz in predict.FREQUENCIES_HZ:
-            ctx, _, _, matrices = predict.open_source(setting.tables[corner.name], corner, sized, batch.vgs, around,
-                                                      setting.model, np.broadcast_to(cex, (count,)), freq_hz)
-            states.append((corner.name == study.TYPICAL and freq_hz == sized.freq_hz, ctx, matrices))
+            ctx, _, _, matrices = predict.open_source(
+                setting.tables[corner.name], corner, sized, batch.vgs, around, setting.model,
+                np.broadcast_to(cex, (count,)), freq_hz,
+                lambda ctx: predict.output_loads(ctx, sized, around, np.broadcast_to(rload, (count,))))
+            typical = corner.name == study.TYPICAL and freq_hz == sized.freq_hz
+            states += [(typical, ctx, matrices[name]) for name in predict.LOADS]
     lg, ls = np.asarray(sized.lg, dtype=float), np.asarray(sized.ls, dtype=float)
     for lg_steps, ls_steps in ((LG_STEPS, LS_STEPS), (LG_FINE, LS_FINE)):
         trial_lg = lg[:, None, None] * (1 + lg_steps[None, :, None]) * np.ones((1, 1, len(ls_steps)))

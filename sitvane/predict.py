@@ -20,7 +20,13 @@ BAND_HZ = (2.40e9, 2.48e9)
 FREQUENCIES_HZ = (BAND_HZ[0], (BAND_HZ[0] + BAND_HZ[1]) / 2, BAND_HZ[1])
 BISECTIONS = 32
 COLUMNS = ("corner", "supply_a", "core_a", "vgs_v", "gain_db", "gain_freq_hz", "nf_db", "nf_freq_hz", "s11_db",
-           "s11_freq_hz")
+           "s11_freq_hz", "s11_port_db", "s11_use_db")
+
+# The sparam bench puts its 50 ohm port on OUT behind this DC block
+PORT_BLOCK_F = 1e-9
+
+# OUT as a network analyser loads it, and as the next stage does in use
+LOADS = ("port", "use")
 
 
 class PredictError(ValueError):
@@ -128,8 +134,16 @@ class Point:
     freq_hz: float
     gain_db: float
     nf_db: float
-    s11_db: float
-    zin: complex
+    s11_port_db: float
+    s11_use_db: float
+    zin_port: complex
+    zin_use: complex
+
+    @property
+    def s11_db(self):
+        if math.isnan(self.s11_port_db) or math.isnan(self.s11_use_db):
+            return math.nan
+        return max(self.s11_port_db, self.s11_use_db)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -144,17 +158,28 @@ class Prediction:
     def frequencies(self):
         return [point.freq_hz for point in self.points]
 
+    def figure(self, name, end):
+        return worst(self.frequencies, [getattr(point, name) for point in self.points], end)
+
     @property
     def gain(self):
-        return worst(self.frequencies, [point.gain_db for point in self.points], "least")
+        return self.figure("gain_db", "least")
 
     @property
     def nf(self):
-        return worst(self.frequencies, [point.nf_db for point in self.points], "greatest")
+        return self.figure("nf_db", "greatest")
 
     @property
     def s11(self):
-        return worst(self.frequencies, [point.s11_db for point in self.points], "greatest")
+        return self.figure("s11_db", "greatest")
+
+    @property
+    def s11_port(self):
+        return self.figure("s11_port_db", "greatest")
+
+    @property
+    def s11_use(self):
+        return self.figure("s11_use_db", "greatest")
 
 
 def slope(table, sized, vgs):
@@ -223,15 +248,40 @@ def drawn_values(corner, sized, sheets):
             ohms(sized.rload_width_um, sized.rload_length_um))
 
 
-def open_source(table, corner, sized, vgs, network, model, cex, freq_hz):
-    """The context at one frequency and the open-source matrices of the candidates' cores."""
+def output_loads(ctx, sized, network, rload):
+    """Admittance from OUT to ground outside the core, with the port behind its DC block and in use."""
+    use = (1 / ctx.impedance(np.asarray(sized.lload, dtype=float)) + 1 / np.asarray(rload)
+           + 1j * ctx.omega * (network.load + network.out_pad))
+    port = use + 1 / (network.source_ohm + 1 / (1j * ctx.omega * PORT_BLOCK_F))
+    return {"port": port, "use": use}
+
+
+def open_source(table, corner, sized, vgs, network, model, cex, freq_hz, loads=None):
+    """The context at one frequency and the open-source matrices of the candidates' cores. With OUT
+    shorted the matrices hold gate, cascode node and source. With loads, each an admittance from
+    OUT to ground, M2 is taken whole and OUT is a fourth node, so that the load reaches the input."""
     ctx = sizer.context(table, freq_hz, network, model, None, design_hz=sized.freq_hz, kelvin=corner.temp + 273.15)
     vgs = np.atleast_1d(vgs)
     device = sizer.Device.from_table(table, sized.length_um, freq_hz, vgs)
     count = len(vgs)
     point = sizer.Points(np.broadcast_to(np.asarray(sized.fingers), count).copy(), np.arange(count),
                          np.broadcast_to(np.asarray(cex, dtype=float), count).copy())
-    return ctx, device, point, np.linalg.inv(sizer.core_matrix(ctx, device, point))
+    core = sizer.core_matrix(ctx, device, point)
+    if loads is None:
+        return ctx, device, point, np.linalg.inv(core)
+    return ctx, device, point, {name: np.linalg.inv(loaded_core(device, point, core, load))
+                                for name, load in loads(ctx).items()}
+
+
+def loaded_core(device, point, core, load):
+    """The core matrix with M2's drain on OUT as a fourth node, loaded to ground by load."""
+    per_finger = device.matrix[point.index] * point.fingers[:, None, None]
+    nodes = np.zeros((len(point), 4, 4), dtype=complex)
+    nodes[:, :3, :3] = core
+    nodes[:, 1, 3] = per_finger[:, 2, 1]
+    nodes[:, 3, 1] = per_finger[:, 1, 2]
+    nodes[:, 3, 3] = per_finger[:, 1, 1] + np.broadcast_to(load, len(point))
+    return nodes
 
 
 def input_impedance(ctx, matrices, lg, ls):
@@ -243,16 +293,22 @@ def input_impedance(ctx, matrices, lg, ls):
     return ctx.impedance(lg) + sizer.pad_impedance(ctx, grounded)
 
 
+def reflection_db(zin, source_ohm):
+    with np.errstate(invalid="ignore"):
+        return 20 * np.log10(np.abs((zin - source_ohm) / (zin + source_ohm)))
+
+
 def tile_points(table, corner, sized, vgs, network, model, cex, rload, freq_hz):
-    """Gain to OUT, NF, S11 and the input impedance of each candidate with every part held at its drawn size."""
-    ctx, device, point, matrices = open_source(table, corner, sized, vgs, network, model, cex, freq_hz)
+    """Gain to OUT, NF, and the input impedance under each load of LOADS, for each candidate with
+    every part held at its drawn size."""
+    ctx, device, point, matrices = open_source(table, corner, sized, vgs, network, model, cex, freq_hz,
+                                               lambda ctx: output_loads(ctx, sized, network, rload))
     count = len(point)
     ls = np.broadcast_to(np.asarray(sized.ls, dtype=float), count).copy()
     lg = np.broadcast_to(np.asarray(sized.lg, dtype=float), count).copy()
 
-    # Input
-    zin = input_impedance(ctx, matrices, lg, ls)
-    reflection = (zin - network.source_ohm) / (zin + network.source_ohm)
+    # Input under both loads
+    zin = {name: input_impedance(ctx, matrices[name], lg, ls) for name in LOADS}
 
     # Stage noise and transconductance from the source EMF, OUT shorted
     _, noise_factor, _, transconductance, _ = sizer.performance(ctx, device, point, ls, lg)
@@ -264,7 +320,7 @@ def tile_points(table, corner, sized, vgs, network, model, cex, rload, freq_hz):
            + tank + 1 / rload)
     gain = 2 * gm / np.abs(out)
     output_noise = (1 / rload + tank.real) * ctx.kelvin / (sizer.REFERENCE_KELVIN * network.source_ohm * gm ** 2)
-    return 20 * np.log10(gain), 10 * np.log10(noise_factor + output_noise), 20 * np.log10(np.abs(reflection)), zin
+    return (20 * np.log10(gain), 10 * np.log10(noise_factor + output_noise), zin["port"], zin["use"])
 
 
 @dataclasses.dataclass(frozen=True)
@@ -276,8 +332,23 @@ class Batch:
     vgs: np.ndarray
     gain: np.ndarray
     nf: np.ndarray
-    s11: np.ndarray
-    zin: np.ndarray
+    zin_port: np.ndarray
+    zin_use: np.ndarray
+    source_ohm: float
+
+    @property
+    def s11_port(self):
+        return reflection_db(self.zin_port, self.source_ohm)
+
+    @property
+    def s11_use(self):
+        return reflection_db(self.zin_use, self.source_ohm)
+
+    @property
+    def s11(self):
+        """The worse of the two loads, NaN where either is."""
+        port, use = self.s11_port, self.s11_use
+        return np.where(np.isnan(port) | np.isnan(use), np.nan, np.maximum(port, use))
 
 
 def corner_supply(corner, sized, table, mirror, sheets, strict=True):
@@ -299,7 +370,7 @@ def corner_batch(corner, sized, table, mirror, sheets, network, model, frequenci
     columns = []
     live = np.isfinite(vgs)
     for freq_hz in frequencies:
-        found = [np.full(len(vgs), np.nan), np.full(len(vgs), np.nan), np.full(len(vgs), np.nan),
+        found = [np.full(len(vgs), np.nan), np.full(len(vgs), np.nan), np.full(len(vgs), np.nan, dtype=complex),
                  np.full(len(vgs), np.nan, dtype=complex)]
         if np.any(live):
             part = subset(sized, live)
@@ -309,8 +380,8 @@ def corner_batch(corner, sized, table, mirror, sheets, network, model, frequenci
             for target, value in zip(found, results):
                 target[live] = value
         columns.append(found)
-    gain, nf, s11, zin = (np.stack([column[index] for column in columns], axis=1) for index in range(4))
-    return Batch(corner.name, supply, core, vgs, gain, nf, s11, zin)
+    gain, nf, zin_port, zin_use = (np.stack([column[index] for column in columns], axis=1) for index in range(4))
+    return Batch(corner.name, supply, core, vgs, gain, nf, zin_port, zin_use, network.source_ohm)
 
 
 PER_CANDIDATE = ("fingers", "cex_side_um", "lg", "ls", "lload", "reference_length_um", "rload_length_um")
@@ -329,8 +400,9 @@ def subset(sized, pick):
 def predict_corner(corner, sized, table, mirror, sheets, network, model, frequencies=FREQUENCIES_HZ):
     """The tile at one corner."""
     batch = corner_batch(corner, sized, table, mirror, sheets, network, model, frequencies)
-    points = tuple(Point(freq_hz, float(batch.gain[0, column]), float(batch.nf[0, column]),
-                         float(batch.s11[0, column]), complex(batch.zin[0, column]))
+    port, use = batch.s11_port, batch.s11_use
+    points = tuple(Point(freq_hz, float(batch.gain[0, column]), float(batch.nf[0, column]), float(port[0, column]),
+                         float(use[0, column]), complex(batch.zin_port[0, column]), complex(batch.zin_use[0, column]))
                    for column, freq_hz in enumerate(frequencies))
     return Prediction(corner.name, float(batch.supply[0]), float(batch.core[0]), float(batch.vgs[0]), points)
 
@@ -365,7 +437,8 @@ def rows(results):
         gain, nf, s11 = result.gain, result.nf, result.s11
         yield {"corner": result.corner, "supply_a": result.supply, "core_a": result.core, "vgs_v": result.vgs,
                "gain_db": gain.value, "gain_freq_hz": gain.freq_hz, "nf_db": nf.value, "nf_freq_hz": nf.freq_hz,
-               "s11_db": s11.value, "s11_freq_hz": s11.freq_hz}
+               "s11_db": s11.value, "s11_freq_hz": s11.freq_hz, "s11_port_db": result.s11_port.value,
+               "s11_use_db": result.s11_use.value}
 
 
 def csv_text(results, command):
@@ -394,13 +467,15 @@ def read_csv(path=DEFAULT):
 
 def table_text(results):
     lines = [f"{'Corner':<12} {'Supply':>8} {'Core':>8} {'VGS':>6}   {'Least gain':>16}   {'Greatest NF':>15}   "
-             f"{'Greatest S11':>17}",
-             f"{'':<12} {'uA':>8} {'uA':>8} {'V':>6}   {'dB at GHz':>16}   {'dB at GHz':>15}   {'dB at GHz':>17}"]
+             f"{'Greatest S11':>17}   {'Port':>7} {'In use':>7}",
+             f"{'':<12} {'uA':>8} {'uA':>8} {'V':>6}   {'dB at GHz':>16}   {'dB at GHz':>15}   {'dB at GHz':>17}   "
+             f"{'dB':>7} {'dB':>7}"]
     for result in results:
         gain, nf, s11 = result.gain, result.nf, result.s11
         lines.append(f"{result.corner:<12} {result.supply * 1e6:8.1f} {result.core * 1e6:8.1f} {result.vgs:6.3f}   "
                      f"{gain.value:8.3f} at {gain.freq_hz / 1e9:.2f}   {nf.value:7.3f} at {nf.freq_hz / 1e9:.2f}   "
-                     f"{s11.value:9.3f} at {s11.freq_hz / 1e9:.2f}")
+                     f"{s11.value:9.3f} at {s11.freq_hz / 1e9:.2f}   {result.s11_port.value:7.3f} "
+                     f"{result.s11_use.value:7.3f}")
     return "\n".join(lines)
 
 

@@ -37,7 +37,7 @@ def rows(design):
         ("Rbias", f"{design.network.rbias / 1e3:.0f}", "kohm"),
         ("Lg", f"{design.lg * 1e9:.3f}", "nH"),
         ("Ls", f"{design.ls * 1e9:.3f}", "nH"),
-        ("Zin at the port", f"{design.zin.real:.2f} {design.zin.imag:+.2f}j", "ohm"),
+        ("Zin, OUT at AC ground", f"{design.zin.real:.2f} {design.zin.imag:+.2f}j", "ohm"),
         ("w Cx/gm2", f"{design.cascode_ratio:.3f}", ""),
         ("Lload", f"{output.lload * 1e9:.3f}", "nH"),
         ("Rload", f"{output.rload:.1f}", "ohm"),

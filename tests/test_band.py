@@ -278,3 +278,109 @@ def test_gain_against_the_sizer(tmp_path, figure):
     figure(f"band: gain at {DESIGN_HZ / 1e9:g} GHz, {corner.name}, is {found:.3f} dB against the sizer's "
            f"{predicted:.3f} dB, difference {found - predicted:+.3f} dB")
     assert abs(found - predicted) <= 1.0, f"the gain bench reads {found:.3f} dB, the sizer predicts {predicted:.3f} dB"
+
+
+# S11 under both loads of OUT
+
+def sparam_plot(port, use):
+    """A sparam run on GRID_HZ with the given S11 in dB under the port and in use."""
+    flat = np.full(GRID_HZ.size, 0.1 + 0j)
+    return {"frequency": GRID_HZ + 0j, "s_1_1": 10 ** (np.asarray(port, dtype=float) / 20) + 0j, "s_2_1": flat,
+            "s_1_2": flat, "s_3_3": 10 ** (np.asarray(use, dtype=float) / 20) + 0j}
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["use worse", "port worse"])
+def test_s11_is_the_worse_load(tmp_path, monkeypatch, swap):
+    # In the band the port reading is worst at the high edge, -12.2 dB, and the in-use one at the
+    # low edge, 0.4 dB worse
+    port = np.linspace(-14.0, -12.0, GRID_HZ.size)
+    use = port[::-1] + 0.4
+    worse, better = "s11_use", "s11_port"
+    if swap:
+        port, use = use, port
+        worse, better = better, worse
+    monkeypatch.setattr(spice, "only_plot", lambda path: sparam_plot(port, use))
+    found = band.figures("sparam", tmp_path)
+    assert found["s11_db"] == pytest.approx(-11.8, abs=1e-9)
+    assert found["s11_freq_ghz"] == pytest.approx(2.40, abs=1e-6)
+    assert found[f"{worse}_db"] == found["s11_db"]
+    assert found[f"{better}_db"] == pytest.approx(-12.2, abs=1e-9)
+    assert found[f"{better}_freq_ghz"] == pytest.approx(2.48, abs=1e-6)
+
+
+def test_s11_takes_the_worse_load_at_each_frequency(tmp_path, monkeypatch):
+    # Each load is worse at one frequency only, where the other stays low
+    port = np.full(GRID_HZ.size, -20.0)
+    use = np.full(GRID_HZ.size, -20.0)
+    port[5], use[12] = -11.0, -11.5
+    for first, second in ((port, use), (use, port)):
+        monkeypatch.setattr(spice, "only_plot", lambda path: sparam_plot(first, second))
+        found = band.figures("sparam", tmp_path)
+        assert found["s11_db"] == pytest.approx(-11.0, abs=1e-9)
+        assert found["s11_freq_ghz"] == pytest.approx(GRID_HZ[5] / 1e9, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("no in-use vector", "no vector s_3_3"),
+    ("short in-use vector", "20 values for 21 frequencies"),
+])
+def test_damaged_sparam_run_refused(tmp_path, monkeypatch, case, reason):
+    plot = sparam_plot(np.full(GRID_HZ.size, -15.0), np.full(GRID_HZ.size, -15.0))
+    if case == "no in-use vector":
+        del plot["s_3_3"]
+    else:
+        plot["s_3_3"] = plot["s_3_3"][:-1]
+    monkeypatch.setattr(spice, "only_plot", lambda path: plot)
+    with pytest.raises((band.BandError, spice.SpiceError), match=reason):
+        band.figures("sparam", tmp_path)
+
+
+def test_loads_of_unequal_length_refused():
+    plot = sparam_plot(np.full(GRID_HZ.size, -15.0), np.full(GRID_HZ.size, -15.0))
+    plot["s_3_3"] = plot["s_3_3"][:-1]
+    with pytest.raises(band.BandError, match="s_1_1 and s_3_3 hold different numbers of points"):
+        band.figure_values(plot, "sparam_band.raw", ("s_1_1", "s_3_3"), 20, "greatest")
+
+
+USE_CONTROL = """.control
+ac lin 1 2.44g 2.44g
+let port_voltage = v(PORT)
+write use_impedance.raw port_voltage
+.endc"""
+
+
+def use_reflection(folder, corner, keep_load=True):
+    """S11 in use at 2.44 GHz from the input impedance of an AC run of the gain bench, whose 1 V
+    EMF drives the port through 50 ohm, with the 100 fF load left out when asked."""
+    text = (bench.BENCHES / "gain.sp").read_text()
+    assert "Rsource EMF PORT 50\n" in text, "the gain bench no longer drives the port from EMF through 50 ohm"
+    if not keep_load:
+        assert "Cload OUT 0 100f\n" in text
+        text = text.replace("Cload OUT 0 100f\n", "")
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "use.sp"
+    deck.write_text(text)
+    deck.write_text(with_control(deck, USE_CONTROL))
+    run = bench.run(deck, corner, folder / "run")
+    voltage = complex(spice.vector(spice.only_plot(run / "use_impedance.raw"), "port_voltage", run)[0])
+    zin = SOURCE_OHM * voltage / (1 - voltage)
+    return zin, (zin - SOURCE_OHM) / (zin + SOURCE_OHM)
+
+
+def test_use_reflection_against_the_input_impedance(tmp_path, figure):
+    corner = CORNERS["tt_27"]
+    run = bench.run(bench.BENCHES / "sparam.sp", corner, tmp_path / "sparam")
+    plot = spice.only_plot(run / "sparam_band.raw")
+    index = int(np.argmin(np.abs(np.real(plot["frequency"]) - DESIGN_HZ)))
+    use, port = complex(plot["s_3_3"][index]), complex(plot["s_1_1"][index])
+    zin, expected = use_reflection(tmp_path / "ac", corner)
+    _, unloaded = use_reflection(tmp_path / "ac_unloaded", corner, keep_load=False)
+    figure(f"band: S11 in use at 2.44 GHz and tt_27 is {use:.4f} from the sparam bench and {expected:.4f} from "
+           f"Zin = {zin:.2f} ohm of an AC run; the port reads {port:.4f}, and without the 100 fF load "
+           f"{unloaded:.4f}")
+
+    # A swapped port or a missing load would each move the reflection by many times the tolerance
+    tolerance = 1e-3
+    assert abs(use - expected) < tolerance
+    assert abs(port - expected) > 10 * tolerance
+    assert abs(unloaded - expected) > 10 * tolerance

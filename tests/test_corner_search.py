@@ -123,11 +123,17 @@ def test_missing_margins_inputs_are_refused(tmp_path):
 
 # Worst of the rows
 
+def impedance_of(s11_db, source_ohm=50.0):
+    reflection = 10.0 ** (np.asarray(s11_db, dtype=float) / 20.0)
+    return source_ohm * (1.0 + reflection) / (1.0 - reflection) + 0j
+
+
 def batch(name, supply, gain, nf, s11):
     shape = (len(supply), len(predict.FREQUENCIES_HZ))
+    zin = np.broadcast_to(impedance_of(s11), shape).copy()
     return predict.Batch(name, np.array(supply), np.array(supply), np.zeros(len(supply)),
                          np.broadcast_to(np.array(gain), shape).copy(), np.broadcast_to(np.array(nf), shape).copy(),
-                         np.broadcast_to(np.array(s11), shape).copy(), np.zeros(shape, dtype=complex))
+                         zin, zin.copy(), 50.0)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -146,8 +152,9 @@ def test_worst_corner_of_two_candidates_in_both_orders(order):
 
 
 def test_worst_over_the_band_names_its_frequency():
+    zin = impedance_of([[-12.0, -11.0, -13.0]])
     one = predict.Batch("tt_27", np.array([3e-4]), np.array([3e-4]), np.zeros(1), np.array([[21.0, 20.0, 20.5]]),
-                        np.array([[3.0, 3.2, 3.1]]), np.array([[-12.0, -11.0, -13.0]]), np.zeros((1, 3), dtype=complex))
+                        np.array([[3.0, 3.2, 3.1]]), zin, zin.copy(), 50.0)
     found = corner_search.worst([one], ["tt_27"])
     assert found.where("gain", 0) == ("tt_27", predict.FREQUENCIES_HZ[1])
     assert found.where("nf", 0) == ("tt_27", predict.FREQUENCIES_HZ[1])
@@ -352,7 +359,8 @@ def test_least_shortfall_in_both_orders(order):
     far = batch("far", [481.9e-6], [[20.0]], [[3.0]], [[-9.5]])
     candidates = [(near, far)[index] for index in order]
     merged = predict.Batch("tt_27", *(np.concatenate([getattr(one, field) for one in candidates])
-                                      for field in ("supply", "core", "vgs", "gain", "nf", "s11", "zin")))
+                                      for field in ("supply", "core", "vgs", "gain", "nf", "zin_port", "zin_use")),
+                           50.0)
     found = margins.read()
     totals = corner_search.shortfalls(corner_search.worst([merged], ["tt_27"]), found)
     current = 10 * math.log10(481.9e-6 / found.targets["current"].target)

@@ -10,7 +10,7 @@ import pytest
 
 from conftest import ROOT
 from sitvane import bias as study
-from sitvane import characterise, passives, predict, sizer, sizing
+from sitvane import characterise, passives, predict, sizing
 from sitvane.predict import Figure, Point, PredictError, Prediction
 
 BAND = predict.FREQUENCIES_HZ
@@ -91,7 +91,7 @@ def test_worst_refuses(frequencies, values, sense):
 # Worst of a prediction
 
 def point(freq_hz, gain_db, nf_db, s11_db):
-    return Point(freq_hz, gain_db, nf_db, s11_db, complex(SOURCE_OHM, 0.0))
+    return Point(freq_hz, gain_db, nf_db, s11_db, s11_db, complex(SOURCE_OHM, 0.0), complex(SOURCE_OHM, 0.0))
 
 
 # Each figure is worst at another frequency, and the best of each is unequal to its worst.
@@ -137,21 +137,25 @@ def replaced_cell(lines, text):
     return [*lines[:2], ",".join(cells), *lines[3:]]
 
 
-@pytest.mark.parametrize("damage", [
-    pytest.param(None, id="missing"),
-    pytest.param(lambda lines: lines[1:], id="no generator line"),
-    pytest.param(lambda lines: [lines[0], lines[1].replace("nf_db", "noise_db"), *lines[2:]], id="wrong header"),
-    pytest.param(lambda lines: [*lines[:2], lines[2].rsplit(",", 1)[0], *lines[3:]], id="short row"),
-    pytest.param(lambda lines: replaced_cell(lines, "abc"), id="not a number"),
-    pytest.param(lambda lines: replaced_cell(lines, "nan"), id="nan"),
-    pytest.param(lambda lines: lines[:2], id="empty body"),
-    pytest.param(lambda lines: [], id="empty file"),
+@pytest.mark.parametrize("damage, words", [
+    pytest.param(None, "damaged.csv: no such prediction", id="missing"),
+    pytest.param(lambda lines: lines[1:], "damaged.csv:1: not a prediction written by sitvane predict",
+                 id="no generator line"),
+    pytest.param(lambda lines: [lines[0], lines[1].replace("nf_db", "noise_db"), *lines[2:]],
+                 f"the header must be {','.join(predict.COLUMNS)}$", id="wrong header"),
+    pytest.param(lambda lines: [*lines[:2], lines[2].rsplit(",", 1)[0], *lines[3:]],
+                 f"line 2 has {len(predict.COLUMNS) - 1} fields, not {len(predict.COLUMNS)}", id="short row"),
+    pytest.param(lambda lines: replaced_cell(lines, "abc"), "line 2: gain_db is not a finite number",
+                 id="not a number"),
+    pytest.param(lambda lines: replaced_cell(lines, "nan"), "line 2: gain_db is not a finite number", id="nan"),
+    pytest.param(lambda lines: lines[:2], "damaged.csv: no rows", id="empty body"),
+    pytest.param(lambda lines: [], "damaged.csv:1: not a prediction written by sitvane predict", id="empty file"),
 ])
-def test_read_csv_refuses(written, tmp_path, damage):
+def test_read_csv_refuses(written, tmp_path, damage, words):
     path = tmp_path / "damaged.csv"
     if damage:
         path.write_text("".join(f"{line}\n" for line in damage(written[1].read_text().splitlines())))
-    with pytest.raises(PredictError):
+    with pytest.raises(PredictError, match=words):
         predict.read_csv(path)
 
 
@@ -266,47 +270,195 @@ def test_bias_point_edges(table, sized, typical, mirror, resistance, balances):
 
 # Tile noise and gain by hand
 
+BOLTZMANN = 1.380649e-23
+
+# The table's Y matrix holds transcapacitances that no hybrid-pi carries. They leave the hand
+# model up to 0.034 dB from the prediction in gain and NF, 0.013 in |S11| and 1.3 ohm in Zin,
+# while the shift of Zin between the two loads agrees to 0.05 ohm. The tolerances sit just above.
+TOLERANCE_DB = 0.04
+REFLECTION_TOLERANCE = 0.02
+LOAD_SHIFT_TOLERANCE_OHM = 0.1
+
+
 def inductor_impedance(model, inductance, design_hz, freq_hz):
     omega = 2 * math.pi * freq_hz
     series = 2 * math.pi * design_hz * inductance / (model.q0 - model.k * inductance) + 1j * omega * inductance
     return series / (1 + 1j * omega * model.shunt * series)
 
 
+class Nodes:
+    """A nodal admittance matrix over named nodes, with None for ground."""
+
+    def __init__(self, names):
+        self.index = {name: number for number, name in enumerate(names)}
+        self.matrix = np.zeros((len(names), len(names)), dtype=complex)
+
+    def add(self, row, column, value):
+        if row is not None and column is not None:
+            self.matrix[self.index[row], self.index[column]] += value
+
+    def branch(self, first, second, admittance):
+        self.add(first, first, admittance)
+        self.add(second, second, admittance)
+        self.add(first, second, -admittance)
+        self.add(second, first, -admittance)
+
+    def transconductance(self, drain, source, plus, minus, gm):
+        """A current of gm (v(plus) - v(minus)) through the element from drain to source."""
+        for row, row_sign in ((drain, 1), (source, -1)):
+            for column, column_sign in ((plus, 1), (minus, -1)):
+                self.add(row, column, row_sign * column_sign * gm)
+
+
+@dataclasses.dataclass(frozen=True)
+class HybridPi:
+    """A transistor of many fingers with its bulk at ground, from the table at one bias and frequency."""
+    gm: float
+    gmb: float
+    gds: float
+    cgs: float
+    cgd: float
+    cdb: float
+    csb: float
+    gate_ohm: float
+    drain_noise: float
+    channel_noise: float
+
+    @classmethod
+    def from_table(cls, point, fingers, kelvin):
+        # The table took Sid with the gate shorted, so it holds the gate resistance's noise
+        # through Y21. The channel alone is what is left once that share is taken out.
+        gate_share = 4 * BOLTZMANN * kelvin * point.rin * abs(point.y21) ** 2
+        return cls(gm=point.gm * fingers, gmb=(point.yss.real - point.gm - point.gds) * fingers,
+                   gds=point.gds * fingers, cgs=point.cgs * fingers, cgd=point.cgd * fingers,
+                   cdb=(point.cdd - point.cgd) * fingers, csb=(point.css - point.cgs) * fingers,
+                   gate_ohm=point.rin / fingers, drain_noise=point.sid * fingers,
+                   channel_noise=(point.sid - gate_share) * fingers)
+
+    def stamp(self, nodes, gate, drain, source, omega):
+        jw = 1j * omega
+        nodes.branch(gate, source, jw * self.cgs)
+        nodes.branch(gate, drain, jw * self.cgd)
+        nodes.branch(drain, source, self.gds)
+        nodes.branch(drain, None, jw * self.cdb)
+        nodes.branch(source, None, jw * self.csb)
+        nodes.transconductance(drain, source, gate, source, self.gm)
+        nodes.transconductance(drain, source, None, source, self.gmb)
+
+
+@dataclasses.dataclass(frozen=True)
+class HandTile:
+    gain_db: float
+    noise_factor: float
+    output_share: float
+    zin: complex
+
+    @property
+    def nf_db(self):
+        return 10 * math.log10(self.noise_factor)
+
+    @property
+    def reflection(self):
+        return abs((self.zin - SOURCE_OHM) / (self.zin + SOURCE_OHM))
+
+
+def tile_by_hand(device, parts, model, sized, freq_hz, kelvin, port):
+    """Gain from the source EMF to OUT, noise factor and Zin of the tile, with the network
+    analyser's port on OUT or without it."""
+    omega = 2 * math.pi * freq_hz
+    jw = 1j * omega
+
+    def inductor(inductance):
+        return 1 / inductor_impedance(model, inductance, sized.freq_hz, freq_hz)
+
+    # Input network and M1
+    nodes = Nodes(("port", "pad", "gate", "inner gate", "source", "cascode", "out"))
+    nodes.branch("port", "pad", inductor(sized.lg))
+    nodes.branch("pad", None, jw * parts["pad"])
+    nodes.branch("pad", "gate", jw * parts["cdc"])
+    nodes.branch("gate", None, 1 / parts["rbias"] + jw * parts["gate"])
+    nodes.branch("gate", "source", jw * parts["cex"])
+    nodes.branch("gate", "inner gate", 1 / device.gate_ohm)
+    device.stamp(nodes, "inner gate", "cascode", "source", omega)
+    nodes.branch("source", None, inductor(sized.ls))
+
+    # The cascode's gate is grounded as it was in the table, so Sid holds its gate noise whole.
+    device.stamp(nodes, None, "out", "cascode", omega)
+
+    # Output tank and loads
+    nodes.branch("out", None, inductor(sized.lload) + 1 / parts["rload"] + jw * parts["out"])
+    if port:
+        nodes.branch("out", None, 1 / (SOURCE_OHM + 1 / (jw * predict.PORT_BLOCK_F)))
+    zin = np.linalg.inv(nodes.matrix)[nodes.index["port"], nodes.index["port"]]
+
+    # Gain to OUT against the incident wave, vs / 2
+    nodes.branch("port", None, 1 / SOURCE_OHM)
+    drive = np.zeros(len(nodes.index), dtype=complex)
+    drive[nodes.index["port"]] = 1 / SOURCE_OHM
+    out = np.linalg.solve(nodes.matrix, drive)[nodes.index["out"]]
+
+    # Noise currents to OUT
+    impedance = np.linalg.inv(nodes.matrix)[nodes.index["out"]]
+
+    def to_out(first, second):
+        return abs((impedance[nodes.index[first]] if first else 0) - (impedance[nodes.index[second]] if second else 0))
+
+    thermal = 4 * BOLTZMANN * kelvin
+    source = 4 * BOLTZMANN * REFERENCE_KELVIN / SOURCE_OHM * to_out("port", None) ** 2
+    stage = {
+        "lg": thermal * inductor(sized.lg).real * to_out("port", "pad") ** 2,
+        "rbias": thermal / parts["rbias"] * to_out("gate", None) ** 2,
+        "gate resistance": thermal / device.gate_ohm * to_out("gate", "inner gate") ** 2,
+        "ls": thermal * inductor(sized.ls).real * to_out("source", None) ** 2,
+        "m1": device.channel_noise * to_out("cascode", "source") ** 2,
+        "m2": device.drain_noise * to_out("out", "cascode") ** 2,
+    }
+    output = {
+        "rload": thermal / parts["rload"] * to_out("out", None) ** 2,
+        "lload": thermal * inductor(sized.lload).real * to_out("out", None) ** 2,
+    }
+    noise_factor = 1 + (sum(stage.values()) + sum(output.values())) / source
+    return HandTile(20 * math.log10(abs(2 * out)), noise_factor, sum(output.values()) / source, complex(zin))
+
+
 def test_tile_noise_and_gain_by_hand(table, sized, typical, mirror, sheets, network, model, figure):
     result = predict.predict_corner(typical, sized, table, mirror, sheets, network, model)
+    kelvin = typical.temp + 273.15
 
     # Passives at tt_27
-    rload = sheets.ohms("rppd", sized.rload_width_um, sized.rload_length_um, typical.res, typical.temp)
-    cex = sheets.capacitance(sized.cex_side_um, typical.cap, typical.temp)
-    cdc = sheets.capacitance(sized.cdc_side_um, typical.cap, typical.temp)
-    rbias = sheets.ohms("rhigh", sized.rbias_width_um, sized.rbias_length_um, typical.res, typical.temp)
-    corner_network = dataclasses.replace(network, cdc=cdc, cdc_plate_ratio=network.plate / cdc, rbias=rbias,
-                                         gate=mirror.gate_capacitance)
-    kelvin = typical.temp + 273.15
-    points = sizer.Points(np.array([sized.fingers]), np.array([0]), np.array([cex]))
-    ls, lg = np.array([sized.ls]), np.array([sized.lg])
+    parts = {
+        "cex": sheets.capacitance(sized.cex_side_um, typical.cap, typical.temp),
+        "cdc": sheets.capacitance(sized.cdc_side_um, typical.cap, typical.temp),
+        "rbias": sheets.ohms("rhigh", sized.rbias_width_um, sized.rbias_length_um, typical.res, typical.temp),
+        "rload": sheets.ohms("rppd", sized.rload_width_um, sized.rload_length_um, typical.res, typical.temp),
+        "pad": network.rfin_pad + network.plate,
+        "gate": network.gate + mirror.gate_capacitance,
+        "out": network.load + network.out_pad,
+    }
 
     for found in result.points:
-        ctx = sizer.context(table, found.freq_hz, corner_network, model, None, design_hz=sized.freq_hz,
-                            kelvin=kelvin)
-        device = sizer.Device.from_table(table, sized.length_um, found.freq_hz, [result.vgs])
-        _, noise_factor, _, transconductance, _ = sizer.performance(ctx, device, points, ls, lg)
-        gm = abs(complex(transconductance[0]))
-        tank = 1 / inductor_impedance(model, sized.lload, sized.freq_hz, found.freq_hz)
+        device = HybridPi.from_table(table.at(result.vgs, sized.length_um, found.freq_hz), sized.fingers, kelvin)
+        port = tile_by_hand(device, parts, model, sized, found.freq_hz, kelvin, port=True)
+        use = tile_by_hand(device, parts, model, sized, found.freq_hz, kelvin, port=False)
 
-        # Noise
-        stage = float(noise_factor[0])
-        term = (1 / rload + tank.real) * kelvin / (REFERENCE_KELVIN * SOURCE_OHM * gm ** 2)
-        assert found.nf_db == pytest.approx(10 * math.log10(stage + term), abs=1e-6)
-        doubled = 10 * math.log10((stage + 2 * term) / (stage + term))
+        # Gain and noise in use
+        assert found.gain_db == pytest.approx(use.gain_db, abs=TOLERANCE_DB)
+        assert found.nf_db == pytest.approx(use.nf_db, abs=TOLERANCE_DB)
+        stage = use.noise_factor - use.output_share
+        doubled = 10 * math.log10((use.noise_factor + use.output_share) / use.noise_factor)
         assert doubled > 0.1
 
-        # Gain
-        out = (complex(sizer.output_admittance(ctx, device, points, ls, lg)[0])
-               + 2j * math.pi * found.freq_hz * (corner_network.load + corner_network.out_pad) + tank + 1 / rload)
-        assert found.gain_db == pytest.approx(20 * math.log10(2 * gm / abs(out)), abs=1e-6)
-        figure(f"predict: tt_27 at {found.freq_hz / 1e9:.2f} GHz, Rload and Lload add {term:.4f} to a stage noise "
-               f"factor of {stage:.4f}; doubling them would move the NF by {doubled:.3f} dB")
+        # We compare the input under both loads by its reflection, since S11 in dB is too steep
+        # near its null at mid band.
+        assert 10 ** (found.s11_port_db / 20) == pytest.approx(port.reflection, abs=REFLECTION_TOLERANCE)
+        assert 10 ** (found.s11_use_db / 20) == pytest.approx(use.reflection, abs=REFLECTION_TOLERANCE)
+        assert found.zin_port - found.zin_use == pytest.approx(port.zin - use.zin, abs=LOAD_SHIFT_TOLERANCE_OHM)
+
+        figure(f"predict: tt_27 at {found.freq_hz / 1e9:.2f} GHz, Rload and Lload add {use.output_share:.4f} to a "
+               f"stage noise factor of {stage:.4f}; doubling them would move the NF by {doubled:.3f} dB")
+        figure(f"predict: tt_27 at {found.freq_hz / 1e9:.2f} GHz, the prediction less the hand model is "
+               f"{found.gain_db - use.gain_db:+.4f} dB in gain, {found.nf_db - use.nf_db:+.4f} dB in NF, "
+               f"{abs(found.zin_use - use.zin):.2f} ohm in Zin")
 
 
 # The committed prediction

@@ -20,12 +20,14 @@ class BandError(ValueError):
     pass
 
 
-# Figure, vector, decibels per decade of magnitude, and which end is worst
+# Figure, vectors, decibels per decade of magnitude, and which end is worst. A figure of two
+# vectors takes the worse of them at each frequency.
 FIGURES = {
-    "sparam": [("s11_db", "s_1_1", 20, "greatest"), ("s21_db", "s_2_1", 20, "least"),
-               ("s12_db", "s_1_2", 20, "greatest")],
-    "gain": [("gain_db", "gain", 20, "least")],
-    "noise": [("nf_db", "factor", 10, "greatest")],
+    "sparam": [("s11_port_db", ("s_1_1",), 20, "greatest"), ("s11_use_db", ("s_3_3",), 20, "greatest"),
+               ("s11_db", ("s_1_1", "s_3_3"), 20, "greatest"), ("s21_db", ("s_2_1",), 20, "least"),
+               ("s12_db", ("s_1_2",), 20, "greatest")],
+    "gain": [("gain_db", ("gain",), 20, "least")],
+    "noise": [("nf_db", ("factor",), 10, "greatest")],
 }
 
 
@@ -79,6 +81,15 @@ def worst(frequency, values, end):
     return float(values[band][pick]), float(frequency[band][pick])
 
 
+def figure_values(plot, path, vectors, per_decade, end):
+    """A figure in dB at each frequency, the worse of its vectors where it has more than one."""
+    values = [decibels(f"{Path(path).name}: {vector}", spice.vector(plot, vector, path), per_decade)
+              for vector in vectors]
+    if len({value.shape for value in values}) != 1:
+        raise BandError(f"{path}: {' and '.join(vectors)} hold different numbers of points")
+    return np.max(values, axis=0) if end == "greatest" else np.min(values, axis=0)
+
+
 def figures(bench, folder):
     if bench not in FIGURES:
         raise BandError(f"no bench {bench}; the benches are {', '.join(FIGURES)}")
@@ -92,9 +103,8 @@ def figures(bench, folder):
         raise BandError(f"{path}: the scale is {scale}, not frequency")
 
     found = {}
-    for name, vector, per_decade, end in FIGURES[bench]:
-        values = decibels(f"{path.name}: {vector}", spice.vector(plot, vector, path), per_decade)
-        value, frequency = worst(plot["frequency"], values, end)
+    for name, vectors, per_decade, end in FIGURES[bench]:
+        value, frequency = worst(plot["frequency"], figure_values(plot, path, vectors, per_decade, end), end)
         found[name] = value
         found[name.replace("_db", "_freq_ghz")] = frequency / 1e9
     return found

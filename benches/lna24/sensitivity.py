@@ -52,11 +52,11 @@ def measure(bench_name, setting, corner, runs):
         raise band.BandError(f"{path}: the sweep has no point at {DESIGN_HZ / 1e9:g} GHz")
 
     rows = []
-    for name, vector, per_decade, end in band.FIGURES[bench_name]:
-        values = band.decibels(f"{path.name}: {vector}", spice.vector(plot, vector, path), per_decade)
+    for name, vectors, per_decade, end in band.FIGURES[bench_name]:
+        values = band.figure_values(plot, path, vectors, per_decade, end)
         worst, worst_hz = band.worst(frequency, values, end)
         rows.append({"figure": name, "worst": worst, "worst_ghz": worst_hz / 1e9, "design_value": values[design],
-                     "match_ghz": best_match(frequency, values) / 1e9 if name == "s11_db" else float("nan")})
+                     "match_ghz": best_match(frequency, values) / 1e9 if name.startswith("s11") else float("nan")})
     return rows
 
 
