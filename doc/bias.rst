@@ -100,55 +100,55 @@ tile has a layout.
    * - tt_27
      - 360.2
      - 1.56
-     - 2448
+     - 2460
    * - tt_m40
      - 328.4
      - 0.04
-     - 2931
+     - 2945
    * - tt_85
      - 389.7
      - 21.1
-     - 2080
+     - 2089
    * - ss_wcs_m40
      - 264.7
      - 0.004
-     - 4131
+     - 4150
    * - ss_wcs_85
      - 312.1
      - 2.10
-     - 2936
+     - 2949
    * - ff_bcs_m40
      - 409.2
      - 0.38
-     - 1946
+     - 1955
    * - ff_bcs_85
      - 480.7
      - 107
-     - 1378
+     - 1384
    * - sf_m40
      - 307.3
      - 0.04
-     - 2972
+     - 2985
    * - sf_85
      - 363.1
      - 17.7
-     - 2111
+     - 2121
    * - fs_m40
      - 351.1
      - 0.09
-     - 2901
+     - 2915
    * - fs_85
      - 415.4
      - 36.9
-     - 2056
+     - 2065
    * - ss_bcs_m40
      - 312.8
      - 0.004
-     - 2042
+     - 2051
    * - ff_wcs_85
      - 413.0
      - 107
-     - 2780
+     - 2793
 
 The largest current is 480.7 uA at ff_bcs_85 and the smallest 264.7 uA at
 ss_wcs_m40, 1.82 to 1. At the fast, hot corner VGS3 falls, which widens the
@@ -255,6 +255,13 @@ reference resistor, and runs each at the 13 corners. It writes
 there, so we compare the largest supply current with the core current at
 ss_wcs_85.
 
+Note that ``doc/bias_variants.csv`` is the record of a full ``sitvane
+bias`` run on the committed sizing. The tests run the drawn bias at the 13
+corners against ``sitvane/data/bias_corners.csv``, but they do not run the
+variants, so CI neither regenerates this file nor compares it with a fresh
+run. After a change to the sizing or to the bias writer we run ``sitvane
+bias`` again and commit the file with the sizing.
+
 The third variant holds the M3 drain at the M1 drain voltage. An error
 amplifier, a PMOS pair with an NMOS mirror load and an rhigh tail switched
 by PD, compares the M3 drain with a replica of the M1 drain, one finger as
@@ -348,7 +355,7 @@ same order without mismatch.
    * - M3 drain held by the error amplifier, rppd alone
      - 471.3 uA at ss_bcs_m40
      - 1.62
-     - 263.6 uA
+     - 263.7 uA
      - 1.79
 
 The stretch row
@@ -371,13 +378,23 @@ Start-up
 
 ``t_on_ns`` is the time from the PD edge until the supply current stays
 within 2 percent of its operating point with PD low, over a 10.1 us window
-with gear integration. It is 2448 ns at tt_27 and 4131 ns at ss_wcs_m40.
+with gear integration. It is 2460 ns at tt_27 and 4150 ns at ss_wcs_m40
+in the sign-off run of the present sizing.
 The gate voltage at the end of every run equals its operating point to the
 printed 0.001 mV. Most of the time is Rbias charging Cdc, Cex and the M1
 gate, about 2.1 pF through 200 kohm, a time constant near 0.42 us at
 tt_27. The rhigh sheet rises by 45 percent at -40 C and the wcs corner, in
 the passives table. We draw no start-up aid, because the receiver's wake-up
 time is not yet specified.
+
+A start-up time means something only when the tile starts from power-down.
+``benches/lna24/settling.py`` therefore fails a run whose supply current
+with PD high, before the edge, is not below 1 percent of the operating
+current. PD counts as high only until it has moved by a millionth of its
+starting value. The header and the switch draw about 7 uA of gate charge
+from VDD as soon as the edge begins, and that current belongs to the
+start-up. In the sign-off run the tile draws 1.56 nA with PD high at
+tt_27, and at most 106.7 nA, at ff_bcs_85.
 
 Fault
 -----
@@ -388,6 +405,18 @@ writer draw a short in place of the whole reference resistor, and signoff's
 sign-off run the schematic item caught it at all 13 corners, with 4932 to
 8044 uA against 550 uA. The fault's layout half waits for the tile
 layout.
+
+``tests/faults/pd_tied_off.patch`` ties the gates of the header, the
+amplifier's switch and the M1 gate pull-down to VSS in the bias writer, so
+that PD does nothing. Signoff plants it with ``fails = "spec:startup"``,
+but it cannot catch it. The startup row has no limit, so its fault run
+judges no item even though the post script refuses the run, and the fault
+stays in ``signoff/pending`` with a ``tool:`` reason. In its place
+``test_tile_with_pd_tied_off_is_refused`` in ``tests/test_settling.py``
+applies the patch to a copy, runs the start-up bench at tt_27 on both
+tiles, and requires ``settling.py`` to pass the drawn tile and refuse the
+patched one. The patched tile draws 369.2 uA with PD high against an
+operating current of 360.2 uA.
 
 What is not done
 ----------------

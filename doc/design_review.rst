@@ -53,7 +53,7 @@ the other rows belong to later parts of the work, which each row names.
        tt_27, ss_wcs_m40 and ff_bcs_85. Part of the lna24 netlist and
        benches.
      - Open. The gain bench runs at all 13 corners in sign-off. On the
-       schematic the least gain in the band is 20.84 to 22.18 dB, so no
+       schematic the least gain in the band is 20.87 to 22.19 dB, so no
        corner comes near the tank's 40 dB (``doc/benches.rst``). The
        compression bench is not built.
    * - DR2
@@ -179,8 +179,8 @@ the other rows belong to later parts of the work, which each row names.
        ``gain_mc_slow`` rows. Part of the lna24 netlist and benches.
      - Open. The supply bench runs on the schematic in sign-off, and the
        schematic items of ``current``, ``current_mc`` and
-       ``current_mc_hot`` pass, with 518.6 uA at ff_bcs_85 the largest
-       corner and 547.8 uA the worst sample there. M3 has four fingers and
+       ``current_mc_hot`` pass, with 480.7 uA at ff_bcs_85 the largest
+       corner and 508.3 uA the worst sample there. M3 has four fingers and
        is diode-connected. The bias study tried an error amplifier that
        holds M3 at the VDS of M1, which moved the largest current to
        ss_bcs_m40 but raised the mismatch (``doc/bias.rst``). The
@@ -232,8 +232,8 @@ the other rows belong to later parts of the work, which each row names.
      - The start-up bench at ss_wcs_m40 and tt_27. Part of the lna24
        netlist and benches.
      - Closed. Cdc is 2 pF. The start-up bench runs 10.1 us with gear
-       integration at all 13 corners in sign-off and measures 2361 ns at
-       tt_27 and 3975 ns at ss_wcs_m40 on the schematic, with no start-up
+       integration at all 13 corners in sign-off and measures 2460 ns at
+       tt_27 and 4150 ns at ss_wcs_m40 on the schematic, with no start-up
        aid. ``tests/test_settling.py`` holds its measurement to an RC
        deck of known time constant.
    * - DR11
@@ -338,8 +338,10 @@ the other rows belong to later parts of the work, which each row names.
        netlist and benches.
      - Closed. ``benches/lna24/settling.py`` measures t_on against the
        operating point and fails a run whose window after the edge is
-       under 10 us or whose current is outside the band at the end. On
-       the schematic t_on is 2361 ns at tt_27 and 3975 ns at ss_wcs_m40.
+       under 10 us or whose current is outside the band at the end. It
+       also fails a run whose supply current with PD high is not below
+       1 percent of the operating current. On the schematic t_on is
+       2460 ns at tt_27 and 4150 ns at ss_wcs_m40.
    * - BR5
      - With rsil in series, shorting only the rppd gives an estimated
        590 uA at tt_27 and 440 uA at ss_wcs_85, so the fault is caught only
@@ -393,12 +395,16 @@ the other rows belong to later parts of the work, which each row names.
        pending list.
      - A sizer test with margins that no candidate can meet. Part of the
        sizing for the corners.
-     - Closed. The sizer chooses Lg and Ls for the least worst S11 over
-       the band and the 13 corners with Re(Zin) at tt_27 within 5 ohm of
-       50 ohm, and the committed sizing predicts -11.667 dB at
-       ss_wcs_m40 against its -10 dB target. The sign-off run of that
-       sizing measures -11.166 dB there on the schematic, the worst of
-       the 13 corners, so S11 passes at every corner.
+     - Closed. S11 is the worse of two loads on OUT, the 50 ohm port of
+       a network analyser and the load of the tile in use, both in the
+       sparam bench and in ``sitvane predict``. The sizer chooses Lg and
+       Ls for the least worst of that figure over the band and the 13
+       corners, with Re(Zin) at tt_27 within 5 ohm of 50 ohm under both
+       loads. The committed sizing predicts -11.434 dB at ss_wcs_m40, in
+       use, against its -10 dB target. The sign-off run of that sizing
+       measures -10.982 dB there on the schematic in use, where the port
+       reads -11.392 dB. It is the worst of the 13 corners, so S11 passes
+       at every corner.
        ``test_margins_that_no_candidate_meets_write_nothing`` in
        ``tests/test_corner_search.py`` asks for a 4 dB NF margin, which
        no candidate meets. The sizer exits with 1, marks the missed row
@@ -445,9 +451,13 @@ the other rows belong to later parts of the work, which each row names.
        noise and supply benches at tt_27, ss_wcs_85, ff_bcs_85 and
        ss_wcs_m40 and holds them to ``sitvane predict``. Every absolute
        figure and every change from tt_27 lies inside its window, the
-       largest change error being 0.104 dB of gain at ff_bcs_85.
+       largest change error being 0.071 dB of gain at ff_bcs_85.
        ``tests/faults/corner_tables.patch`` hands the tt_27 table to every
-       corner. Four of the six cases can catch it, and all four fail
+       corner. The test holds the patched copy to every window of the
+       proof, absolute and as a change from tt_27, and requires it to
+       fail somewhere while the unpatched prediction passes everywhere.
+       The copy fails at all three proof corners, where the supply misses
+       its window, and the gain change misses at all three as well
        (``doc/sizer.rst``).
    * - CR5
      - A tile at +0.9 dB at -32.5 dBm and +1.2 dB at -30 dBm crosses near

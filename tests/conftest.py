@@ -58,6 +58,22 @@ def raw_table(raw):
     return head + marker, names, np.frombuffer(body, dtype="<f8").reshape(-1, width * len(names)).copy()
 
 
+def deck_at_corner(deck, corner, cells):
+    """A bench deck for plain ngspice at one corner, with the corner's models and the given cells."""
+    title, rest = Path(deck).read_text().replace("{vdd}", f"{corner.vdd:g}").split("\n", 1)
+    header = [
+        title,
+        f".lib cornerMOSlv.lib mos_{corner.process}",
+        f".lib cornerRES.lib res_{corner.res}",
+        f".lib cornerCAP.lib cap_{corner.cap}",
+        f".temp {corner.temp:g}",
+        *(f".include {path}" for path in cells),
+    ]
+    rest = rest.replace(".include models/", f".include {ROOT}/models/").replace(".include sizing/",
+                                                                                  f".include {ROOT}/sizing/")
+    return "\n".join(header) + "\n" + rest
+
+
 def apply_patch(copy, patch):
     applied = subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=copy, stdin=subprocess.DEVNULL,
                              capture_output=True, text=True)

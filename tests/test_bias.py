@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, deck_at_corner
 from sitvane import bias, characterise, inductor, passives, sizing, spice
 from sitvane.table import Table
 
@@ -123,17 +123,19 @@ def test_amplifier_bias_of_the_study(tmp_path):
 
 
 @pytest.mark.parametrize("name, change, words", [
-    ("lna24_bias", ("m3_fingers = 4", "m3_fingers = 3"), "at least 4 fingers"),
-    ("lna24_bias", ("m3_fingers = 4", "m3_fingers = 4.0"), "m3_fingers"),
-    ("lna24_bias", ('topology = "diode"', 'topology = "mirror"'), "topology"),
-    ("lna24_bias", (r"reference_length_um = [0-9.]+", "reference_length_um = nan"), "reference_length_um"),
-    ("lna24_bias", (r"rbias_length_um = [0-9.]+", "rbias_length_um = inf"), "rbias_length_um"),
-    ("lna24_bias", (r"decouple_side_um = [0-9.]+", "decouple_side_um = -25"), "decouple_side_um"),
+    ("lna24_bias", ("m3_fingers = 4", "m3_fingers = 3"), "[bias.drawn]: M3 needs at least 4 fingers"),
+    ("lna24_bias", ("m3_fingers = 4", "m3_fingers = 4.0"), "[bias.drawn]: m3_fingers is missing or not a number"),
+    ("lna24_bias", ('topology = "diode"', 'topology = "mirror"'), "topology must be diode or amplifier"),
+    ("lna24_bias", (r"reference_length_um = [0-9.]+", "reference_length_um = nan"),
+     "reference_length_um must be a finite number"),
+    ("lna24_bias", (r"rbias_length_um = [0-9.]+", "rbias_length_um = inf"), "rbias_length_um must be a finite number"),
+    ("lna24_bias", (r"decouple_side_um = [0-9.]+", "decouple_side_um = -25"),
+     "decouple_side_um must be a finite number of zero or more"),
     ("lna24_bias", (r"\[bias\.drawn\]", "[bias.drawing]"), "no [bias.drawn] table"),
-    ("lna24", (r"rload_length_um = [0-9.]+", "rload_length_um = 0"), "rload_length_um"),
-    ("lna24", (r"rload_width_um = [0-9.]+\n", ""), "rload_width_um"),
-    ("lna24", (r"cdc_side_um = [0-9.]+", "cdc_side_um = nan"), "cdc_side_um"),
-    ("lna24", (r"\[output\]", "[output"), "sizing.toml"),
+    ("lna24", (r"rload_length_um = [0-9.]+", "rload_length_um = 0"), "rload_length_um must be positive"),
+    ("lna24", (r"rload_width_um = [0-9.]+\n", ""), "[output]: rload_width_um must be a finite number"),
+    ("lna24", (r"cdc_side_um = [0-9.]+", "cdc_side_um = nan"), "[input]: cdc_side_um must be a finite number"),
+    ("lna24", (r"\[output\]", "[output"), "Expected ']' at the end of a table declaration"),
 ])
 def test_damaged_sizing_writes_nothing(tmp_path, name, change, words):
     path = tmp_path / "sizing.toml"
@@ -146,16 +148,23 @@ def test_damaged_sizing_writes_nothing(tmp_path, name, change, words):
     assert not out.exists()
 
 
-def test_smallest_mirror_is_accepted(tmp_path):
+# The committed sizing may already hold the smallest mirror, so we write one size above it as well
+# and check that each netlist carries the fingers of its own file.
+@pytest.mark.parametrize("fingers", [4, 5])
+def test_smallest_mirror_is_accepted(tmp_path, fingers):
     path = tmp_path / "sizing.toml"
-    path.write_text(re.sub(r"m3_fingers = \d+", "m3_fingers = 4", sizing.DEFAULT.read_text()))
-    done, _ = write(tmp_path, "lna24_bias", path)
+    path.write_text(re.sub(r"m3_fingers = \d+", f"m3_fingers = {fingers}", sizing.DEFAULT.read_text()))
+    done, out = write(tmp_path, "lna24_bias", path)
     assert done.returncode == 0, done.stderr
+    mirror = [fields for fields in instances(out.read_text()) if fields[0].startswith("XM3_")]
+    assert [fields[0] for fields in mirror] == [f"XM3_{n}" for n in range(1, fingers + 1)]
+    assert f"M3 of {fingers} fingers" in out.read_text()
 
 
 def test_missing_sizing_writes_nothing(tmp_path):
     done, out = write(tmp_path, "lna24_bias", tmp_path / "absent.toml")
-    assert done.returncode == 1 and "absent.toml" in done.stderr
+    assert done.returncode == 1
+    assert f"{tmp_path / 'absent.toml'}: no such sizing file" in done.stderr
     assert not out.exists()
 
 
@@ -300,20 +309,9 @@ def test_committed_corner_table_at_every_corner(tmp_path):
 def test_supply_bench_repeats_the_study(typical, typical_point, tmp_path):
     """The supply bench, run in plain ngspice with the corner's models, against the study's deck."""
     folder = spice.prepare(tmp_path / "supply")
-    deck = (ROOT / "benches" / "lna24" / "supply.sp").read_text().replace("{vdd}", f"{typical.vdd:g}")
-    title, rest = deck.split("\n", 1)
-    header = [
-        title,
-        f".lib cornerMOSlv.lib mos_{typical.process}",
-        f".lib cornerRES.lib res_{typical.res}",
-        f".lib cornerCAP.lib cap_{typical.cap}",
-        f".temp {typical.temp:g}",
-        *(f".include {CELLS / name}.spice" for name in ("lna24_core", "lna24_bias", "lna24")),
-    ]
-    rest = rest.replace(".include models/", f".include {ROOT}/models/").replace(".include sizing/",
-                                                                                  f".include {ROOT}/sizing/")
     path = folder / "bench.sp"
-    path.write_text("\n".join(header) + "\n" + rest)
+    path.write_text(deck_at_corner(ROOT / "benches" / "lna24" / "supply.sp", typical,
+                                   [CELLS / f"{name}.spice" for name in ("lna24_core", "lna24_bias", "lna24")]))
     log = spice.run(path)
     printed = dict(re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", log))
     assert float(printed["idd_ua"]) * 1e-6 == pytest.approx(typical_point["supply"], rel=1e-3)

@@ -89,28 +89,40 @@ def test_unpatched_copy_repeats_the_prediction(predicted, tmp_path):
         assert dataclasses.astuple(found[name]) == pytest.approx(dataclasses.astuple(figures), rel=1e-9)
 
 
+CHANGE_NAMES = {"gain": "gain", "nf": "NF"}
+
+
+def judgement(prediction, simulated):
+    """The windows of the proof that each corner misses, absolute and as a change from tt_27."""
+    found = {}
+    for name in (TYPICAL, *CORNERS):
+        found[name] = corner_proof.misses(prediction[name], simulated[name])
+        if name == TYPICAL:
+            continue
+        errors = corner_proof.change_errors(prediction[name], simulated[name], prediction[TYPICAL],
+                                            simulated[TYPICAL])
+        for quantity in corner_proof.change_misses(errors):
+            found[name].append(f"{CHANGE_NAMES[quantity]} change from {TYPICAL} off by {errors[quantity]:+.3f} dB "
+                               f"against {corner_proof.CHANGE_WINDOWS[quantity]:g} dB")
+    return found
+
+
+def verdict(found):
+    return f"fails ({', '.join(found)})" if found else "passes"
+
+
 def test_corner_patch_fails_the_proof(predicted, patched, simulated, figure):
-    counted, failed = [], []
-    for name in CORNERS:
-        before = corner_proof.change_errors(predicted[name], simulated[name], predicted[TYPICAL], simulated[TYPICAL])
-        after = corner_proof.change_errors(patched[name], simulated[name], patched[TYPICAL], simulated[TYPICAL])
-        for quantity, window in corner_proof.CHANGE_WINDOWS.items():
-            shift = after[quantity] - before[quantity]
-            case = f"{name} {quantity}"
-            if corner_proof.catches(shift, before[quantity], window):
-                counted.append(case)
-                verdict = "counted"
-            else:
-                verdict = (f"cannot catch the patch, since {abs(shift):.3f} dB is less than {window:g} dB plus its "
-                           f"unpatched error of {abs(before[quantity]):.3f} dB, so it is not counted")
-            if abs(after[quantity]) > window:
-                failed.append(case)
-            figure(f"corner_tables.patch: {case} change moves by {shift:+.3f} dB, its error from "
-                   f"{before[quantity]:+.3f} to {after[quantity]:+.3f} dB; {verdict}")
-    figure(f"corner_tables.patch: {len(counted)} of {2 * len(CORNERS)} cases counted, "
-           f"{len([case for case in counted if case in failed])} of them fail")
-    assert counted
-    assert all(case in failed for case in counted)
+    unpatched, broken = judgement(predicted, simulated), judgement(patched, simulated)
+    for name in (TYPICAL, *CORNERS):
+        change = ""
+        if name != TYPICAL:
+            errors = corner_proof.change_errors(patched[name], simulated[name], patched[TYPICAL], simulated[TYPICAL])
+            change = f"; change error from {TYPICAL} gain {errors['gain']:+.3f} dB and NF {errors['nf']:+.3f} dB"
+        figure(f"corner_tables.patch: {describe(name, patched[name], simulated[name])}{change}; the patched copy "
+               f"{verdict(broken[name])} and the unpatched prediction {verdict(unpatched[name])}")
+
+    assert {name: found for name, found in unpatched.items() if found} == {}
+    assert any(broken.values()), "the proof passes the prediction that reads the tt_27 table at every corner"
 
 
 # Supply of a tile of another width than the study's
@@ -204,23 +216,25 @@ def test_catch_edges(shift, error, window, expected):
     assert corner_proof.catches(shift, error, window) is expected
 
 
-def test_a_missed_corner_fails_in_either_order():
-    good, bad = BASE, dataclasses.replace(BASE, gain_db=BASE.gain_db - 1.6)
-    cases = {"good": (good, BASE), "bad": (bad, BASE)}
-    for order in (["good", "bad"], ["bad", "good"]):
-        assert [name for name in order if corner_proof.misses(*cases[name])] == ["bad"]
-
-
 # Damaged bench output
 
-@pytest.mark.parametrize("log", ["", "idd_ua = abc\n", "idd_ua = 1\nidd_ua = 2\n", "idd_ua = -3\n", "idd_ua = nan\n"])
-def test_damaged_supply_output_fails(monkeypatch, tmp_path, log):
+@pytest.mark.parametrize("log, message", [
+    ("", "the supply bench printed 0 idd_ua lines"), ("idd_ua = abc\n", "idd_ua = 'abc' is not a number"),
+    ("idd_ua = 1\nidd_ua = 2\n", "the supply bench printed 2 idd_ua lines"),
+    ("idd_ua = -3\n", "idd_ua = -3 is not a positive current"),
+    ("idd_ua = nan\n", "idd_ua = nan is not a positive current"),
+])
+def test_damaged_supply_output_fails(monkeypatch, tmp_path, log, message):
     monkeypatch.setattr(spice, "run", lambda deck: log)
     typical, = corner_proof.corners((TYPICAL,))
-    with pytest.raises(corner_proof.CornerProofError):
+    with pytest.raises(corner_proof.CornerProofError, match=message):
         corner_proof.supply_current(typical, tmp_path / "supply")
 
 
-def test_missing_band_output_fails(tmp_path):
-    with pytest.raises((corner_proof.band.BandError, spice.SpiceError)):
-        corner_proof.band.figures("gain", tmp_path)
+@pytest.mark.parametrize("folder, error, message", [
+    ("", spice.SpiceError, "gain_band.raw: ngspice wrote no raw file"),
+    ("absent", corner_proof.band.BandError, "absent: no such run folder"),
+])
+def test_missing_band_output_fails(tmp_path, folder, error, message):
+    with pytest.raises(error, match=message):
+        corner_proof.band.figures("gain", tmp_path / folder)

@@ -138,15 +138,22 @@ def test_length_limits(table):
             table.ohms("rppd", 1.0, length)
 
 
-@pytest.mark.parametrize("ohms", [math.nan, math.inf, -math.inf, 0.0, -1e3])
-def test_bad_resistance_refused(table, ohms):
-    with pytest.raises(PassivesError):
+@pytest.mark.parametrize("ohms, words", [
+    (math.nan, "resistance nan is not finite"), (math.inf, "resistance inf is not finite"),
+    (-math.inf, "resistance -inf is not finite"), (0.0, "a resistance of 0 ohm is not positive"),
+    (-1e3, "a resistance of -1000 ohm is not positive"),
+])
+def test_bad_resistance_refused(table, ohms, words):
+    with pytest.raises(PassivesError, match=words):
         table.length_um("rppd", ohms, 1.0)
 
 
-@pytest.mark.parametrize("side", [math.nan, math.inf, 0.0, -10.0])
-def test_bad_side_refused(table, side):
-    with pytest.raises(PassivesError):
+@pytest.mark.parametrize("side, words", [
+    (math.nan, "side nan is not finite"), (math.inf, "side inf is not finite"),
+    (0.0, "a side of 0 um is not positive"), (-10.0, "a side of -10 um is not positive"),
+])
+def test_bad_side_refused(table, side, words):
+    with pytest.raises(PassivesError, match=words):
         table.capacitance(side)
 
 

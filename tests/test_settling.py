@@ -7,11 +7,14 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT, load_script, raw_table
-from sitvane import spice
+from conftest import CASES, ROOT, apply_patch, copy_project, deck_at_corner, load_script, raw_table
+from sitvane import bias, spice
 
 SCRIPT = ROOT / "benches" / "lna24" / "settling.py"
 DECK = CASES / "settling" / "rc_startup.sp"
+STARTUP = ROOT / "benches" / "lna24" / "startup.sp"
+CELLS = ROOT / "cells"
+PD_PATCH = ROOT / "tests" / "faults" / "pd_tied_off.patch"
 FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$")
 
 SUPPLY_OP = 480e-6
@@ -140,12 +143,76 @@ def broken(case):
     return time, supply, enable, supply_op
 
 
-@pytest.mark.parametrize("case", ["no edge", "enable starts low", "nan in the current", "inf in the time",
-                                  "time runs back", "zero operating point", "negative operating point",
-                                  "nan operating point"])
-def test_broken_waveform_refused(case):
-    with pytest.raises(settling.SettlingError):
+@pytest.mark.parametrize("case, words", [
+    ("no edge", "enable never falls below half of its starting 1.2 V"),
+    ("enable starts low", "enable starts at 0 V, so PD has no falling edge"),
+    ("nan in the current", r"supply is not finite at sample \d+ \(nan\)"),
+    ("inf in the time", r"time is not finite at sample \d+ \(inf\)"),
+    ("time runs back", "time does not increase after sample 100"),
+    ("zero operating point", "supply_op is 0 A, but the operating point must draw current"),
+    ("negative operating point", "supply_op is -0.00048 A, but the operating point must draw current"),
+    ("nan operating point", r"supply_op is not finite at sample 0 \(nan\)"),
+])
+def test_broken_waveform_refused(case, words):
+    with pytest.raises(settling.SettlingError, match=words):
         settling.t_on(*broken(case))
+
+
+# Power-down before the edge
+
+def powered_down(level, samples=slice(None)):
+    """The exponential run with a current of level times SUPPLY_OP on the given samples before the edge."""
+    time, supply, enable = waveform(approach(0, -1))
+    before = np.flatnonzero(time < EDGE)[samples]
+    supply[before] = level * SUPPLY_OP
+    return time, supply, enable
+
+
+@pytest.mark.parametrize("level", [0.0099, -0.0099])
+def test_power_down_just_below_the_ratio(level):
+    found = settling.t_on(*powered_down(level), SUPPLY_OP)
+    assert found == pytest.approx(TAU * math.log(1 / 0.02), rel=0.01)
+
+
+@pytest.mark.parametrize("level", [0.0101, -0.0101], ids=["drawn", "returned"])
+def test_power_down_just_above_the_ratio(level):
+    with pytest.raises(settling.SettlingError, match="not below 1 percent of the operating 480.000 uA"):
+        settling.t_on(*powered_down(level), SUPPLY_OP)
+
+
+@pytest.mark.parametrize("sample", [0, -1], ids=["first sample", "last sample before the edge"])
+def test_one_sample_of_current_with_pd_high_fails(sample):
+    with pytest.raises(settling.SettlingError, match="with PD high the supply draws 9.600 uA"):
+        settling.t_on(*powered_down(0.02, slice(sample, None if sample == -1 else sample + 1)), SUPPLY_OP)
+
+
+def ramp_sample(enable_fraction, level):
+    """The exponential run with one sample inside the PD ramp, at a share of the PD start and a current.
+
+    The sample moves the interpolated edge by part of the ramp, so the run is one ramp longer."""
+    time, supply, enable = waveform(approach(0, -1), window=WINDOW + RAMP)
+    inside = EDGE - RAMP / 4
+    index = np.searchsorted(time, inside)
+    time = np.insert(time, index, inside)
+    supply = np.insert(supply, index, level * SUPPLY_OP)
+    enable = np.insert(enable, index, enable_fraction * 1.2)
+    return time, supply, enable
+
+
+# The sample at 0.75 of the start keeps the interpolated edge where it was, 0.6 V being a third of the way down.
+def test_current_once_pd_begins_to_fall_passes():
+    found = settling.t_on(*ramp_sample(0.75, 0.5), SUPPLY_OP)
+    assert found == pytest.approx(TAU * math.log(1 / 0.02), rel=0.01)
+
+
+@pytest.mark.parametrize("moved, judged", [(1.1e-6, False), (0.9e-6, True)])
+def test_ramp_sample_is_judged_only_while_pd_is_steady(moved, judged):
+    run = ramp_sample(1 - moved, 0.5)
+    if judged:
+        with pytest.raises(settling.SettlingError, match="with PD high the supply draws 240.000 uA"):
+            settling.t_on(*run, SUPPLY_OP)
+    else:
+        assert settling.t_on(*run, SUPPLY_OP) > 0
 
 
 # End to end through ngspice
@@ -236,3 +303,39 @@ def test_missing_folder_fails_the_process(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "no such run folder" in result.stderr
+
+
+# A tile that ignores PD
+
+def startup_run(folder, bias_cell):
+    """The start-up bench of the tile at tt_27 in plain ngspice, with the given bias cell."""
+    typical = next(corner for corner in bias.read_corners() if corner.name == "tt_27")
+    folder = spice.prepare(folder)
+    (folder / "startup.sp").write_text(deck_at_corner(STARTUP, typical, [CELLS / "lna24_core.spice", bias_cell,
+                                                                          CELLS / "lna24.spice"]))
+    spice.run(folder / "startup.sp")
+    return folder
+
+
+# signoff cannot fail its startup row, which has no limit, when the post script fails, so this
+# run of the planted fault stands in for the fault run.
+def test_tile_with_pd_tied_off_is_refused(tmp_path, capsys, figure):
+    copy = copy_project(tmp_path / "project", ["cells", "sizing"])
+    apply_patch(copy, PD_PATCH)
+    patched_cell = tmp_path / "lna24_bias.spice"
+    written = subprocess.run([sys.executable, copy / "cells" / "lna24_bias.py", "--out", patched_cell],
+                             cwd=copy, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    assert written.returncode == 0, written.stderr
+
+    # Drawn tile
+    drawn = startup_run(tmp_path / "drawn", CELLS / "lna24_bias.spice")
+    assert settling.main(["--folder", str(drawn)]) == 0
+    assert "t_on_ns" in printed(capsys.readouterr().out)
+
+    # Planted fault
+    patched = startup_run(tmp_path / "patched", patched_cell)
+    assert settling.main(["--folder", str(patched)]) != 0
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert "with PD high the supply draws" in err and "does not start from power-down" in err
+    figure(f"settling: {PD_PATCH.name} at tt_27 is refused, {err.strip()}")

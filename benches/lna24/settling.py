@@ -11,6 +11,15 @@ from sitvane import spice
 BAND = 0.02
 SHORTEST_WINDOW_S = 10e-6
 
+# A start-up counts only from power-down, which must hold the supply below this share of the
+# operating current while PD is high.
+OFF_RATIO = 0.01
+
+# PD counts as high only until it has moved by this share of its starting value. As soon as the
+# edge begins, the gate charge of the header and the switch draws a few uA from VDD, and that is
+# part of the start-up rather than leakage in power-down.
+PD_STEADY = 1e-6
+
 # The simulator's time values carry rounding, so a window short of the limit by less than
 # this fraction still counts as the full window.
 ROUNDING = 1e-9
@@ -66,8 +75,16 @@ def t_on(time, supply, enable, supply_op):
     if supply_op <= 0:
         raise SettlingError(f"supply_op is {supply_op:g} A, but the operating point must draw current")
 
-    # Window after the edge
+    # Power-down before the edge
     edge = falling_edge(time, enable)
+    off = (time < edge) & (enable >= (1 - PD_STEADY) * enable[0])
+    largest = float(np.max(np.abs(supply[off])))
+    if not largest < OFF_RATIO * supply_op:
+        raise SettlingError(f"with PD high the supply draws {largest * 1e6:.3f} uA, not below {OFF_RATIO * 100:g} "
+                            f"percent of the operating {supply_op * 1e6:.3f} uA, so the run does not start "
+                            f"from power-down")
+
+    # Window after the edge
     window = time[-1] - edge
     if window < SHORTEST_WINDOW_S * (1 - ROUNDING):
         raise SettlingError(f"the run ends {window * 1e6:.4f} us after the PD edge, short of the "

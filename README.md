@@ -95,14 +95,14 @@ The benches are plain ngspice decks in `benches/lna24/`, which signoff runs at a
 | Bench | Figures | What it does |
 |---|---|---|
 | `supply` | `idd_ua`, `idd_pd_na` | Operating point with PD low, then with PD high |
-| `startup` | `t_on_ns` | A 10.1 us transient with gear integration from PD high to low. `benches/lna24/settling.py` then finds the time until the supply current stays within 2 percent of its operating point with PD low. |
-| `sparam` | `s11_db`, `s21_db`, `s12_db` | `sp` over the band with port 1 ahead of Lg and port 2 on OUT through a DC block |
-| `gain` | `gain_db` | AC over the band, v(OUT) over half the source EMF |
+| `startup` | `t_on_ns` | A 10.1 us transient with gear integration from PD high to low. `benches/lna24/settling.py` fails the run unless the supply current with PD high is below 1 percent of the operating current, and then finds the time until the supply current stays within 2 percent of its operating point with PD low. |
+| `sparam` | `s11_port_db`, `s11_use_db`, `s11_db`, `s21_db`, `s12_db` | `sp` over the band with port 1 ahead of Lg and port 2 on OUT through a DC block, and port 3 on a second tile whose OUT is loaded as in use. `s11_db` is the worse of the two S11 figures at each frequency. |
+| `gain` | `gain_db` | AC over the band, v(OUT) over half the source EMF, with OUT loaded as in use |
 | `noise` | `nf_db` | `noise` over the band, with the 50 ohm source held at 290 K |
 
-The three small-signal benches print the worst value over 2.40 to 2.48 GHz and its frequency, through `benches/lna24/band.py`. Until the pads are drawn they carry the sizer's pad and Cdc plate capacitances as bench parts.
+In use, OUT carries the load inductor, the 100 fF of the next stage and the sizer's 30 fF estimate of the OUT pad. The three small-signal benches print the worst value over 2.40 to 2.48 GHz and its frequency, through `benches/lna24/band.py`. Until the pads are drawn they carry the sizer's pad and Cdc plate capacitances as bench parts.
 
-The planted fault `bias_short` makes the bias writer draw a short in place of the reference resistor in a copy of the project, and the `current` row must then fail.
+The planted fault `bias_short` makes the bias writer draw a short in place of the reference resistor in a copy of the project, and the `current` row must then fail. The planted fault `pd_tied_off` ties the power-down gates to VSS. Signoff cannot fail the `startup` row, which has no limit, so this fault stays open in `signoff/pending`, and a test of `settling.py` runs the patched tile instead.
 
 ## Layout of the repository
 
