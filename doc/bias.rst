@@ -392,9 +392,10 @@ A start-up time means something only when the tile starts from power-down.
 with PD high, before the edge, is not below 1 percent of the operating
 current. PD counts as high only until it has moved by a millionth of its
 starting value. The header and the switch draw about 7 uA of gate charge
-from VDD as soon as the edge begins, and that current belongs to the
-start-up. In the sign-off run the tile draws 1.56 nA with PD high at
-tt_27, and at most 106.7 nA, at ff_bcs_85.
+from VDD as soon as the edge begins, as the start-up run of the sign-off
+run shows at tt_27, and that current belongs to the start-up. In the same
+run the supply bench reads 1.56 nA with PD high at tt_27, and at most
+106.7 nA, at ff_bcs_85.
 
 Fault
 -----
@@ -409,14 +410,14 @@ layout.
 ``tests/faults/pd_tied_off.patch`` ties the gates of the header, the
 amplifier's switch and the M1 gate pull-down to VSS in the bias writer, so
 that PD does nothing. Signoff plants it with ``fails = "spec:startup"``,
-but it cannot catch it. The startup row has no limit, so its fault run
-judges no item even though the post script refuses the run, and the fault
-stays in ``signoff/pending`` with a ``tool:`` reason. In its place
+but it cannot catch it. The startup row has no limit, and its fault run
+judged no item, so the fault stays in ``signoff/pending`` with a
+``tool:`` reason. In its place
 ``test_tile_with_pd_tied_off_is_refused`` in ``tests/test_settling.py``
 applies the patch to a copy, runs the start-up bench at tt_27 on both
 tiles, and requires ``settling.py`` to pass the drawn tile and refuse the
-patched one. The patched tile draws 369.2 uA with PD high against an
-operating current of 360.2 uA.
+patched one. In a ``make test`` run the patched tile drew 369.2 uA with PD
+high against an operating current of 360.2 uA.
 
 What is not done
 ----------------
