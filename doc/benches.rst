@@ -1,10 +1,10 @@
 Small-signal benches of lna24
 =============================
 
-Three benches measure the small-signal rows of the specification on the
-tile ``lna24``: ``sparam`` for S11, S21 and S12, ``gain`` for the voltage
-gain and ``noise`` for the noise figure. signoff runs each of them at all
-13 corners, and the gain bench also in 30 fixed-seed mismatch samples at
+Four benches measure the small-signal rows of the tile ``lna24``:
+``sparam`` for S11, S21 and S12, ``gain`` for the voltage gain, ``noise``
+for the noise figure and ``stability`` for the stability factors from 0.1
+to 20 GHz. signoff runs each of them at all 13 corners, and the gain bench also in 30 fixed-seed mismatch samples at
 tt_27 and at ss_wcs_85. The tile has no layout yet, so every figure below
 is of the schematic.
 
@@ -43,6 +43,10 @@ the sparam bench.
      - ``nf_db``
      - ``noise`` on v(OUT), referred to the source EMF, with NF =
        10 log10(inoise squared / (4 k 290 K 50 ohm))
+   * - ``stability``
+     - ``mu_min``, ``mu_freq_ghz``, ``k_min``, ``k_freq_ghz``
+     - ``sp`` from 0.1 to 20 GHz at 3000 points per decade, with the tile,
+       ports and loads of the first half of the sparam bench
 
 The tile is not one-way at its input. S12 is only about -44.7 dB, but S22
 is about -1.7 dB at tt_27, so the reflection at RFIN moves with the load on
@@ -52,8 +56,8 @@ real. The sparam bench therefore measures S11 under both loads.
 ``s11_port_db`` is S11 of the tile with port 2 on OUT, and ``s11_use_db``
 is S33 of the second tile. ``s11_db``, which signoff holds to the row,
 takes the worse of the two at each frequency before it picks the worst in
-the band. At tt_27 the port reads -16.722 dB at 2.40 GHz and the tile in
-use -16.629 dB at 2.48 GHz, so ``s11_db`` is -16.629 dB.
+the band. At tt_27 the port reads -16.721 dB at 2.40 GHz and the tile in
+use -16.628 dB at 2.48 GHz, so ``s11_db`` is -16.628 dB.
 
 Note that ngspice's ``sp`` analysis loads every port with its z0, so the
 tile in use must be a second instance with no port on OUT. The two tiles
@@ -74,9 +78,13 @@ They must leave the benches once the drawn pads are extracted, and
 Each deck sweeps 2.40 to 2.48 GHz in 17 points, a 5 MHz grid, and writes
 its vectors to a raw file. ``benches/lna24/band.py``, the post script of
 all three, reads that file and prints the worst value in the band and its
-frequency, for example ``s11_db = -16.629`` and ``s11_freq_ghz = 2.4800``
+frequency, for example ``s11_db = -16.628`` and ``s11_freq_ghz = 2.4800``
 at tt_27. The worst is the greatest S11, S12 and NF and the least S21 and
-gain. The script fails the run when the raw file or a vector is missing,
+gain. Each figure is printed to 0.001 dB and rounded toward the worse end,
+up for S11, S12 and NF and down for S21 and gain, because signoff judges
+the printed number. A true S11 of -8.9996 dB therefore prints as -8.999 dB
+and fails the -9 dB row, where plain rounding would print -9.000 and pass
+it. The script fails the run when the raw file or a vector is missing,
 when the two S11 vectors differ in length, when a value is not finite or
 is zero, when the sweep does not reach both band edges, or when a step
 inside the band is coarser than 5 MHz.
@@ -132,7 +140,8 @@ the bench's own.
 The measured figures are those that a ``make test`` run of the present
 sizing printed.
 
-The same file checks damaged raw files, a 5.01 MHz step, a sweep that
+The same file checks the rounding of figures 0.0004 dB either side of a
+limit, damaged raw files, a 5.01 MHz step, a sweep that
 stops 10 kHz short of 2.48 GHz and one that starts 10 kHz above 2.40 GHz,
 each of which must fail.
 
@@ -157,84 +166,84 @@ value in the band and its frequency in GHz.
    * - tt_27
      - 21.594 at 2.480
      - 2.711 at 2.400
-     - -16.629 at 2.480
-     - -44.694 at 2.435
+     - -16.628 at 2.480
+     - -44.693 at 2.435
      - 0.808 at 2.480
    * - tt_m40
-     - 21.390 at 2.480
+     - 21.389 at 2.480
      - 2.270 at 2.480
-     - -14.203 at 2.480
+     - -14.202 at 2.480
      - -46.360 at 2.415
-     - 0.542 at 2.480
+     - 0.541 at 2.480
    * - tt_85
      - 21.624 at 2.480
-     - 3.097 at 2.400
+     - 3.098 at 2.400
      - -14.696 at 2.400
-     - -43.492 at 2.445
+     - -43.491 at 2.445
      - 0.870 at 2.480
    * - ss_wcs_m40
      - 20.872 at 2.480
      - 2.489 at 2.480
-     - -10.982 at 2.480
-     - -47.701 at 2.400
-     - -0.625 at 2.480
+     - -10.981 at 2.480
+     - -47.700 at 2.400
+     - -0.626 at 2.480
    * - ss_wcs_85
      - 21.023 at 2.480
-     - 3.311 at 2.480
+     - 3.312 at 2.480
      - -13.675 at 2.480
-     - -44.558 at 2.415
+     - -44.557 at 2.415
      - -0.383 at 2.480
    * - ff_bcs_m40
-     - 22.068 at 2.480
-     - 2.098 at 2.400
-     - -15.061 at 2.400
+     - 22.067 at 2.480
+     - 2.099 at 2.400
+     - -15.060 at 2.400
      - -46.092 at 2.445
-     - 1.881 at 2.480
+     - 1.880 at 2.480
    * - ff_bcs_85
      - 22.172 at 2.480
      - 2.951 at 2.400
      - -11.439 at 2.400
-     - -43.260 at 2.475
+     - -43.259 at 2.475
      - 2.068 at 2.400
    * - sf_m40
      - 21.218 at 2.480
-     - 2.319 at 2.480
+     - 2.320 at 2.480
      - -14.781 at 2.480
      - -47.018 at 2.420
-     - 0.342 at 2.480
+     - 0.341 at 2.480
    * - sf_85
      - 21.361 at 2.480
      - 3.199 at 2.400
-     - -14.097 at 2.400
+     - -14.096 at 2.400
      - -44.001 at 2.450
-     - 0.575 at 2.480
+     - 0.574 at 2.480
    * - fs_m40
      - 21.710 at 2.480
-     - 2.188 at 2.480
-     - -13.457 at 2.480
-     - -46.172 at 2.410
+     - 2.189 at 2.480
+     - -13.456 at 2.480
+     - -46.171 at 2.410
      - 0.877 at 2.480
    * - fs_85
      - 21.940 at 2.480
      - 2.985 at 2.400
      - -15.633 at 2.400
-     - -43.333 at 2.440
-     - 1.206 at 2.480
+     - -43.332 at 2.440
+     - 1.205 at 2.480
    * - ss_bcs_m40
-     - 21.048 at 2.480
-     - 2.398 at 2.400
-     - -12.606 at 2.400
+     - 21.047 at 2.480
+     - 2.399 at 2.400
+     - -12.605 at 2.400
      - -47.738 at 2.465
-     - 0.785 at 2.480
+     - 0.784 at 2.480
    * - ff_wcs_85
      - 22.187 at 2.480
-     - 2.924 at 2.480
+     - 2.925 at 2.480
      - -11.485 at 2.480
      - -43.179 at 2.400
-     - 0.897 at 2.480
+     - 0.896 at 2.480
 
 The least gain is 20.872 dB at ss_wcs_m40, against at least 12 dB. The
-greatest NF is 3.311 dB at ss_wcs_85, against at most 4.5 dB. Three of the
+greatest NF is 3.312 dB at ss_wcs_85, against at most 4.5 dB. Three of the
 six 85 C corners, tt_85, ss_wcs_85 and sf_85, miss the 3 dB stretch row,
 while ff_bcs_85, fs_85 and ff_wcs_85 meet it. S12 is -43.179 dB at worst,
 at ff_wcs_85.
@@ -251,59 +260,59 @@ the post script's output of the same run.
      - In use (dB)
      - ``s11_db`` (dB)
    * - tt_27
-     - -16.722 at 2.400
-     - -16.629 at 2.480
-     - -16.629 at 2.480
+     - -16.721 at 2.400
+     - -16.628 at 2.480
+     - -16.628 at 2.480
    * - tt_m40
-     - -15.255 at 2.480
-     - -14.203 at 2.480
-     - -14.203 at 2.480
+     - -15.254 at 2.480
+     - -14.202 at 2.480
+     - -14.202 at 2.480
    * - tt_85
      - -14.696 at 2.400
-     - -16.836 at 2.400
+     - -16.835 at 2.400
      - -14.696 at 2.400
    * - ss_wcs_m40
      - -11.392 at 2.480
-     - -10.982 at 2.480
-     - -10.982 at 2.480
+     - -10.981 at 2.480
+     - -10.981 at 2.480
    * - ss_wcs_85
      - -14.573 at 2.480
      - -13.675 at 2.480
      - -13.675 at 2.480
    * - ff_bcs_m40
-     - -15.061 at 2.400
-     - -16.627 at 2.400
-     - -15.061 at 2.400
+     - -15.060 at 2.400
+     - -16.626 at 2.400
+     - -15.060 at 2.400
    * - ff_bcs_85
      - -11.439 at 2.400
-     - -12.934 at 2.400
+     - -12.933 at 2.400
      - -11.439 at 2.400
    * - sf_m40
      - -15.785 at 2.480
      - -14.781 at 2.480
      - -14.781 at 2.480
    * - sf_85
-     - -14.097 at 2.400
-     - -15.883 at 2.400
-     - -14.097 at 2.400
+     - -14.096 at 2.400
+     - -15.882 at 2.400
+     - -14.096 at 2.400
    * - fs_m40
-     - -14.511 at 2.480
-     - -13.457 at 2.480
-     - -13.457 at 2.480
+     - -14.510 at 2.480
+     - -13.456 at 2.480
+     - -13.456 at 2.480
    * - fs_85
      - -15.633 at 2.400
-     - -17.317 at 2.480
+     - -17.316 at 2.480
      - -15.633 at 2.400
    * - ss_bcs_m40
-     - -12.606 at 2.400
+     - -12.605 at 2.400
      - -13.463 at 2.400
-     - -12.606 at 2.400
+     - -12.605 at 2.400
    * - ff_wcs_85
      - -12.636 at 2.480
      - -11.485 at 2.480
      - -11.485 at 2.480
 
-The worst is -10.982 dB at ss_wcs_m40 in use, at the upper band edge,
+The worst is -10.981 dB at ss_wcs_m40 in use, at the upper band edge,
 where the port reads -11.392 dB. The next are -11.439 dB at ff_bcs_85,
 from the port at the lower edge, and -11.485 dB at ff_wcs_85 in use at the
 upper edge. The load in use moves the best match 5 to 10 MHz lower than
@@ -326,13 +335,13 @@ band.
      - Sigma
      - Worst sample
    * - ``gain_mc`` at tt_27
-     - 21.583 dB
+     - 21.582 dB
      - 0.265 dB
-     - 20.814 dB (sample 7)
+     - 20.813 dB (sample 7)
    * - ``gain_mc_slow`` at ss_wcs_85
-     - 21.010 dB
+     - 21.009 dB
      - 0.266 dB
-     - 20.235 dB (sample 7)
+     - 20.234 dB (sample 7)
 
 The mean and sigma are those of the 30 values of each row in the run's
 ``spec/values.csv``, with the sigma of a sample (divided by 29).
@@ -347,7 +356,8 @@ once as listed and once with each of the process, resistor, capacitor
 and temperature settings put back to typical. It sweeps 2.30 to
 2.60 GHz on the same 5 MHz grid, so that the frequency of the best match
 shows, and writes ``doc/bench_sensitivity.csv``. Its runs as listed give
-the same worst figures as signoff.
+the same worst figures as signoff, within the 0.001 dB by which the post
+script rounds toward the worse end.
 
 .. list-table:: Worst figure with one setting put back to typical
    :header-rows: 1
@@ -450,6 +460,179 @@ transconductance, gives 21.759 dB as the least gain at tt_27 against
 21.594 dB on the bench. The corner prediction and its proof against these
 benches are in "The sizer", sections "The corner prediction" and "Corner
 proof".
+
+Stability
+---------
+
+An LNA that oscillates meets none of its rows, and the band rows say
+nothing about the frequencies outside the band. The stability bench
+therefore runs a two-port ``sp`` of the tile from 0.1 to 20 GHz at every
+corner. It holds the same tile, external inductors, pad capacitors,
+100 fF load and ports as the first half of the sparam bench, with port 1
+ahead of Lg and port 2 on OUT behind the 1 nF DC block.
+``tests/test_stability.py`` fails when the element lines of the two decks
+differ.
+
+``benches/lna24/stability.py`` computes at each frequency the geometric
+stability factor and Rollet's factor,
+
+.. code-block:: text
+
+   mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|)
+   K  = (1 - |S11|^2 - |S22|^2 + |D|^2) / (2 |S12 S21|)
+   D  = S11 S22 - S12 S21
+
+and prints the least of each with its frequency. A mu above 1 alone
+proves the tile unconditionally stable, while K above 1 also needs ``|D|``
+below 1. The row ``stability`` in ``signoff/lna24.toml`` therefore holds
+the least mu to at least 1 at every corner, and ``stability_k`` records the
+least K with no limit. Both are judged on the schematic until the tile is
+drawn, and on its extraction after that.
+
+The script prints mu and K to 0.0001, rounded down, so that a mu of
+0.99996 prints as 0.9999 and fails. It fails the run when the raw file or
+a vector is missing, when a value is not finite, when ``|S12 S21|`` is
+zero, when the sweep does not reach both 0.1 and 20 GHz, or when a step
+is coarser than 1/3000 decade. ngspice's ``dec`` sweep ends one point past
+20 GHz, and the script leaves that point out.
+
+The step of the sweep is set by the sharpest resonance that the bench can
+hold, the self-resonance of an external inductor with its 50 fF shunt
+capacitance. The model fixes the series resistance at the design
+frequency f0, so at its own resonance f_r an inductor has Q = Q(L) f_r /
+f0 and a half-power width of 1 / (Q ln 10) decade. The committed Ls of
+1.933 nH resonates at 16.19 GHz with a Q of 259, a width of 0.0017 decade.
+Lg and the load inductor resonate near 5.5 and 5.2 GHz with a Q of 71 and
+65. For any inductor of the model that resonates inside the sweep, Q is
+at most 40 times 20 / 2.44, or 328, a width of 0.0013 decade. At 3000
+points per decade the step is 0.00033 decade, so that narrowest resonance
+spans about four steps and the committed Ls five. A dip narrower than a decade
+cannot be stepped over.
+
+``test_halved_step_moves_neither_figure`` runs the bench at ss_wcs_m40,
+the corner of the least mu, at 3000 and at 6000 points per decade. In the
+``make test`` run both steps gave mu = 1.0756 at 19.9986 GHz and K =
+16.3635 at 0.6966 GHz, so halving the step moved neither figure in the
+fourth decimal, where the test allows 0.01.
+
+.. list-table:: Checks in ``tests/test_stability.py``
+   :header-rows: 1
+
+   * - Case
+     - Measured
+     - Expected
+   * - S11 = 0.6j, S21 = 2, S12 = 0.05j, S22 = 0.5
+     - mu = 4/3, K = 2.15
+     - the hand calculation in the test, within 1e-12. With S11 and S22
+       swapped the same formula gives mu = 1.25, so a swap cannot pass.
+   * - Matched T attenuator with S21 = S12 = 0.995, in ngspice
+     - mu 1.010076, K 1.000050
+     - 1 / a^2 and (1 + a^4) / (2 a^2), within 1e-9, so mu lies just above 1
+   * - Matched T network of negative resistors with S21 = S12 = 1.005, in
+       ngspice
+     - mu 0.990075, K 1.000050
+     - the same closed forms, so mu lies just below 1 while K stays above 1
+   * - Two dips of unequal depth in mu and K, in both orders
+     - the deeper dip
+     - its value and frequency, whichever comes first
+   * - A mu of 0.99996 and of 1.00004
+     - 0.9999 and 1.0000
+     - rounded down
+
+The two T networks are in ``tests/cases/stability/`` and run with the
+bench's own sweep and write lines. The measured figures are those that a
+``make test`` run printed. The same file checks damaged runs, which must
+fail: a NaN or infinite parameter, a missing vector, vectors of unequal
+length, a scale other than frequency, no reverse path, a sweep that stops
+short of 20 GHz or starts above 0.1 GHz, a step of 1/2999 decade, a
+frequency that does not increase, a missing run folder or raw file, and a
+truncated raw file.
+
+.. list-table:: Least stability factors from 0.1 to 20 GHz, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Least mu
+     - At (GHz)
+     - Least K
+     - At (GHz)
+   * - tt_27
+     - 1.0828
+     - 19.999
+     - 11.1584
+     - 0.712
+   * - tt_m40
+     - 1.0815
+     - 19.999
+     - 13.4932
+     - 0.695
+   * - tt_85
+     - 1.0839
+     - 19.999
+     - 9.8748
+     - 0.730
+   * - ss_wcs_m40
+     - 1.0755
+     - 19.999
+     - 16.3634
+     - 0.697
+   * - ss_wcs_85
+     - 1.0779
+     - 19.999
+     - 11.7396
+     - 0.728
+   * - ff_bcs_m40
+     - 1.0877
+     - 19.999
+     - 12.2922
+     - 0.699
+   * - ff_bcs_85
+     - 1.0901
+     - 19.999
+     - 9.1662
+     - 0.740
+   * - sf_m40
+     - 1.0814
+     - 19.999
+     - 14.8283
+     - 0.696
+   * - sf_85
+     - 1.0838
+     - 19.999
+     - 10.7778
+     - 0.732
+   * - fs_m40
+     - 1.0813
+     - 19.999
+     - 12.7296
+     - 0.693
+   * - fs_85
+     - 1.0837
+     - 19.999
+     - 9.3509
+     - 0.727
+   * - ss_bcs_m40
+     - 1.0880
+     - 19.999
+     - 16.5980
+     - 0.707
+   * - ff_wcs_85
+     - 1.0779
+     - 19.999
+     - 8.7607
+     - 0.719
+
+The figures come from the post script's output in the ``make signoff``
+run on the schematic, items ``stability/schematic`` and ``stability_k``.
+The schematic is unconditionally stable at every corner. The least mu is
+1.0755 at ss_wcs_m40, and at every corner it lies at the top of the sweep
+and still falls there, so the bench says nothing about frequencies above
+20 GHz. The tile is close to one-way. In the raw files of that run at
+tt_27, ss_wcs_m40, ff_bcs_85 and ff_wcs_85, ``|S12 S21|`` stays below
+0.009 and mu lies within 2 percent below ``1/|S22|``, while ``|S22|``
+rises from 0.69 at 0.1 GHz to between 0.915 and 0.930 at 20 GHz. The
+margin is therefore set by the loss of the output network. K is least
+near 0.7 GHz at every corner, 8.7607 at ff_wcs_85 at worst.
 
 The full form
 -------------

@@ -402,7 +402,7 @@ the other rows belong to later parts of the work, which each row names.
        corners, with Re(Zin) at tt_27 within 5 ohm of 50 ohm under both
        loads. The committed sizing predicts -11.434 dB at ss_wcs_m40, in
        use, against its -10 dB target. The sign-off run of that sizing
-       measures -10.982 dB there on the schematic in use, where the port
+       measures -10.981 dB there on the schematic in use, where the port
        reads -11.392 dB. It is the worst of the 13 corners, so S11 passes
        at every corner.
        ``test_margins_that_no_candidate_meets_write_nothing`` in

@@ -856,8 +856,9 @@ in NF.
 The next table splits the S11 of the same corners into its two loads, each
 the worst in the band. The predicted figures are those of ``make size`` on
 the committed files and the simulated ones those of the sparam bench in
-the sign-off run, whose ``s11_db`` equals that of the ``make test`` run at
-each of the four corners.
+the sign-off run. Its ``s11_db`` lies within 0.001 dB of that of the
+``make test`` run at each of the four corners, because the bench's post
+script rounds toward the worse end.
 
 .. list-table:: S11 under both loads, predicted and simulated
    :header-rows: 1
@@ -866,17 +867,17 @@ each of the four corners.
      - Port on OUT (dB)
      - In use (dB)
    * - tt_27
-     - -16.199 and -16.722
-     - -17.501 and -16.629
+     - -16.199 and -16.721
+     - -17.501 and -16.628
    * - ss_wcs_85
      - -14.867 and -14.573
      - -14.150 and -13.675
    * - ff_bcs_85
      - -11.461 and -11.439
-     - -12.521 and -12.934
+     - -12.521 and -12.933
    * - ss_wcs_m40
      - -11.816 and -11.392
-     - -11.434 and -10.982
+     - -11.434 and -10.981
 
 .. list-table:: Change from tt_27, predicted and simulated
    :header-rows: 1

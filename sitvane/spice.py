@@ -5,6 +5,7 @@ import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
@@ -118,6 +119,23 @@ def vector(plot, name, path):
     if len(found) > 1:
         raise SpiceError(f"{path}: the vector {name} is written as both {found[0]} and {found[1]}")
     return plot[found[0]]
+
+
+def frequency_scale(frequency):
+    """The frequency scale of a sweep as real values, after checking that it is finite, positive and rising."""
+    frequency = np.asarray(frequency)
+    if np.iscomplexobj(frequency):
+        if np.any(frequency.imag != 0):
+            raise SpiceError("the frequency scale has an imaginary part")
+        frequency = frequency.real
+    if frequency.ndim != 1 or frequency.size < 2:
+        raise SpiceError(f"the sweep holds {frequency.size} points, too few for a sweep")
+    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise SpiceError("the frequency scale is not finite and positive")
+    falling = np.flatnonzero(np.diff(frequency) <= 0)
+    if falling.size:
+        raise SpiceError(f"the frequency does not increase after point {falling[0]}")
+    return frequency
 
 
 def bench_folder(parser, folder):

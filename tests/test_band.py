@@ -152,6 +152,22 @@ def test_least_gain_at_the_falling_edge(tmp_path, figure, network, edge_hz):
         f"the {network} reads {found['gain_db']:.4f} dB, where the hand formula gives {expected:.4f} dB"
 
 
+# Printed figures
+
+# A figure just inside its limit must stay inside when printed, and one just outside must stay
+# outside, so rounding goes toward the worse end: up for S11, S12 and NF, down for gain and S21.
+@pytest.mark.parametrize("value, end, expected", [
+    (-8.9996, "greatest", "-8.999"),
+    (-9.0004, "greatest", "-9.000"),
+    (11.9996, "least", "11.999"),
+    (12.0004, "least", "12.000"),
+    (-25.0, "greatest", "-25.000"),
+    (0.0001, "least", "0.000"),
+])
+def test_rounding_toward_the_worse_end(value, end, expected):
+    assert band.printed(value, 3, end) == expected
+
+
 # Refused inputs
 
 @pytest.fixture(scope="module")

@@ -85,3 +85,24 @@ def test_results_under_the_deck_name_are_refused(tmp_path):
 def test_other_kit_is_refused(tmp_path):
     with pytest.raises(spice.SpiceError, match="'nokit' is not supported"):
         spice.prepare(tmp_path / "run", kit="nokit")
+
+
+# Frequency scales
+
+def test_frequency_scale_returns_the_real_part():
+    scale = spice.frequency_scale([1e9 + 0j, 2e9 + 0j])
+    assert scale.dtype.kind == "f" and list(scale) == [1e9, 2e9]
+
+
+@pytest.mark.parametrize("scale, reason", [
+    ([1e9 + 1j, 2e9], "has an imaginary part"),
+    ([1e9], "1 points, too few"),
+    ([1e9, float("nan")], "not finite and positive"),
+    ([0.0, 1e9], "not finite and positive"),
+    ([-1e9, 1e9], "not finite and positive"),
+    ([1e9, 2e9, 2e9], "does not increase after point 1"),
+    ([1e9, 3e9, 2e9], "does not increase after point 1"),
+])
+def test_damaged_frequency_scale_refused(scale, reason):
+    with pytest.raises(spice.SpiceError, match=reason):
+        spice.frequency_scale(scale)

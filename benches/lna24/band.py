@@ -1,6 +1,7 @@
 """Worst figures of lna24 over the band, read from the raw file of the sparam, gain or noise bench."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -44,18 +45,8 @@ def decibels(name, values, per_decade):
 
 def in_band(frequency):
     """The points of the grid within the band, after checking that the grid covers it finely enough."""
-    frequency = np.asarray(frequency)
-    if np.iscomplexobj(frequency):
-        if np.any(frequency.imag != 0):
-            raise BandError("the frequency scale has an imaginary part")
-        frequency = frequency.real
-    if frequency.ndim != 1 or frequency.size < 2:
-        raise BandError(f"the sweep holds {frequency.size} points, too few for a band")
-    if not np.all(np.isfinite(frequency)):
-        raise BandError("the frequency scale is not finite")
+    frequency = spice.frequency_scale(frequency)
     steps = np.diff(frequency)
-    if np.any(steps <= 0):
-        raise BandError(f"the frequency does not increase after point {np.flatnonzero(steps <= 0)[0]}")
 
     low, high = BAND_HZ
     slack = ROUNDING * high
@@ -110,6 +101,14 @@ def figures(bench, folder):
     return found
 
 
+def printed(value, decimals, end):
+    """The value in fixed decimals, rounded toward the worse end so that rounding can never bring it
+    within a limit."""
+    scale = 10 ** decimals
+    step = math.ceil if end == "greatest" else math.floor
+    return f"{step(round(value * scale, 6)) / scale + 0.0:.{decimals}f}"
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Print the worst figures of a bench over 2.40 to 2.48 GHz.")
     parser.add_argument("bench", help="sparam, gain or noise")
@@ -124,9 +123,10 @@ def main(arguments=None):
         return 1
 
     # Fixed decimals keep every figure out of exponent form.
+    ends = {name: end for name, _, _, end in FIGURES[options.bench]}
     for name, value in found.items():
-        decimals = 4 if name.endswith("_freq_ghz") else 3
-        print(f"{name} = {round(value, decimals) + 0.0:.{decimals}f}")
+        text = f"{round(value, 4) + 0.0:.4f}" if name.endswith("_freq_ghz") else printed(value, 3, ends[name])
+        print(f"{name} = {text}")
     return 0
 
 

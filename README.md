@@ -2,7 +2,7 @@
 
 Sitvane sizes the inductively degenerated cascode LNA by the figure-of-merit method of the one-stage LNA reference (Design Optimization of a One-Stage Low Noise Amplifier below 20 GHz in 65 nm CMOS Technology, sections II and III). We prove it on `lna24`, a 2.4 GHz LNA tile in IHP SG13G2 for a sub-milliwatt wake-up receiver, built from 1.2 V `sg13_lv_nmos` devices.
 
-The sizer is built. From the device tables of every corner it chooses the finger count, the gate bias, Cex, Lg, Ls, the load inductor and Rload of the stage for the worst of the 13 corners, sets the bias's reference resistor for the supply current it spends, and writes them to `sizing/lna24.toml`. The cells are written from that file. `lna24_core`, the cascode pair M1 and M2, each 21 fingers of 2 um by 0.13 um with `rfmode=1` in the present sizing, is drawn and passes the DRC, LVS and extraction checks of `signoff run`. The tile `lna24`, with its bias, power-down, Rload, Cex and Cdc, is a netlist so far, and signoff runs its supply, start-up, sparam, gain and noise benches on the schematic. The run as a whole ends in SIGNOFF OPEN, because the tile layout and the compression and two-tone benches do not exist yet. `doc/sizer.rst` describes the sizer and its prediction at every corner, `doc/bias.rst` the bias and its current over the corners, `doc/benches.rst` the small-signal benches and their results, and `doc/characterisation.rst` the device table. Everything that is still open stands in `signoff/pending`.
+The sizer is built. From the device tables of every corner it chooses the finger count, the gate bias, Cex, Lg, Ls, the load inductor and Rload of the stage for the worst of the 13 corners, sets the bias's reference resistor for the supply current it spends, and writes them to `sizing/lna24.toml`. The cells are written from that file. `lna24_core`, the cascode pair M1 and M2, each 21 fingers of 2 um by 0.13 um with `rfmode=1` in the present sizing, is drawn and passes the DRC, LVS and extraction checks of `signoff run`. The tile `lna24`, with its bias, power-down, Rload, Cex and Cdc, is a netlist so far, and signoff runs its supply, start-up, sparam, stability, gain and noise benches on the schematic. The run as a whole ends in SIGNOFF OPEN, because the tile layout and the compression and two-tone benches do not exist yet. `doc/sizer.rst` describes the sizer and its prediction at every corner, `doc/bias.rst` the bias and its current over the corners, `doc/benches.rst` the small-signal benches and their results, and `doc/characterisation.rst` the device table. Everything that is still open stands in `signoff/pending`.
 
 ## Getting started
 
@@ -97,10 +97,11 @@ The benches are plain ngspice decks in `benches/lna24/`, which signoff runs at a
 | `supply` | `idd_ua`, `idd_pd_na` | Operating point with PD low, then with PD high |
 | `startup` | `t_on_ns` | A 10.1 us transient with gear integration from PD high to low. `benches/lna24/settling.py` fails the run unless the supply current with PD high is below 1 percent of the operating current, and then finds the time until the supply current stays within 2 percent of its operating point with PD low. |
 | `sparam` | `s11_port_db`, `s11_use_db`, `s11_db`, `s21_db`, `s12_db` | `sp` over the band with port 1 ahead of Lg and port 2 on OUT through a DC block, and port 3 on a second tile whose OUT is loaded as in use. `s11_db` is the worse of the two S11 figures at each frequency. |
+| `stability` | `mu_min`, `mu_freq_ghz`, `k_min`, `k_freq_ghz` | `sp` from 0.1 to 20 GHz with the tile, ports and loads of the sparam bench's first tile. `benches/lna24/stability.py` prints the least geometric stability factor mu and the least Rollet K with their frequencies, and the project's own row `stability` holds mu to at least 1. |
 | `gain` | `gain_db` | AC over the band, v(OUT) over half the source EMF, with OUT loaded as in use |
 | `noise` | `nf_db` | `noise` over the band, with the 50 ohm source held at 290 K |
 
-In use, OUT carries the load inductor, the 100 fF of the next stage and the sizer's 30 fF estimate of the OUT pad. The three small-signal benches print the worst value over 2.40 to 2.48 GHz and its frequency, through `benches/lna24/band.py`. Until the pads are drawn they carry the sizer's pad and Cdc plate capacitances as bench parts.
+In use, OUT carries the load inductor, the 100 fF of the next stage and the sizer's 30 fF estimate of the OUT pad. The three band benches print the worst value over 2.40 to 2.48 GHz and its frequency, through `benches/lna24/band.py`, rounded toward the worse end. Until the pads are drawn they carry the sizer's pad and Cdc plate capacitances as bench parts.
 
 The planted fault `bias_short` makes the bias writer draw a short in place of the reference resistor in a copy of the project, and the `current` row must then fail. The planted fault `pd_tied_off` ties the power-down gates to VSS. Signoff cannot fail the `startup` row, which has no limit, so this fault stays open in `signoff/pending`, and a test of `settling.py` runs the patched tile instead.
 
