@@ -117,6 +117,16 @@ def test_rounding_never_lifts_mu_to_the_limit(value, expected):
     assert stability.printed(value, 4) == expected
 
 
+@pytest.mark.parametrize("low, high", [(0.1e9 * (1 + 1e-10), 20e9), (0.1e9, 20e9 * (1 - 1e-10))],
+                         ids=["start within rounding", "end within rounding"])
+def test_sweep_ends_within_rounding_pass(tmp_path, monkeypatch, low, high):
+    # The damaged cases below miss an end by 0.1 percent. Within the simulator's rounding the end still counts.
+    frequency = grid()
+    frequency[0], frequency[-1] = low, high
+    found = figures_of(plot_of(frequency, 0.2, 3.0, 0.01, 0.3), tmp_path, monkeypatch)
+    assert found["mu_min"] > 1
+
+
 # Damaged runs
 
 def damaged(case):
