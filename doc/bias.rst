@@ -393,12 +393,22 @@ with PD high, before the edge, is not below 1 percent of the operating
 current. PD counts as high only until it has moved by a millionth of its
 starting value. The header and the switch draw about 7 uA of gate charge
 from VDD as soon as the edge begins, as the start-up run of the sign-off
-run shows at tt_27, and that current belongs to the start-up. In the same
-run the supply bench reads 1.56 nA with PD high at tt_27, and at most
-106.7 nA, at ff_bcs_85.
+run shows at tt_27, and that current belongs to the start-up.
 
-Fault
------
+Power-down current
+------------------
+
+The specification measures the supply current with PD high but gives it
+no limit. We hold it with a row of our own, ``current_pd_max`` in
+``signoff/lna24.toml``, at most 1000 nA on ``supply.idd_pd_na``. That is
+under 1 percent of the least active current, 264.7 uA at ss_wcs_m40 in the
+table above, which is the same rule by which ``settling.py`` decides that
+a start-up run began from power-down. The supply bench reads 1.56 nA at
+tt_27 and at most 106.7 nA, at ff_bcs_85, in the sign-off run, so the
+clean tile stays about nine times below the row.
+
+Faults
+------
 
 ``tests/faults/bias_short.patch`` is planted by signoff. It makes the cell
 writer draw a short in place of the whole reference resistor, and signoff's
@@ -409,12 +419,17 @@ layout.
 
 ``tests/faults/pd_tied_off.patch`` ties the gates of the header, the
 amplifier's switch and the M1 gate pull-down to VSS in the bias writer, so
-that PD does nothing. Signoff plants it with ``fails = "spec:startup"``,
-but it cannot catch it. The startup row has no limit, and its fault run
-judged no item, so the fault stays in ``signoff/pending`` with a
-``tool:`` reason. In its place
+that PD does nothing. Signoff plants it with
+``fails = "spec:current_pd_max"``. In a ``signoff run --only faults`` run
+of this configuration the schematic item caught it at all 13 corners,
+with 264,670 to 480,717 nA against at most 1000 nA, because the patched
+tile draws its full operating current with PD high. Once the tile is
+drawn, every row is judged on the extraction of the drawn bias, so the
+same tie must then be made in the bias layout generator as well. That
+half waits for the bias cell layout.
+
 ``test_tile_with_pd_tied_off_is_refused`` in ``tests/test_settling.py``
-applies the patch to a copy, runs the start-up bench at tt_27 on both
+also applies the patch to a copy, runs the start-up bench at tt_27 on both
 tiles, and requires ``settling.py`` to pass the drawn tile and refuse the
 patched one. In a ``make test`` run the patched tile drew 369.2 uA with PD
 high against an operating current of 360.2 uA.

@@ -5,7 +5,8 @@ This table follows every finding of *Design review of the lna24 plan*,
 DR1 to DR11, and one case, SR1, from a second reading of the section
 Benches of the tile in *Sitvane architecture*. The findings BR1 to BR5
 of its section Review of the bias change follow, and the findings CR1 to
-CR5 of its section Review of the corner sizing come last. Each row gives the case
+CR5 of its section Review of the corner sizing come next, and GR2 of its
+section Review of the gain bound and the power-down fault comes last. Each row gives the case
 that fails, its severity, the fix that the design takes, and the test or
 run that proves the fix. A row closes when its named test or run exists
 and passes in CI. Until then the row stays open, even where the fix is
@@ -23,7 +24,8 @@ its bias, the supply, start-up, sparam, gain and noise benches on the
 schematic, and the sizer's corner prediction. DR3 is closed by a test of
 that table, and DR4, DR5 and DR6 by the sizer's tests and its
 whole-circuit proof. DR10, BR3, BR4 and BR5 are closed by the supply and
-start-up benches in sign-off, the bias study and the bias-short fault.
+start-up benches in sign-off, the bias study and the bias-short fault,
+and GR2 for the schematic by the power-down fault and its row.
 BR1, CR1 and CR4 are closed by the corner proof and the supply bench of
 tiles of other widths, and CR2 and CR3 by the sizing for the worst corner,
 its tests and the sign-off run of the sizing that it chose. The sizer's
@@ -471,3 +473,22 @@ the other rows belong to later parts of the work, which each row names.
      - A test of the crossing on a known cubic nonlinearity, and the p1db
        floor case. Part of the compression bench.
      - Open
+   * - GR2
+     - The power-down fault changes only the bias writer, while once the
+       tile is drawn every row is judged on the extraction of the drawn
+       bias. The extracted tile still powers down, an estimated 107 nA
+       against at most 1000 nA, so the row never goes from pass to fail,
+       and the patched schematic also fails LVS.
+     - High
+     - The tie-off is made in the bias writer and in the bias layout
+       generator alike, as the bias short is, with a build that runs
+       both. Its layout half has its own pending row until the bias cell
+       is drawn.
+     - The fault entry in sign-off, on the schematic now and on the drawn
+       tile later.
+     - Closed for the schematic. ``tests/faults/pd_tied_off.patch`` ties
+       the PD gates to VSS in the bias writer, and sign-off's
+       ``spec:current_pd_max``, a row of the project's own at most
+       1000 nA on ``supply.idd_pd_na``, catches it at all 13 corners. The
+       layout half waits for the bias cell layout and is listed in
+       ``signoff/pending``.

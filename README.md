@@ -94,7 +94,7 @@ The benches are plain ngspice decks in `benches/lna24/`, which signoff runs at a
 
 | Bench | Figures | What it does |
 |---|---|---|
-| `supply` | `idd_ua`, `idd_pd_na` | Operating point with PD low, then with PD high |
+| `supply` | `idd_ua`, `idd_pd_na` | Operating point with PD low, then with PD high. The project's own row `current_pd_max` holds `idd_pd_na` to at most 1000 nA. |
 | `startup` | `t_on_ns` | A 10.1 us transient with gear integration from PD high to low. `benches/lna24/settling.py` fails the run unless the supply current with PD high is below 1 percent of the operating current, and then finds the time until the supply current stays within 2 percent of its operating point with PD low. |
 | `sparam` | `s11_port_db`, `s11_use_db`, `s11_db`, `s21_db`, `s12_db` | `sp` over the band with port 1 ahead of Lg and port 2 on OUT through a DC block, and port 3 on a second tile whose OUT is loaded as in use. `s11_db` is the worse of the two S11 figures at each frequency. |
 | `stability` | `mu_min`, `mu_freq_ghz`, `k_min`, `k_freq_ghz` | `sp` from 0.1 to 20 GHz with the tile, ports and loads of the sparam bench's first tile. `benches/lna24/stability.py` prints the least geometric stability factor mu and the least Rollet K with their frequencies, and the project's own row `stability` holds mu to at least 1. |
@@ -103,7 +103,7 @@ The benches are plain ngspice decks in `benches/lna24/`, which signoff runs at a
 
 In use, OUT carries the load inductor, the 100 fF of the next stage and the sizer's 30 fF estimate of the OUT pad. The three band benches print the worst value over 2.40 to 2.48 GHz and its frequency, through `benches/lna24/band.py`, rounded toward the worse end. Until the pads are drawn they carry the sizer's pad and Cdc plate capacitances as bench parts.
 
-The planted fault `bias_short` makes the bias writer draw a short in place of the reference resistor in a copy of the project, and the `current` row must then fail. The planted fault `pd_tied_off` ties the power-down gates to VSS. Signoff cannot fail the `startup` row, which has no limit, so this fault stays open in `signoff/pending`, and a test of `settling.py` runs the patched tile instead.
+The planted fault `bias_short` makes the bias writer draw a short in place of the reference resistor in a copy of the project, and the `current` row must then fail. The planted fault `pd_tied_off` ties the power-down gates to VSS, and the project's own row `current_pd_max`, at most 1000 nA of supply current with PD high, must then fail. The specification's power-down and start-up rows carry no limit, so no fault can fail them.
 
 ## Layout of the repository
 
