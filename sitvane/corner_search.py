@@ -480,6 +480,11 @@ def result_rows(checked, index, margins):
     return tuple(rows)
 
 
+def check_budget(budget):
+    if budget is not None and not (isinstance(budget, (int, float)) and math.isfinite(budget) and budget > 0):
+        raise sizer.SizerError(f"the supply budget must be a positive current, not {budget}")
+
+
 def search_context(freq_hz, power_cap, voltage_gain_db, table, network, mirror, model, length_um):
     sizer.check_request(freq_hz, power_cap, voltage_gain_db)
     if mirror is None:
@@ -492,11 +497,13 @@ def size(freq_hz, power_cap, voltage_gain_db, table, network, mirror, model, set
          cascode_limit=sizer.CASCODE_LIMIT, rank="fom", budget=None):
     """The best candidate that holds every binding row with its margin at the worst corner and band
     edge, or the candidate of least shortfall, which the result marks as missing rows."""
+    check_budget(budget)
     ctx, device = search_context(freq_hz, power_cap, voltage_gain_db, table, network, mirror, model, length_um)
     # tt_27 is one of the corners, so its supply alone rules a point out before it is matched
     supply_cap = setting.margins.targets["current"].target
     with np.errstate(invalid="ignore", divide="ignore"):
         found = sizer.search(ctx, device, power_cap, cascode_limit=cascode_limit, supply_cap=supply_cap)
+        sizer.check_reach(ctx, device, found.evaluation, voltage_gain_db)
         answer = choose(ctx, device, found.evaluation, setting, voltage_gain_db, rank, budget)
         if answer is None:
             answer = least_shortfall(ctx, device, found.evaluation, setting, voltage_gain_db)
@@ -533,11 +540,14 @@ def current_table(freq_hz, voltage_gain_db, table, network, mirror, model, setti
                   cascode_limit=sizer.CASCODE_LIMIT):
     """For each supply budget at the hot corner, the candidate of least worst-corner NF that holds the
     other binding rows with their margins, and whether its NF holds too."""
+    for budget in budgets:
+        check_budget(budget)
     ctx, device = search_context(freq_hz, None, voltage_gain_db, table, network, mirror, model, length_um)
     steps = []
     with np.errstate(invalid="ignore", divide="ignore"):
         evaluation = sizer.evaluate(ctx, device, sizer.grid(device, sizer.FINGERS, sizer.CEX_F), None, cascode_limit,
                                     setting.margins.targets["current"].target)
+        sizer.check_reach(ctx, device, evaluation, voltage_gain_db)
         parts = screened_rows(ctx, device, evaluation, setting, voltage_gain_db, ("nf",))
         typical = setting.names.index(study.TYPICAL)
         hot = setting.names.index(HOT)

@@ -328,11 +328,29 @@ def setting_for(options, table_folder):
         margins.read(options.margins, options.limits, options.mismatch), drawn_bias.read_drawn(options.bias))
 
 
+def positive(text):
+    """A finite number above zero, for a budget that a point must stay within."""
+    value = finite(text)
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"must be above zero, not {text}")
+    return value
+
+
+def finite(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"must be a finite number, not {text}")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sitvane size", description=__doc__)
     parser.add_argument("--freq", type=float, required=True, help="design frequency in Hz")
-    parser.add_argument("--power-cap", type=float, help="cap on the power from VDD at tt_27 in W")
-    parser.add_argument("--supply-budget", type=float,
+    parser.add_argument("--power-cap", type=positive, help="cap on the power from VDD at tt_27 in W")
+    parser.add_argument("--supply-budget", type=positive,
                         help=f"cap on the predicted supply current at {corner_search.HOT} in A")
     parser.add_argument("--rank", choices=("fom", "nf"), default="fom",
                         help="rank by FoM at tt_27, or by the least worst NF that holds the other rows")
@@ -349,7 +367,7 @@ def main(argv=None):
                         help="write the candidate of least shortfall when none holds every row, naming its missed rows")
     parser.add_argument("--current-table", action="store_true",
                         help="print the least worst NF for each supply budget and write nothing")
-    parser.add_argument("--voltage-gain", type=float, default=22.0, help="tile voltage gain in dB, 15 or more")
+    parser.add_argument("--voltage-gain", type=finite, default=22.0, help="tile voltage gain in dB, 15 or more")
     parser.add_argument("--length", type=float, default=0.13, help="gate length in um")
     parser.add_argument("--table", type=Path, help="device table for --typical-only, by default the one of tt at 27 C")
     parser.add_argument("--tables", type=Path, default=characterise.DATA, help="folder of the corner device tables")
@@ -370,7 +388,7 @@ def main(argv=None):
     corners = not options.typical_only
     if corners and (options.reference_rule or options.stage_current or options.table):
         parser.error("--reference-rule, --stage-current and --table go with --typical-only")
-    if not corners and (options.supply_budget or options.rank != "fom" or options.write_shortfall
+    if not corners and (options.supply_budget is not None or options.rank != "fom" or options.write_shortfall
                         or options.current_table):
         parser.error("--supply-budget, --rank, --write-shortfall and --current-table need the corners")
 

@@ -654,9 +654,32 @@ def check_request(freq_hz, power_cap, voltage_gain_db):
         raise SizerError(f"the frequency must be positive, not {freq_hz}")
     if power_cap is not None and not (math.isfinite(power_cap) and power_cap > 0):
         raise SizerError(f"the power cap must be positive, not {power_cap}")
+    if not math.isfinite(voltage_gain_db):
+        raise SizerError(f"the voltage gain must be a finite number of dB, not {voltage_gain_db}")
     if voltage_gain_db < SMALLEST_VOLTAGE_GAIN_DB:
         raise SizerError(f"a voltage gain of {voltage_gain_db:g} dB is below the {SMALLEST_VOLTAGE_GAIN_DB:g} dB "
                          f"that the tile keeps")
+
+
+def tank_alone_db(ctx, device, evaluation):
+    """The greatest tile voltage gain that the tank alone gives, with no Rload, over the accepted points."""
+    rows = np.flatnonzero(evaluation.reasons == ACCEPTED)
+    if not len(rows):
+        return math.nan
+    points = evaluation.points.take(rows)
+    admittance = output_admittance(ctx, device, points, evaluation.ls[rows], evaluation.lg[rows])
+    _, tank, _ = output_networks(ctx, evaluation.transconductance[rows], admittance, SMALLEST_VOLTAGE_GAIN_DB)
+    gain = 2 * np.abs(evaluation.transconductance[rows]) / (admittance.real + tank)
+    gain = gain[np.isfinite(gain) & (gain > 0)]
+    return float(20 * np.log10(np.max(gain))) if len(gain) else math.nan
+
+
+def check_reach(ctx, device, evaluation, voltage_gain_db):
+    """Refuse a voltage gain that no accepted point reaches with its tank alone, since no Rload can raise it."""
+    reach = tank_alone_db(ctx, device, evaluation)
+    if math.isfinite(reach) and voltage_gain_db > reach:
+        raise SizerError(f"a voltage gain of {voltage_gain_db:g} dB is above the {reach:.1f} dB that the tank alone "
+                         f"gives at any accepted point of the search, and Rload can only lower it")
 
 
 def search_network(network, bias):
@@ -673,6 +696,7 @@ def size(freq_hz, power_cap=None, voltage_gain_db=22.0, table=None, network=None
     device = Device.from_table(table, length_um, freq_hz)
     with np.errstate(invalid="ignore", divide="ignore"):
         found = search(ctx, device, power_cap, cascode_limit=cascode_limit)
+        check_reach(ctx, device, found.evaluation, voltage_gain_db)
         rejected = reasons(found.evaluation)
         return design(ctx, device, found.evaluation, found.rule if rule else found.choice, voltage_gain_db, power_cap,
                       rejected, found.binds, found.rule, found.floor)
