@@ -65,11 +65,18 @@ def read_limits(path=bias.LIMITS):
         name = entry.get("name")
         if name not in ROWS or entry.get("stretch") or "samples" in entry or "corners" in entry:
             continue
-        value = entry.get(ROWS[name])
+        sense = ROWS[name]
+        other = "min" if sense == "max" else "max"
+        if other in entry:
+            raise MarginsError(f"{path}: the {name} row must be a {sense}, as the specification writes it, "
+                               f"not a {other}")
+        value = entry.get(sense)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise MarginsError(f"{path}: the {name} row needs a {ROWS[name]} of the specification's sense")
-        if entry.get("unit") != UNITS[name]:
-            raise MarginsError(f"{path}: the {name} row must be in {UNITS[name]}")
+            raise MarginsError(f"{path}: the {name} row needs a {sense} of the specification's sense")
+        unit = entry.get("unit")
+        if unit != UNITS[name]:
+            given = " but gives no unit" if unit is None else f", not {unit}"
+            raise MarginsError(f"{path}: the {name} row must be in {UNITS[name]}{given}")
         found[name] = float(value) * (1e-6 if name == "current" else 1.0)
     missing = [name for name in ROWS if name not in found]
     if missing:

@@ -387,8 +387,9 @@ def test_damaged_corner_table_is_refused(tmp_path, damage, words):
     path.write_text(damage(bias.CORNERS_TABLE.read_text()))
     with pytest.raises(bias.BiasError, match=words):
         bias.read_table(path, bias.CORNER_COLUMNS)
-    with pytest.raises(bias.BiasError, match="no such"):
-        bias.read_table(tmp_path / "absent.csv", bias.CORNER_COLUMNS)
+    absent = tmp_path / "absent.csv"
+    with pytest.raises(bias.BiasError, match=f"^{re.escape(f'{absent}: no such table')}$"):
+        bias.read_table(absent, bias.CORNER_COLUMNS)
 
 
 def test_ratio_factor_by_hand():

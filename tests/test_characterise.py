@@ -221,7 +221,7 @@ def test_unknown_corner_is_refused(tmp_path):
     done = subprocess.run([sys.executable, "-m", "sitvane", "characterise", "--corner", "xx"],
                           capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 2
-    assert "invalid choice: 'xx'" in done.stderr
+    assert "sitvane characterise: error: argument --corner: invalid choice: 'xx'" in done.stderr, done.stderr
 
 
 # Corner tables

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 import subprocess
@@ -119,6 +120,30 @@ def test_missing_margins_inputs_are_refused(tmp_path):
     limits.write_text(re.sub(r'name = "s11"', 'name = "s11_renamed"', study.LIMITS.read_text()))
     with pytest.raises(MarginsError, match="no binding row s11"):
         margins.read(limits=limits)
+
+
+def edited_limits(tmp_path, pattern, replacement):
+    text, count = re.subn(pattern, replacement, study.LIMITS.read_text(), flags=re.MULTILINE)
+    assert count == 1, pattern
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("pattern, replacement, words", [
+    pytest.param(r'^(name = "current"\nfigure = .*\n)max = 550\nunit = "uA"$', r'\1max = 0.55\nunit = "mA"',
+                 "the current row must be in uA, not mA", id="current in mA"),
+    pytest.param(r'^(name = "current"\nfigure = .*\nmax = 550\n)unit = "uA"\n', r"\1",
+                 "the current row must be in uA but gives no unit", id="current without unit"),
+    pytest.param(r'^(name = "s11"\nfigure = .*\n)max = -9$', r"\1min = -9",
+                 "the s11 row must be a max, as the specification writes it, not a min", id="s11 as min"),
+    pytest.param(r'^(name = "gain"\nfigure = .*\n)min = 12$', r"\1max = 12",
+                 "the gain row must be a min, as the specification writes it, not a max", id="gain as max"),
+])
+def test_limit_row_of_another_unit_or_sense_is_refused(tmp_path, pattern, replacement, words):
+    limits = edited_limits(tmp_path, pattern, replacement)
+    with pytest.raises(MarginsError, match=f"^{re.escape(f'{limits}: {words}')}$"):
+        margins.read_limits(limits)
 
 
 # Worst of the rows
@@ -322,26 +347,174 @@ def test_cascode_limit_is_an_option(table, network, bias, model):
     assert sizer.CASCODE_NODE not in free.rejected
 
 
-def test_options_that_need_the_corners_are_refused(tmp_path):
-    for arguments in (["--typical-only", "--rank", "nf"], ["--typical-only", "--write-shortfall"],
-                      ["--reference-rule"], ["--table", "x.csv"]):
-        result, files = run(["--freq", "2.44e9", *arguments], tmp_path / "out")
-        assert result.returncode == 2
-        assert not any(path.exists() for path in files.values())
+@pytest.mark.parametrize("arguments, words", [
+    (["--typical-only", "--rank", "nf"],
+     "--supply-budget, --rank, --write-shortfall and --current-table need the corners"),
+    (["--typical-only", "--write-shortfall"],
+     "--supply-budget, --rank, --write-shortfall and --current-table need the corners"),
+    (["--reference-rule"], "--reference-rule, --stage-current and --table go with --typical-only"),
+    (["--table", "x.csv"], "--reference-rule, --stage-current and --table go with --typical-only"),
+], ids=["rank", "write-shortfall", "reference-rule", "table"])
+def test_options_that_need_the_corners_are_refused(tmp_path, arguments, words):
+    result, files = run(["--freq", "2.44e9", *arguments], tmp_path / "out")
+    assert result.returncode == 2
+    assert result.stderr.splitlines()[-1] == f"sitvane size: error: {words}", result.stderr
+    assert not any(path.exists() for path in files.values())
+
+
+# Each binding row just past its margin
+
+def sized_with(setting, found_margins):
+    edited = dataclasses.replace(setting, margins=found_margins)
+    return corner_search.size(2.44e9, None, 22.0, edited.tables[study.TYPICAL], edited.network,
+                              edited.mirrors[study.TYPICAL], edited.model, edited, rank="nf")
+
+
+def margins_for_target(tmp_path, row, limit, target):
+    """A margins file that puts the target of one row at the given value."""
+    if row == "current":
+        sigmas = tomllib.loads(margins.MARGINS.read_text())["current"]["sigmas"]
+        window = limit / (target * (1 + sigmas * margins.read().sigma))
+        return edited_margins(tmp_path, r"^proof_window = 1\.05", f"proof_window = {window!r}")
+    margin = limit - target if margins.ROWS[row] == "max" else target - limit
+    return edited_margins(tmp_path, rf"^\[{row}\]\nmargin_db = \S+", f"[{row}]\nmargin_db = {margin!r}")
+
+
+def pick_of(result):
+    design = result.design
+    return design.fingers, round(design.vgs, 4), round(design.cex * 1e15, 1)
+
+
+@pytest.mark.parametrize("inside", [True, False], ids=["inside", "outside"])
+@pytest.mark.parametrize("row", ["current", "gain", "nf", "s11"])
+def test_each_margin_just_past_the_pick(committed, setting, tmp_path, row, inside):
+    # Move the target a hair to either side of the pick's worst figure
+    worst = next(entry for entry in committed.rows if entry.row == row)
+    step = worst.value * 1e-6 if row == "current" else 1e-5
+    toward_limit = step if margins.ROWS[row] == "max" else -step
+    target = worst.value + (toward_limit if inside else -toward_limit)
+    found = margins.read(margins_for_target(tmp_path, row, worst.limit, target))
+    assert found.targets[row].target == pytest.approx(target, rel=1e-12)
+
+    result = sized_with(setting, found)
+    if inside:
+        assert result.holds and not result.missed
+        assert pick_of(result) == pick_of(committed)
+    elif result.holds:
+        assert not result.missed
+        assert pick_of(result) != pick_of(committed)
+        assert next(entry for entry in result.rows if entry.row == row).slack >= 0
+    else:
+        assert row in result.missed
+
+
+# Both loads of OUT
+
+def two_load_batch(name, supply, gain, nf, s11_port, s11_use):
+    found = batch(name, supply, gain, nf, s11_port)
+    use = np.broadcast_to(impedance_of(s11_use), found.zin_use.shape).copy()
+    return dataclasses.replace(found, zin_use=use)
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["use_worse_slow", "port_worse_slow"])
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worse_load_differs_by_corner(order, swap):
+    # Both candidates have one load worse at the slow corner and the other at the fast one.
+    # Candidate 0 is worst at the slow corner and candidate 1 at the fast one, under opposite loads.
+    ports = {"slow": [[-13.0], [-11.8]], "fast": [[-10.7], [-9.9]]}
+    uses = {"slow": [[-10.4], [-10.3]], "fast": [[-12.5], [-12.0]]}
+    if swap:
+        ports, uses = uses, ports
+    made = {name: two_load_batch(name, [300e-6, 300e-6], [[20.0], [20.0]], [[3.0], [3.0]], ports[name], uses[name])
+            for name in ("slow", "fast")}
+    batches = [made[("slow", "fast")[index]] for index in order]
+    names = [batch.corner for batch in batches]
+
+    # Each corner alone
+    for one in batches:
+        alone = corner_search.worst([one], [one.corner])
+        expected = {"slow": [-10.4, -10.3], "fast": [-10.7, -9.9]}[one.corner]
+        assert list(alone.values["s11"]) == pytest.approx(expected)
+
+    # Over the corners
+    found = corner_search.worst(batches, names)
+    assert list(found.values["s11"]) == pytest.approx([-10.4, -9.9])
+    assert [found.where("s11", index)[0] for index in range(2)] == ["slow", "fast"]
+    slack = corner_search.slacks(found, margins.read())
+    assert slack["s11"][0] == pytest.approx(0.4) and slack["s11"][1] == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("lost", ["port", "use"])
+def test_a_load_without_an_answer_is_the_worst(lost):
+    s11 = {"port": [[-12.0]], "use": [[-12.0]], lost: [[math.nan]]}
+    one = two_load_batch("tt_27", [300e-6], [[20.0]], [[3.0]], s11["port"], s11["use"])
+    found = corner_search.worst([one], ["tt_27"])
+    assert math.isnan(found.values["s11"][0])
+    assert corner_search.slacks(found, margins.read())["s11"][0] == -math.inf
+
+
+def test_centring_on_the_port_alone_is_worse(committed, setting, monkeypatch):
+    # Start from the tt_27 match, as the search does
+    design = committed.design
+    matched = sizer.at(setting.tables[study.TYPICAL], 2.44e9, design.fingers, design.vgs, design.cex,
+                       setting.network, setting.model, setting.mirrors[study.TYPICAL])
+    start = dataclasses.replace(committed.sized, lg=np.array([matched.lg]), ls=np.array([matched.ls]))
+    batches = corner_search.corner_figures(setting, start)
+
+    # The centring reads only the drawn parts of the pool
+    unused = np.full(1, np.nan)
+    pool = corner_search.Pool(np.array([0]), start, unused, unused, unused, unused, unused)
+    both = corner_search.centre(setting, pool, batches)
+    with monkeypatch.context() as patch:
+        patch.setattr(predict, "LOADS", ("port",))
+        port = corner_search.centre(setting, pool, batches)
+
+    def worst_s11(lg, ls):
+        sized = dataclasses.replace(start, lg=lg, ls=ls)
+        return corner_search.worst(corner_search.corner_figures(setting, sized), setting.names).values["s11"][0]
+
+    assert np.all(np.isfinite([*both, *port]))
+    assert worst_s11(*port) > worst_s11(*both)
 
 
 # The current-against-noise table
 
 def test_current_table_steps(setting):
     mirror = setting.mirrors[study.TYPICAL]
+    table = setting.tables[study.TYPICAL]
     budgets = (375e-6, 450e-6)
-    steps = corner_search.current_table(2.44e9, 22.0, setting.tables[study.TYPICAL], setting.network, mirror,
-                                        setting.model, setting, budgets)
+    steps = corner_search.current_table(2.44e9, 22.0, table, setting.network, mirror, setting.model, setting, budgets)
     assert [step.budget for step in steps] == list(budgets)
     for step in steps:
         assert step.fingers is not None and step.hot_supply <= step.budget
+        assert step.holds is (step.nf <= setting.margins.targets["nf"].target)
     assert steps[1].nf <= steps[0].nf
-    assert steps[0].holds is (steps[0].nf <= setting.margins.targets["nf"].target)
+
+    # The search grid as the table takes it
+    ctx, device = corner_search.search_context(2.44e9, None, 22.0, table, setting.network, mirror, setting.model,
+                                               0.13)
+    with np.errstate(invalid="ignore", divide="ignore"):
+        evaluation = sizer.evaluate(ctx, device, sizer.grid(device, sizer.FINGERS, sizer.CEX_F), None,
+                                    sizer.CASCODE_LIMIT, setting.margins.targets["current"].target)
+    points = evaluation.points
+    corners = {corner.name: corner for corner in setting.corners}
+
+    # Each pick drawn again, with its supply at both corners from the prediction
+    for step in steps:
+        rows = np.flatnonzero((points.fingers == step.fingers) & (device.vgs[points.index] == step.vgs)
+                              & (points.cex == step.cex))
+        assert len(rows) == 1, f"{step.budget}: {len(rows)} points of the search are the pick"
+        with np.errstate(invalid="ignore", divide="ignore"):
+            pool = corner_search.drawn_pool(ctx, device, evaluation, rows, setting, 22.0)
+        assert len(pool) == 1
+        supplies = {}
+        for name in (corner_search.HOT, study.TYPICAL):
+            supply, _, _ = predict.corner_supply(corners[name], pool.sized, setting.tables[name],
+                                                 setting.mirrors[name], setting.sheets)
+            supplies[name] = float(supply[0])
+        assert step.hot_supply == pytest.approx(supplies[corner_search.HOT], rel=1e-9)
+        assert step.typical_supply == pytest.approx(supplies[study.TYPICAL], rel=1e-9)
+        assert supplies[corner_search.HOT] != pytest.approx(supplies[study.TYPICAL], rel=1e-3)
 
 
 @pytest.mark.parametrize("name", [study.TYPICAL, corner_search.HOT])

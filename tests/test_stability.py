@@ -112,6 +112,23 @@ def test_points_above_the_sweep_are_left_out(tmp_path, monkeypatch):
     assert found["mu_freq_ghz"] <= 20.0
 
 
+def test_points_below_the_sweep_are_left_out(tmp_path, monkeypatch, capsys):
+    # The sweep starts one step below 0.1 GHz, and mu is least at that first point alone.
+    frequency = grid(low=0.1e9 / 10 ** (1 / stability.POINTS_PER_DECADE))
+    assert frequency[0] < 0.1e9 * (1 - stability.ROUNDING) and frequency[1] == pytest.approx(0.1e9, rel=1e-12)
+    transmission = np.where(np.arange(frequency.size) == 0, 0.9, 0.5)
+    plot = plot_of(frequency, 0, transmission, transmission, 0)
+    found = figures_of(plot, tmp_path, monkeypatch)
+    assert found["mu_min"] == pytest.approx(4.0)
+    assert found["mu_freq_ghz"] >= 0.1
+
+    # The printed figure
+    assert stability.main(["--folder", str(tmp_path)]) == 0
+    printed = dict(FIGURE.match(line).groups() for line in capsys.readouterr().out.splitlines())
+    assert printed["mu_min"] == "4.0000"
+    assert float(printed["mu_freq_ghz"]) >= 0.1
+
+
 @pytest.mark.parametrize("value, expected", [(0.99996, "0.9999"), (1.00004, "1.0000"), (1.0, "1.0000")])
 def test_rounding_never_lifts_mu_to_the_limit(value, expected):
     assert stability.printed(value, 4) == expected
