@@ -491,3 +491,50 @@ def test_sizing_of_another_bias_is_refused(tmp_path, edit, words):
     path.write_text(changed)
     with pytest.raises(PredictError, match=words):
         predict.predict(sizing_path=path)
+
+
+# Bias point that is not strict
+
+def balancing_edge(table, sized, mirror, vdd):
+    """The reference resistance at which the mirror balances at the lowest VGS of the table."""
+    assert mirror.topology == "diode", "the edge below holds for a diode-connected M3"
+    low = table.vgs_range[0]
+    lowest = table.at(low, sized.length_um, MIDDLE)
+    studied = table.at(mirror.gate_voltage, sized.length_um, MIDDLE)
+    factor = float(mirror.factor_at(low, lowest.gds / lowest.id, studied.gds / studied.id))
+    return factor / mirror.m3_fingers * (vdd - low) / lowest.id - mirror.header_drop / mirror.reference_current
+
+
+def unbalanced_message(table, sized):
+    low, high = table.vgs_range
+    return re.escape(f"{table.path}: no VGS from {low:g} to {high:g} V balances the mirror of {sized.fingers} fingers")
+
+
+@pytest.mark.parametrize("balanced_first", [True, False], ids=["balanced first", "unbalanced first"])
+def test_bias_point_not_strict_leaves_nan_only_where_unbalanced(table, sized, typical, mirror, drawn_reference,
+                                                                 balanced_first):
+    outside = 1.01 * balancing_edge(table, sized, mirror, typical.vdd)
+    resistance = [drawn_reference, outside] if balanced_first else [outside, drawn_reference]
+    balanced = 0 if balanced_first else 1
+    found = predict.bias_point(table, sized, mirror, np.array(resistance), typical.vdd, strict=False)
+    strict = predict.bias_point(table, sized, mirror, drawn_reference, typical.vdd)
+    for together, alone in zip(found, strict):
+        assert np.isnan(together[1 - balanced])
+        assert np.isfinite(together[balanced])
+        assert together[balanced] == pytest.approx(float(alone[0]), rel=1e-12)
+
+
+@pytest.mark.parametrize("share, balances", [(0.99, True), (1.01, False)], ids=["inside", "outside"])
+def test_bias_point_one_percent_from_the_edge(table, sized, typical, mirror, share, balances):
+    resistance = share * balancing_edge(table, sized, mirror, typical.vdd)
+    loose = predict.bias_point(table, sized, mirror, resistance, typical.vdd, strict=False)
+    if balances:
+        strict = predict.bias_point(table, sized, mirror, resistance, typical.vdd)
+        vgs = float(strict[0][0])
+        assert table.vgs_range[0] < vgs < table.vgs_range[0] + 0.01
+        for value, expected in zip(loose, strict):
+            assert float(value[0]) == pytest.approx(float(expected[0]), rel=1e-12)
+    else:
+        with pytest.raises(PredictError, match=unbalanced_message(table, sized)):
+            predict.bias_point(table, sized, mirror, resistance, typical.vdd)
+        assert all(np.isnan(value[0]) for value in loose)
