@@ -739,7 +739,10 @@ source noise at 290 K and every loss at the corner's temperature. The
 gain is v(OUT) over half the source EMF with the tank, Rload, the OUT pad
 and the 100 fF load at OUT, and the NF adds the noise of Rload and the
 load inductor's loss to the stage's. The pad and Cdc plate estimates stay
-as the benches carry them.
+as the benches carry them. M2 is taken from the same table as M1, at the
+same VGS, so its source sits at the bulk potential. In the tile it sits
+0.56 to 0.68 V above it, which makes the predicted gain 0.16 to 0.19 dB
+too high (see "Gain error" under "Corner proof").
 
 S11 is the worse of two loads on OUT, taken at each frequency before the
 worst in the band is picked. In use, OUT carries the load inductor, the
@@ -982,6 +985,96 @@ lay 4.2 percent above the bench at 12 fingers and 3.3 percent below it at
 28 fingers, outside the window, because k falls as VGS rises. Moving k
 with the table's gds/id, as above, brought both within 0.5 percent.
 
+Gain error
+~~~~~~~~~~
+
+The corner proof also holds the least gain to a window of its own, 0.1 dB
+of the gain bench at each of the four corners, beside the 1.5 dB window.
+The prediction misses it at three corners, and it reads high at all four.
+The figures below are those of
+``.venv/bin/python -m pytest -q tests/test_corner_proof.py tests/test_predict.py -p no:cacheprovider``,
+which printed them as ``gain error`` lines. Both least gains fall at
+2.48 GHz.
+
+.. list-table:: Least gain in the band, predicted and simulated
+   :header-rows: 1
+
+   * - Corner
+     - Predicted (dB)
+     - Simulated (dB)
+     - Error (dB)
+   * - tt_27
+     - 21.759
+     - 21.594
+     - +0.165
+   * - ss_wcs_85
+     - 21.164
+     - 21.023
+     - +0.140
+   * - ff_bcs_85
+     - 22.267
+     - 22.172
+     - +0.095
+   * - ss_wcs_m40
+     - 21.101
+     - 20.872
+     - +0.228
+
+We looked for the missing term with scratch ngspice runs of the gain
+bench and of its parts, outside the project's tests. The gain is the
+short-circuit current of the stage into OUT over the whole admittance at
+OUT, so each part can be compared on its own.
+
+* Rload. The drawn rppd of 1 by 1.9 um, with its ends at 1.197 and 1.2 V
+  and its body at VSS, has the resistance of the passives table within
+  0.01 percent at each corner, and 0.19 fF to the substrate. It explains
+  none of the error.
+* The load inductor. Its model has no temperature coefficient, and its
+  admittance in ngspice equals the prediction's tank to four digits. It
+  explains none of the error.
+* The rest of OUT. Neither the bias cell nor a ``cap_cmim`` touches OUT.
+  With Rload taken out of the tile, the simulated admittance into OUT
+  less the tank, the pad and the 100 fF has a real part 9 to 33 uS
+  above the prediction's cascode output admittance of 60 to 88 uS, and an
+  imaginary part within 37 uS, or 2.4 fF, of it. That costs 0.04 to
+  0.14 dB of gain. The short-circuit current is the rest. At 2.48 GHz the
+  predicted current reads 0.75 percent high at tt_27, 2.1 percent high at
+  ss_wcs_m40 and 0.5 percent low at ff_bcs_85.
+* M1 and M2 at their own operating points. We took the Y matrix of one
+  finger from ngspice at the operating point that each transistor has in
+  the gain bench, and put it into the prediction's network. That
+  reproduces the bench within 0.007 dB at every corner and frequency. M2
+  at its own bias lowers the least gain by 0.189, 0.155, 0.188 and
+  0.179 dB at tt_27, ss_wcs_85, ff_bcs_85 and ss_wcs_m40. M1 at its own
+  VGS and VDS moves it by +0.030, +0.020, +0.095 and -0.042 dB.
+
+M2's VDS is 0.571, 0.582, 0.512 and 0.634 V at the four corners, close
+to the table's 0.6 V, and at tt_27 it moves the gds of M2 by 4 percent
+on its own. The term is the body bias. M2's source sits at the cascode
+node, 0.626,
+0.616, 0.684 and 0.564 V above the bulk, where the table has it at the
+bulk. At tt_27 and at the same current, that bias raises the gds of M2
+from 12.9 to 15.4 uS a finger and lowers its source conductance from
+240 to 228 uS. The first raises the real part of the output admittance.
+The second sends more of the M1 drain current into the capacitance of
+the cascode node. The table cannot stand in for it. Taken from the
+table at its real VGS and scaled to M1's current, M2 has a gds 26 percent
+lower rather than higher.
+
+The part that moves from corner to corner is M1's. Its drain sits at
+0.564 V at ss_wcs_m40 and 0.684 V at ff_bcs_85 against the table's 0.6 V,
+and its predicted current is 0.5 percent high at ss_wcs_m40 and 1.4
+percent low at ff_bcs_85. That is why the error is largest at -40 C.
+
+The prediction and the sizer read only tables of one finger with its
+source at the bulk, so neither can compute the term, and both are
+unchanged. The term needs a table of M2 at the cascode bias, with gate
+and drain at VDD and the bulk at VSS, over the source voltage. In
+scratch runs with M2 taken that way at M1's predicted current, the
+errors were -0.031, -0.018, -0.116 and +0.061 dB. At ff_bcs_85 the rest
+is M1's drain voltage, so M1 would need its own drain voltage as well to
+come within 0.1 dB there.
+
 Limits
 ------
 
@@ -999,7 +1092,9 @@ Limits
   sizer's.
 * The table takes M2 with its source at the bulk potential and at
   VDS = 0.6 V. In the stage its source sits about 0.6 V above the bulk.
-  The whole-tile comparison above includes that error.
+  The whole-tile comparison above includes that error. In the corner
+  prediction the body bias makes the least gain 0.16 to 0.19 dB too high
+  at the proof corners (see "Gain error").
 * The corner sizing takes only the candidates of the tt_27 screen within
   0.5 dB of their gain and NF targets to be centred, and centres them in
   batches in the order of the ranking. A candidate that centring would

@@ -16,6 +16,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 FIGURES = []
+PENDING = ROOT / "signoff" / "pending"
 
 # The README's main sizing
 MAIN_FREQUENCY = 2.44e9
@@ -120,6 +121,24 @@ def model():
 @pytest.fixture(scope="session")
 def main_design(table, network, bias, model):
     return sizer.size(MAIN_FREQUENCY, MAIN_POWER_CAP, MAIN_VOLTAGE_GAIN_DB, table, network, bias, model)
+
+
+def listed_misses(path=PENDING):
+    """Test cases that fail and stay in, as miss:NAME rows of the pending list, with their reasons."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        key, _, reason = line.partition(" ")
+        if key.startswith("miss:"):
+            found[key[len("miss:"):]] = reason.strip()
+    return found
+
+
+def pytest_collection_modifyitems(config, items):
+    # A listed miss must still fail: once it passes, strict xfail fails the run until its row is removed
+    misses = listed_misses()
+    for item in items:
+        if item.name in misses:
+            item.add_marker(pytest.mark.xfail(strict=True, reason=f"listed miss: {misses[item.name]}"))
 
 
 def pytest_terminal_summary(terminalreporter):

@@ -23,6 +23,9 @@ GAIN_CHANGE_DB = 0.3
 NF_CHANGE_DB = 0.2
 OTHER_WIDTH_SUPPLY = 0.03
 
+# Gain error window, tighter than the absolute gain window and judged apart from it
+GAIN_ERROR_DB = 0.1
+
 
 class CornerProofError(RuntimeError):
     pass
@@ -105,6 +108,15 @@ CHANGE_WINDOWS = {"gain": GAIN_CHANGE_DB, "nf": NF_CHANGE_DB}
 
 def change_misses(errors):
     return [name for name, error in errors.items() if not abs(error) <= CHANGE_WINDOWS[name]]
+
+
+def gain_error(prediction, simulation):
+    """Predicted less simulated least gain in the band, in dB."""
+    return prediction.gain_db - simulation.gain_db
+
+
+def gain_error_holds(error):
+    return abs(error) <= GAIN_ERROR_DB
 
 
 def catches(shift, error, window):

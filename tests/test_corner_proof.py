@@ -1,5 +1,6 @@
 import dataclasses
 import json
+import math
 import subprocess
 import sys
 
@@ -78,6 +79,14 @@ def test_change_from_typical(predicted, simulated, name, figure):
            f"{prediction.nf_db - predicted[TYPICAL].nf_db:+.3f} dB predicted and "
            f"{simulation.nf_db - simulated[TYPICAL].nf_db:+.3f} dB simulated")
     assert corner_proof.change_misses(errors) == []
+
+
+@pytest.mark.parametrize("name", (TYPICAL, *CORNERS))
+def test_gain_error_within_its_window(predicted, simulated, name, figure):
+    error = corner_proof.gain_error(predicted[name], simulated[name])
+    figure(f"gain error: {name}, least gain {predicted[name].gain_db:.3f} dB predicted and "
+           f"{simulated[name].gain_db:.3f} dB simulated, {error:+.3f} dB against {corner_proof.GAIN_ERROR_DB:g} dB")
+    assert corner_proof.gain_error_holds(error)
 
 
 # Patch that reads the tt_27 table at every corner
@@ -206,6 +215,16 @@ def test_change_window_edges(gain, noise, missed):
     errors = corner_proof.change_errors(corner, BASE, BASE, BASE)
     assert errors == pytest.approx({"gain": gain, "nf": noise})
     assert corner_proof.change_misses(errors) == missed
+
+
+@pytest.mark.parametrize("prediction, simulation, holds", [
+    (20.099, 20.0, True), (20.101, 20.0, False), (20.0, 20.099, True), (20.0, 20.101, False),
+    (math.nan, 20.0, False), (20.0, math.nan, False),
+])
+def test_gain_error_window_edges(prediction, simulation, holds):
+    error = corner_proof.gain_error(dataclasses.replace(BASE, gain_db=prediction),
+                                    dataclasses.replace(BASE, gain_db=simulation))
+    assert corner_proof.gain_error_holds(error) is holds
 
 
 @pytest.mark.parametrize("shift, error, window, expected", [
