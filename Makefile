@@ -44,7 +44,7 @@ touchstone: setup
 sparams: setup
 	$(RUN) benches/lna24/sparams.py
 
-# Worst corners of the sparam, gain and noise benches again, each with one setting put back to typical
+# Worst corners of the last sign-off run's sparam, gain and noise rows again, each with one setting put back to typical
 sensitivity: setup
 	$(RUN) benches/lna24/sensitivity.py
 

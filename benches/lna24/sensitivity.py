@@ -1,7 +1,9 @@
 """Which corner setting moves the worst figures of the lna24 benches, from runs with one setting put back to typical."""
 
 import argparse
+import csv
 import dataclasses
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,10 +18,70 @@ TABLE = bench.ROOT / "doc" / "bench_sensitivity.csv"
 RUNS = bench.ROOT / "build" / "sensitivity"
 COLUMNS = ("bench", "corner", "setting", "figure", "worst", "worst_ghz", "design_value", "match_ghz")
 
-# The worst corner of each row on the schematic, and tt_27 for the sizer's prediction
-CASES = (("sparam", "ss_wcs_m40"), ("sparam", "ff_wcs_85"), ("gain", "ss_wcs_m40"), ("noise", "ss_wcs_85"),
-         ("sparam", "tt_27"), ("gain", "tt_27"), ("noise", "tt_27"))
+# The sign-off run's figures, from which the worst corners are taken
+VALUES = bench.ROOT / "build" / "signoff" / "lna24" / "spec" / "values.csv"
+NETLIST = "schematic"
+
+# Bench, row, sense of its worst and how many corners: the two worst for S11, which bind in turn
+WORST = (("sparam", "s11", "greatest", 2), ("gain", "gain", "least", 1), ("noise", "nf", "greatest", 1))
+TYPICAL_CORNER = "tt_27"
 TYPICAL = {"process": "tt", "res": "typ", "cap": "typ", "temp": 27.0}
+
+
+class SensitivityError(ValueError):
+    pass
+
+
+def read_values(path, corners):
+    """Each row's value at each corner on the schematic, from a sign-off run's values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise SensitivityError(f"{path}: no such sign-off values table; run make signoff first")
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    header = lines[0] if lines else []
+    if not {"row", "where", "value", "netlist"} <= set(header):
+        raise SensitivityError(f"{path}: the header must name row, where, value and netlist")
+    found = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise SensitivityError(f"{path}: line {number} has {len(fields)} fields against the header's "
+                                   f"{len(header)}")
+        entry = dict(zip(header, fields))
+        if entry["netlist"] != NETLIST or entry["where"] not in corners:
+            continue
+        try:
+            value = float(entry["value"])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise SensitivityError(f"{path}: line {number}: {entry['row']} at {entry['where']} is "
+                                   f"{entry['value']!r}, not a finite number")
+        found.setdefault(entry["row"], {})[entry["where"]] = value
+    return found
+
+
+def worst_cases(path, corners):
+    """The worst corners of the sparam, gain and noise rows in the sign-off run, then tt_27 of each bench.
+    Equal values go to the corner listed first in the limits file."""
+    names = [corner.name for corner in corners]
+    values = read_values(path, names)
+    cases = []
+    for bench_name, row, sense, count in WORST:
+        found = values.get(row, {})
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise SensitivityError(f"{path}: the {row} row has no {NETLIST} value at {', '.join(missing)}")
+        sign = -1.0 if sense == "greatest" else 1.0
+        ranked = sorted(names, key=lambda name: (sign * found[name], names.index(name)))
+        cases += [(bench_name, name) for name in ranked[:count]]
+    cases += [(bench_name, TYPICAL_CORNER) for bench_name, _, _, _ in WORST]
+    return list(dict.fromkeys(cases))
+
+
+def table_cases(rows):
+    """The bench and corner pairs of a written table, in their order."""
+    return list(dict.fromkeys((row["bench"], row["corner"]) for row in rows))
 
 # A sweep wider than the band, on the band's 5 MHz grid, so that the best match shows
 SWEEP = (61, 2.30e9, 2.60e9)
@@ -60,12 +122,12 @@ def measure(bench_name, setting, corner, runs):
     return rows
 
 
-def study(runs=RUNS, jobs=None):
+def study(cases, runs=RUNS, jobs=None):
     corners = {corner.name: corner for corner in bias.read_corners()}
-    missing = sorted({name for _, name in CASES} - set(corners))
+    missing = sorted({name for _, name in cases} - set(corners))
     if missing:
         raise bias.BiasError(f"the limits file has no corner {', '.join(missing)}")
-    work = [(bench_name, name, label, corner) for bench_name, name in CASES
+    work = [(bench_name, name, label, corner) for bench_name, name in cases
             for label, corner in settings(corners[name])]
 
     def one(item):
@@ -90,11 +152,14 @@ def main(arguments=None):
                                                  "put back to typical.")
     parser.add_argument("--table", type=Path, default=TABLE)
     parser.add_argument("--runs", type=Path, default=RUNS)
+    parser.add_argument("--values", type=Path, default=VALUES, help="values.csv of the sign-off run")
     parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once, each on one thread")
     options = parser.parse_args(arguments)
     try:
-        rows = study(options.runs, options.jobs)
-    except (band.BandError, bench.BenchError, bias.BiasError, spice.SpiceError) as error:
+        cases = worst_cases(options.values, bias.read_corners())
+        print("sensitivity: " + ", ".join(f"{bench_name} at {name}" for bench_name, name in cases))
+        rows = study(cases, options.runs, options.jobs)
+    except (band.BandError, bench.BenchError, bias.BiasError, spice.SpiceError, SensitivityError) as error:
         print(f"sensitivity: {error}", file=sys.stderr)
         return 1
     write_table(options.table, rows, "make sensitivity")

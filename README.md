@@ -13,7 +13,7 @@ On a fresh machine of the project's kind, these two commands do all the set-up. 
 | `make size` | The main job. Sizes the 2.44 GHz stage for the worst of the 13 corners from the committed device tables, prints the chosen point, and writes `sizing/lna24.toml`, `sizing/lna24_sized.sp` and `sizing/lna24_external.sp`. It then predicts the sized tile at the 13 corners and writes `sizing/lna24_prediction.csv`. |
 | `make test` | Runs the project's tests. CI calls it from `.ci/run`. |
 
-`make signoff` builds the tile's views from the sizing file and signs them off with `signoff run signoff/lna24.toml`, then prints the open items. CI runs it after the tests. `make build` only writes the views, into `build/gds/`, `build/cells/` and `build/views/`. `make sparams` writes the Touchstone view `views/lna24_schematic.s2p` and plots of S11, S21 and NF into `build/sparams/`, and `make sensitivity` runs the worst corners of the small-signal benches again with one setting at a time put back to typical. `make characterise` writes the 11 device tables of the corners again from ngspice runs, `make passives` the table of the kit's resistors and `cap_cmim`, and `make bias` runs the bias study at every corner.
+`make signoff` builds the tile's views from the sizing file and signs them off with `signoff run signoff/lna24.toml`, then prints the open items. CI runs it after the tests. `make build` only writes the views, into `build/gds/`, `build/cells/` and `build/views/`. `make sparams` writes the Touchstone view `views/lna24_schematic.s2p` and plots of S11, S21 and NF into `build/sparams/`, and `make sensitivity` runs the worst corners of the small-signal rows in the last `make signoff` run again, with one setting at a time put back to typical. `make characterise` writes the 11 device tables of the corners again from ngspice runs, `make passives` the table of the kit's resistors and `cap_cmim`, and `make bias` runs the bias study at every corner.
 
 ## Tools
 
