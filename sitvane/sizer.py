@@ -94,7 +94,9 @@ def read_bias(path=BIAS, table=study.CORNERS_TABLE):
 
 @dataclasses.dataclass(frozen=True)
 class Device:
-    """One finger over the VGS grid of the table, as arrays."""
+    """One finger over the VGS grid of the table, as arrays. M1's figures come from the finger
+    table. M2's admittance matrix and drain noise come from the cascode table at the same VGS of
+    M1 when the table has one paired to it, and are M1's own otherwise."""
     vgs: np.ndarray
     id: np.ndarray
     gm: np.ndarray
@@ -107,16 +109,22 @@ class Device:
     length_um: float
     table: object
     freq_hz: float
+    m2_matrix: np.ndarray
+    m2_sid: np.ndarray
 
     @classmethod
     def from_table(cls, table, length_um, freq_hz, vgs_values=None):
         if vgs_values is None:
             block = table.block(length_um, freq_hz)
             vgs_values = block[:, 1]
-        point = table.points(np.atleast_1d(np.asarray(vgs_values, dtype=float)), length_um, freq_hz)
+        vgs_values = np.atleast_1d(np.asarray(vgs_values, dtype=float))
+        point = table.points(vgs_values, length_um, freq_hz)
+        matrix = np.moveaxis(point.matrix(), -1, 0)
+        cascode = table.cascode.points(vgs_values, length_um, freq_hz) if table.cascode else point
         return cls(vgs=point.vgs, id=point.id, gm=point.gm, gds=point.gds, cgs=point.cgs, cgd=point.cgd,
-                   cx=point.cdd - point.cgd + point.css, matrix=np.moveaxis(point.matrix(), -1, 0), sid=point.sid,
-                   length_um=length_um, table=table, freq_hz=freq_hz)
+                   cx=point.cdd - point.cgd + point.css, matrix=matrix, sid=point.sid,
+                   length_um=length_um, table=table, freq_hz=freq_hz,
+                   m2_matrix=np.moveaxis(cascode.matrix(), -1, 0), m2_sid=cascode.sid)
 
     def slope(self, vgs):
         """gds/id of one finger at any VGS of the table."""
@@ -198,7 +206,7 @@ def core_matrix(ctx, device, points):
     matrix[:, 2, 2] += cex
     matrix[:, 0, 2] -= cex
     matrix[:, 2, 0] -= cex
-    matrix[:, 1, 1] += device.matrix[points.index, 2, 2] * points.fingers
+    matrix[:, 1, 1] += device.m2_matrix[points.index, 2, 2] * points.fingers
     return matrix
 
 
@@ -287,7 +295,7 @@ def stage_matrix(ctx, device, points, ls, lg):
 
 def output_admittance(ctx, device, points, ls, lg):
     """Admittance into the M2 drain with the port terminated."""
-    per_finger = device.matrix[points.index] * points.fingers[:, None, None]
+    per_finger = device.m2_matrix[points.index] * points.fingers[:, None, None]
     nodes = np.zeros((len(points), 6, 6), dtype=complex)
     nodes[:, :5, :5] = stage_matrix(ctx, device, points, ls, lg)
     nodes[:, 5, 5] = per_finger[:, 1, 1]
@@ -314,7 +322,7 @@ def performance(ctx, device, points, ls, lg):
 
     # Output current into the M2 drain with OUT shorted, by the adjoint of the network
     output = np.zeros((count, 5), dtype=complex)
-    output[:, 3] = per_finger[:, 1, 2] * fingers
+    output[:, 3] = device.m2_matrix[points.index, 1, 2] * fingers
     weight = np.linalg.solve(np.transpose(nodes, (0, 2, 1)), output[:, :, None])[:, :, 0]
     port, pad, gate, drain, source = weight.T
 
@@ -337,7 +345,7 @@ def performance(ctx, device, points, ls, lg):
         "rbias": thermal / network.rbias * np.abs(gate) ** 2,
         "ls": thermal * ls_series.real * np.abs(source) ** 2,
         "m1": channel * np.abs(source - drain) ** 2,
-        "m2": device.sid[points.index] * fingers * np.abs(drain + 1) ** 2,
+        "m2": device.m2_sid[points.index] * fingers * np.abs(drain + 1) ** 2,
     }
     terms = {name: value / reference for name, value in terms.items()}
     noise_factor = 1 + sum(terms.values())

@@ -9,7 +9,6 @@ import numpy as np
 import pytest
 
 from sitvane import characterise, inductor, sizer
-from sitvane.table import Table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -100,7 +99,7 @@ def figure():
 
 @pytest.fixture(scope="session")
 def table():
-    return Table(characterise.default_table())
+    return characterise.load()
 
 
 @pytest.fixture(scope="session")

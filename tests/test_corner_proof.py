@@ -10,7 +10,6 @@ import corner_proof
 from conftest import ROOT, apply_patch, copy_project, run_in_copy
 from corner_proof import CORNERS, TYPICAL, Figures
 from sitvane import bias, characterise, inductor, passives, predict, size, sizer, spice
-from sitvane.table import Table
 
 CORNER_PATCH = ROOT / "tests" / "faults" / "corner_tables.patch"
 COPIED = ("models/inductor.lib", "sizing", "signoff/lna24.limits.toml")
@@ -145,7 +144,7 @@ def sheets():
 def test_other_width_supply(tmp_path, sheets, fingers, vgs, cex, figure):
     mirror = sizer.read_bias()
     assert fingers != mirror.study_fingers
-    design = sizer.at(Table(characterise.default_table()), 2.44e9, fingers, vgs, cex, sizer.read_network(),
+    design = sizer.at(characterise.load(), 2.44e9, fingers, vgs, cex, sizer.read_network(),
                       inductor.read(), mirror)
     drawing = size.geometry(design, bias.read_drawn(), mirror, sheets)
     sizing_path = tmp_path / "lna24.toml"

@@ -352,9 +352,11 @@ def test_cascode_limit_is_an_option(table, network, bias, model):
      "--supply-budget, --rank, --write-shortfall and --current-table need the corners"),
     (["--typical-only", "--write-shortfall"],
      "--supply-budget, --rank, --write-shortfall and --current-table need the corners"),
-    (["--reference-rule"], "--reference-rule, --stage-current and --table go with --typical-only"),
-    (["--table", "x.csv"], "--reference-rule, --stage-current and --table go with --typical-only"),
-], ids=["rank", "write-shortfall", "reference-rule", "table"])
+    (["--reference-rule"], "--reference-rule, --stage-current, --table and --cascode-table go with --typical-only"),
+    (["--table", "x.csv"], "--reference-rule, --stage-current, --table and --cascode-table go with --typical-only"),
+    (["--cascode-table", "x.csv"],
+     "--reference-rule, --stage-current, --table and --cascode-table go with --typical-only"),
+], ids=["rank", "write-shortfall", "reference-rule", "table", "cascode-table"])
 def test_options_that_need_the_corners_are_refused(tmp_path, arguments, words):
     result, files = run(["--freq", "2.44e9", *arguments], tmp_path / "out")
     assert result.returncode == 2

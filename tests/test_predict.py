@@ -186,6 +186,32 @@ def table_of_another_corner(tmp_path):
     return ["--tables", folder]
 
 
+def cascode_tables_without_one(tmp_path):
+    folder = copied_tables(tmp_path)
+    (folder / characterise.default_cascode_table("ss", 85).name).unlink()
+    return ["--tables", folder]
+
+
+def cascode_table_of_another_corner(tmp_path):
+    folder = copied_tables(tmp_path)
+    shutil.copy(DATA / characterise.default_cascode_table("tt", 27).name,
+                folder / characterise.default_cascode_table("ff", 85).name)
+    return ["--tables", folder]
+
+
+def finger_table_as_cascode_table(tmp_path):
+    folder = copied_tables(tmp_path)
+    shutil.copy(DATA / characterise.default_table("sf", 85).name, folder / characterise.default_cascode_table("sf", 85).name)
+    return ["--tables", folder]
+
+
+def cascode_table_at_another_supply(tmp_path):
+    folder = copied_tables(tmp_path)
+    name = characterise.default_cascode_table("tt", -40).name
+    edited(DATA / name, folder / name, r"vdd_v=1\.2 ", "vdd_v=1.1 ")
+    return ["--tables", folder]
+
+
 def study_without(corner):
     def damage(tmp_path):
         return ["--study", edited(study.CORNERS_TABLE, tmp_path / "bias_corners.csv", rf"^{corner},.*\n", "")]
@@ -204,6 +230,14 @@ def limits_with_untabled_process(tmp_path):
     pytest.param(sizing_without_reference, "reference", id="no reference branch"),
     pytest.param(tables_without_one, characterise.default_table("ff", -40).name, id="missing table"),
     pytest.param(table_of_another_corner, "ss_wcs_85", id="table of tt_27 as ss_85"),
+    pytest.param(cascode_tables_without_one, "sg13_lv_nmos_cascode_ss_85.csv: no such cascode table",
+                 id="missing cascode table"),
+    pytest.param(cascode_table_of_another_corner, "sg13_lv_nmos_cascode_ff_85.csv: the table is of tt at 27 C, not of ff_bcs_85",
+                 id="cascode table of tt_27 as ff_85"),
+    pytest.param(finger_table_as_cascode_table, "a table of bias 'finger' where one of bias 'cascode' is read",
+                 id="finger table as cascode table"),
+    pytest.param(cascode_table_at_another_supply, "taken at VDD = 1.1 V, not the 1.2 V of tt_m40",
+                 id="cascode table at 1.1 V"),
     pytest.param(study_without("ff_bcs_85"), "ff_bcs_85", id="study without ff_bcs_85"),
     pytest.param(study_without("tt_27"), "tt_27", id="study without tt_27"),
     pytest.param(limits_with_untabled_process, "tt_stat", id="process without table"),
@@ -273,8 +307,8 @@ def test_bias_point_edges(table, sized, typical, mirror, resistance, balances):
 BOLTZMANN = 1.380649e-23
 
 # The table's Y matrix holds transcapacitances that no hybrid-pi carries. They leave the hand
-# model up to 0.034 dB from the prediction in gain and NF, 0.013 in |S11| and 1.3 ohm in Zin,
-# while the shift of Zin between the two loads agrees to 0.05 ohm. The tolerances sit just above.
+# model about 0.03 dB from the prediction in gain and NF and under 2 ohm in Zin at tt_27, and
+# the tolerances sit just above.
 TOLERANCE_DB = 0.04
 REFLECTION_TOLERANCE = 0.02
 LOAD_SHIFT_TOLERANCE_OHM = 0.1
@@ -362,9 +396,9 @@ class HandTile:
         return abs((self.zin - SOURCE_OHM) / (self.zin + SOURCE_OHM))
 
 
-def tile_by_hand(device, parts, model, sized, freq_hz, kelvin, port):
-    """Gain from the source EMF to OUT, noise factor and Zin of the tile, with the network
-    analyser's port on OUT or without it."""
+def tile_by_hand(device, cascode, parts, model, sized, freq_hz, kelvin, port):
+    """Gain from the source EMF to OUT, noise factor and Zin of the tile, with M1 as device and M2 as
+    cascode, and with the network analyser's port on OUT or without it."""
     omega = 2 * math.pi * freq_hz
     jw = 1j * omega
 
@@ -383,7 +417,7 @@ def tile_by_hand(device, parts, model, sized, freq_hz, kelvin, port):
     nodes.branch("source", None, inductor(sized.ls))
 
     # The cascode's gate is grounded as it was in the table, so Sid holds its gate noise whole.
-    device.stamp(nodes, None, "out", "cascode", omega)
+    cascode.stamp(nodes, None, "out", "cascode", omega)
 
     # Output tank and loads
     nodes.branch("out", None, inductor(sized.lload) + 1 / parts["rload"] + jw * parts["out"])
@@ -411,7 +445,7 @@ def tile_by_hand(device, parts, model, sized, freq_hz, kelvin, port):
         "gate resistance": thermal / device.gate_ohm * to_out("gate", "inner gate") ** 2,
         "ls": thermal * inductor(sized.ls).real * to_out("source", None) ** 2,
         "m1": device.channel_noise * to_out("cascode", "source") ** 2,
-        "m2": device.drain_noise * to_out("out", "cascode") ** 2,
+        "m2": cascode.drain_noise * to_out("out", "cascode") ** 2,
     }
     output = {
         "rload": thermal / parts["rload"] * to_out("out", None) ** 2,
@@ -438,8 +472,10 @@ def test_tile_noise_and_gain_by_hand(table, sized, typical, mirror, sheets, netw
 
     for found in result.points:
         device = HybridPi.from_table(table.at(result.vgs, sized.length_um, found.freq_hz), sized.fingers, kelvin)
-        port = tile_by_hand(device, parts, model, sized, found.freq_hz, kelvin, port=True)
-        use = tile_by_hand(device, parts, model, sized, found.freq_hz, kelvin, port=False)
+        cascode = HybridPi.from_table(table.cascode.at(result.vgs, sized.length_um, found.freq_hz), sized.fingers,
+                                      kelvin)
+        port = tile_by_hand(device, cascode, parts, model, sized, found.freq_hz, kelvin, port=True)
+        use = tile_by_hand(device, cascode, parts, model, sized, found.freq_hz, kelvin, port=False)
 
         # Gain and noise in use
         assert found.gain_db == pytest.approx(use.gain_db, abs=TOLERANCE_DB)

@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from conftest import CASES, MAIN_FREQUENCY as FREQUENCY, MAIN_POWER_CAP as CAP, ROOT
-from sitvane import corner_search, inductor, size, sizer
+from sitvane import characterise, corner_search, inductor, size, sizer
+from sitvane.table import Table, TableError
 
 MAIN = ["--freq", "2.44e9", "--rank", "nf"]
 
@@ -400,3 +401,69 @@ def test_load_inductor_range_edges(main_design, table, network, bias, model, end
             assert "no load inductor" not in str(error)
         else:
             assert ctx.solver.values[0] <= lload <= ctx.solver.values[-1]
+
+
+# M2 from the cascode table
+
+def test_m2_comes_from_the_cascode_table(table, figure):
+    device = sizer.Device.from_table(table, 0.13, FREQUENCY, [0.5])
+    m1 = table.at(0.5, 0.13, FREQUENCY)
+    m2 = table.cascode.at(0.5, 0.13, FREQUENCY)
+    assert (device.id[0], device.gm[0], device.cgs[0], device.cgd[0]) == pytest.approx((m1.id, m1.gm, m1.cgs, m1.cgd))
+    assert device.matrix[0] == pytest.approx(m1.matrix())
+    assert device.m2_matrix[0] == pytest.approx(m2.matrix())
+    assert device.m2_sid[0] == pytest.approx(m2.sid)
+    assert m2.gds > 1.1 * m1.gds
+    figure(f"size: at VGS = 0.5 V M2 has gds {m2.gds * 1e6:.2f} uS and Re(Yss) {m2.yss.real * 1e6:.1f} uS a finger "
+           f"from the cascode table, M1 {m1.gds * 1e6:.2f} and {m1.yss.real * 1e6:.1f} uS from the finger table")
+
+
+def test_m2_is_m1_without_a_cascode_table():
+    device = sizer.Device.from_table(Table(characterise.default_table()), 0.13, FREQUENCY, [0.45, 0.5])
+    assert np.array_equal(device.m2_matrix, device.matrix)
+    assert np.array_equal(device.m2_sid, device.sid)
+
+
+def test_cascode_node_takes_the_source_of_m2(table, network, bias, model):
+    ctx = sizer.context(table, FREQUENCY, network, model, bias)
+    device = sizer.Device.from_table(table, 0.13, FREQUENCY, [0.5])
+    points = sizer.Points(np.array([20]), np.array([0]), np.array([0.0]))
+    core = sizer.core_matrix(ctx, device, points)
+    m1 = table.at(0.5, 0.13, FREQUENCY)
+    m2 = table.cascode.at(0.5, 0.13, FREQUENCY)
+    assert core[0, 1, 1] == pytest.approx(20 * (m1.y22 + m2.yss))
+
+
+def test_m2_noise_term_reads_the_cascode_table(grid, main_design):
+    ctx, device = grid
+    index = int(np.argmin(np.abs(device.vgs - main_design.vgs)))
+    point = sizer.Points(np.array([main_design.fingers]), np.array([index]), np.array([main_design.cex]))
+    arguments = (point, np.array([main_design.ls]), np.array([main_design.lg]))
+    terms = sizer.performance(ctx, device, *arguments)[2]
+    louder = sizer.performance(ctx, dataclasses.replace(device, m2_sid=2 * device.m2_sid), *arguments)[2]
+    assert louder["m2"] == pytest.approx(2 * terms["m2"])
+    assert louder["m1"] == pytest.approx(terms["m1"])
+
+
+def test_output_admittance_takes_m2_from_the_cascode_table(grid, main_design):
+    ctx, device = grid
+    index = int(np.argmin(np.abs(device.vgs - main_design.vgs)))
+    point = sizer.Points(np.array([main_design.fingers]), np.array([index]), np.array([main_design.cex]))
+    arguments = (point, np.array([main_design.ls]), np.array([main_design.lg]))
+    own = sizer.output_admittance(ctx, device, *arguments)[0]
+    alike = dataclasses.replace(device, m2_matrix=device.matrix, m2_sid=device.sid)
+    borrowed = sizer.output_admittance(ctx, alike, *arguments)[0]
+    assert own.real > 1.1 * borrowed.real
+
+
+@pytest.mark.parametrize("path, cascode_path, paired", [
+    (None, None, True), (characterise.default_table(), None, False),
+    (None, characterise.default_cascode_table(), True),
+])
+def test_typical_table(path, cascode_path, paired):
+    assert (size.typical_table(path, cascode_path).cascode is not None) is paired
+
+
+def test_typical_table_refuses_a_finger_table_as_cascode_table():
+    with pytest.raises(TableError, match="a table of bias 'finger' where one of bias 'cascode' is read"):
+        size.typical_table(None, characterise.default_table())
