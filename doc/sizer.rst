@@ -50,29 +50,29 @@ figures at tt_27 are at the design frequency.
    * - Quantity
      - Value
    * - M1 and M2, each
-     - 21 fingers of 2 um by 0.13 um
+     - 29 fingers of 2 um by 0.13 um
    * - VGS
-     - 0.510 V
+     - 0.490 V
    * - Core and supply current at tt_27
-     - 306.1 uA and 359.0 uA
+     - 316.4 uA and 354.2 uA
    * - Mirror factor k and ratio
-     - 1.103 and 5.79
+     - 1.155 and 8.37
    * - Power from VDD at tt_27
-     - 0.431 mW
+     - 0.425 mW
    * - Cex, Cdc, Rbias
-     - 80 fF, 2 pF, 200 kohm
+     - 70 fF, 2 pF, 200 kohm
    * - Lg, Ls
-     - 16.713 nH, 1.933 nH
+     - 15.649 nH, 1.947 nH
    * - Zin with OUT at AC ground, at tt_27
-     - 49.52 -2.50j ohm
+     - 51.98 -3.08j ohm
    * - Lload, Rload
-     - 18.974 nH, 558.6 ohm
+     - 17.677 nH, 579.7 ohm
    * - Stage gain (Eq. 2), NF (Eq. 3), FoM
-     - -3.95 dB, 2.01 dB, 3.870 GHz/mW
+     - -3.98 dB, 2.09 dB, 3.702 GHz/mW
    * - Tile voltage gain and NF
-     - 22.00 dB and 2.66 dB
+     - 22.00 dB and 2.71 dB
    * - Tile NF without the noise of Rload
-     - 2.05 dB
+     - 2.14 dB
 
 The sizer's Zin takes OUT at AC ground, so it stands for neither of the
 two loads on OUT that S11 counts (see The corner prediction).
@@ -90,33 +90,39 @@ The same run printed each binding row at its worst corner and band edge.
    * - Supply current
      - 550 uA
      - 476.9 uA
-     - 474.7 uA
+     - 474.5 uA
      - ff_bcs_85
    * - Voltage gain
      - 12 dB
      - 15 dB
-     - 21.101 dB
-     - ss_wcs_m40 at 2.48 GHz
+     - 21.008 dB
+     - ss_bcs_m40 at 2.48 GHz
    * - NF
      - 4.5 dB
      - 3.5 dB
-     - 3.319 dB
+     - 3.322 dB
      - ss_wcs_85 at 2.48 GHz
    * - S11, the worse of the two loads
      - -9 dB
      - -10 dB
-     - -11.434 dB
+     - -12.631 dB
      - ss_wcs_m40 at 2.48 GHz
 
-The S11 row binds in use. At ss_wcs_m40 the tile in use gives the
--11.434 dB of the table, while the port's worst in the band there is
--11.816 dB.
+The worst S11 falls under the load in use. At ss_wcs_m40 the tile in use
+gives the -12.631 dB of the table, while the port's worst in the band
+there is -13.355 dB.
+
+The sizing moved from 21 fingers at 0.510 V with 80 fF to the point above
+when M2 was first taken from the cascode table (see "Gain error" under
+"Corner proof"). The bias study, ``sitvane/data/bias_corners.csv``, is
+still that of the 21-finger tile, so ``make size`` ends with a line that
+asks for the study to be run again on 29 fingers. We have not run it yet.
 
 The stage gain is the transducer gain into a matched 50 ohm output, the
-quantity of Eq. 2. It is small because a sub-milliwatt stage of 42 um
+quantity of Eq. 2. It is small because a sub-milliwatt stage of 58 um
 has an fT near 9 GHz and Cex lowers it further. The tile does not run
 into 50 ohm. Its OUT is a tank of the load inductor and 100 fF, which
-alone would give 42 dB of voltage gain, and Rload brings that down to
+alone would give 39.8 dB of voltage gain, and Rload brings that down to
 the 22 dB asked for.
 
 How a point is scored
@@ -124,10 +130,14 @@ How a point is scored
 
 A point is a finger count N, a VGS of the table and a Cex. M1 and M2 are
 both N fingers, so M2 carries the same current density as M1, and each
-transistor is N copies of the table's finger. The table gives the full
-admittance matrix of gate, drain and source with the bulk as reference,
-so Ls in the M1 source and the M2 source on the cascode node are both
-described without a two-port approximation.
+transistor is N copies of one tabulated finger. M1 is the finger of the
+finger table at VGS. M2 is the finger of the cascode table at the same
+VGS of M1, which has its gate and drain at VDD and its source on the
+cascode node, as in the tile. Each table gives the full admittance
+matrix of gate, drain and source with the bulk as reference, so Ls in
+the M1 source and the M2 source on the cascode node are both described
+without a two-port approximation. M1's current, gm, Cgs and Cgd, which
+Eq. 2 and the power take, come from the finger table alone.
 
 **Input network.** From the port, the signal passes the external Lg, the
 RFIN pad and the bottom plate of Cdc to ground, Cdc itself, and reaches
@@ -139,7 +149,7 @@ sees 50 ohm at the design frequency with OUT at AC ground. Lg cancels the
 imaginary part and Ls raises the real part, and both are solved with the
 whole inductor model, shunt included. The corner sizing later moves both
 for the loads that OUT really sees. With 100 fF more at the gate, Ls
-grows 4.82 times at the 2.44 GHz proof point below, which is why the pad
+grows 4.89 times at the 2.44 GHz proof point below, which is why the pad
 and plate must be in this network.
 
 **Gain.** Eq. 2 gives
@@ -151,18 +161,20 @@ composite transistor of M1 and Cex. In this stage the pad, the Cdc plate
 and the losses of Lg take part of that current, so we multiply Eq. 2 by
 the square of the ratio of the current that reaches M1 and Cex in the
 network solution to vs / 2 Rs. At the 2.44 GHz proof point the result is
--1.91 dB against -2.10 dB for the network's own gain.
+-1.90 dB against -2.16 dB for the network's own gain.
 
 **Noise factor.** Eq. 3 adds to 1 the loss of Lg and the real part of the
 gate, the drain noise of M1 and the drain noise of M2, each referred to
 the port. We solve the same network for each source, so that each term
 is its noise at the output over the noise of the port's 50 ohm at 290 K.
-The drain noise comes from the table. The table's Sid was taken with the
-gate shorted, so it includes the gate-resistance noise through gm, and
-we take that share out before adding the gate resistance as its own
-source in series with the gate. The terms at the chosen point are 0.260
-for Lg, 0.029 for the gate, 0.009 for Rbias, 0.007 for Ls, 0.159 for M1
-and 0.126 for M2.
+The drain noise of M1 comes from the finger table and that of M2 from
+the cascode table. The table's Sid was taken with the gate shorted, so
+for M1 it includes the gate-resistance noise through gm, and we take
+that share out before adding the gate resistance as its own source in
+series with the gate. M2's gate is at AC ground in the tile as in its
+table, so its Sid is used whole. The terms at the chosen point are 0.232
+for Lg, 0.031 for the gate, 0.008 for Rbias, 0.007 for Ls, 0.159 for M1
+and 0.182 for M2.
 
 **Power.** P is VDD times the supply current. The sizer adds the
 reference branch of the bias mirror to the core current. M1 of N fingers
@@ -180,7 +192,7 @@ VGS we move k by the same effect, taken from the table,
 where g is gds/id of the table, V0 and Vd0 are the gate and drain
 voltages of M1 in the study, and Vd = Vd0 + V0 - VGS, since the M2 gate
 sits at VDD and the M1 drain falls as far as VGS rises. At the chosen
-point k is 1.103, and a reference branch of 52.9 uA takes 15 percent of
+point k is 1.155, and a reference branch of 37.8 uA takes 11 percent of
 the supply. A narrow candidate pays a larger share. At 4 fingers the
 reference takes about half of the supply, which is why the 5.8 GHz case
 below under the cap carries only 187 uA in its core.
@@ -202,9 +214,10 @@ Cex is searched at every power. The reference adds Cex only when the best
 point without it breaks the power cap, as the trade of its section III,
 where Cex holds the power down and Ls and gain are given up for it. On
 this device the best FoM uses Cex even without a cap. With no cap and no
-corner check, the search gives 42 fingers at VGS = 0.580 V with 70 fF at
-9.88 GHz/mW, and the reference's rule 98 fingers without Cex at
-8.96 GHz/mW (``make test``). The sizer prints the answer of the
+corner check, the search gives 45 fingers at VGS = 0.590 V with 90 fF at
+9.77 GHz/mW, and the reference's rule 74 fingers at VGS = 0.530 V without
+Cex at 8.73 GHz/mW (``tests/test_sizer.py``, with the VGS from
+``sizer.size`` on the same inputs). The sizer prints the answer of the
 reference's rule beside the best FoM with every sizing, and
 ``--typical-only --reference-rule`` sizes by that rule.
 
@@ -243,8 +256,8 @@ a small device with little Cex is already close to 50 ohm, so many of the
 best points would need far less than 1 nH of Ls. The sizer keeps the
 figures of the points that only the floor rejects and prints an
 "Ls floor binds" line when the best of them beats the best FoM. In the
-committed sizing that point has 0.075 nH of Ls, 21 fingers at 0.530 V
-without Cex, and a FoM of 6.90 against 5.95 GHz/mW, so the floor costs
+committed sizing that point has 0.039 nH of Ls, 21 fingers at 0.530 V
+without Cex, and a FoM of 6.86 against 5.88 GHz/mW, so the floor costs
 14 percent of FoM at tt_27.
 
 **The cascode limit.** The 0.3 limit on w Cx/gm2 was set for the 5.8 GHz
@@ -303,8 +316,8 @@ worst S11 over the band, the corners and the two loads, while Re(Zin) at
 tt_27 and the design frequency stays within 5 ohm of 50 ohm under each
 load. It tries Lg from 0.92 to 1.08 and Ls from 0.7 to 1.9 times the
 tt_27 match, then a finer grid around the best, and neither may fall
-below 1 nH. At the chosen point the centred pair gives -11.434 dB at
-ss_wcs_m40 in use, and ff_bcs_85 follows at -11.461 dB under the port.
+below 1 nH. At the chosen point the centred pair gives -12.631 dB at
+ss_wcs_m40 in use, and ff_bcs_85 follows at -12.643 dB under the port.
 On the sizing before S11 counted the in-use load (Cex 70 fF), centring
 lowered the worst S11 from -11.06 dB, with Lg and Ls of the tt_27 match,
 to -11.67 dB.
@@ -316,7 +329,7 @@ gain and NF targets are predicted at every corner with their tt_27 match.
 Centring Lg and Ls moves gain and NF by a few tenths of a dB at most,
 which the 0.5 dB allows for. The survivors are then centred and checked
 in batches of 32, in the order of the ranking, and the first batch that
-holds a candidate gives the pick. In the committed run 2442 candidates
+holds a candidate gives the pick. In the committed run 2427 candidates
 went to every corner and 32 were centred.
 
 When no candidate holds every row with its margin, the sizer prints the
@@ -419,9 +432,10 @@ They have not been run again on the present sizing.
 
 Above 475 uA the current target of 476.9 uA binds, so the last four
 budgets give the same point. It was the committed point of that sizing.
-The present sizing keeps its 21 fingers and 0.510 V and moves Cex to
-80 fF, and ``make size`` on the committed files predicts a worst NF of
-3.319 dB for it at ss_wcs_85.
+The present sizing takes M2 from the cascode table and moves to 29
+fingers at 0.490 V with 70 fF, and ``make size`` on the committed files
+predicts a worst NF of 3.322 dB for it at ss_wcs_85. The table has not
+been run with the cascode table.
 
 Without the cascode limit the table is the same at 300 uA and from
 375 uA up. At the other budgets wider points at lower VGS win. 20 fingers
@@ -484,13 +498,13 @@ Rload then sets the voltage gain to the incident wave, v(OUT) over
 vs / 2, from the network's own transconductance at the design frequency.
 It used to be set from Eq. 2 scaled by the delivery factor, which left
 the simulated tile gain at tt_27 0.37 dB below the asked gain. In a
-``make test`` run of the present sizing the gain bench gives 21.846 dB at
-2.44 GHz and tt_27, 0.154 dB below. The target is 22 dB by default and
+run of ``tests/test_band.py`` on the present sizing the gain bench gives
+21.991 dB at 2.44 GHz and tt_27, 0.009 dB below. The target is 22 dB by default and
 must be 15 dB or more, and a target above what the tank alone gives is
 refused. The tile NF adds the noise of
 Rload and of the load inductor's loss to the stage's noise factor,
 referred through the stage transconductance. At the chosen point the
-noise of Rload raises the tile NF at tt_27 from 2.05 to 2.66 dB.
+noise of Rload raises the tile NF at tt_27 from 2.14 to 2.71 dB.
 
 Input files
 -----------
@@ -502,9 +516,9 @@ Input files
    * - File
      - Contents
    * - ``sitvane/data/sg13_lv_nmos_*.csv``
-     - The device tables of the 11 MOS corners and temperatures,
-       described in ``doc/characterisation.rst``. The search at tt_27
-       reads the tt_27 table.
+     - The finger tables and the cascode tables of the 11 MOS corners
+       and temperatures, described in ``doc/characterisation.rst``. The
+       search at tt_27 reads the two tt_27 tables.
    * - ``models/inductor.lib``
      - The external inductor as a series L and R with 50 fF across both,
        with Q(L) = 40 - 0.5 L/nH and R = 2 pi f0 L/Q(L) at the design
@@ -544,11 +558,15 @@ corner check. The whole-circuit proof below uses it, since the corner
 tables hold only the 2.4 GHz band and 5.8 GHz, and its 2.44 GHz case
 runs under the 0.46 mW cap that the committed sizing used before the
 corner sizing. ``--stage-current`` and ``--reference-rule`` go with it.
+It reads the two tt_27 tables unless ``--table`` names a finger table,
+and then takes M2 from that table as well unless ``--cascode-table``
+names one.
 
 Checks
 ------
 
-``make test`` printed these comparisons at the end of its run. The
+A run of ``tests/test_sizer.py``, ``tests/test_sizer_spice.py`` and
+``tests/test_fom_table.py`` printed these comparisons at its end. The
 point of the tile comparisons is the 2.44 GHz proof point, 19 fingers at
 VGS = 0.520 V with 40 fF, which ``--typical-only`` gives under 0.46 mW.
 
@@ -566,11 +584,11 @@ VGS = 0.520 V with 40 fF, which ``--typical-only`` gives under 0.46 mW.
      - the table's FoM row
      - 3 percent
    * - Gate impedance at 24 fingers, VGS = 0.5 V, Ls = 2 nH, Cex = 0
-     - 128.5 -663.5j ohm
+     - 128.6 -659.9j ohm
      - 129.7 -657.4j ohm
      - 10 percent each part
    * - The same with Cex = 150 fF
-     - 42.0 -243.2j ohm
+     - 42.0 -242.7j ohm
      - 42.1 -242.3j ohm
      - 10 percent each part
    * - Inductor model against j w Leff + R, five values at 2.44 and 5.8 GHz
@@ -578,16 +596,16 @@ VGS = 0.520 V with 40 fF, which ``--typical-only`` gives under 0.46 mW.
      - within 1e-13 percent
      - 1 percent
    * - Tile output network, gain and NF
-     - 22.00 dB and 2.77 dB
-     - 22.00 dB and 2.77 dB
+     - 22.00 dB and 2.79 dB
+     - 22.00 dB and 2.79 dB
      - 1 dB and 0.5 dB
    * - Whole sized tile, core current, gain and NF
-     - 317.3 uA, 22.00 dB, 2.77 dB
-     - 320.9 uA, 21.86 dB, 2.79 dB
+     - 317.3 uA, 22.00 dB, 2.79 dB
+     - 320.9 uA, 22.04 dB, 2.78 dB
      - 5 percent, 1 dB, 0.5 dB
    * - Input impedance of the whole sized tile, OUT loaded as in use
      - 50.00 ohm, OUT at AC ground
-     - 52.60 +5.91j ohm (S11 -24.0 dB)
+     - 52.17 +4.44j ohm (S11 -26.3 dB)
      - S11 below -15 dB
    * - cap_cmim plate sides for 50 fF, 150 fF and 2 pF
      - 50, 150, 2000 fF
@@ -643,29 +661,32 @@ prediction and the simulated NF within 0.7 dB.
      - Core current, sizer and bench
    * - 2.44 GHz under the 0.46 mW cap
      - 19 fingers, VGS 0.520 V, Cex 40 fF, w Cx/gm2 0.222
-     - -1.91 and -2.18 dB
-     - 2.28 and 2.29 dB
-     - 50.00 and 50.78 ohm
+     - -1.90 and -2.14 dB
+     - 2.30 and 2.29 dB
+     - 50.00 and 50.34 ohm
      - 317.3 and 321.0 uA
    * - 5.8 GHz under the 0.46 mW cap
      - 4 fingers, VGS 0.610 V, Cex 0, w Cx/gm2 0.272
-     - -8.53 and -8.89 dB
-     - 2.88 and 2.91 dB
-     - 50.00 and 50.76 ohm
+     - -8.45 and -8.80 dB
+     - 2.92 and 2.91 dB
+     - 50.00 and 49.66 ohm
      - 186.5 and 179.6 uA
    * - 5.8 GHz without a cap, by the reference's rule
-     - 9 fingers, VGS 0.650 V, Cex 0, w Cx/gm2 0.216
-     - -2.18 and -2.59 dB
-     - 2.06 and 2.09 dB
-     - 50.00 and 50.35 ohm
-     - 605.3 and 574.3 uA
+     - 7 fingers, VGS 0.700 V, Cex 0, w Cx/gm2 0.170
+     - -1.28 and -1.78 dB
+     - 2.07 and 2.09 dB
+     - 50.00 and 48.94 ohm
+     - 700.9 and 655.5 uA
 
-These figures were printed by ``make test`` in a run on this machine, which
-sized and simulated the three cases in 5.6 s. The third case sizes by the
+These figures were printed by
+``.venv/bin/python -m pytest -q -p no:cacheprovider tests/test_proof.py tests/test_corner_proof.py``
+in a run on this machine, which sized and simulated the three cases in
+10.3 s. With M2 taken from the cascode table, the third case moved from
+9 fingers at 0.650 V to 7 fingers at 0.700 V. It sizes by the
 reference's rule, so that Cex stays at zero and the Miller term is large.
 At 5.8 GHz under the cap the sizer searched Cex as well, and the best
 point it found still had none. In every case the simulated gain is below
-the prediction, by 0.26 to 0.41 dB, while the NF agrees within 0.03 dB. The S-parameters from ``.sp``
+the prediction, by 0.24 to 0.50 dB, while the NF agrees within 0.02 dB. The S-parameters from ``.sp``
 and the AC run agree to the printed digit, and a deck of two 50 ohm
 resistors at 290 K in series gives 3.0103 dB, which is 10 log10(2).
 
@@ -694,15 +715,15 @@ shift could stay inside the window.
    * - 5.8 GHz under the cap
      - 4 fingers, VGS 0.610 V, Cex 0
      - +2.30 dB
-     - -6.23 and -8.89 dB
+     - -6.15 and -8.80 dB
      - Counted, fails
    * - 5.8 GHz without a cap
-     - 9 fingers, VGS 0.650 V, Cex 0
-     - +2.26 dB
-     - +0.08 and -2.59 dB
+     - 7 fingers, VGS 0.700 V, Cex 0
+     - +2.22 dB
+     - +0.95 and -1.78 dB
      - Counted, fails
 
-The patched proof took 6.5 s in the same run. An unpatched copy, run the
+The patched proof took 12.3 s in the same run. An unpatched copy, run the
 same way, repeats the unpatched results exactly.
 
 The corner prediction
@@ -720,8 +741,9 @@ S11 under each load on OUT. It writes them to
 
 At each corner the prediction takes
 
-* the device table of the corner's MOS corner and temperature, one of
-  the 11 tables in ``sitvane/data/`` (``doc/characterisation.rst``),
+* the finger table and the cascode table of the corner's MOS corner and
+  temperature, two of the 22 tables in ``sitvane/data/``
+  (``doc/characterisation.rst``),
 * the drawn rppd, rhigh and ``cap_cmim`` at the corner's resistor and
   capacitor corner and temperature from ``sitvane/data/passives.csv``,
   so that Cex, Cdc, Rbias, Rload and the reference resistor move as the
@@ -739,10 +761,11 @@ source noise at 290 K and every loss at the corner's temperature. The
 gain is v(OUT) over half the source EMF with the tank, Rload, the OUT pad
 and the 100 fF load at OUT, and the NF adds the noise of Rload and the
 load inductor's loss to the stage's. The pad and Cdc plate estimates stay
-as the benches carry them. M2 is taken from the same table as M1, at the
-same VGS, so its source sits at the bulk potential. In the tile it sits
-0.56 to 0.68 V above it, which makes the predicted gain 0.16 to 0.19 dB
-too high (see "Gain error" under "Corner proof").
+as the benches carry them. M1 is taken from the corner's finger table.
+M2 is taken from the corner's cascode table at the same VGS of M1, so it
+has the body bias and VDS that it has in the tile, with its source on the
+cascode node. The least gain then lies within 0.03 dB of the gain bench
+at the proof corners (see "Gain error" under "Corner proof").
 
 S11 is the worse of two loads on OUT, taken at each frequency before the
 worst in the band is picked. In use, OUT carries the load inductor, the
@@ -772,44 +795,51 @@ a test holds the worst figures that it accepted to those of
      - S11, port (dB)
      - S11 in use (dB)
    * - tt_27
-     - 359.0
-     - 21.759 at 2.48
-     - 2.691 at 2.40
-     - -16.199 at 2.40
-     - -16.199
-     - -17.501
+     - 354.2
+     - 21.777 at 2.48
+     - 2.736 at 2.40
+     - -16.832 at 2.40
+     - -16.832
+     - -17.284
    * - ss_wcs_m40
-     - 265.9
-     - 21.101 at 2.48
-     - 2.467 at 2.48
-     - -11.434 at 2.48
-     - -11.816
-     - -11.434
+     - 257.0
+     - 21.034 at 2.48
+     - 2.586 at 2.48
+     - -12.631 at 2.48
+     - -13.355
+     - -12.631
+   * - ss_bcs_m40
+     - 304.2
+     - 21.008 at 2.48
+     - 2.471 at 2.40
+     - -14.123 at 2.40
+     - -14.123
+     - -15.253
    * - ss_wcs_85
-     - 311.5
-     - 21.164 at 2.48
-     - 3.319 at 2.48
-     - -14.150 at 2.48
-     - -14.867
-     - -14.150
+     - 307.2
+     - 21.346 at 2.48
+     - 3.322 at 2.48
+     - -16.690 at 2.48
+     - -17.944
+     - -16.690
    * - ff_bcs_85
-     - 474.7
-     - 22.267 at 2.48
-     - 2.940 at 2.40
-     - -11.461 at 2.40
-     - -11.461
-     - -12.521
+     - 474.5
+     - 22.321 at 2.48
+     - 2.892 at 2.40
+     - -12.643 at 2.40
+     - -12.643
+     - -14.896
    * - ff_wcs_85
-     - 406.8
-     - 22.271 at 2.48
-     - 2.975 at 2.48
-     - -11.657 at 2.48
-     - -12.455
-     - -11.657
+     - 406.5
+     - 22.481 at 2.48
+     - 2.906 at 2.48
+     - -12.685 at 2.48
+     - -14.688
+     - -12.685
 
 The greatest S11 is the worse of the two loads. The port and in-use
 columns are each the worst of their load in the band. The figures are
-those of ``make size`` on the committed files, and the other eight
+those of ``make size`` on the committed files, and the other seven
 corners are in the CSV.
 
 Corner proof
@@ -827,7 +857,7 @@ would already pass those windows, the change from tt_27 to each corner
 must also lie within 0.3 dB of the simulated change in gain and 0.2 dB
 in NF.
 
-.. list-table:: Corner proof, predicted and simulated, from a ``make test`` run on this machine
+.. list-table:: Corner proof, predicted and simulated
    :header-rows: 1
 
    * - Corner
@@ -836,32 +866,36 @@ in NF.
      - Greatest NF (dB)
      - Greatest S11 (dB)
    * - tt_27
-     - 359.0 and 360.2
-     - 21.759 and 21.594
-     - 2.691 and 2.711
-     - -16.199 and -16.629
+     - 354.2 and 356.4
+     - 21.777 and 21.767
+     - 2.736 and 2.732
+     - -16.832 and -16.741
    * - ss_wcs_85
-     - 311.5 and 312.1
-     - 21.164 and 21.023
-     - 3.319 and 3.311
-     - -14.150 and -13.675
+     - 307.2 and 308.5
+     - 21.346 and 21.336
+     - 3.322 and 3.312
+     - -16.690 and -16.737
    * - ff_bcs_85
-     - 474.7 and 480.7
-     - 22.267 and 22.172
-     - 2.940 and 2.951
-     - -11.461 and -11.439
+     - 474.5 and 483.2
+     - 22.321 and 22.349
+     - 2.892 and 2.896
+     - -12.643 and -12.513
    * - ss_wcs_m40
-     - 265.9 and 264.7
-     - 21.101 and 20.872
-     - 2.467 and 2.489
-     - -11.434 and -10.982
+     - 257.0 and 255.8
+     - 21.034 and 21.026
+     - 2.586 and 2.542
+     - -12.631 and -12.609
+
+The figures of this section were printed by
+``.venv/bin/python -m pytest -q -p no:cacheprovider tests/test_proof.py tests/test_corner_proof.py``
+in one run on this machine, unless a table says otherwise.
 
 The next table splits the S11 of the same corners into its two loads, each
 the worst in the band. The predicted figures are those of ``make size`` on
-the committed files and the simulated ones those of the sparam bench in
-the sign-off run. Its ``s11_db`` lies within 0.001 dB of that of the
-``make test`` run at each of the four corners, because the bench's post
-script rounds toward the worse end.
+the committed files. The simulated ones come from a scratch run of the
+sparam bench at the four corners through ``bench.run`` and
+``band.figures``, outside the tests, whose worse load equals the S11 of
+the table above at each corner.
 
 .. list-table:: S11 under both loads, predicted and simulated
    :header-rows: 1
@@ -870,17 +904,17 @@ script rounds toward the worse end.
      - Port on OUT (dB)
      - In use (dB)
    * - tt_27
-     - -16.199 and -16.721
-     - -17.501 and -16.628
+     - -16.832 and -16.741
+     - -17.284 and -17.293
    * - ss_wcs_85
-     - -14.867 and -14.573
-     - -14.150 and -13.675
+     - -17.944 and -17.948
+     - -16.690 and -16.737
    * - ff_bcs_85
-     - -11.461 and -11.439
-     - -12.521 and -12.933
+     - -12.643 and -12.513
+     - -14.896 and -14.631
    * - ss_wcs_m40
-     - -11.816 and -11.392
-     - -11.434 and -10.981
+     - -13.355 and -13.328
+     - -12.631 and -12.609
 
 .. list-table:: Change from tt_27, predicted and simulated
    :header-rows: 1
@@ -889,24 +923,22 @@ script rounds toward the worse end.
      - Gain (dB)
      - NF (dB)
    * - ss_wcs_85
-     - -0.596 and -0.571
-     - +0.628 and +0.600
+     - -0.431 and -0.431
+     - +0.585 and +0.580
    * - ff_bcs_85
-     - +0.507 and +0.578
-     - +0.249 and +0.240
+     - +0.544 and +0.582
+     - +0.156 and +0.163
    * - ss_wcs_m40
-     - -0.659 and -0.722
-     - -0.224 and -0.222
+     - -0.742 and -0.741
+     - -0.151 and -0.190
 
 Every figure lies inside its window. The largest error of a change is
-0.071 dB of gain at ff_bcs_85, against 0.3 dB. The supply current at
-ff_bcs_85 reads 1.3 percent above the prediction, which the current
-margin's factor of 1.05 covers. The prediction reads S11 less than 0.5 dB
-better than the bench at tt_27 and the two ss corners, and 0.02 dB better
-at ff_bcs_85, well inside the 2 dB window. At ss_wcs_m40, where S11 binds,
-the load in use is the worse on both sides. At tt_27 the prediction finds
-the port the worse load and the bench the load in use, but the bench's
-two figures lie within 0.1 dB of each other there.
+0.039 dB of NF at ss_wcs_m40, against 0.2 dB, and 0.038 dB of gain at
+ff_bcs_85, against 0.3 dB. The supply current at ff_bcs_85 reads 1.8
+percent above the prediction, which the current margin's factor of 1.05
+covers. The predicted S11 lies within 0.13 dB of the bench at each of
+the four corners, and the two agree on the worse load everywhere, the
+port at tt_27 and ff_bcs_85 and the load in use at the two ss corners.
 
 The planted bug ``tests/faults/corner_tables.patch`` hands the tt_27
 table to every corner, while the passives, the study and the temperature
@@ -926,30 +958,31 @@ the patch changes nothing, so the copy passes there.
      - Error of the change, gain and NF (dB)
      - Windows missed
    * - ss_wcs_85
-     - 331.4 and 312.1
-     - 21.666 and 21.023
-     - 3.041 and 3.311
-     - +0.478 and -0.250
-     - Supply, change of gain, change of NF
+     - 327.3 and 308.5
+     - 21.812 and 21.336
+     - 3.025 and 3.312
+     - +0.467 and -0.291
+     - Supply, S11, change of gain, change of NF
    * - ff_bcs_85
-     - 363.9 and 480.7
-     - 21.282 and 22.172
-     - 3.111 and 2.951
-     - -1.055 and +0.180
-     - Supply, change of gain
+     - 357.2 and 483.2
+     - 21.271 and 22.349
+     - 3.115 and 2.896
+     - -1.088 and +0.215
+     - Supply, change of gain, change of NF
    * - ss_wcs_m40
-     - 335.9 and 264.7
-     - 21.700 and 20.872
-     - 2.459 and 2.489
-     - +0.663 and -0.010
+     - 331.9 and 255.8
+     - 21.840 and 21.026
+     - 2.489 and 2.542
+     - +0.804 and -0.057
      - Supply, change of gain
 
 The patched copy fails at all three corners, while the unpatched
 prediction passes at all four. The supply current catches the patch
 everywhere, because the bias point that sets it follows from the
-corner's device table. The absolute gain and NF stay inside their windows,
-and so does S11, so only the windows on supply and on the change from
-tt_27 see the patch. The figures are those of the same ``make test`` run.
+corner's device table. The absolute gain and NF stay inside their
+windows, so apart from S11 at ss_wcs_85, where the patched prediction
+reads -13.317 dB against -16.737 dB, only the windows on supply and on
+the change from tt_27 see the patch.
 
 An unpatched copy repeats the prediction exactly.
 
@@ -990,90 +1023,74 @@ Gain error
 
 The corner proof also holds the least gain to a window of its own, 0.1 dB
 of the gain bench at each of the four corners, beside the 1.5 dB window.
-The prediction misses it at three corners, and it reads high at all four.
-The figures below are those of
-``.venv/bin/python -m pytest -q tests/test_corner_proof.py tests/test_predict.py -p no:cacheprovider``,
-which printed them as ``gain error`` lines. Both least gains fall at
-2.48 GHz.
+The prediction now holds it at all four corners. Before M2 was taken from
+the cascode table it missed at three, and it read high at all four. Both
+least gains fall at 2.48 GHz in every case.
 
-.. list-table:: Least gain in the band, predicted and simulated
+.. list-table:: Least gain in the band, prediction less gain bench
    :header-rows: 1
 
    * - Corner
-     - Predicted (dB)
-     - Simulated (dB)
-     - Error (dB)
+     - Before, 21 fingers (dB)
+     - Now, 29 fingers (dB)
+     - Now, predicted and simulated (dB)
    * - tt_27
-     - 21.759
-     - 21.594
      - +0.165
+     - +0.010
+     - 21.777 and 21.767
    * - ss_wcs_85
-     - 21.164
-     - 21.023
      - +0.140
+     - +0.010
+     - 21.346 and 21.336
    * - ff_bcs_85
-     - 22.267
-     - 22.172
      - +0.095
+     - -0.028
+     - 22.321 and 22.349
    * - ss_wcs_m40
-     - 21.101
-     - 20.872
      - +0.228
+     - +0.008
+     - 21.034 and 21.026
 
-We looked for the missing term with scratch ngspice runs of the gain
-bench and of its parts, outside the project's tests. The gain is the
+The errors before were printed as ``gain error`` lines by
+``.venv/bin/python -m pytest -q tests/test_corner_proof.py tests/test_predict.py -p no:cacheprovider``
+on the sizing of 21 fingers at 0.510 V with 80 fF, with M2 taken from the
+finger table. The errors now were printed the same way by
+``.venv/bin/python -m pytest -q -p no:cacheprovider tests/test_proof.py tests/test_corner_proof.py``
+on the present sizing. Note that the two columns are of different tiles,
+because the sizer moved the point once M2 came from the cascode table.
+To separate the model from the move, we also ran ``sitvane predict
+--sizing`` on the earlier sizing file with the cascode tables, in a
+scratch run outside the tests. It gave least gains of 21.604, 21.031,
+22.157 and 20.870 dB at the four corners in the order above, within
+0.015 dB of the bench figures of that tile, 21.594, 21.023, 22.172 and
+20.872 dB.
+
+The term that was missing is the body bias of M2. The gain is the
 short-circuit current of the stage into OUT over the whole admittance at
-OUT, so each part can be compared on its own.
+OUT, so we compared each part with scratch ngspice runs of the gain bench
+and of its parts, outside the tests, on the 21-finger tile. Rload and the
+load inductor matched the prediction, while the admittance into OUT less
+those parts, the pad and the 100 fF read 9 to 33 uS above the
+prediction's cascode output admittance in its real part. Taking the Y
+matrix of one finger of M1 and of M2 at the operating point that each
+has in the gain bench reproduced the bench within 0.007 dB at every
+corner and frequency, and M2 at its own bias alone lowered the least
+gain by 0.16 to 0.19 dB.
 
-* Rload. The drawn rppd of 1 by 1.9 um, with its ends at 1.197 and 1.2 V
-  and its body at VSS, has the resistance of the passives table within
-  0.01 percent at each corner, and 0.19 fF to the substrate. It explains
-  none of the error.
-* The load inductor. Its model has no temperature coefficient, and its
-  admittance in ngspice equals the prediction's tank to four digits. It
-  explains none of the error.
-* The rest of OUT. Neither the bias cell nor a ``cap_cmim`` touches OUT.
-  With Rload taken out of the tile, the simulated admittance into OUT
-  less the tank, the pad and the 100 fF has a real part 9 to 33 uS
-  above the prediction's cascode output admittance of 60 to 88 uS, and an
-  imaginary part within 37 uS, or 2.4 fF, of it. That costs 0.04 to
-  0.14 dB of gain. The short-circuit current is the rest. At 2.48 GHz the
-  predicted current reads 0.75 percent high at tt_27, 2.1 percent high at
-  ss_wcs_m40 and 0.5 percent low at ff_bcs_85.
-* M1 and M2 at their own operating points. We took the Y matrix of one
-  finger from ngspice at the operating point that each transistor has in
-  the gain bench, and put it into the prediction's network. That
-  reproduces the bench within 0.007 dB at every corner and frequency. M2
-  at its own bias lowers the least gain by 0.189, 0.155, 0.188 and
-  0.179 dB at tt_27, ss_wcs_85, ff_bcs_85 and ss_wcs_m40. M1 at its own
-  VGS and VDS moves it by +0.030, +0.020, +0.095 and -0.042 dB.
+M2's source sits on the cascode node, 0.56 to 0.68 V above the bulk at
+the four corners, where the finger table has it at the bulk. At tt_27
+and at the same current, that body bias raised the gds of M2 from 12.9
+to 15.4 uS a finger and lowered its source conductance from 240 to
+228 uS. The first raises the real part of the output admittance. The
+second sends more of the M1 drain current into the capacitance of the
+cascode node. The cascode table holds M2 at exactly that bias (see
+``doc/characterisation.rst``), and the sizer sets Rload from the output
+admittance that it gives, so both the prediction and the sizing follow.
 
-M2's VDS is 0.571, 0.582, 0.512 and 0.634 V at the four corners, close
-to the table's 0.6 V, and at tt_27 it moves the gds of M2 by 4 percent
-on its own. The term is the body bias. M2's source sits at the cascode
-node, 0.626,
-0.616, 0.684 and 0.564 V above the bulk, where the table has it at the
-bulk. At tt_27 and at the same current, that bias raises the gds of M2
-from 12.9 to 15.4 uS a finger and lowers its source conductance from
-240 to 228 uS. The first raises the real part of the output admittance.
-The second sends more of the M1 drain current into the capacitance of
-the cascode node. The table cannot stand in for it. Taken from the
-table at its real VGS and scaled to M1's current, M2 has a gds 26 percent
-lower rather than higher.
-
-The part that moves from corner to corner is M1's. Its drain sits at
-0.564 V at ss_wcs_m40 and 0.684 V at ff_bcs_85 against the table's 0.6 V,
-and its predicted current is 0.5 percent high at ss_wcs_m40 and 1.4
-percent low at ff_bcs_85. That is why the error is largest at -40 C.
-
-The prediction and the sizer read only tables of one finger with its
-source at the bulk, so neither can compute the term, and both are
-unchanged. The term needs a table of M2 at the cascode bias, with gate
-and drain at VDD and the bulk at VSS, over the source voltage. In
-scratch runs with M2 taken that way at M1's predicted current, the
-errors were -0.031, -0.018, -0.116 and +0.061 dB. At ff_bcs_85 the rest
-is M1's drain voltage, so M1 would need its own drain voltage as well to
-come within 0.1 dB there.
+What is left is mostly M1's own drain voltage. The finger table holds M1
+at VDS = 0.6 V, while its drain sits on the cascode node. The largest
+error that remains is -0.028 dB at ff_bcs_85, where the node sat
+furthest from 0.6 V in the 21-finger tile, at 0.684 V.
 
 Limits
 ------
@@ -1084,17 +1101,18 @@ Limits
   cases. At 5.8 GHz most of the gap comes from the operating point. M2
   has the size and current of M1 and its gate at VDD, so it needs about
   the VGS of M1, and a higher VGS pulls the M1 drain down. It sits at
-  0.540 and 0.506 V in the two 5.8 GHz benches, against the table's
-  0.6 V. The bench current is then 3.7 and 5.1 percent below the
-  sizer's, which alone would cost 0.33 and 0.46 dB of gain if gm follows
-  the current. The gain gaps are 0.36 and 0.41 dB. At 2.44 GHz the M1
+  0.540 and 0.464 V in the two 5.8 GHz benches, against the finger
+  table's 0.6 V. The bench current is then 3.7 and 6.5 percent below the
+  sizer's, which alone would cost 0.33 and 0.58 dB of gain if gm follows
+  the current. The gain gaps are 0.36 and 0.50 dB. At 2.44 GHz the M1
   drain sits at 0.617 V and the bench current is 1.2 percent above the
   sizer's.
-* The table takes M2 with its source at the bulk potential and at
-  VDS = 0.6 V. In the stage its source sits about 0.6 V above the bulk.
-  The whole-tile comparison above includes that error. In the corner
-  prediction the body bias makes the least gain 0.16 to 0.19 dB too high
-  at the proof corners (see "Gain error").
+* The finger table takes M1 at VDS = 0.6 V, and M1's current, gm and
+  capacitances come from it. The cascode table takes M2 at the node
+  voltage of a stack of one finger each, which is that of the tile
+  because M1 and M2 have the same finger count. Neither holds M1 at its
+  own drain voltage, which leaves the least gain up to 0.03 dB from the
+  bench at the proof corners (see "Gain error").
 * The corner sizing takes only the candidates of the tt_27 screen within
   0.5 dB of their gain and NF targets to be centred, and centres them in
   batches in the order of the ranking. A candidate that centring would
