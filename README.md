@@ -2,7 +2,7 @@
 
 Sitvane sizes the inductively degenerated cascode LNA by the figure-of-merit method of the one-stage LNA reference (Design Optimization of a One-Stage Low Noise Amplifier below 20 GHz in 65 nm CMOS Technology, sections II and III). We prove it on `lna24`, a 2.4 GHz LNA tile in IHP SG13G2 for a sub-milliwatt wake-up receiver, built from 1.2 V `sg13_lv_nmos` devices.
 
-The sizer is built. From the device tables of every corner it chooses the finger count, the gate bias, Cex, Lg, Ls, the load inductor and Rload of the stage for the worst of the 13 corners, sets the bias's reference resistor for the supply current it spends, and writes them to `sizing/lna24.toml`. The cells are written from that file. `lna24_core`, the cascode pair M1 and M2, each 21 fingers of 2 um by 0.13 um with `rfmode=1` in the present sizing, is drawn and passes the DRC, LVS and extraction checks of `signoff run`. The tile `lna24`, with its bias, power-down, Rload, Cex and Cdc, is a netlist so far, and signoff runs its supply, start-up, sparam, stability, gain and noise benches on the schematic. The run as a whole ends in SIGNOFF OPEN, because the tile layout and the compression and two-tone benches do not exist yet. `doc/sizer.rst` describes the sizer and its prediction at every corner, `doc/bias.rst` the bias and its current over the corners, `doc/benches.rst` the small-signal benches and their results, and `doc/characterisation.rst` the device table. Everything that is still open stands in `signoff/pending`.
+The sizer is built. From the device tables of every corner it chooses the finger count, the gate bias, Cex, Lg, Ls, the load inductor and Rload of the stage for the worst of the 13 corners, sets the bias's reference resistor for the supply current it spends, and writes them to `sizing/lna24.toml`. The cells are written from that file. `lna24_core`, the cascode pair M1 and M2, each 29 fingers of 2 um by 0.13 um with `rfmode=1` in the present sizing, is drawn and passes the DRC, LVS and extraction checks of `signoff run`. The tile `lna24`, with its bias, power-down, Rload, Cex and Cdc, is a netlist so far, and signoff runs its supply, start-up, sparam, stability, gain and noise benches on the schematic. The run as a whole ends in SIGNOFF OPEN, because the tile layout and the compression and two-tone benches do not exist yet. `doc/sizer.rst` describes the sizer and its prediction at every corner, `doc/bias.rst` the bias and its current over the corners, `doc/benches.rst` the small-signal benches and their results, and `doc/characterisation.rst` the device table. Everything that is still open stands in `signoff/pending`.
 
 ## Getting started
 
@@ -13,7 +13,7 @@ On a fresh machine of the project's kind, these two commands do all the set-up. 
 | `make size` | The main job. Sizes the 2.44 GHz stage for the worst of the 13 corners from the committed device tables, prints the chosen point, and writes `sizing/lna24.toml`, `sizing/lna24_sized.sp` and `sizing/lna24_external.sp`. It then predicts the sized tile at the 13 corners and writes `sizing/lna24_prediction.csv`. |
 | `make test` | Runs the project's tests. CI calls it from `.ci/run`. |
 
-`make signoff` builds the tile's views from the sizing file and signs them off with `signoff run signoff/lna24.toml`, then prints the open items. CI runs it after the tests. `make build` only writes the views, into `build/gds/`, `build/cells/` and `build/views/`. `make sparams` writes the Touchstone view `views/lna24_schematic.s2p` and plots of S11, S21 and NF into `build/sparams/`, and `make sensitivity` runs the worst corners of the small-signal rows in the last `make signoff` run again, with one setting at a time put back to typical. `make characterise` writes the 11 device tables of the corners again from ngspice runs, `make passives` the table of the kit's resistors and `cap_cmim`, and `make bias` runs the bias study at every corner.
+`make signoff` builds the tile's views from the sizing file and signs them off with `signoff run signoff/lna24.toml`, then prints the open items. CI runs it after the tests. `make build` only writes the views, into `build/gds/`, `build/cells/` and `build/views/`. `make sparams` writes the Touchstone view `views/lna24_schematic.s2p` and plots of S11, S21 and NF into `build/sparams/`, and `make sensitivity` runs the worst corners of the small-signal rows in the last `make signoff` run again, with one setting at a time put back to typical. `make characterise` writes the 11 finger tables and the 11 cascode tables of the corners again from ngspice runs, `make passives` the table of the kit's resistors and `cap_cmim`, and `make bias` runs the bias study at every corner.
 
 ## Tools
 
@@ -32,7 +32,7 @@ The plan names numpy, scipy, pandas, spicelib, gdstk and the klayout module. All
 
 ## The device table
 
-`sitvane characterise` runs one `sg13_lv_nmos` finger (2 um, `ng=1`, `rfmode=1`) in ngspice at VDS = 0.6 V over VGS from 0.30 to 0.90 V and five gate lengths. It writes the operating point, the Y-parameters at 2.40, 2.44, 2.48 and 5.8 GHz and the drain noise density to `sitvane/data/sg13_lv_nmos_tt_27.csv`. A corner and a temperature can be given, and `--all-corners` writes one table for each MOS corner and temperature of the 13 corners, 11 in all. `sitvane.table.Table` reads the file, refuses a damaged one, and answers for any VGS inside the grid. The tests hold the table to second simulations and hand calculations, and CI regenerates its 0.13 um part to catch a stale file.
+`sitvane characterise` runs one `sg13_lv_nmos` finger (2 um, `ng=1`, `rfmode=1`) in ngspice at VDS = 0.6 V over VGS from 0.30 to 0.90 V and five gate lengths. It writes the operating point, the Y-parameters at 2.40, 2.44, 2.48 and 5.8 GHz and the drain noise density to `sitvane/data/sg13_lv_nmos_tt_27.csv`. Beside it, it writes `sitvane/data/sg13_lv_nmos_cascode_tt_27.csv`, the same figures for M2 as it sits on M1 in the stage, with gate and drain at VDD and its source on the cascode node, indexed by M1's VGS. The sizer takes M1 from the first table and M2 from the second. A corner and a temperature can be given, and `--all-corners` writes the two tables for each MOS corner and temperature of the 13 corners, 11 pairs in all. `sitvane.table.Table` reads a file, refuses a damaged one or one of the other kind, and answers for any VGS inside the grid. The tests hold the table to second simulations and hand calculations, and CI regenerates its 0.13 um part to catch a stale file.
 
 ## The sizer
 
