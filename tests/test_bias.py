@@ -293,7 +293,9 @@ def test_committed_corner_table_at_every_corner(tmp_path):
     """The drawn design at all corners again, against the committed table, and the branches
     adding up to the supply current."""
     out = tmp_path / "corners.csv"
-    rows, _ = bias.study(runs=tmp_path / "runs", jobs=2, corners_table=out, compare=False)
+    # The study also samples mismatch, which must go to a file of the test's own
+    rows, _ = bias.study(runs=tmp_path / "runs", jobs=2, corners_table=out, compare=False,
+                         mismatch_table=tmp_path / "mismatch.csv")
     committed = bias.read_table(bias.CORNERS_TABLE, bias.CORNER_COLUMNS)
     assert [row["corner"] for row in rows] == [row["corner"] for row in committed]
     for fresh, old in zip(rows, committed):
