@@ -66,7 +66,7 @@ def test_supply_counts_the_reference_branch(main_design, bias):
 def test_mirror_factor_follows_the_candidate(grid, bias):
     # A diode-connected M3 sits at VDS = VGS, so k falls as VGS rises towards the M1 drain voltage
     ctx, device = grid
-    low, high = (int(np.argmin(np.abs(device.vgs - vgs))) for vgs in (0.50, 0.56))
+    low, high = (int(np.argmin(np.abs(device.vgs - bias.gate_voltage - step))) for step in (-0.03, 0.03))
     factors = sizer.mirror_factor(ctx, device, np.array([low, high]))
     assert factors[0] > bias.factor > factors[1]
     at_study = sizer.mirror_factor(ctx, dataclasses.replace(
