@@ -3,7 +3,7 @@ Bias of the lna24 tile
 
 The tile's current comes from a mirror. M3, the reference device, is a
 diode-connected ``sg13_lv_nmos`` of four one-finger instances with the
-length and finger width of M1, so the mirror ratio M1:M3 is 21:4 by finger
+length and finger width of M1, so the mirror ratio M1:M3 is 29:4 by finger
 count. An rppd resistor from VDD, through a PMOS header, sets the reference
 current. The M3 gate feeds the M1 gate through Rbias, a 200 kohm rhigh
 resistor, and a ``cap_cmim`` decouples the M3 gate to VSS.
@@ -33,9 +33,9 @@ file, and ``cells/lna24.py`` writes the tile, ``cells/lna24.spice``.
      - Notes
    * - Header
      - ``sg13_lv_pmos`` 10 um by 0.13 um, gate on PD
-     - Drops 10.7 mV at tt_27
+     - Drops 7.7 mV at tt_27 in the bias study
    * - Reference resistor
-     - rppd 1 um by 49.730 um, 12.85 kohm
+     - rppd 1 um by 72.030 um, 18.58 kohm
      - Length set by the sizer, see below
    * - M3
      - four ``sg13_lv_nmos`` fingers, 2 um by 0.13 um, ``rfmode=1``
@@ -70,15 +70,16 @@ where k is the current per finger of M1 over that of M3. The bias study
 below measures k at every corner, and the sizer moves it with VGS, as
 described in "The sizer". The resistor sees VDD less VGS and the header
 drop, and its rppd length comes from the passives table
-``sitvane/data/passives.csv``. For the present sizing, 306.1 uA of core
-current at VGS = 0.510 V and k = 1.103 gives I_ref = 52.9 uA and a
-supply of 359.0 uA. The headroom of 0.679 V then asks for 12.85 kohm.
+``sitvane/data/passives.csv``. In ``make size`` for the present sizing,
+316.4 uA of core current at VGS = 0.490 V and k = 1.154 gives
+I_ref = 37.8 uA and a supply of 354.2 uA. The headroom of 0.702 V then
+asks for 18.58 kohm.
 
-As a hand calculation we take the headroom (0.6803 V) that the study
-printed at tt_27, the rppd's 12846 ohm from the passives table, and k from
+As a hand calculation we take the headroom (0.7042 V) that the study
+printed at tt_27, the rppd's 18576 ohm from the passives table, and k from
 the device table, exp(gds/id (Vd - VGS)) with the study's M1 gate and
-drain voltages, 1.1045 against 1.1051 in the study. That gives 360.0 uA
-of supply against 360.2 uA simulated, in a ``make test`` run of the
+drain voltages, 1.1566 against 1.1596 in the study. That gives 355.8 uA
+of supply against 356.6 uA simulated, in a full pytest run of the
 present sizing. k is not 1 because M1 sits at a higher VDS than the
 diode-connected M3. The tests hold this calculation to 2 percent and the
 simulated supply current to the sizer's within 2 percent.
@@ -86,8 +87,8 @@ simulated supply current to the sizer's within 2 percent.
 Supply current over the corners
 -------------------------------
 
-These figures come from a ``make signoff`` run of this change on this
-machine. signoff holds the schematic to the rows until the
+These figures come from the sign-off run (``make signoff``) of the present
+sizing on this machine. signoff holds the schematic to the rows until the
 tile has a layout.
 
 .. list-table:: Supply bench and start-up bench on the schematic
@@ -98,62 +99,62 @@ tile has a layout.
      - idd_pd_na
      - t_on_ns
    * - tt_27
-     - 360.2
-     - 1.56
-     - 2460
+     - 356.6
+     - 2.02
+     - 2525
    * - tt_m40
-     - 328.4
-     - 0.04
-     - 2945
+     - 321.3
+     - 0.05
+     - 3027
    * - tt_85
-     - 389.7
-     - 21.1
-     - 2089
+     - 389.5
+     - 27.2
+     - 2144
    * - ss_wcs_m40
-     - 264.7
-     - 0.004
-     - 4150
+     - 256.0
+     - 0.005
+     - 4265
    * - ss_wcs_85
-     - 312.1
-     - 2.10
-     - 2949
+     - 308.7
+     - 2.68
+     - 3026
    * - ff_bcs_m40
-     - 409.2
-     - 0.38
-     - 1955
+     - 403.4
+     - 0.48
+     - 2012
    * - ff_bcs_85
-     - 480.7
-     - 107
-     - 1384
+     - 483.4
+     - 135.6
+     - 1421
    * - sf_m40
-     - 307.3
+     - 298.8
      - 0.04
-     - 2985
+     - 3071
    * - sf_85
-     - 363.1
-     - 17.7
-     - 2121
+     - 360.8
+     - 19.6
+     - 2177
    * - fs_m40
-     - 351.1
-     - 0.09
-     - 2915
+     - 345.1
+     - 0.13
+     - 2995
    * - fs_85
-     - 415.4
-     - 36.9
-     - 2065
+     - 416.8
+     - 50.4
+     - 2117
    * - ss_bcs_m40
-     - 312.8
-     - 0.004
-     - 2051
+     - 302.7
+     - 0.005
+     - 2115
    * - ff_wcs_85
-     - 413.0
-     - 107
-     - 2793
+     - 415.4
+     - 135.5
+     - 2857
 
-The largest current is 480.7 uA at ff_bcs_85 and the smallest 264.7 uA at
-ss_wcs_m40, 1.82 to 1. At the fast, hot corner VGS3 falls, which widens the
+The largest current is 483.4 uA at ff_bcs_85 and the smallest 256.0 uA at
+ss_wcs_m40, 1.89 to 1. At the fast, hot corner VGS3 falls, which widens the
 headroom, the bcs rppd is 10 percent below typical, and the mirror ratio
-rises to 6.45 because M1 sits further above VGS3 in VDS.
+rises to 9.46 because M1 sits further above VGS3 in VDS.
 
 .. list-table:: Mismatch, 30 fixed-seed samples
    :header-rows: 1
@@ -163,38 +164,40 @@ rises to 6.45 because M1 sits further above VGS3 in VDS.
      - Sigma
      - Worst sample
    * - tt_27
-     - 357.5 uA
-     - 16.3 uA (4.6 percent)
-     - 384.1 uA (sample 18)
+     - 348.5 uA
+     - 16.6 uA (4.8 percent)
+     - 382.3 uA (sample 18)
    * - ff_bcs_85
-     - 477.4 uA
-     - 18.8 uA (3.9 percent)
-     - 508.3 uA (sample 18)
+     - 473.7 uA
+     - 19.4 uA (4.1 percent)
+     - 512.8 uA (sample 18)
 
 The mean and sigma are those of the 30 values of ``current_mc`` and
-``current_mc_hot`` that the run wrote to ``spec/values.csv``, with the
-sigma of a sample (divided by 29). Every schematic item of ``current``,
-``current_mc`` and ``current_mc_hot`` passes against 550 uA, and the worst
-sample at ff_bcs_85 leaves 41.7 uA. ``sitvane bias`` now samples the same
-30 seeds at ff_bcs_85 into ``sitvane/data/bias_mismatch.csv``, which the
-sizer's current margin reads, and their mean, sigma and worst equal those
-of ``current_mc_hot`` to the printed digit.
+``current_mc_hot`` that the sign-off run of the present sizing wrote to
+``spec/values.csv``, with the sigma of a sample (divided by 29). Every
+schematic item of ``current``, ``current_mc`` and ``current_mc_hot``
+passes against 550 uA, and the worst sample at ff_bcs_85 leaves 37.2 uA.
+``sitvane bias`` on the present sizing samples the same 30 seeds at
+ff_bcs_85 into ``sitvane/data/bias_mismatch.csv``, which the sizer's
+current margin reads. Their mean of 473.7 uA, sigma of 19.4 uA
+(4.09 percent) and worst of 512.8 uA equal those of ``current_mc_hot`` to
+the printed digit.
 
 Reference branch and mirror ratio
 ---------------------------------
 
 ``sitvane bias`` runs the drawn tile in ngspice at the 13 corners of the
 limits file, with a zero-volt probe in series with the reference resistor,
-and writes ``sitvane/data/bias_corners.csv``. Its supply currents agree
-with the sign-off run above to the printed digit. The mirror ratio is the
-M1 current over the current in the reference resistor. The sizer spends
-supply current and converts it with these figures, and the study also
-writes the M1 gate and drain voltages, the header drop and the capacitance
-into the bias cell at the M1 gate, 3.45 fF at tt_27, which the sizer and
-the corner prediction read. The sizer and the study must be of the same
-tile, so when a sizing moves the finger count, we write the cells, run the
-study and size again until it stops moving. A test holds the study's
-finger count to the sizing's.
+and writes ``sitvane/data/bias_corners.csv``. On the present sizing its
+supply currents agree with the sign-off run above to the printed digit. The
+mirror ratio is the M1 current over the current in the reference resistor.
+The sizer spends supply current and converts it with these figures, and the
+study also writes the M1 gate and drain voltages, the header drop and the
+capacitance into the bias cell at the M1 gate, 3.45 fF at tt_27, which the
+sizer and the corner prediction read. The sizer and the study must be of
+the same tile, so when a sizing moves the finger count, we write the cells,
+run the study and size again until it stops moving. A test holds the
+study's finger count to the sizing's.
 
 .. list-table:: From ``sitvane/data/bias_corners.csv``
    :header-rows: 1
@@ -203,47 +206,47 @@ finger count to the sizing's.
      - Reference current
      - Mirror ratio M1:M3
    * - tt_27
-     - 53.0 uA
-     - 5.802
+     - 37.9 uA
+     - 8.407
    * - tt_m40
-     - 50.8 uA
-     - 5.468
+     - 36.3 uA
+     - 7.847
    * - tt_85
-     - 54.8 uA
-     - 6.114
+     - 39.2 uA
+     - 8.924
    * - ss_wcs_m40
-     - 43.1 uA
-     - 5.134
+     - 30.9 uA
+     - 7.296
    * - ss_wcs_85
-     - 46.6 uA
-     - 5.698
+     - 33.4 uA
+     - 8.243
    * - ff_bcs_m40
-     - 60.2 uA
-     - 5.797
+     - 43.0 uA
+     - 8.373
    * - ff_bcs_85
-     - 64.5 uA
-     - 6.449
+     - 46.2 uA
+     - 9.464
    * - sf_m40
-     - 49.0 uA
-     - 5.275
+     - 35.0 uA
+     - 7.529
    * - sf_85
-     - 52.9 uA
-     - 5.865
+     - 37.9 uA
+     - 8.520
    * - fs_m40
-     - 52.6 uA
-     - 5.670
+     - 37.6 uA
+     - 8.169
    * - fs_85
-     - 56.6 uA
-     - 6.341
+     - 40.5 uA
+     - 9.284
    * - ss_bcs_m40
-     - 51.6 uA
-     - 5.060
+     - 37.0 uA
+     - 7.175
    * - ff_wcs_85
-     - 53.9 uA
-     - 6.664
+     - 38.5 uA
+     - 9.799
 
-Note that the reference branch takes 53.0 uA of the 360.2 uA at tt_27, and
-the core 307.2 uA, where the sizer expects 306.1 uA.
+Note that the reference branch takes 37.9 uA of the 356.6 uA at tt_27, and
+the core 318.7 uA, where the sizer expects 316.4 uA.
 
 Choosing the bias
 -----------------
@@ -311,17 +314,17 @@ the M3 gate voltage, or left it out for the rsil share, and measured the
 supply current as it does now. The other columns come from
 ``sitvane bias``.
 
-For the same core current at ss_wcs_85, the diode and the amplifier spread
-the supply current over the corners alike, 1.88 to 1. The rsil share
-flattens the temperature slope but costs core current at ss_wcs_85. The
-amplifier keeps the mirror ratio between 3.94 and 4.00 and moves the
-largest current from ff_bcs_85 to ss_bcs_m40, but its offset and the
-one-finger replica add to the mismatch. Its sigma at ff_bcs_85 was
-4.8 percent against 2.6 percent for the diode. We read part of that as the
+On that sizing, for the same core current at ss_wcs_85, the diode and the
+amplifier spread the supply current over the corners alike, 1.88 to 1. The
+rsil share flattens the temperature slope but costs core current at
+ss_wcs_85. The amplifier keeps the mirror ratio between 3.94 and 4.00 and
+moves the largest current from ff_bcs_85 to ss_bcs_m40, but its offset and
+the one-finger replica add to the mismatch. Its sigma at ff_bcs_85 was 4.8
+percent against 2.6 percent for the diode. We read part of that as the
 replica sharing the M3 gate, so that an offset of M3 also moves the replica
-and shifts the reference. Its worst sample at ss_bcs_m40 is 576.3 uA, over 550 uA. Only the
-specification's mismatch rows at tt_27 and ff_bcs_85 would pass with it,
-with 431.5 uA at ff_bcs_85.
+and shifts the reference. Its worst sample at ss_bcs_m40 was 576.3 uA, over
+550 uA. Only the specification's mismatch rows at tt_27 and ff_bcs_85 would
+pass with it, with 431.5 uA at ff_bcs_85.
 
 With mismatch counted at the largest corner of each, the diode-connected
 M3 gives the smallest spread for the same core current at ss_wcs_85, 547.8
@@ -331,8 +334,10 @@ input pair and a load mirror of 4 um by 1 um cut the amplifier's sigma at
 tt_27 from 20.7 to 19.7 uA only, and four replica fingers in place of one
 raised it to 6.3 percent.
 
-On the present sizing, 21 fingers at 359.0 uA, ``sitvane bias`` gives the
-same order without mismatch.
+On the present sizing, 29 fingers at 354.2 uA, ``sitvane bias`` gives the
+figures below, without mismatch. As on the earlier sizing, the rsil share
+has the largest ratio of the largest current to the core current at
+ss_wcs_85.
 
 .. list-table:: Variants on the present sizing, from ``doc/bias_variants.csv``
    :header-rows: 1
@@ -343,49 +348,50 @@ same order without mismatch.
      - Core at ss_wcs_85
      - Largest over core at ss_wcs_85
    * - Diode-connected M3, rppd alone (drawn)
-     - 479.5 uA at ff_bcs_85
-     - 1.82
-     - 264.8 uA
-     - 1.81
+     - 480.4 uA at ff_bcs_85
+     - 1.89
+     - 273.5 uA
+     - 1.76
    * - Diode-connected M3, rppd with an rsil share of 40 percent
-     - 463.1 uA at ff_bcs_85
-     - 1.66
-     - 248.8 uA
-     - 1.86
+     - 464.2 uA at ff_bcs_85
+     - 1.72
+     - 256.9 uA
+     - 1.81
    * - M3 drain held by the error amplifier, rppd alone
-     - 471.3 uA at ss_bcs_m40
-     - 1.62
-     - 263.7 uA
-     - 1.79
+     - 467.5 uA at ss_bcs_m40
+     - 1.59
+     - 275.2 uA
+     - 1.70
 
 The stretch row
 ---------------
 
 The stretch row asks for 400 uA at every corner. The drawn bias would meet
-it with a tt_27 current of 360.2 times 400/480.7, about 300 uA, from the
-sign-off run above. The design spends the sizer's 359.0 uA at tt_27, for
-which the sizer predicts 474.7 uA at ff_bcs_85, just under the target that
-its current margin sets below 550 uA ("The sizer", section "Sizing for the
-worst corner"). The row therefore misses at four corners, by 80.7 uA at
-ff_bcs_85. The two other variants above are the steps we tried to cut the
-spread. On the earlier sizing the rsil share brought ff_bcs_85 down to
-500.7 uA from 518.6 uA, and the amplifier brought it to 385.3 uA but put
-514.5 uA at ss_bcs_m40. None of them brings the largest current under
-400 uA at the nominal current of either sizing.
+it with a tt_27 current of 356.6 times 400/483.4, about 295 uA, from the
+sign-off run above. The design spends the sizer's 354.2 uA at tt_27, for
+which the sizer predicts 475.1 uA at ff_bcs_85, just under the 475.2 uA
+target that its current margin sets below 550 uA ("The sizer", section
+"Sizing for the worst corner"). In the sign-off run the row therefore
+misses at four corners, by 83.4 uA at ff_bcs_85. The two other variants
+above are the steps we tried to cut the spread. On the earlier sizing the
+rsil share brought ff_bcs_85 down to 500.7 uA from 518.6 uA, and the
+amplifier brought it to 385.3 uA but put 514.5 uA at ss_bcs_m40. None of
+them brings the largest current under 400 uA at the nominal current of
+either sizing.
 
 Start-up
 --------
 
 ``t_on_ns`` is the time from the PD edge until the supply current stays
 within 2 percent of its operating point with PD low, over a 10.1 us window
-with gear integration. It is 2460 ns at tt_27 and 4150 ns at ss_wcs_m40
-in the sign-off run of the present sizing.
-The gate voltage at the end of every run equals its operating point to the
-printed 0.001 mV. Most of the time is Rbias charging Cdc, Cex and the M1
-gate, about 2.1 pF through 200 kohm, a time constant near 0.42 us at
-tt_27. The rhigh sheet rises by 45 percent at -40 C and the wcs corner, in
-the passives table. We draw no start-up aid, because the receiver's wake-up
-time is not yet specified.
+with gear integration. It is 2525 ns at tt_27 and 4265 ns at ss_wcs_m40 in
+the sign-off run of the present sizing. The gate voltage at the end of
+every run equals its operating point to the printed 0.001 mV. Most of the
+time is Rbias charging Cdc, Cex and the M1 gate through 200 kohm. In the
+present sizing they are 2 pF, 70 fF and about 92 fF from the device table,
+a time constant near 0.43 us at tt_27. The rhigh sheet rises by 45 percent
+at -40 C and the wcs corner, in the passives table. We draw no start-up
+aid, because the receiver's wake-up time is not yet specified.
 
 A start-up time means something only when the tile starts from power-down.
 ``benches/lna24/settling.py`` therefore fails a run whose supply current
@@ -401,11 +407,11 @@ Power-down current
 The specification measures the supply current with PD high but gives it
 no limit. We hold it with a row of our own, ``current_pd_max`` in
 ``signoff/lna24.toml``, at most 1000 nA on ``supply.idd_pd_na``. That is
-under 1 percent of the least active current, 264.7 uA at ss_wcs_m40 in the
+under 1 percent of the least active current, 256.0 uA at ss_wcs_m40 in the
 table above, which is the same rule by which ``settling.py`` decides that
-a start-up run began from power-down. The supply bench reads 1.56 nA at
-tt_27 and at most 106.7 nA, at ff_bcs_85, in the sign-off run, so the
-clean tile stays about nine times below the row.
+a start-up run began from power-down. The supply bench reads 2.02 nA at
+tt_27 and at most 135.6 nA, at ff_bcs_85, in the sign-off run of the
+present sizing, so the clean tile stays about seven times below the row.
 
 Faults
 ------
@@ -413,26 +419,25 @@ Faults
 ``tests/faults/bias_short.patch`` is planted by signoff. It makes the cell
 writer draw a short in place of the whole reference resistor, and signoff's
 ``spec:current`` must fail. M3 then takes the header's full current. In the
-sign-off run the schematic item caught it at all 13 corners, with 4932 to
-8044 uA against 550 uA. The fault's layout half waits for the tile
-layout.
+sign-off run of the present sizing the schematic item caught it at all 13
+corners, with 6415 to 10414 uA against 550 uA. The fault's layout half
+waits for the tile layout.
 
 ``tests/faults/pd_tied_off.patch`` ties the gates of the header, the
 amplifier's switch and the M1 gate pull-down to VSS in the bias writer, so
 that PD does nothing. Signoff plants it with
-``fails = "spec:current_pd_max"``. In a ``signoff run --only faults`` run
-of this configuration the schematic item caught it at all 13 corners,
-with 264,670 to 480,717 nA against at most 1000 nA, because the patched
-tile draws its full operating current with PD high. Once the tile is
-drawn, every row is judged on the extraction of the drawn bias, so the
-same tie must then be made in the bias layout generator as well. That
-half waits for the bias cell layout.
+``fails = "spec:current_pd_max"``. In the sign-off run of the present
+sizing the schematic item caught it at all 13 corners, with 255,980 to
+483,432 nA against at most 1000 nA, because the patched tile draws its
+full operating current with PD high. Once the tile is drawn, every row is judged on the
+extraction of the drawn bias, so the same tie must then be made in the bias
+layout generator as well. That half waits for the bias cell layout.
 
 ``test_tile_with_pd_tied_off_is_refused`` in ``tests/test_settling.py``
 also applies the patch to a copy, runs the start-up bench at tt_27 on both
 tiles, and requires ``settling.py`` to pass the drawn tile and refuse the
-patched one. In a ``make test`` run the patched tile drew 369.2 uA with PD
-high against an operating current of 360.2 uA.
+patched one. In a full pytest run of the present sizing the patched tile
+drew 366.5 uA with PD high against an operating current of 356.6 uA.
 
 What is not done
 ----------------

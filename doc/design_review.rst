@@ -55,9 +55,10 @@ the other rows belong to later parts of the work, which each row names.
        tt_27, ss_wcs_m40 and ff_bcs_85. Part of the lna24 netlist and
        benches.
      - Open. The gain bench runs at all 13 corners in sign-off. On the
-       schematic the least gain in the band is 20.87 to 22.19 dB, so no
-       corner comes near the tank's 40 dB (``doc/benches.rst``). The
-       compression bench is not built.
+       schematic the least gain in the band is 21.01 to 22.54 dB in the
+       sign-off run of the present sizing, so no corner comes near the
+       tank's 40 dB (``doc/benches.rst``). The compression bench is not
+       built.
    * - DR2
      - Sizing Cdc for 5 ohm of reactance asks for about 13 pF. Its
        bottom plate (an estimated 75 fF) and the RFIN pad (about 30 fF)
@@ -76,7 +77,8 @@ the other rows belong to later parts of the work, which each row names.
        benches.
      - Open. The sizer's part is closed by
        ``test_gate_shunt_more_than_doubles_ls`` in ``tests/test_sizer.py``.
-       At the main sizing it moves Ls from 1.038 to 4.923 nH, 4.74 times.
+       At the 2.44 GHz proof point it moves Ls from 1.089 to 5.326 nH,
+       4.89 times, in a full pytest run of the present sizer.
        The sparam, gain and noise benches run on the schematic, with the
        sizer's pad and plate estimates as bench capacitors. The tile is
        not drawn, so they do not run on an extracted tile.
@@ -122,11 +124,12 @@ the other rows belong to later parts of the work, which each row names.
        part, part of the whole-circuit proof.
      - Closed. ``test_gate_input_against_ngspice`` in
        ``tests/test_sizer_spice.py`` holds the sizer's gate impedance to an
-       AC run within 0.93 percent at Cex = 0 and 0.37 percent at 150 fF,
+       AC run within 0.88 percent at Cex = 0 and 0.28 percent at 150 fF,
        and the sizer rejects points above 50 ohm at Ls = 0. In
        ``tests/test_proof.py`` both 5.8 GHz cases match with Ls above
-       1 nH, and the benches give 50.79 and 49.85 ohm for the real part
-       where the sizer gives 50.00 ohm.
+       1 nH, and the benches give 49.66 and 48.94 ohm for the real part
+       where the sizer gives 50.00 ohm. These figures come from a full
+       pytest run of the present sizer.
    * - DR5
      - At 2.4 GHz with 150 fF of Cex, removing gm1/gm2 from Eq. 2 shifts
        the predicted gain by an estimated 0.9 to 1.3 dB, less than the
@@ -142,10 +145,11 @@ the other rows belong to later parts of the work, which each row names.
        cases. Part of the whole-circuit proof.
      - Closed. ``test_miller_patch_fails_the_proof`` in
        ``tests/test_proof.py`` applies ``tests/faults/miller_term.patch``
-       to a copy. It moves the 5.8 GHz predictions by 2.28 dB under the
-       cap and 2.20 dB without it, and both cases then fail. The
-       2.44 GHz case moves by 1.73 dB, less than 1.5 dB plus its
-       unpatched error of 0.35 dB, so it is not counted.
+       to a copy. In a full pytest run of the present sizer it moves the
+       5.8 GHz predictions by 2.30 dB under the cap and 2.22 dB without
+       it. The 2.44 GHz case moves by 2.03 dB, more than 1.5 dB plus its
+       unpatched error of 0.24 dB, so all three cases are counted, and
+       all three then fail.
    * - DR6
      - Because of the 50 fF across the inductor model, a 16.9 nH Lg acts
        as an estimated 21.1 nH at 2.44 GHz. Putting the series-resonance
@@ -163,8 +167,8 @@ the other rows belong to later parts of the work, which each row names.
        ``tests/test_sizer_spice.py`` holds the model file to j w Leff + R
        from the sizer at five values, with R set at the design frequency.
        In ``tests/test_proof.py`` the three sized stages, whose Lg and Ls
-       are instances of the model, reach an S11 of -33.9, -35.1 and
-       -31.6 dB.
+       are instances of the model, reach an S11 of -46.6, -49.2 and
+       -36.5 dB in a full pytest run of the present sizer.
    * - DR7
      - A nominal of 336 uA becomes an estimated 242 uA at ss_wcs_m40 and
        456 uA at ff_bcs_85. VGS3 drops, and the mirror ratio moves
@@ -181,12 +185,14 @@ the other rows belong to later parts of the work, which each row names.
        ``gain_mc_slow`` rows. Part of the lna24 netlist and benches.
      - Open. The supply bench runs on the schematic in sign-off, and the
        schematic items of ``current``, ``current_mc`` and
-       ``current_mc_hot`` pass, with 480.7 uA at ff_bcs_85 the largest
-       corner and 508.3 uA the worst sample there. M3 has four fingers and
-       is diode-connected. The bias study tried an error amplifier that
-       holds M3 at the VDS of M1, which moved the largest current to
-       ss_bcs_m40 but raised the mismatch (``doc/bias.rst``). The
-       ``gain_mc_slow`` row waits for the gain bench.
+       ``current_mc_hot`` pass in the sign-off run of the present sizing,
+       with 483.4 uA at ff_bcs_85 the largest corner and 512.8 uA the
+       worst sample there. M3 has four fingers and is diode-connected.
+       The bias study tried an error amplifier that holds M3 at the VDS
+       of M1, which moved the largest current to ss_bcs_m40 but raised
+       the mismatch (``doc/bias.rst``). The ``gain_mc_slow`` row passes
+       on the schematic in the same run, with 20.73 dB the least of its
+       30 samples at ss_wcs_85.
    * - DR8
      - Simulating RF transistors finger by finger slows a 15 ns transient
        to an estimated 11 to 16 s. A P1dB ramp in fine steps costs
@@ -234,10 +240,11 @@ the other rows belong to later parts of the work, which each row names.
      - The start-up bench at ss_wcs_m40 and tt_27. Part of the lna24
        netlist and benches.
      - Closed. Cdc is 2 pF. The start-up bench runs 10.1 us with gear
-       integration at all 13 corners in sign-off and measures 2460 ns at
-       tt_27 and 4150 ns at ss_wcs_m40 on the schematic, with no start-up
-       aid. ``tests/test_settling.py`` holds its measurement to an RC
-       deck of known time constant.
+       integration at all 13 corners in sign-off. In the sign-off run of
+       the present sizing it measures 2525 ns at tt_27 and 4265 ns at
+       ss_wcs_m40 on the schematic, with no start-up aid.
+       ``tests/test_settling.py`` holds its measurement to an RC deck of
+       known time constant.
    * - DR11
      - Before it compresses, the gain rises by an estimated 0.6 dB at
        -20 dBm and 5.7 dB at -9 dBm. It falls 1 dB below small signal
@@ -287,8 +294,10 @@ the other rows belong to later parts of the work, which each row names.
        converts the supply current with them (``doc/sizer.rst``).
        ``test_supply_meets_the_sizers_power`` in ``tests/test_bias.py``
        holds the tile's supply current at tt_27 to the sizer's within
-       2 percent, and the tile draws 360.2 uA against 359.0 uA, with
-       307.2 uA in the core against the sizer's 306.1 uA.
+       2 percent. In the sign-off run of the present sizing the tile
+       draws 356.6 uA against the sizer's 354.2 uA, and ``sitvane bias``
+       on the present sizing puts 318.7 uA of it in the core against the
+       sizer's 316.4 uA.
        ``test_other_width_supply`` holds the same for tiles of 12 and 28
        fingers within 3 percent, and ``test_prediction_within_its_windows``
        the predicted current at three more corners within 5 percent.
@@ -304,12 +313,13 @@ the other rows belong to later parts of the work, which each row names.
        netlist and benches.
      - Open. ``test_output_network_against_ngspice`` in
        ``tests/test_sizer_spice.py`` holds the tile prediction to an AC and
-       noise run of the output network, and Rload costs 0.58 dB at 22 dB of
-       gain in the committed sizing. The noise bench runs at all 13
-       corners. At tt_27 and 2.44 GHz it gives 2.70 dB against the sizer's
-       tile NF of 2.68 dB, and the greatest NF in the band is 3.32 dB at
+       noise run of the output network, and Rload costs 0.57 dB at 22 dB of
+       gain in the committed sizing, as ``make size`` prints it. The noise
+       bench runs at all 13 corners. In the sign-off run of the present
+       sizing it gives 2.69 dB at tt_27 and 2.44 GHz against the sizer's
+       tile NF of 2.71 dB, and the greatest NF in the band is 3.31 dB at
        ss_wcs_85 (``doc/benches.rst``), where the corner prediction gives
-       3.33 dB.
+       3.32 dB.
        The compression bench is not built.
    * - BR3
      - The plan asked for the worst of 30 samples at ff_bcs_85 below
@@ -327,8 +337,9 @@ the other rows belong to later parts of the work, which each row names.
        and an error amplifier that holds the M3 drain at the M1 drain
        voltage. With mismatch at the largest corner of each, the
        diode-connected M3 spread least, and the tile draws it
-       (``doc/bias.rst``). The stretch row misses at five corners and is
-       listed in ``signoff/pending``.
+       (``doc/bias.rst``). In the sign-off run of the present sizing the
+       stretch row misses at four corners, and it is listed in
+       ``signoff/pending``.
    * - BR4
      - At wcs and -40 C a 200 kohm rhigh Rbias becomes about 290 kohm, the
        gate time constant is an estimated 0.82 us, and a 5 us bench that
@@ -343,7 +354,8 @@ the other rows belong to later parts of the work, which each row names.
        under 10 us or whose current is outside the band at the end. It
        also fails a run whose supply current with PD high is not below
        1 percent of the operating current. On the schematic t_on is
-       2460 ns at tt_27 and 4150 ns at ss_wcs_m40.
+       2525 ns at tt_27 and 4265 ns at ss_wcs_m40 in the sign-off run of
+       the present sizing.
    * - BR5
      - With rsil in series, shorting only the rppd gives an estimated
        590 uA at tt_27 and 440 uA at ss_wcs_85, so the fault is caught only
@@ -376,13 +388,14 @@ the other rows belong to later parts of the work, which each row names.
        sizer and the corner prediction take k from the study at each
        corner and move it with VGS by the table's gds/id
        (``doc/sizer.rst``). ``test_other_width_supply`` in
-       ``tests/test_corner_proof.py`` draws tiles of 12 and 28 fingers,
-       against 21 in the study, and their supply bench at tt_27 gives
-       436.8 and 400.8 uA against the sizer's 437.6 and 399.1 uA. With k
-       held at the study's value the same check missed by +4.2 and
-       -3.3 percent. The study and the sizing were run again until the
-       finger count stopped moving, and ``test_study_was_taken_at_the_sized_width``
-       holds them together.
+       ``tests/test_corner_proof.py`` draws tiles of 12 and 40 fingers,
+       against 29 in the study, and in a run of that test on the present
+       sizing their supply bench at tt_27 gives 436.7 and 408.6 uA
+       against the sizer's 437.6 and 405.4 uA. When the study was of
+       21 fingers, holding k at the study's value made the same check
+       miss by +4.2 and -3.3 percent. The study and the sizing were run
+       again until the finger count stopped moving, and
+       ``test_study_was_taken_at_the_sized_width`` holds them together.
    * - CR2
      - Over Lg from 0.98 to 1.0 and Ls from 0.8 to 1.6 times the sized
        values, the best worst S11 over the band and the 13 corners was an
@@ -402,11 +415,12 @@ the other rows belong to later parts of the work, which each row names.
        sparam bench and in ``sitvane predict``. The sizer chooses Lg and
        Ls for the least worst of that figure over the band and the 13
        corners, with Re(Zin) at tt_27 within 5 ohm of 50 ohm under both
-       loads. The committed sizing predicts -11.434 dB at ss_wcs_m40, in
+       loads. The committed sizing predicts -12.635 dB at ss_wcs_m40, in
        use, against its -10 dB target. The sign-off run of that sizing
-       measures -10.981 dB there on the schematic in use, where the port
-       reads -11.392 dB. It is the worst of the 13 corners, so S11 passes
-       at every corner.
+       measures -12.605 dB there on the schematic in use, where the port
+       reads -13.325 dB. Its worst corner is ff_bcs_85, where the port
+       reads -12.515 dB and the prediction gives -12.651 dB, so S11
+       passes at every corner.
        ``test_margins_that_no_candidate_meets_write_nothing`` in
        ``tests/test_corner_search.py`` asks for a 4 dB NF margin, which
        no candidate meets. The sizer exits with 1, marks the missed row
@@ -428,15 +442,15 @@ the other rows belong to later parts of the work, which each row names.
        Part of the sizing for the corners.
      - Closed. ``sitvane bias`` samples the drawn tile's supply current
        at ff_bcs_85 with the kit's mismatch models and 30 fixed seeds,
-       and its sigma of 3.94 percent sets the target at 550 uA over
-       1.05 (1 + 2.5 x 0.0394), or 476.9 uA.
+       and on the present sizing its sigma of 4.09 percent sets the
+       target at 550 uA over 1.05 (1 + 2.5 x 0.0409), or 475.2 uA.
        ``test_current_target_by_hand`` checks that arithmetic. The
-       committed sizing predicts 474.7 uA at ff_bcs_85. In the sign-off
-       run of that sizing, the supply bench reads 480.7 uA there, and the
-       worst of the 30 samples of ``current_mc_hot`` is 508.3 uA, which
-       leaves 41.7 uA to the row. The study's 30 samples repeat those of
-       ``current_mc_hot`` to the printed digit, mean 477.37 uA and
-       sigma 18.80 uA.
+       committed sizing predicts 475.1 uA at ff_bcs_85. In the sign-off
+       run of that sizing, the supply bench reads 483.4 uA there, and the
+       worst of the 30 samples of ``current_mc_hot`` is 512.8 uA, which
+       leaves 37.2 uA to the row. The study's 30 samples repeat those of
+       ``current_mc_hot`` to the printed digit, mean 473.71 uA and
+       sigma 19.38 uA.
    * - CR4
      - The tt_27 figures copied to the three proof corners miss the
        simulated gain by an estimated 0.61 to 0.78 dB and the NF by 0.30
@@ -452,8 +466,10 @@ the other rows belong to later parts of the work, which each row names.
      - Closed. ``tests/test_corner_proof.py`` runs the sparam, gain,
        noise and supply benches at tt_27, ss_wcs_85, ff_bcs_85 and
        ss_wcs_m40 and holds them to ``sitvane predict``. Every absolute
-       figure and every change from tt_27 lies inside its window, the
-       largest change error being 0.071 dB of gain at ff_bcs_85.
+       figure and every change from tt_27 lies inside its window. In a
+       full pytest run of the present sizing the largest change error is
+       0.040 dB of NF at ss_wcs_m40, and the largest of gain 0.031 dB at
+       ff_bcs_85.
        ``tests/faults/corner_tables.patch`` hands the tt_27 table to every
        corner. The test holds the patched copy to every window of the
        proof, absolute and as a change from tt_27, and requires it to

@@ -40,8 +40,9 @@ wake-up receiver needs the noise more than the last 10 uA.
 The chosen point
 ----------------
 
-``make size`` on the committed files printed these figures. The
-figures at tt_27 are at the design frequency.
+The sizing command of ``make size``, run on the committed files after
+the bias study of the 29-finger tile, printed these figures. The figures
+at tt_27 are at the design frequency.
 
 .. list-table::
    :header-rows: 1
@@ -56,13 +57,13 @@ figures at tt_27 are at the design frequency.
    * - Core and supply current at tt_27
      - 316.4 uA and 354.2 uA
    * - Mirror factor k and ratio
-     - 1.155 and 8.37
+     - 1.154 and 8.37
    * - Power from VDD at tt_27
      - 0.425 mW
    * - Cex, Cdc, Rbias
      - 70 fF, 2 pF, 200 kohm
    * - Lg, Ls
-     - 15.649 nH, 1.947 nH
+     - 15.648 nH, 1.947 nH
    * - Zin with OUT at AC ground, at tt_27
      - 51.98 -3.08j ohm
    * - Lload, Rload
@@ -89,13 +90,13 @@ The same run printed each binding row at its worst corner and band edge.
      - Where
    * - Supply current
      - 550 uA
-     - 476.9 uA
-     - 474.5 uA
+     - 475.2 uA
+     - 475.1 uA
      - ff_bcs_85
    * - Voltage gain
      - 12 dB
      - 15 dB
-     - 21.008 dB
+     - 21.004 dB
      - ss_bcs_m40 at 2.48 GHz
    * - NF
      - 4.5 dB
@@ -105,18 +106,22 @@ The same run printed each binding row at its worst corner and band edge.
    * - S11, the worse of the two loads
      - -9 dB
      - -10 dB
-     - -12.631 dB
+     - -12.635 dB
      - ss_wcs_m40 at 2.48 GHz
 
 The worst S11 falls under the load in use. At ss_wcs_m40 the tile in use
-gives the -12.631 dB of the table, while the port's worst in the band
-there is -13.355 dB.
+gives the -12.635 dB of the table, while the port's worst in the band
+there is -13.358 dB.
 
 The sizing moved from 21 fingers at 0.510 V with 80 fF to the point above
 when M2 was first taken from the cascode table (see "Gain error" under
-"Corner proof"). The bias study, ``sitvane/data/bias_corners.csv``, is
-still that of the 21-finger tile, so ``make size`` ends with a line that
-asks for the study to be run again on 29 fingers. We have not run it yet.
+"Corner proof"). That first sizing of 29 fingers still read the bias
+study of the 21-finger tile. ``sitvane bias`` was then run on the
+29-finger tile and ``make size`` again, and the point stayed where it
+was. Only its figures moved a little. The current target went from
+476.9 to 475.2 uA and the worst current from 474.5 to 475.1 uA, the
+least gain from 21.008 to 21.004 dB, the worst S11 from -12.631 to
+-12.635 dB, and the mirror factor k at tt_27 from 1.155 to 1.154.
 
 The stage gain is the transducer gain into a matched 50 ohm output, the
 quantity of Eq. 2. It is small because a sub-milliwatt stage of 58 um
@@ -192,7 +197,7 @@ VGS we move k by the same effect, taken from the table,
 where g is gds/id of the table, V0 and Vd0 are the gate and drain
 voltages of M1 in the study, and Vd = Vd0 + V0 - VGS, since the M2 gate
 sits at VDD and the M1 drain falls as far as VGS rises. At the chosen
-point k is 1.155, and a reference branch of 37.8 uA takes 11 percent of
+point k is 1.154, and a reference branch of 37.8 uA takes 11 percent of
 the supply. A narrow candidate pays a larger share. At 4 fingers the
 reference takes about half of the supply, which is why the 5.8 GHz case
 below under the cap carries only 187 uA in its core.
@@ -216,10 +221,12 @@ where Cex holds the power down and Ls and gain are given up for it. On
 this device the best FoM uses Cex even without a cap. With no cap and no
 corner check, the search gives 45 fingers at VGS = 0.590 V with 90 fF at
 9.77 GHz/mW, and the reference's rule 74 fingers at VGS = 0.530 V without
-Cex at 8.73 GHz/mW (``tests/test_sizer.py``, with the VGS from
-``sizer.size`` on the same inputs). The sizer prints the answer of the
-reference's rule beside the best FoM with every sizing, and
-``--typical-only --reference-rule`` sizes by that rule.
+Cex at 8.73 GHz/mW. The finger counts, Cex and FoM are those that
+``tests/test_corner_search.py`` printed in the full test run of the
+present sizing. The two VGS come from an earlier call of ``sizer.size``,
+made before the bias study was run again on 29 fingers. The sizer prints
+the answer of the reference's rule beside the best FoM with every
+sizing, and ``--typical-only --reference-rule`` sizes by that rule.
 
 A point is rejected, and its reason counted in the printed table, for
 these reasons.
@@ -257,8 +264,8 @@ best points would need far less than 1 nH of Ls. The sizer keeps the
 figures of the points that only the floor rejects and prints an
 "Ls floor binds" line when the best of them beats the best FoM. In the
 committed sizing that point has 0.039 nH of Ls, 21 fingers at 0.530 V
-without Cex, and a FoM of 6.86 against 5.88 GHz/mW, so the floor costs
-14 percent of FoM at tt_27.
+without Cex, and a FoM of 6.86 against 5.80 GHz/mW, so the floor costs
+15 percent of FoM at tt_27.
 
 **The cascode limit.** The 0.3 limit on w Cx/gm2 was set for the 5.8 GHz
 proof cases, where Eq. 2 leaves out the current lost into the cascode
@@ -303,8 +310,9 @@ reads from ``signoff/lna24.limits.toml``.
      - Lg and Ls are centred again on the extracted tile, so before that
        S11 only has to hold over the corners.
 
-The committed study gives a sigma of 3.94 percent, so the current target
-is 550 uA over 1.153, or 476.9 uA.
+``sitvane bias`` on the present sizing gives a sigma of 4.09 percent, so
+the current target is 550 uA over 1.05 (1 + 2.5 x 0.0409) = 1.157, or
+475.2 uA.
 
 For each candidate, the sizer draws the parts as the cells would draw
 them, Cex and Cdc as square ``cap_cmim`` plates, the reference resistor
@@ -316,8 +324,8 @@ worst S11 over the band, the corners and the two loads, while Re(Zin) at
 tt_27 and the design frequency stays within 5 ohm of 50 ohm under each
 load. It tries Lg from 0.92 to 1.08 and Ls from 0.7 to 1.9 times the
 tt_27 match, then a finer grid around the best, and neither may fall
-below 1 nH. At the chosen point the centred pair gives -12.631 dB at
-ss_wcs_m40 in use, and ff_bcs_85 follows at -12.643 dB under the port.
+below 1 nH. At the chosen point the centred pair gives -12.635 dB at
+ss_wcs_m40 in use, and ff_bcs_85 follows at -12.651 dB under the port.
 On the sizing before S11 counted the in-use load (Cex 70 fF), centring
 lowered the worst S11 from -11.06 dB, with Lg and Ls of the tt_27 match,
 to -11.67 dB.
@@ -329,8 +337,8 @@ gain and NF targets are predicted at every corner with their tt_27 match.
 Centring Lg and Ls moves gain and NF by a few tenths of a dB at most,
 which the 0.5 dB allows for. The survivors are then centred and checked
 in batches of 32, in the order of the ranking, and the first batch that
-holds a candidate gives the pick. In the committed run 2427 candidates
-went to every corner and 32 were centred.
+holds a candidate gives the pick. In the run of the present sizing 2352
+candidates went to every corner and 32 were centred.
 
 When no candidate holds every row with its margin, the sizer prints the
 candidate of least shortfall with its missed rows marked, writes nothing
@@ -350,15 +358,14 @@ Current against noise
 ---------------------
 
 For the wake-up receiver the question is how much current buys how much
-noise. ``sitvane size --freq 2.44e9 --current-table`` prints, for each
-supply budget at ff_bcs_85 from 250 to 550 uA in steps of 25 uA, the
-candidate of least worst NF among those that hold the current, gain and
-S11 rows with their margins and whose supply at ff_bcs_85 stays within
-the budget. It marks whether the NF holds its own target of 3.5 dB. The
-runs below used the 22 dB tile gain. They were made on the sizing before
-S11 counted the in-use load (Cex 70 fF), and this holds for the table, the
-runs without the cascode limit and the three attempts at the stretch pair.
-They have not been run again on the present sizing.
+noise. ``sitvane size --freq 2.44e9 --rank nf --current-table`` prints,
+for each supply budget at ff_bcs_85 from 250 to 550 uA in steps of
+25 uA, the candidate of least worst NF among those that hold the
+current, gain and S11 rows with their margins and whose supply at
+ff_bcs_85 stays within the budget. It marks whether the NF holds its own
+target of 3.5 dB. The runs below used the 22 dB tile gain unless a row
+says otherwise, and were made on the committed inputs, with M2 from the
+cascode table and the bias study of the tile of 29 fingers.
 
 .. list-table:: Least worst NF for a supply budget, with the cascode limit of 0.3
    :header-rows: 1
@@ -370,83 +377,87 @@ They have not been run again on the present sizing.
      - Supply at ff_bcs_85 and tt_27 (uA)
      - FoM at tt_27 (GHz/mW)
    * - 250
-     - 13 fingers, 0.490 V, 100 fF
-     - 4.562
+     - 13 fingers, 0.490 V, 120 fF
+     - 4.664
      - missed
-     - 238.0 and 179.6
-     - 1.821
+     - 238.3 and 179.6
+     - 1.536
    * - 275
-     - 15 fingers, 0.490 V, 60 fF
-     - 4.155
+     - 15 fingers, 0.490 V, 80 fF
+     - 4.164
      - missed
-     - 267.6 and 201.4
-     - 2.788
+     - 267.9 and 201.5
+     - 2.405
    * - 300
      - 17 fingers, 0.490 V, 60 fF
-     - 3.973
+     - 3.940
      - missed
-     - 297.1 and 223.2
-     - 3.064
+     - 297.5 and 223.3
+     - 3.044
    * - 325
      - 18 fingers, 0.490 V, 60 fF
-     - 3.896
+     - 3.860
      - missed
-     - 311.9 and 234.2
-     - 3.189
+     - 312.3 and 234.2
+     - 3.168
    * - 350
      - 20 fingers, 0.490 V, 60 fF
-     - 3.764
+     - 3.721
      - missed
-     - 341.4 and 256.0
-     - 3.416
+     - 341.9 and 256.0
+     - 3.392
    * - 375
      - 22 fingers, 0.490 V, 60 fF
-     - 3.637
+     - 3.618
      - missed
-     - 371.0 and 277.8
-     - 3.614
+     - 371.5 and 277.8
+     - 3.587
    * - 400
      - 20 fingers, 0.500 V, 70 fF
-     - 3.566
+     - 3.538
      - missed
-     - 395.4 and 297.9
-     - 3.573
+     - 396.0 and 297.9
+     - 3.539
    * - 425
      - 25 fingers, 0.490 V, 70 fF
-     - 3.500
+     - 3.477
      - held
-     - 415.3 and 310.5
-     - 3.638
+     - 415.9 and 310.6
+     - 3.610
    * - 450
-     - 23 fingers, 0.500 V, 60 fF
-     - 3.397
+     - 27 fingers, 0.490 V, 70 fF
+     - 3.391
      - held
-     - 446.6 and 335.8
-     - 4.128
-   * - 475 to 550
-     - 21 fingers, 0.510 V, 70 fF
-     - 3.329
+     - 445.5 and 332.4
+     - 3.745
+   * - 475
+     - 24 fingers, 0.500 V, 70 fF
+     - 3.346
      - held
-     - 474.7 and 359.0
-     - 4.084
+     - 464.2 and 348.5
+     - 3.938
+   * - 500 to 550
+     - 29 fingers, 0.490 V, 70 fF
+     - 3.322
+     - held
+     - 475.1 and 354.2
+     - 3.863
 
-Above 475 uA the current target of 476.9 uA binds, so the last four
-budgets give the same point. It was the committed point of that sizing.
-The present sizing takes M2 from the cascode table and moves to 29
-fingers at 0.490 V with 70 fF, and ``make size`` on the committed files
-predicts a worst NF of 3.322 dB for it at ss_wcs_85. The table has not
-been run with the cascode table.
+Above 475 uA the current target of 475.2 uA binds, so the last three
+budgets give the same point, which is the committed point. At 475 uA the
+committed point, predicted at 475.1 uA, is just over the budget, and a
+narrower point of 24 fingers takes its place.
 
-Without the cascode limit the table is the same at 300 uA and from
-375 uA up. At the other budgets wider points at lower VGS win. 20 fingers
-at 0.470 V give 4.233 dB at 250 uA, 22 fingers at 0.470 V give 4.101 dB
-at 275 uA, 22 fingers at 0.480 V give 3.852 dB at 325 uA and 24 fingers
-at 0.480 V give 3.758 dB at 350 uA. The limit therefore costs noise only
-at currents where no point holds the NF target anyway.
+Without the cascode limit the table is the same from 350 uA up. Below it
+wider points at lower VGS win. 20 fingers at 0.470 V give 4.151 dB at
+250 uA, 22 fingers at 0.470 V give 4.046 dB at 275 uA, 20 fingers at
+0.480 V give 3.921 dB at 300 uA and 22 fingers at 0.480 V give 3.808 dB
+at 325 uA. The limit therefore costs noise only at currents where no
+point holds the NF target anyway.
 
 **The stretch pair.** The stretch rows ask for an NF of 3 dB and a supply
 current of 400 uA, each at all 13 corners. At a budget of 400 uA the
-least worst NF is 3.566 dB, above even the binding target of 3.5 dB, so
+least worst NF is 3.538 dB, above even the binding target of 3.5 dB, so
 this method cannot meet the two together at the 22 dB tile gain. The
 table is the analysis that keeps ``nf_stretch`` and ``current_stretch``
 on the pending list with their best figures. We tried three ways to reach
@@ -461,19 +472,20 @@ both, each a run of the table with one input changed.
      - Result
    * - More width at a lower current density
      - ``--current-table --no-cascode-limit``
-     - 3.566 dB
-     - No change at 400 uA. The wider points win only below 375 uA.
+     - 3.538 dB
+     - No change at 400 uA. The wider points win only below 350 uA.
    * - A lower-noise input network, Rbias of 400 kohm
      - ``--current-table --network`` with ``rbias_ohm = 400e3``
-     - 3.550 dB
-     - 0.016 dB better, and it doubles the gate's time constant at
+     - 3.521 dB
+     - 0.017 dB better, and it doubles the gate's time constant at
        start-up.
    * - A higher tile gain, 26 and 30 dB
      - ``--current-table --voltage-gain 26`` and ``30``
-     - 3.231 and 3.001 dB
-     - Rload's share of the noise falls, and at 30 dB the pair misses by
-       0.001 dB at 395.4 uA. The compression row decides the gain, and
-       its bench is not built, so the gain stays at 22 dB.
+     - 3.210 and 2.964 dB
+     - Rload's share of the noise falls. At 30 dB the prediction meets
+       the pair with 0.036 dB to spare, at 20 fingers, 0.500 V and
+       90 fF, predicted at 396.0 uA. The compression row decides the
+       gain, and its bench is not built, so the gain stays at 22 dB.
 
 Speed
 -----
@@ -499,9 +511,9 @@ vs / 2, from the network's own transconductance at the design frequency.
 It used to be set from Eq. 2 scaled by the delivery factor, which left
 the simulated tile gain at tt_27 0.37 dB below the asked gain. In a
 run of ``tests/test_band.py`` on the present sizing the gain bench gives
-21.991 dB at 2.44 GHz and tt_27, 0.009 dB below. The target is 22 dB by default and
-must be 15 dB or more, and a target above what the tank alone gives is
-refused. The tile NF adds the noise of
+21.994 dB at 2.44 GHz and tt_27, 0.006 dB below. The target is 22 dB by
+default and must be 15 dB or more, and a target above what the tank
+alone gives is refused. The tile NF adds the noise of
 Rload and of the load inductor's loss to the stage's noise factor,
 referred through the stage transconductance. At the chosen point the
 noise of Rload raises the tile NF at tt_27 from 2.14 to 2.71 dB.
@@ -566,9 +578,10 @@ Checks
 ------
 
 A run of ``tests/test_sizer.py``, ``tests/test_sizer_spice.py`` and
-``tests/test_fom_table.py`` printed these comparisons at its end. The
-point of the tile comparisons is the 2.44 GHz proof point, 19 fingers at
-VGS = 0.520 V with 40 fF, which ``--typical-only`` gives under 0.46 mW.
+``tests/test_fom_table.py`` on the present sizing printed these
+comparisons at its end. The point of the tile comparisons is the
+2.44 GHz proof point, 19 fingers at VGS = 0.520 V with 40 fF, which
+``--typical-only`` gives under 0.46 mW.
 
 .. list-table::
    :header-rows: 1
@@ -681,7 +694,7 @@ prediction and the simulated NF within 0.7 dB.
 These figures were printed by
 ``.venv/bin/python -m pytest -q -p no:cacheprovider tests/test_proof.py tests/test_corner_proof.py``
 in a run on this machine, which sized and simulated the three cases in
-10.3 s. With M2 taken from the cascode table, the third case moved from
+9.0 s. With M2 taken from the cascode table, the third case moved from
 9 fingers at 0.650 V to 7 fingers at 0.700 V. It sizes by the
 reference's rule, so that Cex stays at zero and the Miller term is large.
 At 5.8 GHz under the cap the sizer searched Cex as well, and the best
@@ -723,7 +736,7 @@ shift could stay inside the window.
      - +0.95 and -1.78 dB
      - Counted, fails
 
-The patched proof took 12.3 s in the same run. An unpatched copy, run the
+The patched proof took 9.6 s in the same run. An unpatched copy, run the
 same way, repeats the unpatched results exactly.
 
 The corner prediction
@@ -779,10 +792,11 @@ are those of the load in use. The sparam bench measures the same two
 figures (see "Small-signal benches of lna24", section "The benches").
 
 ``make size`` runs the prediction after the sizing, and a test holds the
-committed CSV to a fresh run. The whole prediction takes 0.2 s. The
-corner sizing evaluates many candidates at once with the same code, and
-a test holds the worst figures that it accepted to those of
-``sitvane predict`` on the file that it wrote.
+committed CSV to a fresh run. ``sitvane predict`` on the present sizing
+wrote the whole prediction in 0.7 s on this machine. The corner sizing
+evaluates many candidates at once with the same code, and a test holds
+the worst figures that it accepted to those of ``sitvane predict`` on
+the file that it wrote.
 
 .. list-table:: Prediction of the committed sizing, worst in the band
    :header-rows: 1
@@ -802,45 +816,46 @@ a test holds the worst figures that it accepted to those of
      - -16.832
      - -17.284
    * - ss_wcs_m40
-     - 257.0
-     - 21.034 at 2.48
-     - 2.586 at 2.48
-     - -12.631 at 2.48
-     - -13.355
-     - -12.631
+     - 256.8
+     - 21.031 at 2.48
+     - 2.587 at 2.48
+     - -12.635 at 2.48
+     - -13.358
+     - -12.635
    * - ss_bcs_m40
-     - 304.2
-     - 21.008 at 2.48
-     - 2.471 at 2.40
-     - -14.123 at 2.40
-     - -14.123
-     - -15.253
+     - 304.0
+     - 21.004 at 2.48
+     - 2.472 at 2.40
+     - -14.118 at 2.40
+     - -14.118
+     - -15.247
    * - ss_wcs_85
-     - 307.2
-     - 21.346 at 2.48
+     - 307.1
+     - 21.344 at 2.48
      - 3.322 at 2.48
-     - -16.690 at 2.48
-     - -17.944
-     - -16.690
+     - -16.695 at 2.48
+     - -17.938
+     - -16.695
    * - ff_bcs_85
-     - 474.5
-     - 22.321 at 2.48
-     - 2.892 at 2.40
-     - -12.643 at 2.40
-     - -12.643
-     - -14.896
+     - 475.1
+     - 22.327 at 2.48
+     - 2.890 at 2.40
+     - -12.651 at 2.40
+     - -12.651
+     - -14.907
    * - ff_wcs_85
-     - 406.5
-     - 22.481 at 2.48
-     - 2.906 at 2.48
-     - -12.685 at 2.48
-     - -14.688
-     - -12.685
+     - 407.3
+     - 22.489 at 2.48
+     - 2.903 at 2.48
+     - -12.674 at 2.48
+     - -14.677
+     - -12.674
 
 The greatest S11 is the worse of the two loads. The port and in-use
 columns are each the worst of their load in the band. The figures are
-those of ``make size`` on the committed files, and the other seven
-corners are in the CSV.
+those of ``sitvane predict`` on the committed sizing, the prediction
+that ``make size`` wrote after the bias study of the 29-finger tile, and
+the other seven corners are in the CSV.
 
 Corner proof
 ------------
@@ -866,36 +881,37 @@ in NF.
      - Greatest NF (dB)
      - Greatest S11 (dB)
    * - tt_27
-     - 354.2 and 356.4
-     - 21.777 and 21.767
-     - 2.736 and 2.732
-     - -16.832 and -16.741
+     - 354.2 and 356.6
+     - 21.777 and 21.770
+     - 2.736 and 2.731
+     - -16.832 and -16.745
    * - ss_wcs_85
-     - 307.2 and 308.5
-     - 21.346 and 21.336
-     - 3.322 and 3.312
-     - -16.690 and -16.737
+     - 307.1 and 308.7
+     - 21.344 and 21.339
+     - 3.322 and 3.311
+     - -16.695 and -16.731
    * - ff_bcs_85
-     - 474.5 and 483.2
-     - 22.321 and 22.349
-     - 2.892 and 2.896
-     - -12.643 and -12.513
+     - 475.1 and 483.4
+     - 22.327 and 22.352
+     - 2.890 and 2.895
+     - -12.651 and -12.515
    * - ss_wcs_m40
-     - 257.0 and 255.8
-     - 21.034 and 21.026
-     - 2.586 and 2.542
-     - -12.631 and -12.609
+     - 256.8 and 256.0
+     - 21.031 and 21.029
+     - 2.587 and 2.541
+     - -12.635 and -12.606
 
 The figures of this section were printed by
 ``.venv/bin/python -m pytest -q -p no:cacheprovider tests/test_proof.py tests/test_corner_proof.py``
-in one run on this machine, unless a table says otherwise.
+in one run on this machine on the present sizing, unless a table says
+otherwise.
 
 The next table splits the S11 of the same corners into its two loads, each
-the worst in the band. The predicted figures are those of ``make size`` on
-the committed files. The simulated ones come from a scratch run of the
-sparam bench at the four corners through ``bench.run`` and
-``band.figures``, outside the tests, whose worse load equals the S11 of
-the table above at each corner.
+the worst in the band. The predicted figures are those of ``sitvane
+predict`` on the committed sizing. The simulated ones are those of the
+sparam bench in the sign-off run of the present sizing. Its worse load
+equals the S11 of the table above at three corners and reads 0.001 dB
+higher at ss_wcs_m40, -12.605 against -12.606 dB.
 
 .. list-table:: S11 under both loads, predicted and simulated
    :header-rows: 1
@@ -904,17 +920,17 @@ the table above at each corner.
      - Port on OUT (dB)
      - In use (dB)
    * - tt_27
-     - -16.832 and -16.741
-     - -17.284 and -17.293
+     - -16.832 and -16.745
+     - -17.284 and -17.286
    * - ss_wcs_85
-     - -17.944 and -17.948
-     - -16.690 and -16.737
+     - -17.938 and -17.954
+     - -16.695 and -16.731
    * - ff_bcs_85
-     - -12.643 and -12.513
-     - -14.896 and -14.631
+     - -12.651 and -12.515
+     - -14.907 and -14.633
    * - ss_wcs_m40
-     - -13.355 and -13.328
-     - -12.631 and -12.609
+     - -13.358 and -13.325
+     - -12.635 and -12.605
 
 .. list-table:: Change from tt_27, predicted and simulated
    :header-rows: 1
@@ -923,20 +939,20 @@ the table above at each corner.
      - Gain (dB)
      - NF (dB)
    * - ss_wcs_85
-     - -0.431 and -0.431
-     - +0.585 and +0.580
+     - -0.433 and -0.431
+     - +0.586 and +0.580
    * - ff_bcs_85
-     - +0.544 and +0.582
-     - +0.156 and +0.163
+     - +0.551 and +0.582
+     - +0.154 and +0.163
    * - ss_wcs_m40
-     - -0.742 and -0.741
-     - -0.151 and -0.190
+     - -0.746 and -0.740
+     - -0.150 and -0.190
 
 Every figure lies inside its window. The largest error of a change is
-0.039 dB of NF at ss_wcs_m40, against 0.2 dB, and 0.038 dB of gain at
-ff_bcs_85, against 0.3 dB. The supply current at ff_bcs_85 reads 1.8
+0.040 dB of NF at ss_wcs_m40, against 0.2 dB, and 0.031 dB of gain at
+ff_bcs_85, against 0.3 dB. The supply current at ff_bcs_85 reads 1.7
 percent above the prediction, which the current margin's factor of 1.05
-covers. The predicted S11 lies within 0.13 dB of the bench at each of
+covers. The predicted S11 lies within 0.14 dB of the bench at each of
 the four corners, and the two agree on the worse load everywhere, the
 port at tt_27 and ff_bcs_85 and the load in use at the two ss corners.
 
@@ -958,22 +974,22 @@ the patch changes nothing, so the copy passes there.
      - Error of the change, gain and NF (dB)
      - Windows missed
    * - ss_wcs_85
-     - 327.3 and 308.5
-     - 21.812 and 21.336
-     - 3.025 and 3.312
-     - +0.467 and -0.291
+     - 328.0 and 308.7
+     - 21.822 and 21.339
+     - 3.023 and 3.311
+     - +0.476 and -0.293
      - Supply, S11, change of gain, change of NF
    * - ff_bcs_85
-     - 357.2 and 483.2
-     - 21.271 and 22.349
-     - 3.115 and 2.896
-     - -1.088 and +0.215
+     - 354.4 and 483.4
+     - 21.227 and 22.352
+     - 3.129 and 2.895
+     - -1.131 and +0.229
      - Supply, change of gain, change of NF
    * - ss_wcs_m40
-     - 331.9 and 255.8
-     - 21.840 and 21.026
-     - 2.489 and 2.542
-     - +0.804 and -0.057
+     - 333.5 and 256.0
+     - 21.865 and 21.029
+     - 2.483 and 2.541
+     - +0.828 and -0.063
      - Supply, change of gain
 
 The patched copy fails at all three corners, while the unpatched
@@ -981,7 +997,7 @@ prediction passes at all four. The supply current catches the patch
 everywhere, because the bias point that sets it follows from the
 corner's device table. The absolute gain and NF stay inside their
 windows, so apart from S11 at ss_wcs_85, where the patched prediction
-reads -13.317 dB against -16.737 dB, only the windows on supply and on
+reads -13.303 dB against -16.731 dB, only the windows on supply and on
 the change from tt_27 see the patch.
 
 An unpatched copy repeats the prediction exactly.
@@ -1002,21 +1018,25 @@ the bench, and the predicted current at the proof corners within
      - ff_bcs_85
      - ss_wcs_m40
    * - 12 fingers, VGS 0.56 V, Cex 100 fF
-     - 437.7 and 436.7 uA
+     - 437.6 and 436.7 uA
      - 379.4 and 378.3 uA
-     - 563.6 and 565.3 uA
-     - 337.4 and 335.2 uA
-   * - 28 fingers, VGS 0.50 V, Cex 40 fF
-     - 399.1 and 400.8 uA
-     - 346.2 and 347.1 uA
-     - 531.8 and 539.8 uA
-     - 292.1 and 290.6 uA
+     - 564.3 and 565.3 uA
+     - 337.2 and 335.2 uA
+   * - 40 fingers, VGS 0.48 V, Cex 40 fF
+     - 405.4 and 408.6 uA
+     - 351.1 and 353.3 uA
+     - 548.2 and 559.2 uA
+     - 290.2 and 289.2 uA
 
 In an earlier run of the same check, with k held at the study's value
 and the study taken on a tile of 20 fingers, the sizer's current at tt_27
 lay 4.2 percent above the bench at 12 fingers and 3.3 percent below it at
 28 fingers, outside the window, because k falls as VGS rises. Moving k
-with the table's gds/id, as above, brought both within 0.5 percent.
+with the table's gds/id, as above, brought both within 0.5 percent. The
+study is now of 29 fingers, so the wide tile of the check is 40 fingers.
+In a run of ``tests/test_corner_proof.py -k other_width`` the sizer's
+current at tt_27 lies 0.2 percent above the bench at 12 fingers and
+0.8 percent below it at 40 fingers.
 
 Gain error
 ~~~~~~~~~~
@@ -1024,8 +1044,9 @@ Gain error
 The corner proof also holds the least gain to a window of its own, 0.1 dB
 of the gain bench at each of the four corners, beside the 1.5 dB window.
 The prediction now holds it at all four corners. Before M2 was taken from
-the cascode table it missed at three, and it read high at all four. Both
-least gains fall at 2.48 GHz in every case.
+the cascode table it missed at three, and it read high at all four. At
+all four corners the predicted least gain falls at 2.48 GHz, and so does
+that of the gain bench in the sign-off run of the present sizing.
 
 .. list-table:: Least gain in the band, prediction less gain bench
    :header-rows: 1
@@ -1036,28 +1057,29 @@ least gains fall at 2.48 GHz in every case.
      - Now, predicted and simulated (dB)
    * - tt_27
      - +0.165
-     - +0.010
-     - 21.777 and 21.767
+     - +0.007
+     - 21.777 and 21.770
    * - ss_wcs_85
      - +0.140
-     - +0.010
-     - 21.346 and 21.336
+     - +0.005
+     - 21.344 and 21.339
    * - ff_bcs_85
      - +0.095
-     - -0.028
-     - 22.321 and 22.349
+     - -0.025
+     - 22.327 and 22.352
    * - ss_wcs_m40
      - +0.228
-     - +0.008
-     - 21.034 and 21.026
+     - +0.001
+     - 21.031 and 21.029
 
 The errors before were printed as ``gain error`` lines by
 ``.venv/bin/python -m pytest -q tests/test_corner_proof.py tests/test_predict.py -p no:cacheprovider``
 on the sizing of 21 fingers at 0.510 V with 80 fF, with M2 taken from the
 finger table. The errors now were printed the same way by
 ``.venv/bin/python -m pytest -q -p no:cacheprovider tests/test_proof.py tests/test_corner_proof.py``
-on the present sizing. Note that the two columns are of different tiles,
-because the sizer moved the point once M2 came from the cascode table.
+on the present sizing, after the bias study of the 29-finger tile. Note
+that the two columns are of different tiles, because the sizer moved the
+point once M2 came from the cascode table.
 To separate the model from the move, we also ran ``sitvane predict
 --sizing`` on the earlier sizing file with the cascode tables, in a
 scratch run outside the tests. It gave least gains of 21.604, 21.031,
@@ -1077,9 +1099,11 @@ has in the gain bench reproduced the bench within 0.007 dB at every
 corner and frequency, and M2 at its own bias alone lowered the least
 gain by 0.16 to 0.19 dB.
 
-M2's source sits on the cascode node, 0.56 to 0.68 V above the bulk at
-the four corners, where the finger table has it at the bulk. At tt_27
-and at the same current, that body bias raised the gds of M2 from 12.9
+M2's source sits on the cascode node, where the finger table has it at
+the bulk. ``sitvane bias`` on the present sizing puts that node 0.58 to
+0.70 V above the bulk at the four corners, against 0.56 to 0.68 V on the
+21-finger tile. On the 21-finger tile at tt_27 and at the same current,
+that body bias raised the gds of M2 from 12.9
 to 15.4 uS a finger and lowered its source conductance from 240 to
 228 uS. The first raises the real part of the output admittance. The
 second sends more of the M1 drain current into the capacitance of the
@@ -1089,8 +1113,9 @@ admittance that it gives, so both the prediction and the sizing follow.
 
 What is left is mostly M1's own drain voltage. The finger table holds M1
 at VDS = 0.6 V, while its drain sits on the cascode node. The largest
-error that remains is -0.028 dB at ff_bcs_85, where the node sat
-furthest from 0.6 V in the 21-finger tile, at 0.684 V.
+error that remains is -0.025 dB at ff_bcs_85, where the node sits
+furthest from 0.6 V, at 0.704 V in ``sitvane bias`` on the present
+sizing.
 
 Limits
 ------

@@ -140,7 +140,7 @@ def sheets():
     return passives.Passives()
 
 
-@pytest.mark.parametrize("fingers, vgs, cex", [(12, 0.56, 100e-15), (28, 0.50, 40e-15)])
+@pytest.mark.parametrize("fingers, vgs, cex", [(12, 0.56, 100e-15), (40, 0.48, 40e-15)])
 def test_other_width_supply(tmp_path, sheets, fingers, vgs, cex, figure):
     mirror = sizer.read_bias()
     assert fingers != mirror.study_fingers
