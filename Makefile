@@ -3,7 +3,7 @@ VENV := .venv
 RUN := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all setup size predict build layout netlists touchstone sparams sensitivity speed characterise passives bias signoff test clean
+.PHONY: all setup size predict build layout netlists touchstone sparams sensitivity speed fine-form characterise passives bias signoff test clean
 
 all: size
 
@@ -47,6 +47,10 @@ sparams: setup
 # Worst corners of the last sign-off run's sparam, gain and noise rows again, each with one setting put back to typical
 sensitivity: setup
 	$(RUN) benches/lna24/sensitivity.py
+
+# The compression and twotone benches at tt_27 against a run with half the step, twice the settling and twice the window
+fine-form: setup
+	$(RUN) benches/lna24/fine_form.py
 
 # The whole sizing timed against one ngspice run of the tile at one frequency
 speed: setup

@@ -49,7 +49,7 @@ the sparam bench.
        ports and loads of the first half of the sparam bench
 
 The tile is not one-way at its input. In the sign-off run of the present
-sizing, S12 is only about -42.7 dB, but S22 is about -1.7 dB at tt_27, so
+sizing, S12 is only about -42.8 dB, but S22 is about -0.77 dB at tt_27, so
 the reflection at RFIN moves with the load on OUT. A network analyser sees
 the tile with its 50 ohm port on OUT, while the antenna sees it with OUT
 loaded as in use, and both conditions are real. The sparam bench therefore
@@ -57,8 +57,8 @@ measures S11 under both loads. ``s11_port_db`` is S11 of the tile with
 port 2 on OUT, and ``s11_use_db`` is S33 of the second tile. ``s11_db``,
 which signoff holds to the row, takes the worse of the two at each
 frequency before it picks the worst in the band. At tt_27 in the same run
-the port reads -16.745 dB at 2.40 GHz and the tile in use -17.286 dB at
-2.48 GHz, so ``s11_db`` is -16.745 dB.
+the port reads -16.062 dB at 2.40 GHz and the tile in use -16.795 dB at
+2.48 GHz, so ``s11_db`` is -16.062 dB.
 
 Note that ngspice's ``sp`` analysis loads every port with its z0, so the
 tile in use must be a second instance with no port on OUT. The two tiles
@@ -79,7 +79,7 @@ They must leave the benches once the drawn pads are extracted, and
 Each deck sweeps 2.40 to 2.48 GHz in 17 points, a 5 MHz grid, and writes
 its vectors to a raw file. ``benches/lna24/band.py``, the post script of
 all three, reads that file and prints the worst value in the band and its
-frequency, for example ``s11_db = -16.745`` and ``s11_freq_ghz = 2.4000``
+frequency, for example ``s11_db = -16.062`` and ``s11_freq_ghz = 2.4000``
 at tt_27 in the sign-off run of the present sizing. The worst is the
 greatest S11, S12 and NF and the least S21 and gain. Each figure is
 printed to 0.001 dB and rounded toward the worse end, up for S11, S12 and
@@ -122,26 +122,25 @@ the bench's own.
      - -10.2988 dB at 2.480 GHz
      - the hand formula at the high edge, within 0.01 dB
    * - S11 of the tile at tt_27 and 2.44 GHz, port on OUT
-     - -28.348 dB from ``sp``
-     - -28.348 dB from Zin = 52.79 - j2.77 ohm in an AC run of the same
+     - -26.071 dB from ``sp``
+     - -26.071 dB from Zin = 50.38 - j4.98 ohm in an AC run of the same
        netlist, within 0.1 dB
    * - S11 of the tile at tt_27 and 2.44 GHz, in use
-     - 0.0495 + j0.0145 from ``sp``
-     - 0.0495 + j0.0145 from Zin = 55.19 + j1.60 ohm in an AC run of the
-       gain bench, within 0.001. The port case reads 0.0279 - j0.0262 and
-       the tile without the 100 fF 0.0189 + j0.0093, each more than ten
+     - 0.0466 + j0.0376 from ``sp``
+     - 0.0466 + j0.0376 from Zin = 54.72 + j4.13 ohm in an AC run of the
+       gain bench, within 0.001. The port case reads 0.0063 - j0.0493 and
+       the tile without the 100 fF -0.0246 - j0.0122, each more than ten
        times the tolerance away.
    * - Two S11 vectors, each the worse at one band edge, in both orders
      - -11.8 dB at 2.40 GHz
      - the vector that is worse there, whichever load it belongs to, and
        not -12.2 dB at 2.48 GHz of the other
    * - Gain of the tile at tt_27 and 2.44 GHz
-     - 21.994 dB
-     - 22.000 dB predicted by the sizer, within 1 dB
+     - 28.490 dB
+     - 28.500 dB predicted by the sizer, within 1 dB
 
-The measured figures are those that
-``.venv/bin/python -m pytest -q -p no:cacheprovider tests/test_band.py tests/test_stability.py``
-printed on the present sizing.
+The measured figures are those that a full pytest run of the present
+sizing printed for ``tests/test_band.py`` and ``tests/test_stability.py``.
 
 The same file checks the rounding of figures 0.0004 dB either side of a
 limit, damaged raw files, a 5.01 MHz step, a sweep that
@@ -168,89 +167,92 @@ value in the band and its frequency in GHz.
      - S12 (dB)
      - S21 (dB)
    * - tt_27
-     - 21.769 at 2.480
-     - 2.732 at 2.400
-     - -16.745 at 2.400
-     - -42.696 at 2.440
-     - 0.903 at 2.480
+     - 28.213 at 2.480
+     - 2.365 at 2.400
+     - -16.062 at 2.400
+     - -42.841 at 2.445
+     - 0.897 at 2.480
    * - tt_m40
-     - 21.458 at 2.480
-     - 2.322 at 2.480
-     - -14.602 at 2.480
-     - -44.327 at 2.415
-     - 0.510 at 2.480
+     - 28.029 at 2.480
+     - 1.988 at 2.400
+     - -15.034 at 2.480
+     - -44.456 at 2.425
+     - 0.551 at 2.480
    * - tt_85
-     - 21.859 at 2.480
-     - 3.090 at 2.400
-     - -14.605 at 2.400
-     - -41.512 at 2.455
-     - 1.044 at 2.480
+     - 28.207 at 2.480
+     - 2.687 at 2.400
+     - -14.290 at 2.400
+     - -41.668 at 2.460
+     - 1.013 at 2.480
    * - ss_wcs_m40
-     - 21.029 at 2.480
-     - 2.542 at 2.480
-     - -12.605 at 2.480
-     - -45.755 at 2.400
-     - -0.591 at 2.480
+     - 27.634 at 2.480
+     - 2.152 at 2.480
+     - -12.721 at 2.480
+     - -45.934 at 2.400
+     - -0.594 at 2.480
    * - ss_wcs_85
-     - 21.338 at 2.480
-     - 3.312 at 2.400
-     - -16.731 at 2.480
-     - -42.668 at 2.430
-     - -0.153 at 2.480
+     - 27.721 at 2.480
+     - 2.858 at 2.400
+     - -15.553 at 2.480
+     - -42.875 at 2.430
+     - -0.221 at 2.480
    * - ff_bcs_m40
-     - 22.079 at 2.480
-     - 2.110 at 2.400
-     - -16.026 at 2.480
-     - -43.994 at 2.435
-     - 1.804 at 2.480
+     - 28.654 at 2.480
+     - 1.832 at 2.400
+     - -15.407 at 2.400
+     - -44.067 at 2.450
+     - 1.872 at 2.480
    * - ff_bcs_85
-     - 22.351 at 2.480
-     - 2.895 at 2.400
-     - -12.515 at 2.400
-     - -41.188 at 2.475
-     - 2.209 at 2.480
+     - 28.715 at 2.480
+     - 2.545 at 2.400
+     - -11.742 at 2.400
+     - -41.283 at 2.480
+     - 2.198 at 2.480
    * - sf_m40
-     - 21.263 at 2.480
-     - 2.386 at 2.480
-     - -15.320 at 2.480
-     - -45.027 at 2.420
-     - 0.273 at 2.480
+     - 27.885 at 2.480
+     - 2.046 at 2.400
+     - -15.888 at 2.480
+     - -45.152 at 2.425
+     - 0.316 at 2.480
    * - sf_85
-     - 21.577 at 2.480
-     - 3.209 at 2.400
-     - -13.936 at 2.400
-     - -42.060 at 2.455
-     - 0.713 at 2.480
+     - 27.988 at 2.480
+     - 2.785 at 2.400
+     - -13.710 at 2.400
+     - -42.210 at 2.465
+     - 0.688 at 2.480
    * - fs_m40
-     - 21.793 at 2.480
-     - 2.227 at 2.480
-     - -13.644 at 2.480
-     - -44.099 at 2.410
-     - 0.868 at 2.480
+     - 28.338 at 2.480
+     - 1.902 at 2.400
+     - -14.011 at 2.480
+     - -44.234 at 2.415
+     - 0.910 at 2.480
    * - fs_85
-     - 22.181 at 2.480
-     - 2.966 at 2.400
-     - -15.615 at 2.400
-     - -41.304 at 2.445
-     - 1.398 at 2.480
+     - 28.491 at 2.480
+     - 2.585 at 2.400
+     - -15.161 at 2.400
+     - -41.465 at 2.455
+     - 1.363 at 2.480
    * - ss_bcs_m40
-     - 21.010 at 2.480
-     - 2.456 at 2.400
-     - -14.148 at 2.400
-     - -45.798 at 2.455
-     - 0.618 at 2.480
+     - 27.721 at 2.480
+     - 2.119 at 2.400
+     - -12.994 at 2.400
+     - -45.854 at 2.470
+     - 0.689 at 2.480
    * - ff_wcs_85
-     - 22.539 at 2.480
-     - 2.857 at 2.480
-     - -12.810 at 2.480
-     - -41.099 at 2.410
-     - 1.224 at 2.480
+     - 28.711 at 2.480
+     - 2.470 at 2.480
+     - -11.939 at 2.480
+     - -41.328 at 2.410
+     - 1.141 at 2.480
 
-The least gain is 21.010 dB at ss_bcs_m40, against at least 12 dB. The
-greatest NF is 3.312 dB at ss_wcs_85, against at most 4.5 dB. Three of the
-six 85 C corners, tt_85, ss_wcs_85 and sf_85, miss the 3 dB stretch row,
-while ff_bcs_85, fs_85 and ff_wcs_85 meet it. S12 is -41.099 dB at worst,
-at ff_wcs_85.
+The least gain is 27.634 dB at ss_wcs_m40, against at least 12 dB. The
+sizer sets the tile gain to 28.5 dB at tt_27 and 2.44 GHz, the highest
+that keeps the largest terminal voltage of M1 and M2 in the compression
+bench within its design margin of the model card's limit (see "The sizer",
+section "The tile gain", and "Large-signal benches of lna24"). The
+greatest NF is 2.858 dB at ss_wcs_85, against at most 4.5 dB, so the 3 dB
+stretch row is met at all 13 corners. S12 is -41.283 dB at worst, at
+ff_bcs_85.
 
 S11 meets the -9 dB row at all 13 corners. The table below gives it under
 both loads, each as the worst in the band and its frequency in GHz, from
@@ -264,73 +266,73 @@ the post script's output of the same run.
      - In use (dB)
      - ``s11_db`` (dB)
    * - tt_27
-     - -16.745 at 2.400
-     - -17.286 at 2.480
-     - -16.745 at 2.400
+     - -16.062 at 2.400
+     - -16.795 at 2.480
+     - -16.062 at 2.400
    * - tt_m40
-     - -16.142 at 2.480
-     - -14.602 at 2.480
-     - -14.602 at 2.480
+     - -18.781 at 2.480
+     - -15.034 at 2.480
+     - -15.034 at 2.480
    * - tt_85
-     - -14.605 at 2.400
-     - -17.138 at 2.400
-     - -14.605 at 2.400
+     - -14.290 at 2.400
+     - -17.928 at 2.480
+     - -14.290 at 2.400
    * - ss_wcs_m40
-     - -13.325 at 2.480
-     - -12.605 at 2.480
-     - -12.605 at 2.480
+     - -14.135 at 2.480
+     - -12.721 at 2.480
+     - -12.721 at 2.480
    * - ss_wcs_85
-     - -17.954 at 2.400
-     - -16.731 at 2.480
-     - -16.731 at 2.480
+     - -18.286 at 2.400
+     - -15.553 at 2.480
+     - -15.553 at 2.480
    * - ff_bcs_m40
-     - -17.285 at 2.400
-     - -16.026 at 2.480
-     - -16.026 at 2.480
+     - -15.407 at 2.400
+     - -16.676 at 2.480
+     - -15.407 at 2.400
    * - ff_bcs_85
-     - -12.515 at 2.400
-     - -14.633 at 2.400
-     - -12.515 at 2.400
+     - -11.742 at 2.400
+     - -16.698 at 2.400
+     - -11.742 at 2.400
    * - sf_m40
-     - -16.824 at 2.480
-     - -15.320 at 2.480
-     - -15.320 at 2.480
+     - -19.080 at 2.400
+     - -15.888 at 2.480
+     - -15.888 at 2.480
    * - sf_85
-     - -13.936 at 2.400
-     - -16.038 at 2.400
-     - -13.936 at 2.400
+     - -13.710 at 2.400
+     - -19.125 at 2.400
+     - -13.710 at 2.400
    * - fs_m40
-     - -15.125 at 2.480
-     - -13.644 at 2.480
-     - -13.644 at 2.480
+     - -17.626 at 2.480
+     - -14.011 at 2.480
+     - -14.011 at 2.480
    * - fs_85
-     - -15.615 at 2.400
-     - -17.640 at 2.480
-     - -15.615 at 2.400
+     - -15.161 at 2.400
+     - -16.365 at 2.480
+     - -15.161 at 2.400
    * - ss_bcs_m40
-     - -14.148 at 2.400
-     - -15.302 at 2.400
-     - -14.148 at 2.400
+     - -12.994 at 2.400
+     - -15.611 at 2.400
+     - -12.994 at 2.400
    * - ff_wcs_85
-     - -14.906 at 2.480
-     - -12.810 at 2.480
-     - -12.810 at 2.480
+     - -15.927 at 2.480
+     - -11.939 at 2.480
+     - -11.939 at 2.480
 
-The worst is -12.515 dB at ff_bcs_85 from the port, at the lower band
-edge, where the tile in use reads -14.633 dB. The next are -12.605 dB at
-ss_wcs_m40 in use at the upper edge, where the port reads -13.325 dB, and
--12.810 dB at ff_wcs_85 in use at the upper edge. The load in use moves
-the best match 10 to 20 MHz lower than the port does (see the sweeps of
-``make sensitivity`` below). It therefore costs 0.7 to 2.1 dB at the seven
+The worst is -11.742 dB at ff_bcs_85 from the port, at the lower band
+edge, where the tile in use reads -16.698 dB. The next are -11.939 dB at
+ff_wcs_85 in use at the upper edge, where the port reads -15.927 dB, and
+-12.721 dB at ss_wcs_m40 in use at the upper edge. The load in use moves
+the best match 40 to 55 MHz lower than the port does (see the sweeps of
+``make sensitivity`` below). It therefore costs 1.4 to 4.0 dB at the six
 corners whose match is worst at 2.48 GHz, which are the -40 C corners
-other than ss_bcs_m40 together with ss_wcs_85 and ff_wcs_85. It helps by
-0.5 to 2.5 dB at the six that are worst at 2.40 GHz, tt_27, tt_85,
-ff_bcs_85, sf_85, fs_85 and ss_bcs_m40. The sizer counts the 3.45 fF that
-the bias cell puts at the M1 gate and both loads on OUT, and it chooses Lg
-and Ls for the least worst S11 over the band, the 13 corners and the two
-loads, with Re(Zin) at tt_27 and 2.44 GHz held within 5 ohm of 50 ohm (see
-"The sizer", section "Sizing for the worst corner"). The match is
-therefore centred on the band.
+other than ff_bcs_m40 and ss_bcs_m40 together with ss_wcs_85 and
+ff_wcs_85. It helps by 0.7 to 5.4 dB at the seven that are worst at 2.40
+GHz, tt_27, tt_85, ff_bcs_m40, ff_bcs_85, sf_85, fs_85 and ss_bcs_m40. The
+sizer counts the 3.45 fF that the bias cell puts at the M1 gate and both
+loads on OUT, and it chooses Lg and Ls for the least worst S11 over the
+band, the 13 corners and the two loads, with Re(Zin) at tt_27 and 2.44 GHz
+held within 5 ohm of 50 ohm (see "The sizer", section "Sizing for the
+worst corner"). The match is therefore centred on the band.
 
 .. list-table:: Gain under mismatch, 30 fixed-seed samples
    :header-rows: 1
@@ -340,13 +342,13 @@ therefore centred on the band.
      - Sigma
      - Worst sample
    * - ``gain_mc`` at tt_27
-     - 21.702 dB
-     - 0.265 dB
-     - 21.188 dB (sample 1)
+     - 28.114 dB
+     - 0.241 dB
+     - 27.666 dB (sample 1)
    * - ``gain_mc_slow`` at ss_wcs_85
-     - 21.263 dB
-     - 0.273 dB
-     - 20.730 dB (sample 1)
+     - 27.614 dB
+     - 0.246 dB
+     - 27.155 dB (sample 1)
 
 The mean and sigma are those of the 30 values of each row in the
 ``spec/values.csv`` of the same sign-off run, with the sigma of a sample
@@ -359,9 +361,9 @@ What moves the worst corners
 ``values.csv`` of the last sign-off run and takes from it the two worst
 corners of S11, the corner of least gain and the corner of greatest NF.
 S11 takes two because its two worst corners lie at opposite band edges
-and within 0.1 dB of each other, so a change that helps one can leave the
+and within 0.2 dB of each other, so a change that helps one can leave the
 other the worst. For the sign-off run of the present sizing the script
-took ff_bcs_85 and ss_wcs_m40 for S11, ss_bcs_m40 for the gain and
+took ff_bcs_85 and ff_wcs_85 for S11, ss_wcs_m40 for the gain and
 ss_wcs_85 for the NF. It runs each corner again with our own ngspice
 runs, once as listed and once with each of the process, resistor,
 capacitor and temperature settings put back to typical, and it runs each
@@ -381,62 +383,64 @@ toward the worse end.
      - Capacitors typ
      - 27 C
    * - S11 at ff_bcs_85
-     - -12.515
-     - -11.195
-     - -12.108
-     - -15.645
-     - -14.091
-   * - S11 at ss_wcs_m40
-     - -12.606
-     - -11.640
-     - -12.232
-     - -16.834
-     - -14.898
-   * - Gain at ss_bcs_m40
-     - 21.010
-     - 21.406
-     - 21.280
-     - 20.783
-     - 21.108
+     - -11.742
+     - -10.654
+     - -11.392
+     - -14.693
+     - -12.986
+   * - S11 at ff_wcs_85
+     - -11.939
+     - -13.633
+     - -11.737
+     - -15.435
+     - -11.382
+   * - Gain at ss_wcs_m40
+     - 27.634
+     - 27.927
+     - 27.422
+     - 27.939
+     - 27.746
    * - NF at ss_wcs_85
-     - 3.311
-     - 3.064
-     - 3.253
-     - 3.405
-     - 2.949
+     - 2.857
+     - 2.653
+     - 2.796
+     - 2.961
+     - 2.522
 
 The S11 rows are ``s11_db``, the worse of the two loads, and the
 frequencies of the best match below are those of ``s11_db`` on the 5 MHz
 grid. The capacitor corner moves S11 most. At ff_bcs_85 the bcs
 ``cap_cmim`` lowers Cex and Cdc by 10 percent, and the best match lies
-high, at 2.465 GHz, so the lower band edge is the worst. At ss_wcs_m40 the
+high, at 2.465 GHz, so the lower band edge is the worst. At ff_wcs_85 the
 wcs ``cap_cmim`` raises them by 10 percent, and the best match lies low,
-at 2.400 GHz, so the upper edge is the worst. With typical capacitors the
-best match returns to 2.430 GHz at both corners, and S11 improves by 3.1
-and 4.2 dB. The best match also rises with temperature. At ss_wcs_m40 it
-moves from 2.400 to 2.420 GHz when the corner is run at 27 C, which gains
-2.3 dB, and at ff_bcs_85 it falls from 2.465 to 2.450 GHz, which gains
-1.6 dB. The process works against the capacitors at both corners. With the
-typical process the best match moves on to 2.480 GHz at ff_bcs_85 and to
-2.390 GHz at ss_wcs_m40, and S11 is 1.3 and 1.0 dB worse. At tt_27 the
-port's best match sits at 2.450 GHz and the in-use one at 2.435 GHz. At
-the design frequency the port reads -28.348 dB and the tile in use
--25.747 dB, and the committed Touchstone view of the full form below has
-its best S11, -31.142 dB, at 2.45 GHz on its 10 MHz grid.
+at 2.395 GHz, so the upper edge is the worst. With typical capacitors the
+best match moves to 2.430 GHz at ff_bcs_85 and to 2.435 GHz at
+ff_wcs_85, and S11 improves by 3.0 and 3.5 dB. The best match also rises
+with temperature. When the corner is run at 27 C it falls from 2.465 to
+2.455 GHz at ff_bcs_85, which gains 1.2 dB, and from 2.395 to 2.385 GHz
+at ff_wcs_85, which costs 0.6 dB because that match already lies low. The
+fast process lowers the best match at both corners. With the typical
+process it moves on to 2.485 GHz at ff_bcs_85, where S11 is 1.1 dB worse,
+and up to 2.415 GHz at ff_wcs_85, where S11 is 1.7 dB better. The
+process therefore works against the capacitors at ff_bcs_85 and with them
+at ff_wcs_85. At tt_27 the port's best match sits at 2.460 GHz and the
+in-use one at 2.420 GHz. At the design frequency the port reads
+-26.071 dB and the tile in use -24.458 dB, and the committed Touchstone
+view of the full form below has its best S11, -43.300 dB, at 2.46 GHz on
+its 10 MHz grid.
 
-The gain is least at 2.48 GHz at every corner. At ss_bcs_m40 the slow
-process costs 0.40 dB and the cold 0.10 dB. The bcs resistors cost
-0.27 dB, because they lower Rload, while the bcs capacitors help by
-0.23 dB. Note that the least gain does not fall at the least current.
-The supply current at ss_bcs_m40 is 302.7 uA in the sign-off run, above
-the 256.0 uA of ss_wcs_m40, whose gain of 21.029 dB lies only 0.019 dB
-higher (see "Bias of the lna24 tile", section "Supply current over the
-corners").
+The gain is least at 2.48 GHz at every corner. At ss_wcs_m40 the slow
+process costs 0.29 dB, the cold 0.11 dB and the wcs capacitors 0.30 dB.
+The wcs resistors help by 0.21 dB, because they raise Rload. The least
+gain falls at the least current, 256.0 uA at ss_wcs_m40 in the sign-off
+run (see "Bias of the lna24 tile", section "Supply current over the
+corners"). The next least, 27.721 dB, falls at both ss_bcs_m40 and
+ss_wcs_85.
 
-Temperature sets the NF. At ss_wcs_85 it falls by 0.36 dB at 27 C and by
-0.25 dB with the typical process, and in both runs the worst moves from
-2.40 to 2.48 GHz. The typical resistors lower it by 0.06 dB, and the
-typical capacitors raise it by 0.09 dB.
+Temperature sets the NF. At ss_wcs_85 it falls by 0.33 dB at 27 C and by
+0.20 dB with the typical process, and in every run the worst stays at
+2.40 GHz. The typical resistors lower it by 0.06 dB, and the typical
+capacitors raise it by 0.10 dB.
 
 Against the sizer
 -----------------
@@ -454,40 +458,39 @@ in ``sizing/lna24.toml``.
      - Sizer
      - Difference
    * - Voltage gain
-     - 21.994 dB
-     - 22.000 dB
-     - -0.006 dB
+     - 28.490 dB
+     - 28.500 dB
+     - -0.010 dB
    * - Tile NF
-     - 2.692 dB
-     - 2.707 dB
-     - -0.014 dB
+     - 2.318 dB
+     - 2.336 dB
+     - -0.018 dB
    * - S11, port on OUT
-     - -28.348 dB
-     - -28.894 dB from Zin = 51.98 - j3.08 ohm
-     - +0.546 dB
+     - -26.071 dB
+     - -25.515 dB from Zin = 49.66 - j5.28 ohm
+     - -0.556 dB
    * - S11 in use
-     - -25.747 dB
-     - -28.894 dB from the same Zin
-     - +3.147 dB
+     - -24.458 dB
+     - -25.515 dB from the same Zin
+     - +1.057 dB
 
 The differences are taken before rounding. The sizer's Zin takes OUT at
-AC ground, so it stands for neither load exactly. It lies 0.9 ohm from
-the Zin of 52.79 - j2.77 ohm that the band test finds with the port on
-OUT, and 5.7 ohm from the 55.19 + j1.60 ohm of the tile in use, which is
-why the in-use case differs by 3 dB while the port case differs by
-0.5 dB.
+AC ground, so it stands for neither load exactly. It lies 0.8 ohm from
+the Zin of 50.38 - j4.98 ohm that the band test finds with the port on
+OUT, so the port case differs by 0.6 dB. The tile in use has
+54.72 + j4.13 ohm, 10.7 ohm away on the inductive side, but it lies about
+as far from 50 ohm as the sizer's Zin, so the in-use case differs by only
+1.1 dB.
 
 The tile's core current at tt_27 is 318.7 uA in ``sitvane bias`` on the
 present sizing (``sitvane/data/bias_corners.csv``), where the sizer
 expects 316.4 uA (see "Bias of the lna24 tile", section "Reference branch
-and mirror ratio"). The sizer sets Rload from Eq. 2 scaled by the
-delivery factor, while the corner prediction takes the network's own
-transconductance. In a run of
-``.venv/bin/python -m pytest -q -p no:cacheprovider tests/test_corner_proof.py``
-on the present sizing, the corner prediction gives 21.777 dB as the least
-gain at tt_27, against 21.769 dB in the sign-off run. The corner
-prediction and its proof against these benches are in "The sizer",
-sections "The corner prediction" and "Corner proof".
+and mirror ratio"). The sizer sets Rload from the network's own
+transconductance, as the corner prediction does. In a full pytest run of
+the present sizing, ``tests/test_corner_proof.py`` gave 28.227 dB from the
+corner prediction as the least gain at tt_27, against 28.213 dB in the
+sign-off run. The corner prediction and its proof against these benches
+are in "The sizer", sections "The corner prediction" and "Corner proof".
 
 Stability
 ---------
@@ -526,24 +529,25 @@ is coarser than 1/3000 decade. ngspice's ``dec`` sweep ends one point past
 
 The step of the sweep is set by the sharpest resonance that the bench can
 hold, the self-resonance of an external inductor with its 50 fF shunt
-capacitance. The model fixes the series resistance at the design
-frequency f0, so at its own resonance f_r an inductor has Q = Q(L) f_r /
-f0 and a half-power width of 1 / (Q ln 10) decade. The committed Ls of
-1.947 nH resonates at 16.13 GHz with a Q of 258, a width of 0.0017 decade.
-Lg and the load inductor resonate near 5.7 and 5.4 GHz with a Q of 75 and
-68. For any inductor of the model that resonates inside the sweep, Q is
-at most 40 times 20 / 2.44, or 328, a width of 0.0013 decade. At 3000
-points per decade the step is 0.00033 decade, so that narrowest resonance
-spans about four steps and the committed Ls five. A dip narrower than a decade
-cannot be stepped over.
+capacitance. The model fixes the series resistance at the design frequency
+f0, so at its own resonance f_r an inductor has Q = Q(L) f_r / f0 and a
+half-power width of 1 / (Q ln 10) decade. On the earlier sizing of 22 dB,
+the Ls of 1.947 nH resonated at 16.13 GHz with a Q of 258, a width of
+0.0017 decade, and Lg and the load inductor near 5.7 and 5.4 GHz with a Q
+of 75 and 68. For any inductor of the model that resonates inside the
+sweep, Q is at most 40 times 20 / 2.44, or 328, a width of 0.0013 decade.
+At 3000 points per decade the step is 0.00033 decade, so that narrowest
+resonance spans about four steps and that Ls five. A dip narrower than a
+decade cannot be stepped over.
 
 ``test_halved_step_moves_neither_figure`` runs the bench at ss_wcs_m40,
 the corner of the least mu, at 3000 and at 6000 points per decade. In the
 pytest run named under "Checks of the measurement", both steps gave
-mu = 1.0715 at 19.9986 GHz and K = 13.3588 at 0.6988 GHz, so halving the
+mu = 1.0368 at 19.9986 GHz and K = 9.2917 at 1.0031 GHz, so halving the
 step moved neither figure in the fourth decimal, where the test allows
 0.01. The test prints to the nearest 0.0001, while the post script rounds
-down, so the sign-off run reads 1.0714 and 13.3587 at this corner.
+down, so the sign-off run reads a mu of 1.0367 at this corner and the
+same K of 9.2917.
 
 .. list-table:: Checks in ``tests/test_stability.py``
    :header-rows: 1
@@ -587,82 +591,82 @@ truncated raw file.
      - Least K
      - At (GHz)
    * - tt_27
-     - 1.0787
+     - 1.0409
      - 19.999
-     - 8.8502
-     - 0.706
+     - 6.1164
+     - 0.984
    * - tt_m40
-     - 1.0770
+     - 1.0393
      - 19.999
-     - 10.8244
-     - 0.692
+     - 7.4788
+     - 0.979
    * - tt_85
-     - 1.0799
+     - 1.0421
      - 19.999
-     - 7.7615
-     - 0.721
+     - 5.3538
+     - 0.990
    * - ss_wcs_m40
-     - 1.0714
+     - 1.0367
      - 19.999
-     - 13.3587
-     - 0.699
+     - 9.2917
+     - 1.003
    * - ss_wcs_85
-     - 1.0743
+     - 1.0395
      - 19.999
-     - 9.3979
-     - 0.724
+     - 6.5367
+     - 1.011
    * - ff_bcs_m40
-     - 1.0828
+     - 1.0416
      - 19.999
-     - 9.7194
-     - 0.690
+     - 6.6339
+     - 0.962
    * - ff_bcs_85
-     - 1.0856
+     - 1.0442
      - 19.999
-     - 7.0871
-     - 0.724
+     - 4.8069
+     - 0.978
    * - sf_m40
-     - 1.0768
+     - 1.0392
      - 19.999
-     - 11.9816
-     - 0.693
+     - 8.2422
+     - 0.982
    * - sf_85
-     - 1.0798
+     - 1.0420
      - 19.999
-     - 8.5287
-     - 0.723
+     - 5.8495
+     - 0.994
    * - fs_m40
-     - 1.0769
+     - 1.0393
      - 19.999
-     - 10.1463
-     - 0.690
+     - 7.0399
+     - 0.978
    * - fs_85
-     - 1.0798
+     - 1.0420
      - 19.999
-     - 7.3031
-     - 0.718
+     - 5.0613
+     - 0.988
    * - ss_bcs_m40
-     - 1.0827
+     - 1.0416
      - 19.999
-     - 13.4349
-     - 0.697
+     - 9.0156
+     - 0.970
    * - ff_wcs_85
-     - 1.0745
+     - 1.0398
      - 19.999
-     - 6.8213
-     - 0.716
+     - 4.8443
+     - 1.000
 
 The figures come from the post script's output in the sign-off run of
 the present sizing on the schematic, items ``stability/schematic`` and
 ``stability_k``. The schematic is unconditionally stable at every corner.
-The least mu is 1.0714 at ss_wcs_m40, and at every corner it lies at the
+The least mu is 1.0367 at ss_wcs_m40, and at every corner it lies at the
 top of the sweep and still falls there, so the bench says nothing about
 frequencies above 20 GHz. The tile is close to one-way. In the raw files
 of that run at tt_27, ss_wcs_m40, ff_bcs_85 and ff_wcs_85, ``|S12 S21|``
 stays below 0.012 and mu lies within 2.4 percent below ``1/|S22|``, while
-``|S22|`` rises from 0.71 at 0.1 GHz to between 0.918 and 0.933 at
+``|S22|`` rises from 0.71 at 0.1 GHz to between 0.955 and 0.964 at
 20 GHz. The margin is therefore set by the loss of the output network. K
-is least near 0.7 GHz at every corner, 6.8213 at ff_wcs_85 at worst.
+is least near 1 GHz at every corner, 4.8069 at ff_bcs_85 at worst.
 
 The full form
 -------------

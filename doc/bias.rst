@@ -35,7 +35,7 @@ file, and ``cells/lna24.py`` writes the tile, ``cells/lna24.spice``.
      - ``sg13_lv_pmos`` 10 um by 0.13 um, gate on PD
      - Drops 7.7 mV at tt_27 in the bias study
    * - Reference resistor
-     - rppd 1 um by 72.030 um, 18.58 kohm
+     - rppd 1 um by 72.005 um, 18.57 kohm
      - Length set by the sizer, see below
    * - M3
      - four ``sg13_lv_nmos`` fingers, 2 um by 0.13 um, ``rfmode=1``
@@ -73,12 +73,12 @@ drop, and its rppd length comes from the passives table
 ``sitvane/data/passives.csv``. In ``make size`` for the present sizing,
 316.4 uA of core current at VGS = 0.490 V and k = 1.154 gives
 I_ref = 37.8 uA and a supply of 354.2 uA. The headroom of 0.702 V then
-asks for 18.58 kohm.
+asks for 18.57 kohm.
 
 As a hand calculation we take the headroom (0.7042 V) that the study
-printed at tt_27, the rppd's 18576 ohm from the passives table, and k from
+printed at tt_27, the rppd's 18569 ohm from the passives table, and k from
 the device table, exp(gds/id (Vd - VGS)) with the study's M1 gate and
-drain voltages, 1.1566 against 1.1596 in the study. That gives 355.8 uA
+drain voltages, 1.1565 against 1.1592 in the study. That gives 355.9 uA
 of supply against 356.6 uA simulated, in a full pytest run of the
 present sizing. k is not 1 because M1 sits at a higher VDS than the
 diode-connected M3. The tests hold this calculation to 2 percent and the
@@ -101,55 +101,55 @@ tile has a layout.
    * - tt_27
      - 356.6
      - 2.02
-     - 2525
+     - 2548
    * - tt_m40
      - 321.3
      - 0.05
-     - 3027
+     - 3054
    * - tt_85
      - 389.5
      - 27.2
-     - 2144
+     - 2163
    * - ss_wcs_m40
      - 256.0
      - 0.005
-     - 4265
+     - 4304
    * - ss_wcs_85
      - 308.7
      - 2.68
-     - 3026
+     - 3053
    * - ff_bcs_m40
      - 403.4
      - 0.48
-     - 2012
+     - 2030
    * - ff_bcs_85
      - 483.4
      - 135.6
-     - 1421
+     - 1433
    * - sf_m40
      - 298.8
      - 0.04
-     - 3071
+     - 3099
    * - sf_85
      - 360.8
      - 19.6
-     - 2177
+     - 2197
    * - fs_m40
      - 345.1
      - 0.13
-     - 2995
+     - 3022
    * - fs_85
      - 416.8
      - 50.4
-     - 2117
+     - 2136
    * - ss_bcs_m40
      - 302.7
      - 0.005
-     - 2115
+     - 2134
    * - ff_wcs_85
      - 415.4
      - 135.5
-     - 2857
+     - 2883
 
 The largest current is 483.4 uA at ff_bcs_85 and the smallest 256.0 uA at
 ss_wcs_m40, 1.89 to 1. At the fast, hot corner VGS3 falls, which widens the
@@ -170,17 +170,17 @@ rises to 9.46 because M1 sits further above VGS3 in VDS.
    * - ff_bcs_85
      - 473.7 uA
      - 19.4 uA (4.1 percent)
-     - 512.8 uA (sample 18)
+     - 512.7 uA (sample 18)
 
 The mean and sigma are those of the 30 values of ``current_mc`` and
 ``current_mc_hot`` that the sign-off run of the present sizing wrote to
 ``spec/values.csv``, with the sigma of a sample (divided by 29). Every
 schematic item of ``current``, ``current_mc`` and ``current_mc_hot``
-passes against 550 uA, and the worst sample at ff_bcs_85 leaves 37.2 uA.
+passes against 550 uA, and the worst sample at ff_bcs_85 leaves 37.3 uA.
 ``sitvane bias`` on the present sizing samples the same 30 seeds at
 ff_bcs_85 into ``sitvane/data/bias_mismatch.csv``, which the sizer's
 current margin reads. Their mean of 473.7 uA, sigma of 19.4 uA
-(4.09 percent) and worst of 512.8 uA equal those of ``current_mc_hot`` to
+(4.09 percent) and worst of 512.7 uA equal those of ``current_mc_hot`` to
 the printed digit.
 
 Reference branch and mirror ratio
@@ -207,43 +207,43 @@ study's finger count to the sizing's.
      - Mirror ratio M1:M3
    * - tt_27
      - 37.9 uA
-     - 8.407
+     - 8.404
    * - tt_m40
      - 36.3 uA
-     - 7.847
+     - 7.844
    * - tt_85
-     - 39.2 uA
-     - 8.924
+     - 39.3 uA
+     - 8.920
    * - ss_wcs_m40
      - 30.9 uA
-     - 7.296
+     - 7.293
    * - ss_wcs_85
      - 33.4 uA
-     - 8.243
+     - 8.240
    * - ff_bcs_m40
-     - 43.0 uA
-     - 8.373
+     - 43.1 uA
+     - 8.370
    * - ff_bcs_85
      - 46.2 uA
-     - 9.464
+     - 9.460
    * - sf_m40
      - 35.0 uA
-     - 7.529
+     - 7.527
    * - sf_85
      - 37.9 uA
-     - 8.520
+     - 8.517
    * - fs_m40
      - 37.6 uA
-     - 8.169
+     - 8.166
    * - fs_85
      - 40.5 uA
-     - 9.284
+     - 9.280
    * - ss_bcs_m40
      - 37.0 uA
-     - 7.175
+     - 7.172
    * - ff_wcs_85
      - 38.5 uA
-     - 9.799
+     - 9.795
 
 Note that the reference branch takes 37.9 uA of the 356.6 uA at tt_27, and
 the core 318.7 uA, where the sizer expects 316.4 uA.
@@ -384,12 +384,12 @@ Start-up
 
 ``t_on_ns`` is the time from the PD edge until the supply current stays
 within 2 percent of its operating point with PD low, over a 10.1 us window
-with gear integration. It is 2525 ns at tt_27 and 4265 ns at ss_wcs_m40 in
+with gear integration. It is 2548 ns at tt_27 and 4304 ns at ss_wcs_m40 in
 the sign-off run of the present sizing. The gate voltage at the end of
 every run equals its operating point to the printed 0.001 mV. Most of the
 time is Rbias charging Cdc, Cex and the M1 gate through 200 kohm. In the
-present sizing they are 2 pF, 70 fF and about 92 fF from the device table,
-a time constant near 0.43 us at tt_27. The rhigh sheet rises by 45 percent
+present sizing they are 2 pF, 90 fF and about 92 fF from the device table,
+a time constant near 0.44 us at tt_27. The rhigh sheet rises by 45 percent
 at -40 C and the wcs corner, in the passives table. We draw no start-up
 aid, because the receiver's wake-up time is not yet specified.
 
@@ -420,15 +420,15 @@ Faults
 writer draw a short in place of the whole reference resistor, and signoff's
 ``spec:current`` must fail. M3 then takes the header's full current. In the
 sign-off run of the present sizing the schematic item caught it at all 13
-corners, with 6415 to 10414 uA against 550 uA. The fault's layout half
+corners, with 6406 to 10391 uA against 550 uA. The fault's layout half
 waits for the tile layout.
 
 ``tests/faults/pd_tied_off.patch`` ties the gates of the header, the
 amplifier's switch and the M1 gate pull-down to VSS in the bias writer, so
 that PD does nothing. Signoff plants it with
 ``fails = "spec:current_pd_max"``. In the sign-off run of the present
-sizing the schematic item caught it at all 13 corners, with 255,980 to
-483,432 nA against at most 1000 nA, because the patched tile draws its
+sizing the schematic item caught it at all 13 corners, with 255,988 to
+483,388 nA against at most 1000 nA, because the patched tile draws its
 full operating current with PD high. Once the tile is drawn, every row is judged on the
 extraction of the drawn bias, so the same tie must then be made in the bias
 layout generator as well. That half waits for the bias cell layout.
@@ -437,7 +437,7 @@ layout generator as well. That half waits for the bias cell layout.
 also applies the patch to a copy, runs the start-up bench at tt_27 on both
 tiles, and requires ``settling.py`` to pass the drawn tile and refuse the
 patched one. In a full pytest run of the present sizing the patched tile
-drew 366.5 uA with PD high against an operating current of 356.6 uA.
+drew 366.2 uA with PD high against an operating current of 356.6 uA.
 
 What is not done
 ----------------

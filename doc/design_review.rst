@@ -5,8 +5,9 @@ This table follows every finding of *Design review of the lna24 plan*,
 DR1 to DR11, and one case, SR1, from a second reading of the section
 Benches of the tile in *Sitvane architecture*. The findings BR1 to BR5
 of its section Review of the bias change follow, and the findings CR1 to
-CR5 of its section Review of the corner sizing come next, and GR2 of its
-section Review of the gain bound and the power-down fault comes last. Each row gives the case
+CR5 of its section Review of the corner sizing come next, and GR1 and GR2
+of its section Review of the gain bound and the power-down fault come
+last. Each row gives the case
 that fails, its severity, the fix that the design takes, and the test or
 run that proves the fix. A row closes when its named test or run exists
 and passes in CI. Until then the row stays open, even where the fix is
@@ -20,17 +21,20 @@ on it. SR1 was found by reading the plan and was not simulated.
 The cascode core ``lna24_core`` exists, with its schematic, its layout,
 and passing DRC, LVS and extraction in sign-off, and so do the device
 table of one ``sg13_lv_nmos`` finger, the sizer, the tile's netlist with
-its bias, the supply, start-up, sparam, gain and noise benches on the
+its bias, the supply, start-up, sparam, gain, noise, compression and
+two-tone benches on the
 schematic, and the sizer's corner prediction. DR3 is closed by a test of
 that table, and DR4, DR5 and DR6 by the sizer's tests and its
 whole-circuit proof. DR10, BR3, BR4 and BR5 are closed by the supply and
 start-up benches in sign-off, the bias study and the bias-short fault,
-and GR2 for the schematic by the power-down fault and its row.
+and GR2 for the schematic by the power-down fault and its row. DR11,
+SR1, CR5, GR1 and BR2 are closed by the compression and two-tone benches
+in sign-off, their tests and the choice of the tile gain that they made.
 BR1, CR1 and CR4 are closed by the corner proof and the supply bench of
 tiles of other widths, and CR2 and CR3 by the sizing for the worst corner,
 its tests and the sign-off run of the sizing that it chose. The sizer's
 tests, the bias study and the small-signal benches cover part of DR1,
-DR2, DR7, DR9 and BR2, and each of those rows says which part. The covering tests of
+DR2, DR7 and DR9, and each of those rows says which part. The covering tests of
 the other rows belong to later parts of the work, which each row names.
 
 .. list-table::
@@ -54,11 +58,14 @@ the other rows belong to later parts of the work, which each row names.
      - The gain bench over all corners, and the compression bench at
        tt_27, ss_wcs_m40 and ff_bcs_85. Part of the lna24 netlist and
        benches.
-     - Open. The gain bench runs at all 13 corners in sign-off. On the
-       schematic the least gain in the band is 21.01 to 22.54 dB in the
-       sign-off run of the present sizing, so no corner comes near the
-       tank's 40 dB (``doc/benches.rst``). The compression bench is not
-       built.
+     - Closed. The gain bench runs at all 13 corners in sign-off. On the
+       schematic the least gain in the band is 27.634 to 28.715 dB in the
+       sign-off run of the present sizing, well under the tank's 39.7 dB
+       (``doc/benches.rst``). The gain is no longer held to 15 to 20 dB
+       (BR2). It is the highest that the compression bench allows, and
+       the same run gives a 1 dB point of -17.642 dBm at tt_27,
+       -14.885 dBm at ss_wcs_m40 and -20.289 dBm at ff_bcs_85
+       (``doc/large_signal.rst``).
    * - DR2
      - Sizing Cdc for 5 ohm of reactance asks for about 13 pF. Its
        bottom plate (an estimated 75 fF) and the RFIN pad (about 30 fF)
@@ -186,7 +193,7 @@ the other rows belong to later parts of the work, which each row names.
      - Open. The supply bench runs on the schematic in sign-off, and the
        schematic items of ``current``, ``current_mc`` and
        ``current_mc_hot`` pass in the sign-off run of the present sizing,
-       with 483.4 uA at ff_bcs_85 the largest corner and 512.8 uA the
+       with 483.4 uA at ff_bcs_85 the largest corner and 512.7 uA the
        worst sample there. M3 has four fingers and is diode-connected.
        The bias study tried an error amplifier that holds M3 at the VDS
        of M1, which moved the largest current to ss_bcs_m40 but raised
@@ -241,7 +248,7 @@ the other rows belong to later parts of the work, which each row names.
        netlist and benches.
      - Closed. Cdc is 2 pF. The start-up bench runs 10.1 us with gear
        integration at all 13 corners in sign-off. In the sign-off run of
-       the present sizing it measures 2525 ns at tt_27 and 4265 ns at
+       the present sizing it measures 2548 ns at tt_27 and 4304 ns at
        ss_wcs_m40 on the schematic, with no start-up aid.
        ``tests/test_settling.py`` holds its measurement to an RC deck of
        known time constant.
@@ -260,7 +267,14 @@ the other rows belong to later parts of the work, which each row names.
        two-tone bench drives -40 and -35 dBm per tone.
      - The compression bench at ss_wcs_m40 and ff_bcs_85, which must end
        with no ngspice error. Part of the lna24 netlist and benches.
-     - Open
+     - Closed. The compression bench runs at all 13 corners in sign-off,
+       searching from -40 dBm, and ends with no ngspice error at every
+       corner in the sign-off run of the present sizing. The levels at a
+       frequency stop once the gain is 1.1 dB off at -30 dBm or above,
+       and the deck tightens the truncation-error tolerance, because at
+       -10 dBm the default integration stopped with a time step too small
+       at ss_bcs_m40 (``doc/large_signal.rst``). The two-tone levels are
+       -40 and -35 dBm.
    * - SR1
      - The compression search starts at -30 dBm, which is the limit of
        the ``p1db`` row, so the bench can never print less than -30 dBm
@@ -278,7 +292,13 @@ the other rows belong to later parts of the work, which each row names.
        gain must print a level below -30 dBm, and a first level that is
        already 1 dB off must fail the bench. Part of the lna24 netlist
        and benches.
-     - Open
+     - Closed. ``tests/cases/compression/p1db_floor.patch`` leaves Rload
+       out of the tile writer in a copy, and
+       ``test_floor_tile_fails_the_p1db_row`` runs the whole compression
+       bench at tt_27 on that tile. In the full pytest run of the present
+       sizing it printed a ``p1db_dbm`` of -32.440 dBm, which fails the row's
+       -30 dBm. Synthetic runs whose -40 dBm level is already 1 dB off,
+       in either direction, fail the bench.
    * - BR1
      - At 290 uA of supply the reference branch takes an estimated 36 uA,
        and the mirror ratio is 7.04 at tt_27 against 6 by fingers. A
@@ -311,16 +331,19 @@ the other rows belong to later parts of the work, which each row names.
      - The noise bench at all corners against the sizer's tile prediction,
        and the compression bench at the chosen gain. Part of the lna24
        netlist and benches.
-     - Open. ``test_output_network_against_ngspice`` in
+     - Closed. ``test_output_network_against_ngspice`` in
        ``tests/test_sizer_spice.py`` holds the tile prediction to an AC and
-       noise run of the output network, and Rload costs 0.57 dB at 22 dB of
-       gain in the committed sizing, as ``make size`` prints it. The noise
-       bench runs at all 13 corners. In the sign-off run of the present
-       sizing it gives 2.69 dB at tt_27 and 2.44 GHz against the sizer's
-       tile NF of 2.71 dB, and the greatest NF in the band is 3.31 dB at
+       noise run of the output network. The gain is now set by the
+       compression bench, at 28.5 dB, where Rload costs 0.25 dB of the
+       tile's NF in the committed sizing as ``make size`` prints it,
+       against 0.57 dB at the 22 dB of the sizing before. The noise bench
+       runs at all 13 corners. In the run of ``make sensitivity`` on the
+       present sizing it gives 2.318 dB at tt_27 and 2.44 GHz against the
+       sizer's tile NF of 2.34 dB, and in the sign-off run of the same
+       sizing the greatest NF in the band is 2.858 dB at
        ss_wcs_85 (``doc/benches.rst``), where the corner prediction gives
-       3.32 dB.
-       The compression bench is not built.
+       2.874 dB. The compression bench runs at the chosen gain at all 13
+       corners (``doc/large_signal.rst``).
    * - BR3
      - The plan asked for the worst of 30 samples at ff_bcs_85 below
        400 uA, a rule that the lock does not contain, which needs about
@@ -354,7 +377,7 @@ the other rows belong to later parts of the work, which each row names.
        under 10 us or whose current is outside the band at the end. It
        also fails a run whose supply current with PD high is not below
        1 percent of the operating current. On the schematic t_on is
-       2525 ns at tt_27 and 4265 ns at ss_wcs_m40 in the sign-off run of
+       2548 ns at tt_27 and 4304 ns at ss_wcs_m40 in the sign-off run of
        the present sizing.
    * - BR5
      - With rsil in series, shorting only the rppd gives an estimated
@@ -415,12 +438,11 @@ the other rows belong to later parts of the work, which each row names.
        sparam bench and in ``sitvane predict``. The sizer chooses Lg and
        Ls for the least worst of that figure over the band and the 13
        corners, with Re(Zin) at tt_27 within 5 ohm of 50 ohm under both
-       loads. The committed sizing predicts -12.635 dB at ss_wcs_m40, in
-       use, against its -10 dB target. The sign-off run of that sizing
-       measures -12.605 dB there on the schematic in use, where the port
-       reads -13.325 dB. Its worst corner is ff_bcs_85, where the port
-       reads -12.515 dB and the prediction gives -12.651 dB, so S11
-       passes at every corner.
+       loads. The committed sizing predicts -11.816 dB at ff_bcs_85, at
+       the port, against its -10 dB target. The sign-off run of that
+       sizing measures -11.742 dB there on the schematic at the port,
+       where the tile in use reads -16.698 dB, and ff_bcs_85 is its worst
+       corner too, so S11 passes at every corner.
        ``test_margins_that_no_candidate_meets_write_nothing`` in
        ``tests/test_corner_search.py`` asks for a 4 dB NF margin, which
        no candidate meets. The sizer exits with 1, marks the missed row
@@ -447,10 +469,10 @@ the other rows belong to later parts of the work, which each row names.
        ``test_current_target_by_hand`` checks that arithmetic. The
        committed sizing predicts 475.1 uA at ff_bcs_85. In the sign-off
        run of that sizing, the supply bench reads 483.4 uA there, and the
-       worst of the 30 samples of ``current_mc_hot`` is 512.8 uA, which
-       leaves 37.2 uA to the row. The study's 30 samples repeat those of
-       ``current_mc_hot`` to the printed digit, mean 473.71 uA and
-       sigma 19.38 uA.
+       worst of the 30 samples of ``current_mc_hot`` is 512.7 uA, which
+       leaves 37.3 uA to the row. The study's 30 samples repeat those of
+       ``current_mc_hot`` to the printed digit, mean 473.67 uA and
+       sigma 19.37 uA.
    * - CR4
      - The tt_27 figures copied to the three proof corners miss the
        simulated gain by an estimated 0.61 to 0.78 dB and the NF by 0.30
@@ -488,7 +510,36 @@ the other rows belong to later parts of the work, which each row names.
        set against the CI budget.
      - A test of the crossing on a known cubic nonlinearity, and the p1db
        floor case. Part of the compression bench.
-     - Open
+     - Closed. The script interpolates the crossing in dB, and a
+       synthetic run at +0.9 dB at -32.5 dBm and +1.2 dB at -30 dBm
+       prints -31.667 dBm and fails the row. The level list of 2.5 dB
+       steps, with 5 dB steps at its two ends, is set against the CI
+       budget. A memoryless cubic through the bench's own control
+       section gives the closed-form 1 dB point within 0.3 dB in
+       compression and in expansion (``doc/large_signal.rst``), and the
+       floor case of SR1 fails the row.
+   * - GR1
+     - The kit's ``sg13_lv_nmos`` card limits six voltages to 1.6 V each.
+       M2's bulk is at VSS, so its drain-to-bulk voltage is v(OUT), which
+       sits at VDD with 0.4 V of room, while VDS of M2 has about 1 V. A
+       32 dB tile at -30 dBm reaches an estimated 1.618 V on v(OUT) at
+       tt_27, while VDS, VGD and VGS alone read 0.89 V, so the gain could
+       rise past the device limit with the row passing.
+     - High
+     - ``vstress_v`` is the largest of all six card voltages of M1 and M2
+       with the bulk at VSS, the limits are read from the model file, and
+       the gain choice keeps 0.1 V of design margin on the schematic.
+     - ``vstress_v`` against the node voltages of one window read from the
+       raw file, and the gain choice's table in the sizer notes.
+     - Closed. The row ``vstress`` holds ``compression.vstress_v`` to at
+       most 1.6 V, the least limit that the script reads from the
+       installed card, and a test fails when the two differ. The test
+       that reads the raw file without the script finds VDB of M2 the
+       largest at each frequency and agrees with the script within 1e-9 V,
+       and the model's own SOA switch reports a breach only in windows
+       where ``vstress_v`` reads above 1.6 V. The gain study in
+       "The sizer", section "The tile gain", stopped at 28.5 dB, where
+       the sign-off run of the present sizing reads 1.494 V at ff_wcs_85, 0.106 V under the limit.
    * - GR2
      - The power-down fault changes only the bias writer, while once the
        tile is drawn every row is judged on the extraction of the drawn

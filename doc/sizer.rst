@@ -40,9 +40,9 @@ wake-up receiver needs the noise more than the last 10 uA.
 The chosen point
 ----------------
 
-The sizing command of ``make size``, run on the committed files after
-the bias study of the 29-finger tile, printed these figures. The figures
-at tt_27 are at the design frequency.
+The sizing command of ``make size``, run on the committed files at the
+tile gain of 28.5 dB after the bias study of that tile, printed these
+figures. The figures at tt_27 are at the design frequency.
 
 .. list-table::
    :header-rows: 1
@@ -61,19 +61,21 @@ at tt_27 are at the design frequency.
    * - Power from VDD at tt_27
      - 0.425 mW
    * - Cex, Cdc, Rbias
-     - 70 fF, 2 pF, 200 kohm
+     - 90 fF, 2 pF, 200 kohm
    * - Lg, Ls
-     - 15.648 nH, 1.947 nH
+     - 14.487 nH, 2.100 nH
    * - Zin with OUT at AC ground, at tt_27
-     - 51.98 -3.08j ohm
+     - 49.66 -5.28j ohm
    * - Lload, Rload
-     - 17.677 nH, 579.7 ohm
+     - 17.719 nH, 1555.2 ohm
    * - Stage gain (Eq. 2), NF (Eq. 3), FoM
-     - -3.98 dB, 2.09 dB, 3.702 GHz/mW
+     - -4.47 dB, 2.04 dB, 3.423 GHz/mW
    * - Tile voltage gain and NF
-     - 22.00 dB and 2.71 dB
+     - 28.50 dB and 2.34 dB
+   * - Tile voltage gain of the tank alone
+     - 39.71 dB
    * - Tile NF without the noise of Rload
-     - 2.14 dB
+     - 2.09 dB
 
 The sizer's Zin takes OUT at AC ground, so it stands for neither of the
 two loads on OUT that S11 counts (see The corner prediction).
@@ -96,39 +98,47 @@ The same run printed each binding row at its worst corner and band edge.
    * - Voltage gain
      - 12 dB
      - 15 dB
-     - 21.004 dB
-     - ss_bcs_m40 at 2.48 GHz
+     - 27.644 dB
+     - ss_wcs_m40 at 2.48 GHz
    * - NF
      - 4.5 dB
      - 3.5 dB
-     - 3.322 dB
-     - ss_wcs_85 at 2.48 GHz
+     - 2.874 dB
+     - ss_wcs_85 at 2.40 GHz
    * - S11, the worse of the two loads
      - -9 dB
      - -10 dB
-     - -12.635 dB
-     - ss_wcs_m40 at 2.48 GHz
+     - -11.815 dB
+     - ff_bcs_85 at 2.40 GHz
 
-The worst S11 falls under the load in use. At ss_wcs_m40 the tile in use
-gives the -12.635 dB of the table, while the port's worst in the band
-there is -13.358 dB.
+The worst S11 falls under the port on OUT. At ff_bcs_85 the port gives
+the -11.815 dB of the table, while the tile in use reads -17.066 dB
+there in the prediction.
 
-The sizing moved from 21 fingers at 0.510 V with 80 fF to the point above
-when M2 was first taken from the cascode table (see "Gain error" under
-"Corner proof"). That first sizing of 29 fingers still read the bias
-study of the 21-finger tile. ``sitvane bias`` was then run on the
-29-finger tile and ``make size`` again, and the point stayed where it
+The sizing moved from 21 fingers at 0.510 V with 80 fF to 29 fingers at
+0.490 V with 70 fF when M2 was first taken from the cascode table (see
+"Gain error" under "Corner proof"). Both were sized at a tile gain of
+22 dB. That first sizing of 29 fingers still read the bias study of the
+21-finger tile. ``sitvane bias`` was then run on the 29-finger tile and
+``make size`` again, and the point of the 22 dB tile stayed where it
 was. Only its figures moved a little. The current target went from
 476.9 to 475.2 uA and the worst current from 474.5 to 475.1 uA, the
 least gain from 21.008 to 21.004 dB, the worst S11 from -12.631 to
 -12.635 dB, and the mirror factor k at tt_27 from 1.155 to 1.154.
 
+The tile gain was then raised to 28.5 dB (see The tile gain). The finger
+count and VGS stayed, Cex went from 70 to 90 fF and Rload from 579.7 to
+1555.2 ohm. ``sitvane bias`` was run again on the 28.5 dB tile and
+``make size`` again until the sizing stopped moving. On the first pass
+the length of the reference resistor went from 72.030 to 72.005 um, and
+on the second nothing moved.
+
 The stage gain is the transducer gain into a matched 50 ohm output, the
 quantity of Eq. 2. It is small because a sub-milliwatt stage of 58 um
 has an fT near 9 GHz and Cex lowers it further. The tile does not run
 into 50 ohm. Its OUT is a tank of the load inductor and 100 fF, which
-alone would give 39.8 dB of voltage gain, and Rload brings that down to
-the 22 dB asked for.
+alone would give 39.71 dB of voltage gain, and Rload brings that down to
+the 28.5 dB asked for.
 
 How a point is scored
 ---------------------
@@ -177,9 +187,9 @@ the cascode table. The table's Sid was taken with the gate shorted, so
 for M1 it includes the gate-resistance noise through gm, and we take
 that share out before adding the gate resistance as its own source in
 series with the gate. M2's gate is at AC ground in the tile as in its
-table, so its Sid is used whole. The terms at the chosen point are 0.232
-for Lg, 0.031 for the gate, 0.008 for Rbias, 0.007 for Ls, 0.159 for M1
-and 0.182 for M2.
+table, so its Sid is used whole. The terms at the chosen point are 0.2038
+for Lg, 0.0275 for the gate, 0.0064 for Rbias, 0.0084 for Ls, 0.1750 for
+M1 and 0.1780 for M2.
 
 **Power.** P is VDD times the supply current. The sizer adds the
 reference branch of the bias mirror to the core current. M1 of N fingers
@@ -263,9 +273,9 @@ a small device with little Cex is already close to 50 ohm, so many of the
 best points would need far less than 1 nH of Ls. The sizer keeps the
 figures of the points that only the floor rejects and prints an
 "Ls floor binds" line when the best of them beats the best FoM. In the
-committed sizing that point has 0.039 nH of Ls, 21 fingers at 0.530 V
-without Cex, and a FoM of 6.86 against 5.80 GHz/mW, so the floor costs
-15 percent of FoM at tt_27.
+committed sizing at 28.5 dB that point has 0.039 nH of Ls, 21 fingers at
+0.530 V without Cex, and a FoM of 6.86 against 5.80 GHz/mW, so the floor
+costs 15 percent of FoM at tt_27.
 
 **The cascode limit.** The 0.3 limit on w Cx/gm2 was set for the 5.8 GHz
 proof cases, where Eq. 2 leaves out the current lost into the cascode
@@ -274,7 +284,8 @@ low-density points whose S11 holds best over the corners, while the
 noise factor already counts M2 through Cx. The sizer therefore keeps it
 by default, so that the proof cases stay inside the range where Eq. 2
 was proved, and ``--cascode-limit`` sets it or ``--no-cascode-limit``
-lifts it. The current-against-noise table below is given both ways.
+lifts it. "Current against noise" below gives the cost of the limit at
+the 22 dB tile gain.
 
 Sizing for the worst corner
 ---------------------------
@@ -310,7 +321,7 @@ reads from ``signoff/lna24.limits.toml``.
      - Lg and Ls are centred again on the extracted tile, so before that
        S11 only has to hold over the corners.
 
-``sitvane bias`` on the present sizing gives a sigma of 4.09 percent, so
+``sitvane bias`` on the 28.5 dB tile gives a sigma of 4.09 percent, so
 the current target is 550 uA over 1.05 (1 + 2.5 x 0.0409) = 1.157, or
 475.2 uA.
 
@@ -324,11 +335,11 @@ worst S11 over the band, the corners and the two loads, while Re(Zin) at
 tt_27 and the design frequency stays within 5 ohm of 50 ohm under each
 load. It tries Lg from 0.92 to 1.08 and Ls from 0.7 to 1.9 times the
 tt_27 match, then a finer grid around the best, and neither may fall
-below 1 nH. At the chosen point the centred pair gives -12.635 dB at
-ss_wcs_m40 in use, and ff_bcs_85 follows at -12.651 dB under the port.
-On the sizing before S11 counted the in-use load (Cex 70 fF), centring
-lowered the worst S11 from -11.06 dB, with Lg and Ls of the tt_27 match,
-to -11.67 dB.
+below 1 nH. At the chosen point the centred pair gives -11.815 dB at
+ff_bcs_85 under the port, and ff_wcs_85 follows at -11.820 dB in use.
+On an earlier sizing of the 22 dB tile, made before S11 counted the
+in-use load (Cex 70 fF), centring lowered the worst S11 from -11.06 dB,
+with Lg and Ls of the tt_27 match, to -11.67 dB.
 
 The corners cost time, so the sizer takes the candidates there in stages.
 It first predicts each at tt_27 over the band, then its supply at every
@@ -337,7 +348,7 @@ gain and NF targets are predicted at every corner with their tt_27 match.
 Centring Lg and Ls moves gain and NF by a few tenths of a dB at most,
 which the 0.5 dB allows for. The survivors are then centred and checked
 in batches of 32, in the order of the ranking, and the first batch that
-holds a candidate gives the pick. In the run of the present sizing 2352
+holds a candidate gives the pick. In the main sizing at 28.5 dB, 4026
 candidates went to every corner and 32 were centred.
 
 When no candidate holds every row with its margin, the sizer prints the
@@ -363,11 +374,12 @@ for each supply budget at ff_bcs_85 from 250 to 550 uA in steps of
 25 uA, the candidate of least worst NF among those that hold the
 current, gain and S11 rows with their margins and whose supply at
 ff_bcs_85 stays within the budget. It marks whether the NF holds its own
-target of 3.5 dB. The runs below used the 22 dB tile gain unless a row
-says otherwise, and were made on the committed inputs, with M2 from the
-cascode table and the bias study of the tile of 29 fingers.
+target of 3.5 dB. The table below was printed at the tile gain of
+28.5 dB on the committed inputs, with M2 from the cascode table and the
+bias study of the 28.5 dB tile. The last column compares the same worst
+NF with the stretch limit of 3 dB.
 
-.. list-table:: Least worst NF for a supply budget, with the cascode limit of 0.3
+.. list-table:: Least worst NF for a supply budget at 28.5 dB, with the cascode limit of 0.3
    :header-rows: 1
 
    * - Budget at ff_bcs_85 (uA)
@@ -376,116 +388,276 @@ cascode table and the bias study of the tile of 29 fingers.
      - NF target
      - Supply at ff_bcs_85 and tt_27 (uA)
      - FoM at tt_27 (GHz/mW)
+     - Stretch NF
    * - 250
-     - 13 fingers, 0.490 V, 120 fF
-     - 4.664
+     - 13 fingers, 0.490 V, 130 fF
+     - 3.997
      - missed
-     - 238.3 and 179.6
-     - 1.536
+     - 238.3 and 179.7
+     - 1.411
+     - missed
    * - 275
-     - 15 fingers, 0.490 V, 80 fF
-     - 4.164
+     - 15 fingers, 0.490 V, 100 fF
+     - 3.595
      - missed
      - 267.9 and 201.5
-     - 2.405
+     - 2.066
+     - missed
    * - 300
-     - 17 fingers, 0.490 V, 60 fF
-     - 3.940
-     - missed
+     - 17 fingers, 0.490 V, 80 fF
+     - 3.385
+     - held
      - 297.5 and 223.3
-     - 3.044
+     - 2.654
+     - missed
    * - 325
-     - 18 fingers, 0.490 V, 60 fF
-     - 3.860
-     - missed
+     - 18 fingers, 0.490 V, 80 fF
+     - 3.318
+     - held
      - 312.3 and 234.2
-     - 3.168
+     - 2.768
+     - missed
    * - 350
-     - 20 fingers, 0.490 V, 60 fF
-     - 3.721
-     - missed
+     - 20 fingers, 0.490 V, 80 fF
+     - 3.206
+     - held
      - 341.9 and 256.0
-     - 3.392
+     - 2.976
+     - missed
    * - 375
-     - 22 fingers, 0.490 V, 60 fF
-     - 3.618
-     - missed
+     - 22 fingers, 0.490 V, 80 fF
+     - 3.113
+     - held
      - 371.5 and 277.8
-     - 3.587
-   * - 400
-     - 20 fingers, 0.500 V, 70 fF
-     - 3.538
+     - 3.159
      - missed
+   * - 400
+     - 20 fingers, 0.500 V, 80 fF
+     - 3.048
+     - held
      - 396.0 and 297.9
-     - 3.539
+     - 3.317
+     - missed
    * - 425
-     - 25 fingers, 0.490 V, 70 fF
-     - 3.477
+     - 25 fingers, 0.490 V, 90 fF
+     - 2.984
      - held
      - 415.9 and 310.6
-     - 3.610
-   * - 450
-     - 27 fingers, 0.490 V, 70 fF
-     - 3.391
+     - 3.182
      - held
-     - 445.5 and 332.4
-     - 3.745
+   * - 450
+     - 23 fingers, 0.500 V, 90 fF
+     - 2.911
+     - held
+     - 447.2 and 335.9
+     - 3.392
+     - held
    * - 475
-     - 24 fingers, 0.500 V, 70 fF
-     - 3.346
+     - 24 fingers, 0.500 V, 90 fF
+     - 2.880
      - held
      - 464.2 and 348.5
-     - 3.938
+     - 3.478
+     - held
    * - 500 to 550
-     - 29 fingers, 0.490 V, 70 fF
-     - 3.322
+     - 29 fingers, 0.490 V, 90 fF
+     - 2.874
      - held
      - 475.1 and 354.2
-     - 3.863
+     - 3.424
+     - held
 
 Above 475 uA the current target of 475.2 uA binds, so the last three
 budgets give the same point, which is the committed point. At 475 uA the
 committed point, predicted at 475.1 uA, is just over the budget, and a
-narrower point of 24 fingers takes its place.
+narrower point of 24 fingers takes its place. At the 22 dB tile gain the
+same table held the NF target only from 425 uA up, and its least-NF
+point, then the committed one, had a worst NF of 3.322 dB.
 
-Without the cascode limit the table is the same from 350 uA up. Below it
-wider points at lower VGS win. 20 fingers at 0.470 V give 4.151 dB at
-250 uA, 22 fingers at 0.470 V give 4.046 dB at 275 uA, 20 fingers at
-0.480 V give 3.921 dB at 300 uA and 22 fingers at 0.480 V give 3.808 dB
-at 325 uA. The limit therefore costs noise only at currents where no
-point holds the NF target anyway.
+At the 22 dB tile gain, on the bias study of the 22 dB tile, the table
+without the cascode limit was the same from 350 uA up. Below it wider
+points at lower VGS won. 20 fingers at 0.470 V gave 4.151 dB at 250 uA,
+22 fingers at 0.470 V gave 4.046 dB at 275 uA, 20 fingers at 0.480 V
+gave 3.921 dB at 300 uA and 22 fingers at 0.480 V gave 3.808 dB at
+325 uA. At that gain the limit therefore cost noise only at currents
+where no point held the NF target anyway. The table without the limit
+was not run at 28.5 dB.
 
 **The stretch pair.** The stretch rows ask for an NF of 3 dB and a supply
-current of 400 uA, each at all 13 corners. At a budget of 400 uA the
-least worst NF is 3.538 dB, above even the binding target of 3.5 dB, so
-this method cannot meet the two together at the 22 dB tile gain. The
-table is the analysis that keeps ``nf_stretch`` and ``current_stretch``
-on the pending list with their best figures. We tried three ways to reach
-both, each a run of the table with one input changed.
+current of 400 uA, each at all 13 corners. At 28.5 dB and a budget of
+400 uA the least worst NF is 3.048 dB, 0.048 dB over 3 dB. The least
+budget whose point holds 3 dB is 425 uA, where 25 fingers at 0.490 V
+with 90 fF give 2.984 dB and are predicted at 415.9 uA at ff_bcs_85,
+15.9 uA over 400 uA. No point of the table holds both, so the committed
+point is the least-NF point, as before. It holds the stretch NF with a
+predicted 2.874 dB and misses the stretch current with a predicted
+475.1 uA at ff_bcs_85. The table is the analysis that keeps
+``current_stretch`` on the pending list with its best figure. We tried
+three ways to reach both, each a run of the table with one input
+changed.
 
 .. list-table:: Attempts at the stretch pair, least worst NF at a 400 uA budget
    :header-rows: 1
 
    * - Attempt
      - Command
+     - Tile gain
      - Worst NF at 400 uA
      - Result
    * - More width at a lower current density
      - ``--current-table --no-cascode-limit``
+     - 22 dB
      - 3.538 dB
      - No change at 400 uA. The wider points win only below 350 uA.
    * - A lower-noise input network, Rbias of 400 kohm
      - ``--current-table --network`` with ``rbias_ohm = 400e3``
+     - 22 dB
      - 3.521 dB
      - 0.017 dB better, and it doubles the gate's time constant at
        start-up.
-   * - A higher tile gain, 26 and 30 dB
-     - ``--current-table --voltage-gain 26`` and ``30``
-     - 3.210 and 2.964 dB
-     - Rload's share of the noise falls. At 30 dB the prediction meets
-       the pair with 0.036 dB to spare, at 20 fingers, 0.500 V and
-       90 fF, predicted at 396.0 uA. The compression row decides the
-       gain, and its bench is not built, so the gain stays at 22 dB.
+   * - A higher tile gain
+     - ``--current-table --voltage-gain G``
+     - 26, 28, 28.5, 29, 29.5 and 30 dB
+     - 3.210, 3.079, 3.048, 3.021, 2.994 and 2.964 dB
+     - Rload's share of the noise falls. The prediction meets the pair
+       from 29.5 dB up, at 20 fingers and 0.500 V, but the device
+       voltage stops the gain at 28.5 dB, where the pair is missed by
+       0.048 dB.
+
+The first two attempts ran at 22 dB on the bias study of the 22 dB tile.
+The higher gains, all but 28.5 dB, ran on the inputs of the same study,
+before ``sitvane bias`` was run on the 28.5 dB tile. The figure at
+28.5 dB is that of the table above. On those inputs the unlimited budget
+gave 29 fingers at 0.490 V with 100 fF and a worst NF of 2.848 dB at
+29 dB, and 2.801 dB at 30 dB.
+
+The tile gain
+-------------
+
+The tile's voltage gain is an input of the sizer, ``--voltage-gain``,
+and ``make size`` takes its default of 28.5 dB. We set it rather than
+search it because Rload trades noise against swing. With the load
+inductor tuned to OUT and no Rload, the tank alone would give 39.71 dB
+at the chosen point. Rload in parallel brings the gain down to the
+target, and its noise adds to the tile's. At the chosen point it raises
+the tile NF at tt_27 from 2.09 to 2.34 dB. A higher gain asks for a
+larger Rload, whose noise current is smaller, so the NF falls as the
+gain rises. At a 400 uA budget the least worst NF goes from 3.538 dB at
+22 dB to 3.048 dB at 28.5 dB (see Current against noise).
+
+A higher gain also swings OUT further, so we set the gain as high as the
+following bounds allow at the worst corner and band edge, and never
+below 15 dB.
+
+.. list-table:: Bounds on the tile gain
+   :header-rows: 1
+
+   * - Bound
+     - Limit
+     - Design margin
+     - Bench figure
+   * - Input 1 dB point
+     - -30 dBm or more
+     - 2 dB, so -28 dBm or more
+     - ``p1db_dbm`` of ``compression``
+   * - Largest limited terminal voltage of M1 and M2 at -30 dBm
+     - 1.6 V or less
+     - 0.1 V, so 1.5 V or less
+     - ``vstress_v`` of ``compression``
+   * - Stability factor mu from 0.1 to 20 GHz
+     - 1 or more
+     - none
+     - ``mu_min`` of ``stability``
+
+The benches are described in "Large-signal benches of lna24" and
+"Small-signal benches of lna24". To find the gain, we sized the tile at
+three gains with ``sitvane size --freq 2.44e9 --rank nf --voltage-gain G``
+into scratch files, at 30 dB with ``--supply-budget 400e-6`` as well,
+and ran the compression bench, and at 30 dB the stability bench, on
+each with the project's bench runner, ``sitvane.bench.run``, one ngspice
+thread a run. These runs at 29 and 30 dB are not part of CI, and no
+test repeats them. The point at 28.5 dB is the committed one, and the
+sign-off run takes both benches to it at all 13 corners.
+
+.. list-table:: Gain study on the schematic, worst over the corners run and the band
+   :header-rows: 1
+
+   * - Gain
+     - Point
+     - Corners run
+     - Greatest vstress
+     - Least P1dB
+     - Least mu
+     - Predicted worst NF and supply at ff_bcs_85
+   * - 30 dB
+     - 20 fingers, 0.500 V, 90 fF, Rload 2128.8 ohm
+     - all 13
+     - 1.547 V at ff_wcs_85
+     - -21.732 dBm at ff_wcs_85
+     - 1.0289 at ss_wcs_m40
+     - 2.964 dB and 396.0 uA
+   * - 29 dB
+     - 29 fingers, 0.490 V, 100 fF, Rload 1749.1 ohm
+     - ff_bcs_m40, ff_bcs_85, ff_wcs_85
+     - 1.509 V at ff_wcs_85
+     - -21.335 dBm at ff_wcs_85
+     - not run
+     - 2.848 dB and 475.1 uA
+   * - 28.5 dB
+     - 29 fingers, 0.490 V, 90 fF, Rload 1555.2 ohm
+     - ff_wcs_85
+     - 1.494 V at ff_wcs_85
+     - -20.594 dBm at ff_wcs_85
+     - 1.0367 at ss_wcs_m40, all 13 in sign-off
+     - 2.874 dB and 475.1 uA
+
+The predicted figures at 29 and 30 dB are those of the current table at
+that gain on the bias study of the 22 dB tile, and those at 28.5 dB are
+the main sizing's. At 28.5 dB the study ran the compression bench at
+ff_wcs_85 alone, where both higher gains had their greatest vstress.
+The sign-off run of the committed tile gave the same 1.494 V there, and
+its figures at every corner are in "Large-signal benches of lna24". The
+least mu lies at the 20 GHz top of the sweep both at 30 dB and in
+sign-off.
+
+The device voltage binds. The output swings above VDD through the load
+inductor, and the largest of the six limited voltages is v(OUT) itself,
+the drain-to-bulk voltage VDB of M2, because M2's bulk is at VSS. It is
+greatest at ff_wcs_85 and 2.40 GHz. At 30 dB twelve of the 13 corners
+read above 1.5 V, and at 29 dB ff_wcs_85 reads 1.509 V. The other two
+bounds hold with room even at 30 dB, where the least P1dB is 6.3 dB
+above -28 dBm and mu stays above 1.02. We step the gain by 0.5 dB, and
+28.5 dB is the highest step whose vstress holds 1.5 V, at 1.494 V.
+
+Raising the gain from 22 to 28.5 dB kept the finger count and VGS, so
+the bias, and with it the supply current, stayed where it was, while the
+NF fell. The next table gives the two corners that bound the NF and the
+current, from the sign-off runs of the two committed tiles on the
+schematic.
+
+.. list-table:: Sign-off benches before and after the gain change
+   :header-rows: 1
+
+   * - Figure
+     - 22 dB tile
+     - 28.5 dB tile
+   * - NF at ss_wcs_85
+     - 3.312 dB
+     - 2.858 dB
+   * - NF at ff_bcs_85
+     - 2.895 dB
+     - 2.545 dB
+   * - Supply current at ss_wcs_85
+     - 308.7 uA
+     - 308.665 uA
+   * - Supply current at ff_bcs_85
+     - 483.4 uA
+     - 483.388 uA
+
+On the schematic the 28.5 dB tile holds the stretch NF of 3 dB at all 13
+corners, with 2.858 dB at ss_wcs_85 the greatest, where the 22 dB tile
+missed it at three of the six 85 C corners. The supply current still
+misses the stretch limit of 400 uA at four corners.
 
 Speed
 -----
@@ -496,9 +668,10 @@ at tt_27 (``benches/lna24/single.sp``, which runs the operating point, AC
 and noise at 2.44 GHz), three times each, and prints the medians. In its
 run on this machine the sizing took 2.57 s and one ngspice run 0.35 s, so
 the whole sizing, 13 corners at three frequencies each, costs 7.4 such
-runs. That run was made on the sizing before S11 counted the in-use load
-(Cex 70 fF), whose centring took OUT at AC ground where the present sizer
-centres under both loads. It is a benchmark and gates nothing.
+runs. That run was made on an earlier sizing of the 22 dB tile, before
+S11 counted the in-use load (Cex 70 fF), whose centring took OUT at AC
+ground where the present sizer centres under both loads. It is a
+benchmark and gates nothing.
 
 The tile's output
 -----------------
@@ -509,14 +682,15 @@ is the value whose whole model tunes that out at the design frequency.
 Rload then sets the voltage gain to the incident wave, v(OUT) over
 vs / 2, from the network's own transconductance at the design frequency.
 It used to be set from Eq. 2 scaled by the delivery factor, which left
-the simulated tile gain at tt_27 0.37 dB below the asked gain. In a
-run of ``tests/test_band.py`` on the present sizing the gain bench gives
-21.994 dB at 2.44 GHz and tt_27, 0.006 dB below. The target is 22 dB by
-default and must be 15 dB or more, and a target above what the tank
-alone gives is refused. The tile NF adds the noise of
-Rload and of the load inductor's loss to the stage's noise factor,
-referred through the stage transconductance. At the chosen point the
-noise of Rload raises the tile NF at tt_27 from 2.14 to 2.71 dB.
+the simulated tile gain at tt_27 0.37 dB below the asked gain. In the
+full test run of the present sizing, ``tests/test_band.py`` printed a
+gain of 28.490 dB from the gain bench at 2.44 GHz and tt_27, 0.010 dB
+below the sizer's 28.500 dB. The target is 28.5 dB by default (see The
+tile gain) and must be 15 dB or more, and a target above what the tank
+alone gives is refused. The tile NF adds the noise of Rload and of the
+load inductor's loss to the stage's noise factor, referred through the
+stage transconductance. At the chosen point the noise of Rload raises
+the tile NF at tt_27 from 2.09 to 2.34 dB.
 
 Input files
 -----------
@@ -578,10 +752,13 @@ Checks
 ------
 
 A run of ``tests/test_sizer.py``, ``tests/test_sizer_spice.py`` and
-``tests/test_fom_table.py`` on the present sizing printed these
-comparisons at its end. The point of the tile comparisons is the
+``tests/test_fom_table.py`` on the 22 dB tile printed these
+comparisons at its end, and the full test run of the 28.5 dB tile
+printed the same figures. The point of the tile comparisons is the
 2.44 GHz proof point, 19 fingers at VGS = 0.520 V with 40 fF, which
-``--typical-only`` gives under 0.46 mW.
+``--typical-only`` gives under 0.46 mW. Note that the tests size that
+point at a tile gain of 22 dB, their own input, and not at the 28.5 dB
+of the committed tile.
 
 .. list-table::
    :header-rows: 1
@@ -691,12 +868,14 @@ prediction and the simulated NF within 0.7 dB.
      - 50.00 and 48.94 ohm
      - 700.9 and 655.5 uA
 
-These figures were printed by
+These figures were printed by the full test run of the present sizing
+on this machine, which sized and simulated the three cases in 19.7 s.
+An earlier run of
 ``.venv/bin/python -m pytest -q -p no:cacheprovider tests/test_proof.py tests/test_corner_proof.py``
-in a run on this machine, which sized and simulated the three cases in
-9.0 s. With M2 taken from the cascode table, the third case moved from
-9 fingers at 0.650 V to 7 fingers at 0.700 V. It sizes by the
-reference's rule, so that Cex stays at zero and the Miller term is large.
+on the 22 dB tile printed the same figures. With M2 taken from the
+cascode table, the third case moved from 9 fingers at 0.650 V to 7
+fingers at 0.700 V. It sizes by the reference's rule, so that Cex stays
+at zero and the Miller term is large.
 At 5.8 GHz under the cap the sizer searched Cex as well, and the best
 point it found still had none. In every case the simulated gain is below
 the prediction, by 0.24 to 0.50 dB, while the NF agrees within 0.02 dB. The S-parameters from ``.sp``
@@ -736,7 +915,7 @@ shift could stay inside the window.
      - +0.95 and -1.78 dB
      - Counted, fails
 
-The patched proof took 9.6 s in the same run. An unpatched copy, run the
+The patched proof took 8.9 s in the same run. An unpatched copy, run the
 same way, repeats the unpatched results exactly.
 
 The corner prediction
@@ -777,7 +956,7 @@ load inductor's loss to the stage's. The pad and Cdc plate estimates stay
 as the benches carry them. M1 is taken from the corner's finger table.
 M2 is taken from the corner's cascode table at the same VGS of M1, so it
 has the body bias and VDS that it has in the tile, with its source on the
-cascode node. The least gain then lies within 0.03 dB of the gain bench
+cascode node. The least gain then lies within 0.02 dB of the gain bench
 at the proof corners (see "Gain error" under "Corner proof").
 
 S11 is the worse of two loads on OUT, taken at each frequency before the
@@ -792,11 +971,11 @@ are those of the load in use. The sparam bench measures the same two
 figures (see "Small-signal benches of lna24", section "The benches").
 
 ``make size`` runs the prediction after the sizing, and a test holds the
-committed CSV to a fresh run. ``sitvane predict`` on the present sizing
-wrote the whole prediction in 0.7 s on this machine. The corner sizing
-evaluates many candidates at once with the same code, and a test holds
-the worst figures that it accepted to those of ``sitvane predict`` on
-the file that it wrote.
+committed CSV to a fresh run. ``sitvane predict`` on the committed
+sizing at 28.5 dB wrote the whole prediction in 1.5 s on this machine.
+The corner sizing evaluates many candidates at once with the same code,
+and a test holds the worst figures that it accepted to those of
+``sitvane predict`` on the file that it wrote.
 
 .. list-table:: Prediction of the committed sizing, worst in the band
    :header-rows: 1
@@ -810,51 +989,51 @@ the file that it wrote.
      - S11 in use (dB)
    * - tt_27
      - 354.2
-     - 21.777 at 2.48
-     - 2.736 at 2.40
-     - -16.832 at 2.40
-     - -16.832
-     - -17.284
+     - 28.227 at 2.48
+     - 2.373 at 2.40
+     - -16.084 at 2.40
+     - -16.084
+     - -16.783
    * - ss_wcs_m40
      - 256.8
-     - 21.031 at 2.48
-     - 2.587 at 2.48
-     - -12.635 at 2.48
-     - -13.358
-     - -12.635
+     - 27.644 at 2.48
+     - 2.202 at 2.48
+     - -12.737 at 2.48
+     - -14.175
+     - -12.737
    * - ss_bcs_m40
      - 304.0
-     - 21.004 at 2.48
-     - 2.472 at 2.40
-     - -14.118 at 2.40
-     - -14.118
-     - -15.247
+     - 27.724 at 2.48
+     - 2.137 at 2.40
+     - -12.983 at 2.40
+     - -12.983
+     - -15.566
    * - ss_wcs_85
      - 307.1
-     - 21.344 at 2.48
-     - 3.322 at 2.48
-     - -16.695 at 2.48
-     - -17.938
-     - -16.695
+     - 27.733 at 2.48
+     - 2.874 at 2.40
+     - -15.484 at 2.48
+     - -18.191
+     - -15.484
    * - ff_bcs_85
      - 475.1
-     - 22.327 at 2.48
-     - 2.890 at 2.40
-     - -12.651 at 2.40
-     - -12.651
-     - -14.907
+     - 28.700 at 2.48
+     - 2.540 at 2.40
+     - -11.815 at 2.40
+     - -11.815
+     - -17.066
    * - ff_wcs_85
      - 407.3
-     - 22.489 at 2.48
-     - 2.903 at 2.48
-     - -12.674 at 2.48
-     - -14.677
-     - -12.674
+     - 28.667 at 2.48
+     - 2.520 at 2.48
+     - -11.820 at 2.48
+     - -15.628
+     - -11.820
 
 The greatest S11 is the worse of the two loads. The port and in-use
 columns are each the worst of their load in the band. The figures are
 those of ``sitvane predict`` on the committed sizing, the prediction
-that ``make size`` wrote after the bias study of the 29-finger tile, and
+that ``make size`` wrote after the bias study of the 28.5 dB tile, and
 the other seven corners are in the CSV.
 
 Corner proof
@@ -882,28 +1061,27 @@ in NF.
      - Greatest S11 (dB)
    * - tt_27
      - 354.2 and 356.6
-     - 21.777 and 21.770
-     - 2.736 and 2.731
-     - -16.832 and -16.745
+     - 28.227 and 28.214
+     - 2.373 and 2.365
+     - -16.084 and -16.062
    * - ss_wcs_85
      - 307.1 and 308.7
-     - 21.344 and 21.339
-     - 3.322 and 3.311
-     - -16.695 and -16.731
+     - 27.733 and 27.721
+     - 2.874 and 2.857
+     - -15.484 and -15.553
    * - ff_bcs_85
      - 475.1 and 483.4
-     - 22.327 and 22.352
-     - 2.890 and 2.895
-     - -12.651 and -12.515
+     - 28.700 and 28.716
+     - 2.540 and 2.544
+     - -11.815 and -11.742
    * - ss_wcs_m40
      - 256.8 and 256.0
-     - 21.031 and 21.029
-     - 2.587 and 2.541
-     - -12.635 and -12.606
+     - 27.644 and 27.634
+     - 2.202 and 2.151
+     - -12.737 and -12.722
 
-The figures of this section were printed by
-``.venv/bin/python -m pytest -q -p no:cacheprovider tests/test_proof.py tests/test_corner_proof.py``
-in one run on this machine on the present sizing, unless a table says
+The figures of this section were printed by the full test run of the
+present sizing, the 28.5 dB tile, on this machine, unless a table says
 otherwise.
 
 The next table splits the S11 of the same corners into its two loads, each
@@ -911,7 +1089,7 @@ the worst in the band. The predicted figures are those of ``sitvane
 predict`` on the committed sizing. The simulated ones are those of the
 sparam bench in the sign-off run of the present sizing. Its worse load
 equals the S11 of the table above at three corners and reads 0.001 dB
-higher at ss_wcs_m40, -12.605 against -12.606 dB.
+higher at ss_wcs_m40, -12.721 against -12.722 dB.
 
 .. list-table:: S11 under both loads, predicted and simulated
    :header-rows: 1
@@ -920,17 +1098,17 @@ higher at ss_wcs_m40, -12.605 against -12.606 dB.
      - Port on OUT (dB)
      - In use (dB)
    * - tt_27
-     - -16.832 and -16.745
-     - -17.284 and -17.286
+     - -16.084 and -16.062
+     - -16.783 and -16.795
    * - ss_wcs_85
-     - -17.938 and -17.954
-     - -16.695 and -16.731
+     - -18.191 and -18.286
+     - -15.484 and -15.553
    * - ff_bcs_85
-     - -12.651 and -12.515
-     - -14.907 and -14.633
+     - -11.815 and -11.742
+     - -17.066 and -16.698
    * - ss_wcs_m40
-     - -13.358 and -13.325
-     - -12.635 and -12.605
+     - -14.175 and -14.135
+     - -12.737 and -12.721
 
 .. list-table:: Change from tt_27, predicted and simulated
    :header-rows: 1
@@ -939,20 +1117,20 @@ higher at ss_wcs_m40, -12.605 against -12.606 dB.
      - Gain (dB)
      - NF (dB)
    * - ss_wcs_85
-     - -0.433 and -0.431
-     - +0.586 and +0.580
+     - -0.495 and -0.492
+     - +0.501 and +0.493
    * - ff_bcs_85
-     - +0.551 and +0.582
-     - +0.154 and +0.163
+     - +0.472 and +0.502
+     - +0.166 and +0.180
    * - ss_wcs_m40
-     - -0.746 and -0.740
-     - -0.150 and -0.190
+     - -0.583 and -0.579
+     - -0.171 and -0.213
 
 Every figure lies inside its window. The largest error of a change is
-0.040 dB of NF at ss_wcs_m40, against 0.2 dB, and 0.031 dB of gain at
+0.042 dB of NF at ss_wcs_m40, against 0.2 dB, and 0.030 dB of gain at
 ff_bcs_85, against 0.3 dB. The supply current at ff_bcs_85 reads 1.7
 percent above the prediction, which the current margin's factor of 1.05
-covers. The predicted S11 lies within 0.14 dB of the bench at each of
+covers. The predicted S11 lies within 0.08 dB of the bench at each of
 the four corners, and the two agree on the worse load everywhere, the
 port at tt_27 and ff_bcs_85 and the load in use at the two ss corners.
 
@@ -975,21 +1153,21 @@ the patch changes nothing, so the copy passes there.
      - Windows missed
    * - ss_wcs_85
      - 328.0 and 308.7
-     - 21.822 and 21.339
-     - 3.023 and 3.311
-     - +0.476 and -0.293
+     - 28.211 and 27.721
+     - 2.571 and 2.857
+     - +0.475 and -0.294
      - Supply, S11, change of gain, change of NF
    * - ff_bcs_85
      - 354.4 and 483.4
-     - 21.227 and 22.352
-     - 3.129 and 2.895
-     - -1.131 and +0.229
-     - Supply, change of gain, change of NF
+     - 27.799 and 28.716
+     - 2.691 and 2.544
+     - -0.931 and +0.138
+     - Supply, change of gain
    * - ss_wcs_m40
      - 333.5 and 256.0
-     - 21.865 and 21.029
-     - 2.483 and 2.541
-     - +0.828 and -0.063
+     - 28.197 and 27.634
+     - 2.178 and 2.151
+     - +0.549 and +0.018
      - Supply, change of gain
 
 The patched copy fails at all three corners, while the unpatched
@@ -997,7 +1175,7 @@ prediction passes at all four. The supply current catches the patch
 everywhere, because the bias point that sets it follows from the
 corner's device table. The absolute gain and NF stay inside their
 windows, so apart from S11 at ss_wcs_85, where the patched prediction
-reads -13.303 dB against -16.731 dB, only the windows on supply and on
+reads -12.756 dB against -15.553 dB, only the windows on supply and on
 the change from tt_27 see the patch.
 
 An unpatched copy repeats the prediction exactly.
@@ -1018,14 +1196,14 @@ the bench, and the predicted current at the proof corners within
      - ff_bcs_85
      - ss_wcs_m40
    * - 12 fingers, VGS 0.56 V, Cex 100 fF
-     - 437.6 and 436.7 uA
+     - 437.7 and 436.7 uA
      - 379.4 and 378.3 uA
-     - 564.3 and 565.3 uA
+     - 564.3 and 565.2 uA
      - 337.2 and 335.2 uA
    * - 40 fingers, VGS 0.48 V, Cex 40 fF
      - 405.4 and 408.6 uA
-     - 351.1 and 353.3 uA
-     - 548.2 and 559.2 uA
+     - 351.2 and 353.2 uA
+     - 548.2 and 559.1 uA
      - 290.2 and 289.2 uA
 
 In an earlier run of the same check, with k held at the study's value
@@ -1034,9 +1212,9 @@ lay 4.2 percent above the bench at 12 fingers and 3.3 percent below it at
 28 fingers, outside the window, because k falls as VGS rises. Moving k
 with the table's gds/id, as above, brought both within 0.5 percent. The
 study is now of 29 fingers, so the wide tile of the check is 40 fingers.
-In a run of ``tests/test_corner_proof.py -k other_width`` the sizer's
-current at tt_27 lies 0.2 percent above the bench at 12 fingers and
-0.8 percent below it at 40 fingers.
+In the full test run of the present sizing the sizer's current at tt_27
+lies 0.2 percent above the bench at 12 fingers and 0.8 percent below it
+at 40 fingers.
 
 Gain error
 ~~~~~~~~~~
@@ -1052,34 +1230,41 @@ that of the gain bench in the sign-off run of the present sizing.
    :header-rows: 1
 
    * - Corner
-     - Before, 21 fingers (dB)
-     - Now, 29 fingers (dB)
+     - Before, 21 fingers at 22 dB (dB)
+     - 29 fingers at 22 dB (dB)
+     - Now, 29 fingers at 28.5 dB (dB)
      - Now, predicted and simulated (dB)
    * - tt_27
      - +0.165
      - +0.007
-     - 21.777 and 21.770
+     - +0.014
+     - 28.227 and 28.214
    * - ss_wcs_85
      - +0.140
      - +0.005
-     - 21.344 and 21.339
+     - +0.012
+     - 27.733 and 27.721
    * - ff_bcs_85
      - +0.095
      - -0.025
-     - 22.327 and 22.352
+     - -0.016
+     - 28.700 and 28.716
    * - ss_wcs_m40
      - +0.228
      - +0.001
-     - 21.031 and 21.029
+     - +0.010
+     - 27.644 and 27.634
 
 The errors before were printed as ``gain error`` lines by
 ``.venv/bin/python -m pytest -q tests/test_corner_proof.py tests/test_predict.py -p no:cacheprovider``
 on the sizing of 21 fingers at 0.510 V with 80 fF, with M2 taken from the
-finger table. The errors now were printed the same way by
+finger table. The errors of the 22 dB tile of 29 fingers were printed the
+same way by
 ``.venv/bin/python -m pytest -q -p no:cacheprovider tests/test_proof.py tests/test_corner_proof.py``
-on the present sizing, after the bias study of the 29-finger tile. Note
-that the two columns are of different tiles, because the sizer moved the
-point once M2 came from the cascode table.
+on that sizing, after the bias study of the 29-finger tile. The errors
+now were printed by the full test run of the present sizing, the 28.5 dB
+tile. Note that the first two columns are of different tiles, because
+the sizer moved the point once M2 came from the cascode table.
 To separate the model from the move, we also ran ``sitvane predict
 --sizing`` on the earlier sizing file with the cascode tables, in a
 scratch run outside the tests. It gave least gains of 21.604, 21.031,
@@ -1100,7 +1285,7 @@ corner and frequency, and M2 at its own bias alone lowered the least
 gain by 0.16 to 0.19 dB.
 
 M2's source sits on the cascode node, where the finger table has it at
-the bulk. ``sitvane bias`` on the present sizing puts that node 0.58 to
+the bulk. ``sitvane bias`` on the 28.5 dB tile puts that node 0.58 to
 0.70 V above the bulk at the four corners, against 0.56 to 0.68 V on the
 21-finger tile. On the 21-finger tile at tt_27 and at the same current,
 that body bias raised the gds of M2 from 12.9
@@ -1113,9 +1298,9 @@ admittance that it gives, so both the prediction and the sizing follow.
 
 What is left is mostly M1's own drain voltage. The finger table holds M1
 at VDS = 0.6 V, while its drain sits on the cascode node. The largest
-error that remains is -0.025 dB at ff_bcs_85, where the node sits
-furthest from 0.6 V, at 0.704 V in ``sitvane bias`` on the present
-sizing.
+error that remains is -0.016 dB at ff_bcs_85, where the node sits
+furthest from 0.6 V, at 0.704 V in ``sitvane bias`` on the 28.5 dB
+tile.
 
 Limits
 ------
@@ -1136,7 +1321,7 @@ Limits
   capacitances come from it. The cascode table takes M2 at the node
   voltage of a stack of one finger each, which is that of the tile
   because M1 and M2 have the same finger count. Neither holds M1 at its
-  own drain voltage, which leaves the least gain up to 0.03 dB from the
+  own drain voltage, which leaves the least gain up to 0.02 dB from the
   bench at the proof corners (see "Gain error").
 * The corner sizing takes only the candidates of the tt_27 screen within
   0.5 dB of their gain and NF targets to be centred, and centres them in

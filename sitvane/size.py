@@ -377,7 +377,8 @@ def main(argv=None):
                         help="write the candidate of least shortfall when none holds every row, naming its missed rows")
     parser.add_argument("--current-table", action="store_true",
                         help="print the least worst NF for each supply budget and write nothing")
-    parser.add_argument("--voltage-gain", type=finite, default=22.0, help="tile voltage gain in dB, 15 or more")
+    parser.add_argument("--voltage-gain", type=finite, default=sizer.TILE_VOLTAGE_GAIN_DB,
+                        help=f"tile voltage gain in dB, 15 or more (default {sizer.TILE_VOLTAGE_GAIN_DB:g})")
     parser.add_argument("--length", type=float, default=0.13, help="gate length in um")
     parser.add_argument("--table", type=Path, help="device table for --typical-only, by default the one of tt at 27 C")
     parser.add_argument("--cascode-table", type=Path,

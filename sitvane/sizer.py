@@ -23,6 +23,10 @@ SMALLEST_INDUCTOR_H = 1e-9
 CDC_RANGE_F = (1e-12, 2e-12)
 SMALLEST_RBIAS_OHM = 200e3
 SMALLEST_VOLTAGE_GAIN_DB = 15.0
+
+# The tile's voltage gain, the highest that keeps the largest device voltage of the compression
+# bench 0.1 V under the model card's limit at its worst corner, ff_wcs_85.
+TILE_VOLTAGE_GAIN_DB = 28.5
 CHUNK = 4096
 
 # Reasons for rejecting a point, in the order they are tested
@@ -695,7 +699,7 @@ def search_network(network, bias):
     return dataclasses.replace(network, gate=network.gate + bias.gate_capacitance) if bias else network
 
 
-def size(freq_hz, power_cap=None, voltage_gain_db=22.0, table=None, network=None, bias=None, model=None,
+def size(freq_hz, power_cap=None, voltage_gain_db=TILE_VOLTAGE_GAIN_DB, table=None, network=None, bias=None, model=None,
          length_um=0.13, cascode_limit=CASCODE_LIMIT, rule=False):
     """Size the stage at one frequency from the device table, by the best FoM with Cex at every
     power, or by the reference's rule when asked."""
@@ -719,7 +723,7 @@ def gate_input(table, freq_hz, fingers, vgs, cex, ls, network, model, length_um=
     return complex(gate_impedance(open_source, model.impedance(np.array([ls]), freq_hz))[0])
 
 
-def at(table, freq_hz, fingers, vgs, cex, network, model, bias=None, voltage_gain_db=22.0, length_um=0.13):
+def at(table, freq_hz, fingers, vgs, cex, network, model, bias=None, voltage_gain_db=TILE_VOLTAGE_GAIN_DB, length_um=0.13):
     """The design at one given point, matched as the search would match it."""
     ctx = context(table, freq_hz, search_network(network, bias), model, bias)
     device = Device.from_table(table, length_um, freq_hz, [vgs])

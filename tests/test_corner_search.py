@@ -13,6 +13,8 @@ from sitvane import bias as study
 from sitvane import corner_search, inductor, margins, passives, predict, size, sizer, sizing
 from sitvane.margins import MarginsError, Target
 
+GAIN_DB = sizer.TILE_VOLTAGE_GAIN_DB
+
 MAIN = ["--freq", "2.44e9", "--rank", "nf"]
 SIGNOFF_PENDING = ROOT / "signoff" / "pending"
 
@@ -45,7 +47,7 @@ def setting():
 @pytest.fixture(scope="module")
 def committed(setting):
     mirror = setting.mirrors[study.TYPICAL]
-    return corner_search.size(2.44e9, None, 22.0, setting.tables[study.TYPICAL], setting.network, mirror,
+    return corner_search.size(2.44e9, None, GAIN_DB, setting.tables[study.TYPICAL], setting.network, mirror,
                               setting.model, setting, rank="nf")
 
 
@@ -233,7 +235,8 @@ def test_centring_does_not_worsen_the_worst_match(committed, setting):
     # The same point with Lg and Ls of its tt_27 match
     design = committed.design
     matched = sizer.at(setting.tables[study.TYPICAL], 2.44e9, design.fingers, design.vgs, design.cex,
-                       setting.network, setting.model, setting.mirrors[study.TYPICAL])
+                       setting.network, setting.model, setting.mirrors[study.TYPICAL],
+                       voltage_gain_db=design.output.voltage_gain_db)
     sized = committed.sized
     before = predict.subset(sized, np.array([0]))
     before = predict.Sized(**{**before.__dict__, "lg": np.array([matched.lg]), "ls": np.array([matched.ls])})
@@ -247,7 +250,7 @@ def test_rload_from_the_network_transconductance():
     # 0.2 dB when Rload was set from Eq. 2 scaled by the delivery factor
     typical = next(result for result in predict.predict() if result.corner == study.TYPICAL)
     middle = next(point for point in typical.points if point.freq_hz == 2.44e9)
-    assert middle.gain_db == pytest.approx(22.0, abs=0.05)
+    assert middle.gain_db == pytest.approx(GAIN_DB, abs=0.05)
 
 
 def test_missed_rows_of_the_sizing_are_pending():
@@ -308,10 +311,10 @@ def test_supply_budget_just_past_the_pick(committed, tmp_path, shift, same):
 # The three repairs
 
 def test_no_cap_search_uses_cex(table, network, bias, model, figure):
-    design = sizer.size(2.44e9, None, 22.0, table, network, bias, model)
+    design = sizer.size(2.44e9, None, GAIN_DB, table, network, bias, model)
     assert design.cex > 0
     assert design.rule.cex == 0 and design.rule.fom < design.fom
-    ruled = sizer.size(2.44e9, None, 22.0, table, network, bias, model, rule=True)
+    ruled = sizer.size(2.44e9, None, GAIN_DB, table, network, bias, model, rule=True)
     assert ruled.cex == 0 and ruled.fom == pytest.approx(design.rule.fom)
     figure(f"size: no cap, Cex at every power gives {design.fingers} fingers with Cex {design.cex * 1e15:.0f} fF at "
            f"FoM {design.fom / 1e12:.2f} GHz/mW, the reference's rule {design.rule.fingers} fingers without Cex at "
@@ -340,8 +343,8 @@ def test_floor_binds_at_the_main_point(main_design):
 
 
 def test_cascode_limit_is_an_option(table, network, bias, model):
-    limited = sizer.size(2.44e9, None, 22.0, table, network, bias, model)
-    free = sizer.size(2.44e9, None, 22.0, table, network, bias, model, cascode_limit=None)
+    limited = sizer.size(2.44e9, None, GAIN_DB, table, network, bias, model)
+    free = sizer.size(2.44e9, None, GAIN_DB, table, network, bias, model, cascode_limit=None)
     assert limited.cascode_ratio <= sizer.CASCODE_LIMIT
     assert free.fom >= limited.fom
     assert sizer.CASCODE_NODE not in free.rejected
@@ -368,7 +371,7 @@ def test_options_that_need_the_corners_are_refused(tmp_path, arguments, words):
 
 def sized_with(setting, found_margins):
     edited = dataclasses.replace(setting, margins=found_margins)
-    return corner_search.size(2.44e9, None, 22.0, edited.tables[study.TYPICAL], edited.network,
+    return corner_search.size(2.44e9, None, GAIN_DB, edited.tables[study.TYPICAL], edited.network,
                               edited.mirrors[study.TYPICAL], edited.model, edited, rank="nf")
 
 
@@ -459,7 +462,8 @@ def test_centring_on_the_port_alone_is_worse(committed, setting, monkeypatch):
     # Start from the tt_27 match, as the search does
     design = committed.design
     matched = sizer.at(setting.tables[study.TYPICAL], 2.44e9, design.fingers, design.vgs, design.cex,
-                       setting.network, setting.model, setting.mirrors[study.TYPICAL])
+                       setting.network, setting.model, setting.mirrors[study.TYPICAL],
+                       voltage_gain_db=design.output.voltage_gain_db)
     start = dataclasses.replace(committed.sized, lg=np.array([matched.lg]), ls=np.array([matched.ls]))
     batches = corner_search.corner_figures(setting, start)
 
@@ -485,7 +489,7 @@ def test_current_table_steps(setting):
     mirror = setting.mirrors[study.TYPICAL]
     table = setting.tables[study.TYPICAL]
     budgets = (375e-6, 450e-6)
-    steps = corner_search.current_table(2.44e9, 22.0, table, setting.network, mirror, setting.model, setting, budgets)
+    steps = corner_search.current_table(2.44e9, GAIN_DB, table, setting.network, mirror, setting.model, setting, budgets)
     assert [step.budget for step in steps] == list(budgets)
     for step in steps:
         assert step.fingers is not None and step.hot_supply <= step.budget
@@ -493,7 +497,7 @@ def test_current_table_steps(setting):
     assert steps[1].nf <= steps[0].nf
 
     # The search grid as the table takes it
-    ctx, device = corner_search.search_context(2.44e9, None, 22.0, table, setting.network, mirror, setting.model,
+    ctx, device = corner_search.search_context(2.44e9, None, GAIN_DB, table, setting.network, mirror, setting.model,
                                                0.13)
     with np.errstate(invalid="ignore", divide="ignore"):
         evaluation = sizer.evaluate(ctx, device, sizer.grid(device, sizer.FINGERS, sizer.CEX_F), None,
@@ -507,7 +511,7 @@ def test_current_table_steps(setting):
                               & (points.cex == step.cex))
         assert len(rows) == 1, f"{step.budget}: {len(rows)} points of the search are the pick"
         with np.errstate(invalid="ignore", divide="ignore"):
-            pool = corner_search.drawn_pool(ctx, device, evaluation, rows, setting, 22.0)
+            pool = corner_search.drawn_pool(ctx, device, evaluation, rows, setting, GAIN_DB)
         assert len(pool) == 1
         supplies = {}
         for name in (corner_search.HOT, study.TYPICAL):

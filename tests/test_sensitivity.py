@@ -51,9 +51,9 @@ def test_committed_table_is_reproduced(tmp_path, figure):
                 assert math.isclose(float(new[column]), float(old[column]), abs_tol=1e-3) or (
                     math.isnan(float(new[column])) and math.isnan(float(old[column]))), \
                     f"{old['bench']} {old['corner']} {old['setting']} {column}: {new[column]} against {old[column]}"
-    worst = next(row for row in fresh if row["figure"] == "s11_db" and row["setting"] == "as listed"
-                 and row["corner"] == "ss_wcs_m40")
-    figure(f"sensitivity: s11 at ss_wcs_m40 {float(worst['worst']):.3f} dB, best match at {worst['match_ghz']} GHz")
+    worst = next(row for row in fresh if row["figure"] == "s11_db" and row["setting"] == "as listed")
+    figure(f"sensitivity: s11 at {worst['corner']} {float(worst['worst']):.3f} dB, best match at "
+           f"{worst['match_ghz']} GHz")
 
 
 def test_sweep_without_the_design_point_fails(tmp_path, monkeypatch):

@@ -79,7 +79,8 @@ def test_mirror_factor_follows_the_candidate(grid, bias):
 def test_gate_shunt_more_than_doubles_ls(main_design, table, network, bias, model, figure):
     design = main_design
     loaded_network = dataclasses.replace(network, gate=100e-15)
-    loaded = sizer.at(table, FREQUENCY, design.fingers, design.vgs, design.cex, loaded_network, model, bias)
+    loaded = sizer.at(table, FREQUENCY, design.fingers, design.vgs, design.cex, loaded_network, model, bias,
+                      voltage_gain_db=design.output.voltage_gain_db)
     assert loaded.ls > 2 * design.ls
     figure(f"size: 100 fF more at the gate moves Ls from {design.ls * 1e9:.3f} to {loaded.ls * 1e9:.3f} nH "
            f"({loaded.ls / design.ls:.2f} times)")

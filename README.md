@@ -2,7 +2,7 @@
 
 Sitvane sizes the inductively degenerated cascode LNA by the figure-of-merit method of the one-stage LNA reference (Design Optimization of a One-Stage Low Noise Amplifier below 20 GHz in 65 nm CMOS Technology, sections II and III). We prove it on `lna24`, a 2.4 GHz LNA tile in IHP SG13G2 for a sub-milliwatt wake-up receiver, built from 1.2 V `sg13_lv_nmos` devices.
 
-The sizer is built. From the device tables of every corner it chooses the finger count, the gate bias, Cex, Lg, Ls, the load inductor and Rload of the stage for the worst of the 13 corners, sets the bias's reference resistor for the supply current it spends, and writes them to `sizing/lna24.toml`. The cells are written from that file. `lna24_core`, the cascode pair M1 and M2, each 29 fingers of 2 um by 0.13 um with `rfmode=1` in the present sizing, is drawn and passes the DRC, LVS and extraction checks of `signoff run`. The tile `lna24`, with its bias, power-down, Rload, Cex and Cdc, is a netlist so far, and signoff runs its supply, start-up, sparam, stability, gain and noise benches on the schematic. The run as a whole ends in SIGNOFF OPEN, because the tile layout and the compression and two-tone benches do not exist yet. `doc/sizer.rst` describes the sizer and its prediction at every corner, `doc/bias.rst` the bias and its current over the corners, `doc/benches.rst` the small-signal benches and their results, and `doc/characterisation.rst` the device table. Everything that is still open stands in `signoff/pending`.
+The sizer is built. From the device tables of every corner it chooses the finger count, the gate bias, Cex, Lg, Ls, the load inductor and Rload of the stage for the worst of the 13 corners, sets the bias's reference resistor for the supply current it spends, and writes them to `sizing/lna24.toml`. The cells are written from that file. `lna24_core`, the cascode pair M1 and M2, each 29 fingers of 2 um by 0.13 um with `rfmode=1` in the present sizing, is drawn and passes the DRC, LVS and extraction checks of `signoff run`. The tile `lna24`, with its bias, power-down, Rload, Cex and Cdc, is a netlist so far, and signoff runs its supply, start-up, sparam, stability, gain, noise, compression and two-tone benches on the schematic. The run as a whole ends in SIGNOFF OPEN, because the tile layout does not exist yet. `doc/sizer.rst` describes the sizer and its prediction at every corner, `doc/bias.rst` the bias and its current over the corners, `doc/benches.rst` the small-signal benches and their results, `doc/large_signal.rst` the compression and two-tone benches, and `doc/characterisation.rst` the device table. Everything that is still open stands in `signoff/pending`.
 
 ## Getting started
 
@@ -13,7 +13,7 @@ On a fresh machine of the project's kind, these two commands do all the set-up. 
 | `make size` | The main job. Sizes the 2.44 GHz stage for the worst of the 13 corners from the committed device tables, prints the chosen point, and writes `sizing/lna24.toml`, `sizing/lna24_sized.sp` and `sizing/lna24_external.sp`. It then predicts the sized tile at the 13 corners and writes `sizing/lna24_prediction.csv`. |
 | `make test` | Runs the project's tests. CI calls it from `.ci/run`. |
 
-`make signoff` builds the tile's views from the sizing file and signs them off with `signoff run signoff/lna24.toml`, then prints the open items. CI runs it after the tests. `make build` only writes the views, into `build/gds/`, `build/cells/` and `build/views/`. `make sparams` writes the Touchstone view `views/lna24_schematic.s2p` and plots of S11, S21 and NF into `build/sparams/`, and `make sensitivity` runs the worst corners of the small-signal rows in the last `make signoff` run again, with one setting at a time put back to typical. `make characterise` writes the 11 finger tables and the 11 cascode tables of the corners again from ngspice runs, `make passives` the table of the kit's resistors and `cap_cmim`, and `make bias` runs the bias study at every corner.
+`make signoff` builds the tile's views from the sizing file and signs them off with `signoff run signoff/lna24.toml`, then prints the open items. CI runs it after the tests. `make build` only writes the views, into `build/gds/`, `build/cells/` and `build/views/`. `make sparams` writes the Touchstone view `views/lna24_schematic.s2p` and plots of S11, S21 and NF into `build/sparams/`, and `make sensitivity` runs the worst corners of the small-signal rows in the last `make signoff` run again, with one setting at a time put back to typical. `make fine-form` runs the compression and two-tone benches at tt_27 as signoff runs them and again with half the time step, twice the settling time and twice the window, and fails when the 1 dB point or the intercept moves by more than 0.3 dB. `make characterise` writes the 11 finger tables and the 11 cascode tables of the corners again from ngspice runs, `make passives` the table of the kit's resistors and `cap_cmim`, and `make bias` runs the bias study at every corner.
 
 ## Tools
 
@@ -36,7 +36,7 @@ The plan names numpy, scipy, pandas, spicelib, gdstk and the klayout module. All
 
 ## The sizer
 
-`sitvane size --freq 2.44e9 --rank nf` is the main command. It scores every finger count from 1 to 128 at every VGS of the table and every Cex from 0 to 500 fF by the figure of merit of the one-stage LNA reference, G f/((F - 1) P), at tt_27 and 2.44 GHz. For each point it solves Lg and Ls on the complex input network, with the RFIN pad, Cdc and its bottom plate, the bias cell's capacitance at the gate, and the external inductor model of `models/inductor.lib`. It then tunes OUT with the load inductor and sets Rload from the network's transconductance for a voltage gain of 22 dB unless `--voltage-gain` says otherwise. The power counts the reference branch of the bias mirror. M1 of N fingers carries (N/N3) k times the reference current, with N3 the M3 finger count of `sizing/bias.toml` and k the factor that the bias study measures, moved with VGS by the device table.
+`sitvane size --freq 2.44e9 --rank nf` is the main command. It scores every finger count from 1 to 128 at every VGS of the table and every Cex from 0 to 500 fF by the figure of merit of the one-stage LNA reference, G f/((F - 1) P), at tt_27 and 2.44 GHz. For each point it solves Lg and Ls on the complex input network, with the RFIN pad, Cdc and its bottom plate, the bias cell's capacitance at the gate, and the external inductor model of `models/inductor.lib`. It then tunes OUT with the load inductor and sets Rload from the network's transconductance for a tile voltage gain of 28.5 dB unless `--voltage-gain` says otherwise. That is the highest gain at which the compression bench keeps every limited terminal voltage of M1 and M2 0.1 V under the model card's 1.6 V at -30 dBm, at every corner (see `doc/sizer.rst`, section "The tile gain"). The power counts the reference branch of the bias mirror. M1 of N fingers carries (N/N3) k times the reference current, with N3 the M3 finger count of `sizing/bias.toml` and k the factor that the bias study measures, moved with VGS by the device table.
 
 A candidate is accepted only when the supply current, the gain, the NF and S11 hold at their worst corner and band edge with the design margins of `sizing/margins.toml`. Lg and Ls are centred for the least worst S11 over the band and the 13 corners. By default the FoM at tt_27 ranks the accepted candidates, and `--rank nf` takes the least worst NF, which the committed sizing uses. The printout names the worst corner of each row with its figure and what is left to its target, the answer of the reference's rule for Cex, and what the 1 nH floor on Ls costs. When no candidate holds every row, the sizer prints the one of least shortfall, writes nothing and exits with 1, unless `--write-shortfall` asks for it. `--current-table` prints the least worst NF for each supply budget at ff_bcs_85, and `--typical-only` sizes at tt_27 alone, as the reference does. A request that cannot be met is refused with a message, and then nothing is written. `make speed` times the whole sizing against one ngspice run of the tile.
 
