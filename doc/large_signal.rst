@@ -119,7 +119,11 @@ The twotone bench
 Two tones of equal level at 2.42 and 2.44 GHz put their third-order
 products at 2.40 and 2.46 GHz. All four lie on a 20 MHz grid, so one
 window of 50 ns holds whole cycles of each. The deck runs -40 and
--35 dBm per tone, each with 6 ns of settling and a step of 50 ns / 8192.
+-35 dBm per tone, each with 12 ns of settling and a step of
+50 ns / 16384, about 134 points a cycle of the upper tone. The products
+lie about 50 dB under the tones, which makes the intercept far more
+sensitive to the step than the gain is (see "Short and fine forms"
+below).
 ``benches/lna24/twotone.py`` reads the four amplitudes of v(OUT) from the
 FFT of the window and checks that each tone of the incident wave lies
 within 0.01 dB of its level. On each side it computes
@@ -139,11 +143,13 @@ the input is not a third-order product of a weak nonlinearity.
 Results over the corners
 ------------------------
 
-The figures below come from the sign-off run of the present sizing,
-``make signoff`` (``signoff run signoff/lna24.toml``) on the schematic,
-each read from the post script's output of its run. Each frequency is in
-GHz. Where the twotone bench gave no value, the slope column gives the
-slope that failed it.
+The figures below come from ``signoff sim signoff/lna24.toml compression
+twotone -j 2 --schematic --samples 0``, signoff's own runs of both benches
+on the schematic at the 13 corners, made on two cores after the last
+change to either deck. Each is read from the post script's output of its
+run, and each frequency is in GHz. The compression figures equal those of
+the sign-off run of the present sizing. Where the twotone bench gave no
+value, the slope column gives the slope that failed it.
 
 .. list-table:: Large-signal figures of the schematic, worst over the band
    :header-rows: 1
@@ -160,110 +166,112 @@ slope that failed it.
      - 0.290
      - 1.470 at 2.40
      - 384.044
-     - -14.406
-     - 2.681
+     - -13.977
+     - 2.815
    * - tt_m40
      - -16.496 at 2.48
      - 0.470
      - 1.465 at 2.40
      - 351.658
-     - -15.447
-     - 2.748
+     - -15.044
+     - 2.861
    * - tt_85
      - -18.486 at 2.48
      - 0.189
      - 1.469 at 2.40
      - 413.822
-     - -13.119
-     - 2.669
+     - -12.792
+     - 2.756
    * - ss_wcs_m40
      - -14.885 at 2.48
      - 0.796
      - 1.455 at 2.40
      - 287.571
-     - -16.484
-     - 2.769
+     - -16.260
+     - 2.830
    * - ss_wcs_85
      - -16.500 at 2.48
      - 0.368
      - 1.456 at 2.40
      - 333.928
-     - -13.901
-     - 2.750
+     - -13.512
+     - 2.898
    * - ff_bcs_m40
      - -18.818 at 2.48
      - 0.219
      - 1.481 at 2.40
      - 434.312
-     - -13.617
-     - 2.791
+     - -13.105
+     - 2.906
    * - ff_bcs_85
      - -20.289 at 2.48
      - 0.079
      - 1.483 at 2.40
      - 507.972
      - no value
-     - 2.471, outside
+     - 2.361, outside
    * - sf_m40
      - -15.714 at 2.48
      - 0.590
      - 1.459 at 2.40
      - 330.323
-     - -15.821
-     - 2.754
+     - -15.463
+     - 2.857
    * - sf_85
      - -17.476 at 2.48
      - 0.236
      - 1.460 at 2.40
      - 385.854
-     - -13.500
-     - 2.698
+     - -13.094
+     - 2.821
    * - fs_m40
      - -17.670 at 2.48
      - 0.341
      - 1.475 at 2.40
      - 375.222
-     - -14.895
-     - 2.761
+     - -14.456
+     - 2.878
    * - fs_85
      - -19.503 at 2.48
      - 0.122
      - 1.480 at 2.40
      - 440.968
-     - -12.800
-     - 2.594
+     - -12.510
+     - 2.657
    * - ss_bcs_m40
      - -14.992 at 2.48
      - 0.597
      - 1.448 at 2.44
      - 335.896
-     - -15.665
-     - 2.766
+     - -15.235
+     - 2.879
    * - ff_wcs_85
      - -20.587 at 2.44
      - 0.104
      - 1.494 at 2.40
      - 438.384
-     - no value
-     - 2.387, outside
+     - -12.196
+     - 2.517
 
 At every corner and frequency the gain first expands a little, by 0.079
-to 0.795 dB, and the 1 dB point is then a compression point. It lies 9.4
-to 15.1 dB above the -30 dBm row. The least is -20.587 dBm at ff_wcs_85 and 2.44 GHz. The
-largest device voltage is VDB of M2 at every corner and frequency, and it
-is greatest at 2.40 GHz, where the gain is highest. The greatest is
-1.494 V at ff_wcs_85, 0.106 V under the card's 1.6 V. A -30 dBm tone
-raises the supply at ff_bcs_85 from 483.4 to 508.0 uA, which the binding
-current row, defined at the operating point, does not see.
+to 0.796 dB, and the 1 dB point is then a compression point. It lies 9.4
+to 15.1 dB above the -30 dBm row. The least is -20.587 dBm at ff_wcs_85
+and 2.44 GHz. The largest device voltage is VDB of M2 at every corner
+and frequency, and it is greatest at 2.40 GHz at every corner but
+ss_bcs_m40, where the gain is highest. The greatest is 1.494 V at
+ff_wcs_85, 0.106 V under the card's 1.6 V. A -30 dBm tone raises the
+supply at ff_bcs_85 from 483.4 to 508.0 uA, which the binding current
+row, defined at the operating point, does not see.
 
-The intercept misses the -15 dBm stretch row at the three cold corners
-ss_wcs_m40, sf_m40 and tt_m40, where the gain expands most. At ff_bcs_85
-and ff_wcs_85 the product at 2.46 GHz rises only 2.471 and 2.387 dB for
-each dB of input between -40 and -35 dBm, so the bench fails there and
-the stretch row has no value at those corners. At the fast, hot corners
-the device sits near the bias where its third-order term changes sign,
-and higher orders take over the product. ``signoff/pending`` lists the
-row with these figures.
+The intercept misses the -15 dBm stretch row at the four cold corners
+ss_wcs_m40, sf_m40, ss_bcs_m40 and tt_m40, where the gain expands most,
+and the least is -16.260 dBm at ss_wcs_m40. At ff_bcs_85 the product at
+2.40 GHz rises only 2.361 dB for each dB of input between -40 and
+-35 dBm, so the bench fails there and the stretch row has no value at
+that corner. ff_wcs_85 passes the slope check with 2.517. At the fast,
+hot corners the device sits near the bias where its third-order term
+changes sign, and higher orders take over the product. ``signoff/pending``
+lists the row with these figures.
 
 Checks of the measurement
 -------------------------
@@ -271,7 +279,9 @@ Checks of the measurement
 ``tests/test_spectrum.py``, ``tests/test_compression.py`` and
 ``tests/test_twotone.py`` hold the two scripts to synthetic runs, to
 closed forms and to second readings of the same simulation. The figures
-below are those of the full pytest run of the present sizing.
+below are those of the full pytest run of the present sizing, and for
+the twotone rows those of a run of ``tests/test_twotone.py`` after the
+twotone step was halved.
 
 .. list-table:: Checks of the large-signal figures
    :header-rows: 1
@@ -291,13 +301,13 @@ below are those of the full pytest run of the present sizing.
      - -34.530 dBm, with the levels still run to -30 dBm
    * - The first cubic through the twotone bench's control section
      - IIP3 in closed form, -12.218 dBm, slope 3
-     - -12.250 dBm, slope 3.000
+     - -12.278 dBm, slope 3.000
    * - The fundamental of OUT on the tile at tt_27, -30 and -17.5 dBm
      - ngspice's ``fourier`` of the same run
      - Within 0.00011 dB at each frequency
    * - Tones and products of the twotone cubic
      - ngspice's ``fourier`` of the same run
-     - Within 0.00051 dB
+     - Within 0.00028 dB
    * - ``vstress_v`` on the tile at tt_27
      - The six voltages of M1 and M2 read from the raw file without the
        script
@@ -337,38 +347,121 @@ Short and fine forms
 ``make fine-form`` (``benches/lna24/fine_form.py``) runs both benches at
 tt_27 as signoff runs them, and again with half the time step, twice the
 settling time and twice the window. It fails when ``p1db_dbm`` or
-``iip3_dbm`` moves by more than 0.3 dB.
+``iip3_dbm`` moves by more than 0.3 dB. Its run on the present sizing
+gave these figures.
 
-The check fails on the present sizing. We ran ``make fine-form`` once on
-it, with its four runs at once, and stopped it before the fine
-compression run had finished, because the fine run takes about four times
-as long as the short one. The results of what had finished are these.
-
-.. list-table:: Short and fine forms at tt_27
+.. list-table:: Short and fine forms at tt_27, ``make fine-form``
    :header-rows: 1
 
    * - Figure
      - Short form
      - Fine form
      - Change
+   * - ``p1db_dbm``
+     - -17.642 dBm
+     - -17.581 dBm
+     - +0.060 dB
+   * - ``expansion_db``
+     - 0.290 dB
+     - 0.315 dB
+     - +0.025 dB
+   * - ``vstress_v``
+     - 1.469 V
+     - 1.470 V
+     - +0.000 V
+   * - ``idd_drive_ua``
+     - 384.044 uA
+     - 384.715 uA
+     - +0.671 uA
    * - ``iip3_dbm``
-     - -14.405 dBm, product at 2.46 GHz, slope 2.681
-     - -13.966 dBm, product at 2.40 GHz, slope 2.814
-     - +0.439 dB
-   * - 1 dB point at 2.40 GHz
-     - -16.640 dBm
-     - -16.607 dBm
-     - +0.033 dB
+     - -13.977 dBm, product at 2.40 GHz
+     - -14.010 dBm, product at 2.46 GHz
+     - -0.033 dB
+   * - ``im3_slope``
+     - 2.815
+     - 2.734
+     - -0.081
 
-The compression bench agrees at 2.40 GHz, the one frequency that the
-fine run had finished, with gain changes within 0.012 dB at every level.
-The twotone bench moves by 0.439 dB, more than the 0.3 dB allowed, and
-its worse side changes. Its short form must therefore change before the
-intercept can be trusted to 0.3 dB, and ``signoff/pending`` lists the
-check. We have not yet found which of the step, the settling time and
-the window moves the intercept.
+Both compared figures stay well inside 0.3 dB. The script prints its
+figures unrounded to three decimals, so ``vstress_v`` reads 1.469 V here
+where the bench's own rounding toward the worse end prints 1.470 V. The
+four runs ran at once on six cores and took 326 s and 760 s for the
+short and fine compression runs, and 285 s and 767 s for the twotone
+runs.
 
-The two benches were not timed on a 2-core machine. In the first
-sign-off run of the present sizing on this 8-core machine, the spec group
-took 832 s with both benches, and ``signoff/pending`` keeps the timing
-open.
+The first form of the twotone bench, with a step of 50 ns / 8192 and
+6 ns of settling, failed this check. It read -14.405 dBm at tt_27,
+against -13.966 dBm for its fine form, 0.439 dB apart, with the worse
+side moving from 2.46 to 2.40 GHz. We then ran the bench at tt_27 with
+one setting changed at a time, with the project's bench runner,
+``sitvane.bench.run``, to find what moves the intercept.
+
+.. list-table:: Intercept at tt_27 against the twotone bench's settings
+   :header-rows: 1
+
+   * - Step
+     - Settling
+     - Window
+     - ``iip3_dbm``
+     - Worse product
+   * - 50 ns / 8192
+     - 6 ns
+     - 50 ns
+     - -14.405 dBm
+     - 2.46 GHz
+   * - 50 ns / 8192
+     - 6 ns
+     - 100 ns
+     - -14.383 dBm
+     - 2.46 GHz
+   * - 50 ns / 8192
+     - 12 ns
+     - 50 ns
+     - -14.232 dBm
+     - 2.40 GHz
+   * - 50 ns / 8192
+     - 50 ns
+     - 50 ns
+     - -14.284 dBm
+     - 2.46 GHz
+   * - 50 ns / 16384
+     - 6 ns
+     - 50 ns
+     - -14.134 dBm
+     - 2.46 GHz
+   * - 50 ns / 16384
+     - 12 ns
+     - 50 ns
+     - -13.977 dBm
+     - 2.40 GHz
+   * - 50 ns / 32768
+     - 12 ns
+     - 50 ns
+     - -14.106 dBm
+     - 2.46 GHz
+
+The window hardly matters, the settling moves the intercept by up to
+0.17 dB until it reaches 12 ns, and the step moves it most. The two sides
+lie within a few tenths of a dB of each other, so a small change can
+also move the worse side. Halving the step again moves the intercept by
+0.13 dB, not monotonically, so we take about 0.15 dB as the numerical
+spread of ``iip3_dbm``. The bench now runs with 12 ns of settling and a
+step of 50 ns / 16384, which costs about twice the time of the first
+form.
+
+Time on two cores
+~~~~~~~~~~~~~~~~~
+
+``signoff sim`` with ``-j 2``, pinned to two cores of this machine,
+took 2795 s for both benches at the 13 corners, about 27 minutes for the
+compression bench and 19 minutes for the twotone bench. The plan's CI
+budget is 60 minutes on two cores, with 25 minutes for all transient
+benches at 13 corners, and the start-up bench is a transient bench too.
+The two benches therefore take the whole transient share and more, and
+CI on a 2-core machine would overrun its budget. The plan's remedy is to
+cut the short forms, with fewer levels, shorter windows or coarser steps
+checked against the fine form, and never the corners or rows. The
+twotone step cannot grow without losing the 0.3 dB check, so the cut
+must come from the compression levels and windows. Until then
+``signoff/pending`` keeps the timing open with these figures. On this
+machine's eight cores, CI runs both benches in parallel with the rest.

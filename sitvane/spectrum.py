@@ -2,9 +2,10 @@
 
 import numpy as np
 
-# The simulator prints its time values with rounding, so a window or a step within this
-# fraction of the whole counts as exact.
-ROUNDING = 1e-6
+# ngspice hands a deck's computed step and stop times to the analysis with six significant digits,
+# so a window or a step within this fraction of the whole counts as exact. A window one period too
+# long or too short is off by a quarter or more.
+ROUNDING = 1e-5
 
 
 class SpectrumError(ValueError):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sitvane import characterise, inductor, sizer
+from sitvane import characterise, inductor, sizer, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -34,6 +34,18 @@ def copy_project(folder, paths):
         else:
             shutil.copy(ROOT / path, target)
     return folder
+
+
+def network_deck(bench, network, folder, control=None):
+    """A test network followed by a bench's own control section, or by the control lines given, in a fresh run
+    folder."""
+    if control is None:
+        lines = Path(bench).read_text().splitlines()
+        control = lines[lines.index(".control"):]
+    folder = spice.prepare(folder)
+    deck = folder / f"{Path(network).stem}.sp"
+    deck.write_text(Path(network).read_text() + "\n".join(control) + "\n")
+    return deck
 
 
 def load_script(path):

@@ -9,7 +9,7 @@ from time import monotonic
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT, apply_patch, copy_project, load_script
+from conftest import CASES, ROOT, apply_patch, copy_project, load_script, network_deck
 from sitvane import bench, bias, spice
 
 SCRIPT = bench.BENCHES / "compression.py"
@@ -476,7 +476,7 @@ def test_damaged_run_fails(tmp_path, monkeypatch, capsys, case, reason):
     assert "Traceback" not in err
 
 
-@pytest.mark.parametrize("short, passes", [(0.5e-6, True), (2e-6, False)])
+@pytest.mark.parametrize("short, passes", [(0.5e-5, True), (2e-5, False)])
 def test_reached_time_within_rounding(tmp_path, monkeypatch, capsys, short, passes):
     ac, windows = bench_plots()
     plot = windows[index_of(windows, FREQUENCIES[2], -17.5)]
@@ -617,12 +617,7 @@ def cut_deck(folder, levels, model_checks=False):
 
 def case_deck(name, folder):
     """A test network with the compression bench's own control section."""
-    lines = DECK.read_text().splitlines()
-    start = lines.index(".control")
-    folder = spice.prepare(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text((NETWORKS / f"{name}.sp").read_text() + "\n".join(lines[start:]) + "\n")
-    return deck
+    return network_deck(DECK, NETWORKS / f"{name}.sp", folder)
 
 
 def run_tile(folder, levels, model_checks=False):

@@ -29,10 +29,10 @@ def test_fine_compression_halves_the_step_and_doubles_settling_and_window():
 def test_fine_twotone_holds_two_periods_of_the_grid():
     fine = fine_form.fine_text((bench.BENCHES / "twotone.sp").read_text(), "twotone")
     step, stop, start, largest = re.search(r"^\s*tran (\S+)p (\S+)n (\S+)n (\S+)p$", fine, re.MULTILINE).groups()
-    assert float(step) == float(largest) == pytest.approx(6.103515625 / 2)
+    assert float(step) == float(largest) == pytest.approx(3.0517578125 / 2)
     window = float(stop) - float(start)
     assert window == pytest.approx(2 * 50)
-    assert window * 1e3 / float(step) == pytest.approx(4 * 8192)
+    assert window * 1e3 / float(step) == pytest.approx(4 * 16384)
 
 
 @pytest.mark.parametrize("damage", ["missing", "twice"])

@@ -38,9 +38,9 @@ def test_closing_sample_is_left_out():
 
 
 def test_two_tones_and_their_products_on_a_common_period():
-    # The twotone bench's window, 50 ns in 8192 steps, holds whole cycles of every tone on the 20 MHz grid.
+    # The twotone bench's window, 50 ns in 16384 steps, holds whole cycles of every tone on the 20 MHz grid.
     period = 50e-9
-    time = 6e-9 + period / 8192 * np.arange(8193)
+    time = 12e-9 + period / 16384 * np.arange(16385)
     parts = {2.40e9: 4.7e-5, 2.42e9: 0.0283, 2.44e9: 0.0281, 2.46e9: 2.3e-5}
     values = 1.2 + sum(tone(time, amplitude, frequency, index) for index, (frequency, amplitude)
                        in enumerate(parts.items()))
@@ -51,10 +51,10 @@ def test_two_tones_and_their_products_on_a_common_period():
 
 def test_grid_within_rounding_passes():
     time = grid()
-    time[100] += 1e-7 * (time[1] - time[0])
+    time[100] += 5e-6 * (time[1] - time[0])
     assert spectrum.amplitude(time, tone(time, 0.3), FREQUENCY) == pytest.approx(0.3, rel=1e-6)
 
-    stretched = 6e-9 + (grid() - 6e-9) * (1 + 1e-7)
+    stretched = 6e-9 + (grid() - 6e-9) * (1 + 5e-6)
     assert spectrum.window(stretched, 1 / FREQUENCY) == 4 * STEPS_PER_PERIOD
 
 
@@ -65,14 +65,14 @@ def damaged(case):
     values = 1.2 + tone(time, 0.3)
     frequency = FREQUENCY
     if case == "moved sample":
-        time[100] += 1e-5 * (time[1] - time[0])
+        time[100] += 2e-5 * (time[1] - time[0])
     elif case == "falling":
         time = time[::-1].copy()
     elif case == "part of a period":
         time = grid(periods=1)[:STEPS_PER_PERIOD // 2 + 1]
         values = values[:time.size]
     elif case == "stretched":
-        time = 6e-9 + (time - 6e-9) * (1 + 1e-5)
+        time = 6e-9 + (time - 6e-9) * (1 + 2e-5)
     elif case == "half a period more":
         time = grid(periods=5)[:4 * STEPS_PER_PERIOD + STEPS_PER_PERIOD // 2 + 1]
         values = 1.2 + tone(time, 0.3)

@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from conftest import CASES, load_script
+from conftest import CASES, load_script, network_deck
 from sitvane import bench, bias, spice
 
 SCRIPT = bench.BENCHES / "stability.py"
@@ -53,12 +53,7 @@ def test_factors_against_a_hand_calculation():
 
 def case_deck(name, folder):
     """A test network with the stability bench's own sweep and write lines."""
-    lines = DECK.read_text().splitlines()
-    start = lines.index(".control")
-    folder = spice.prepare(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text((NETWORKS / f"{name}.sp").read_text() + "\n".join(lines[start:]) + "\n")
-    return deck
+    return network_deck(DECK, NETWORKS / f"{name}.sp", folder)
 
 
 def ratio(name):

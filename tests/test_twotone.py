@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from conftest import CASES, load_script
+from conftest import CASES, load_script, network_deck
 from sitvane import bench, spice
 
 SCRIPT = bench.BENCHES / "twotone.py"
@@ -213,10 +213,7 @@ def case_deck(name, folder):
     assert control.count("  linearize") == 1, "the bench no longer linearizes its window"
     at = control.index("  linearize") + 1
     control[at:at] = FOURIER_LINES
-    folder = spice.prepare(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text((NETWORKS / f"{name}.sp").read_text() + "\n".join(control) + "\n")
-    return deck
+    return network_deck(DECK, NETWORKS / f"{name}.sp", folder, control)
 
 
 @pytest.fixture(scope="module")

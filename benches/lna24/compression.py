@@ -27,6 +27,11 @@ TRAN_RAW = "compression_tran.raw"
 # the simulator stores in single precision.
 LABEL_ROUNDING = 1e-6
 
+# ngspice hands the deck's stop time to the transient with six significant digits, so a whole run
+# can end up to 5e-6 of its length before the last point of the linearized window. An aborted
+# run stops at least one step, a 256th of the window, short.
+REACHED_ROUNDING = 1e-5
+
 # Voltages that the kit's model card limits, and the models of the tile's sg13_lv_nmos with
 # rfmode=0 and rfmode=1.
 CARD = "sg13g2_moslv_parm.lib"
@@ -177,7 +182,7 @@ def windows(folder):
         # reached is checked against the end of the window.
         time = spectrum.samples(f"{path.name}: time", plot["time"])
         reached = label(plot, "reached", path)
-        if time.size == 0 or reached < time[-1] * (1 - LABEL_ROUNDING):
+        if time.size == 0 or reached < time[-1] * (1 - REACHED_ROUNDING):
             raise CompressionError(f"{path}: the transient at {frequency / 1e9:.2f} GHz and {level:g} dBm stopped at "
                                    f"{reached * 1e9:.4f} ns, short of the window")
 

@@ -21,7 +21,7 @@ FINE = {
         ("let stop = start + 4 / $frequency", "let stop = start + 8 / $frequency"),
     ],
     "twotone": [
-        ("tran 6.103515625p 56n 6n 6.103515625p", "tran 3.0517578125p 112n 12n 3.0517578125p"),
+        ("tran 3.0517578125p 62n 12n 3.0517578125p", "tran 1.52587890625p 124n 24n 1.52587890625p"),
     ],
 }
 TOLERANCE_DB = 0.3

@@ -28,7 +28,10 @@ foreach level -40 -35
   let emf = 2 * sqrt(0.1 * 10 ^ ($level / 10))
   alter @Vlow[sin] = [ 0 $&emf 2.42e9 ]
   alter @Vhigh[sin] = [ 0 $&emf 2.44e9 ]
-  tran 6.103515625p 56n 6n 6.103515625p
+
+  * The products lie about 50 dB under the tones, so the step is 50 ns / 16384. At twice that
+  * step the intercept at tt_27 moved by 0.27 dB.
+  tran 3.0517578125p 62n 12n 3.0517578125p
   linearize
   let level_dbm = 0 * time + $level
   let out = v(OUT)
