@@ -4,7 +4,7 @@ import numpy as np
 
 # ngspice hands a deck's computed step and stop times to the analysis with six significant digits,
 # so a window or a step within this fraction of the whole counts as exact. A window one period too
-# long or too short is off by a quarter or more.
+# long or too short is off by an eighth or more in every window that the benches write.
 ROUNDING = 1e-5
 
 

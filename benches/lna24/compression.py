@@ -23,13 +23,13 @@ SOURCE_OHM = 50.0
 AC_RAW = "compression_ac.raw"
 TRAN_RAW = "compression_tran.raw"
 
-# The levels and frequencies of the deck are written into each plot as constant vectors, which
-# the simulator stores in single precision.
+# The deck writes its frequency and level into each plot as constant vectors, and a label within
+# this fraction of a value counts as that value.
 LABEL_ROUNDING = 1e-6
 
 # ngspice hands the deck's stop time to the transient with six significant digits, so a whole run
 # can end up to 5e-6 of its length before the last point of the linearized window. An aborted
-# run stops at least one step, a 256th of the window, short.
+# run stops at least one step short, which is a thousandth of the window or more.
 REACHED_ROUNDING = 1e-5
 
 # Voltages that the kit's model card limits, and the models of the tile's sg13_lv_nmos with
