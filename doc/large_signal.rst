@@ -86,7 +86,11 @@ ngspice still writes a full grid after an aborted transient, because
 ``linearize`` fills the rest of the window. The deck therefore writes the
 last time that each run reached, and the script fails any window that the
 run did not reach. The -30 dBm level always runs, since it gives the
-device voltage and the driven current.
+device voltage and the driven current. The deck also tightens ngspice's
+truncation-error tolerance to ``trtol=1``. At ss_bcs_m40 the gain is
+still within 1.1 dB at -15 dBm at 2.44 GHz, so -10 dBm runs there, and
+with the default tolerance that run stopped with a time step too small
+in the first sign-off run of the present sizing.
 
 The script also fails the run when a raw file, a vector or the -30 dBm
 window is missing, when a value is not finite, when the grid is not
@@ -108,8 +112,8 @@ limit and the card's least limit differ.
 
 OUT swings about VDD through the load inductor, and M2's bulk is at VSS,
 so M2's drain-to-bulk voltage is v(OUT) itself and it is the largest of
-the twelve at every corner. VDS of M2 is much smaller, because its
-source follows the drain. A tile that holds -30 dBm must not overstress
+the twelve at every corner. VDS of M2 is smaller by the voltage of its
+source, the cascode node, which sits near 0.64 V at tt_27. A tile that holds -30 dBm must not overstress
 its devices there, so the sizer's gain is chosen to keep ``vstress_v``
 0.1 V under the limit (see "The sizer", section "The tile gain").
 
@@ -124,19 +128,21 @@ window of 50 ns holds whole cycles of each. The deck runs -40 and
 lie about 50 dB under the tones, which makes the intercept far more
 sensitive to the step than the gain is (see "Short and fine forms"
 below).
+
 ``benches/lna24/twotone.py`` reads the four amplitudes of v(OUT) from the
 FFT of the window and checks that each tone of the incident wave lies
 within 0.01 dB of its level. On each side it computes
 
 .. code-block:: text
 
-   IIP3 = P + 20 log10(tone / product)
+   IIP3 = P + 10 log10(tone / product)
 
-with P the level of one tone, the product at 2.40 GHz against the tone
-at 2.42 GHz and the product at 2.46 GHz against the tone at 2.44 GHz. It
-prints the least of the four values as ``iip3_dbm``, and the rise of
-that side's product between the two levels as ``im3_slope``, in dB for
-each dB of input. The bench fails when the slope lies outside 2.5 to
+from the peak amplitudes at OUT, which is P plus half the distance in dB
+between the tone and its product. P is the level of one tone. The
+product at 2.40 GHz goes with the tone at 2.42 GHz, and the product at
+2.46 GHz with the tone at 2.44 GHz. The script prints the least of the
+four values as ``iip3_dbm``, and the rise of that side's product between
+the two levels as ``im3_slope``, in dB for each dB of input. The bench fails when the slope lies outside 2.5 to
 3.5, because a product that does not rise about three times as fast as
 the input is not a third-order product of a weak nonlinearity.
 
