@@ -48,6 +48,26 @@ def network_deck(bench, network, folder, control=None):
     return deck
 
 
+def fourier_tables(log):
+    """ngspice's fourier magnitudes after each 'fourier at ...' line of a log, by the numbers of that line and
+    the harmonic."""
+    tables, current, reading = {}, None, False
+    for line in log.splitlines():
+        marker = re.match(r"^fourier at (.+)$", line)
+        if marker:
+            key = tuple(float(word) for word in marker[1].split())
+            assert key not in tables, f"two fourier tables at {key}"
+            current, reading = tables.setdefault(key, {}), False
+        elif line.startswith("Harmonic ") and current is not None:
+            reading = True
+        elif reading and not line.strip():
+            reading = False
+        elif reading and not line.startswith("--"):
+            harmonic, frequency, magnitude = line.split()[:3]
+            current[int(harmonic)] = (float(frequency), float(magnitude))
+    return tables
+
+
 def load_script(path):
     """A script of the project as a module, with its own folder on the path for its sibling imports."""
     path = Path(path)

@@ -9,7 +9,7 @@ from time import monotonic
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT, apply_patch, copy_project, load_script, network_deck
+from conftest import CASES, ROOT, apply_patch, copy_project, fourier_tables, load_script, network_deck
 from sitvane import bench, bias, spice
 
 SCRIPT = bench.BENCHES / "compression.py"
@@ -821,28 +821,14 @@ def test_stress_against_the_raw_file(tile_run, figure):
     assert by_hand(plots[(FREQUENCIES[0], -30.0)])[0] < 1.6 < by_hand(plots[(FREQUENCIES[0], -17.5)])[0]
 
 
-def fourier_tables(log):
-    """ngspice's fourier magnitudes after each 'fourier at FREQUENCY LEVEL' line, by window and harmonic."""
-    tables, current, reading = {}, None, False
-    for line in log.splitlines():
-        marker = re.match(r"^fourier at (\S+) (\S+)$", line)
-        if marker:
-            key = (tile_frequency(float(marker[1])), float(marker[2]))
-            assert key not in tables, f"two fourier tables at {key}"
-            current, reading = tables.setdefault(key, {}), False
-        elif line.startswith("Harmonic ") and current is not None:
-            reading = True
-        elif reading and not line.strip():
-            reading = False
-        elif reading and not line.startswith("--"):
-            harmonic, frequency, magnitude = line.split()[:3]
-            current[int(harmonic)] = (float(frequency), float(magnitude))
-    return tables
+def fourier_by_window(log):
+    """ngspice's fourier magnitudes by band frequency and level."""
+    return {(tile_frequency(frequency), level): table for (frequency, level), table in fourier_tables(log).items()}
 
 
 def test_fundamental_against_ngspice_fourier(tile_run, figure):
     run, log = tile_run
-    tables = fourier_tables(log)
+    tables = fourier_by_window(log)
     assert sorted(tables) == sorted((frequency, level) for frequency in FREQUENCIES for level in (-30.0, -17.5))
     for (frequency, level), table in sorted(tables.items()):
         harmonic, magnitude = table[4]

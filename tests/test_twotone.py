@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from conftest import CASES, load_script, network_deck
+from conftest import CASES, fourier_tables, load_script, network_deck
 from sitvane import bench, spice
 
 SCRIPT = bench.BENCHES / "twotone.py"
@@ -234,26 +234,9 @@ def test_cubic_against_its_closed_form(cubic_run, figure):
     assert found["im3_slope"] == pytest.approx(3.0, abs=0.01)
 
 
-def fourier_tables(log):
-    """ngspice's fourier magnitudes after each 'fourier at LEVEL' line, by level and harmonic."""
-    tables, current, reading = {}, None, False
-    for line in log.splitlines():
-        marker = re.match(r"^fourier at (\S+)$", line)
-        if marker:
-            current, reading = tables.setdefault(float(marker[1]), {}), False
-        elif line.startswith("Harmonic ") and current is not None:
-            reading = True
-        elif reading and not line.strip():
-            reading = False
-        elif reading and not line.startswith("--"):
-            harmonic, frequency, magnitude = line.split()[:3]
-            current[int(harmonic)] = (float(frequency), float(magnitude))
-    return tables
-
-
 def test_tones_and_products_against_ngspice_fourier(cubic_run, figure):
     folder, log = cubic_run
-    tables = fourier_tables(log)
+    tables = {level: table for (level,), table in fourier_tables(log).items()}
     amplitudes = twotone.windows(folder)
     assert sorted(tables) == sorted(amplitudes) == list(twotone.LEVELS_DBM)
     for level, table in tables.items():
