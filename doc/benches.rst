@@ -6,7 +6,9 @@ Four benches measure the small-signal rows of the tile ``lna24``:
 for the noise figure and ``stability`` for the stability factors from 0.1
 to 20 GHz. signoff runs each of them at all 13 corners, and the gain bench also in 30 fixed-seed mismatch samples at
 tt_27 and at ss_wcs_85. The tile has no layout yet, so every figure below
-is of the schematic.
+is of the schematic. With the drawn core extracted, S11 misses the row at
+tt_27 and at most corners at the present Lg and Ls, which are centred on
+the schematic.
 
 The benches
 -----------

@@ -51,7 +51,7 @@ A candidate is accepted only when the supply current, the gain, the NF and S11 h
 | `sitvane/data/passives.csv` | Ohm per square and end resistance of rppd, rhigh and rsil, and cap_cmim per area and edge, at every corner and temperature, from `sitvane passives` |
 | `sizing/lna24.toml` | The sizing file that the sizer writes and the schematic and layout generators read |
 | `sizing/lna24_sized.sp` | The sized stage and its load as a netlist for benches |
-| `sizing/lna24_external.sp` | The values of Lg, Ls and the load inductor, and the sizer's pad and Cdc plate capacitances, which the tile's benches include |
+| `sizing/lna24_external.sp` | The values of Lg, Ls and the load inductor, and the sizer's pad and Cdc plate capacitances, which the tile's benches include. The values are centred on the schematic, and with the drawn core extracted S11 misses its row at them. |
 | `sizing/lna24_prediction.csv` | The sized tile at every corner, from `sitvane predict` |
 
 `make test` also proves the sizer on whole circuits. `tests/proof.py` sizes the stage at tt_27 alone, at 2.44 GHz and at 5.8 GHz under a 0.46 mW power cap, and at 5.8 GHz without it by the reference's rule, and simulates each sized netlist in ngspice with its output matched to 50 ohm. The predicted gain and NF must agree with the simulation, and a planted bug that drops the Miller term from Eq. 2 must make the proof fail. `doc/sizer.rst` gives the windows and the results.
